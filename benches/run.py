@@ -1,0 +1,677 @@
+#!/usr/bin/env python3
+"""Katmar's command benches: the trim procedure on the replica-and-one-column bench, then a
+whole-macro deck at the programmed code.
+
+    python3 benches/run.py BENCH
+
+with BENCH one of access, checkerboard, checkerboard_edges, checkerboard_code2, supply,
+standby, powerup and demo (the short write and read of `make sim`).
+
+signoff starts it once for each corner and sample, with SIGNOFF_HEADER (models, corner,
+temperature, mismatch seed, the kit's standard cells), SIGNOFF_NETLIST (the leaf cells),
+SIGNOFF_DIR (this run's folder) and SIGNOFF_VDD set. It writes its decks and logs into
+SIGNOFF_DIR, prints its figures as 'name = value', and exits non-zero on an ngspice error, a
+run that reached its operating point only by the transient fallback, a missing or malformed
+waveform, a measurement that does not exist, or a wrong read bit in a macro deck.
+
+The procedure (architecture, "Trim and the test procedure"): from code 0 upward, write 0 into
+the far cell of the column with every other cell of the column holding 1 and read it, then
+write 1 with the others holding 0 and read it; the first code with both reads right is the
+first passing code (8 if none passes), and the programmed code is min(first + 2, 7).
+"""
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import wave  # noqa: E402
+from measure.spicelog import SpiceRunError, check_log  # noqa: E402
+
+ROWS = 16
+COLS = 16
+FAR_ROW = 15
+FAR_COL = 15
+PERIOD = 10e-9          # 100 MHz, the supply row's rate; idle time costs few time points
+T0 = 2e-9               # first rising clock edge
+EDGE = 100e-12          # input edges of the bench's sources
+Q_WIRE = "10f"          # wire on each Q output (architecture, "Ports of the macro")
+# Gate loads of the 15 other columns on the control nets, in the column bench only (estimates
+# from the column cells' gate widths at about 1.5 fF per um of gate).
+OTHER_COLS_SAE = "45f"
+OTHER_COLS_PRE_B = "30f"
+OTHER_COLS_WPULSE = "45f"
+# The other 15 cells on each wordline of the column bench: 30 access gates, about 0.5 fF each.
+OTHER_COLS_WL = "15f"
+
+# Start states of the cells' inner nodes that hold state; a name is relative to the instance.
+# Each latch in the decks starts where the bench says, never where a failed operating point
+# would leave it.
+BITCELL_STATE = {"q": 1, "qb": 0}
+
+
+class BenchError(RuntimeError):
+    """A bench could not produce its figures."""
+
+
+@dataclass
+class Op:
+    """One clock cycle: 'w' writes data to addr, 'r' reads addr, 'n' is a no-op (CE = 0)."""
+    kind: str
+    addr: int = 0
+    data: int = 0
+    timed: bool = False
+
+
+def bits(value, n=COLS):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+def pwl(points):
+    """ngspice PWL text for [(time, volts), ...] with strictly rising times."""
+    if len(points) == 1:
+        points = [points[0], (1e-6, points[0][1])]
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def level_wave(levels, vdd, t0=T0):
+    """PWL points for a logic input: levels[k] is the value set for cycle k, applied half a
+    period before its rising clock edge, with EDGE-long ramps."""
+    pts = [(0.0, vdd if levels[0] else 0)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = t0 + k * PERIOD - PERIOD / 2
+            pts.append((t, vdd if levels[k - 1] else 0))
+            pts.append((t + EDGE, vdd if levels[k] else 0))
+    return pts
+
+
+def clock_wave(ncycles, vdd, t0=T0):
+    pts = [(0.0, 0)]
+    for k in range(ncycles):
+        t = t0 + k * PERIOD
+        pts += [(t - EDGE / 2, 0), (t + EDGE / 2, vdd),
+                (t + PERIOD / 2 - EDGE / 2, vdd), (t + PERIOD / 2 + EDGE / 2, 0)]
+    return pts
+
+
+def input_levels(ops, ndata=COLS):
+    """Per-cycle levels of CE, WE, A0..3 and D0..: an extra no-op cycle ends the run."""
+    seq = list(ops) + [Op("n")]
+    lv = {"CE": [], "WE": []}
+    lv.update({f"A{i}": [] for i in range(4)})
+    lv.update({f"D{c}": [] for c in range(ndata)})
+    prev = Op("n")
+    for op in seq:
+        lv["CE"].append(1 if op.kind in "wr" else 0)
+        lv["WE"].append(1 if op.kind == "w" else 0)
+        keep = op if op.kind in "wr" else prev
+        for i in range(4):
+            lv[f"A{i}"].append((keep.addr >> i) & 1)
+        data = op.data if op.kind == "w" else (prev.data if prev.kind == "w" else 0)
+        for c in range(ndata):
+            lv[f"D{c}"].append((data >> c) & 1)
+        if op.kind in "wr":
+            prev = op
+    return lv, len(seq)
+
+
+def driver_lines(lv, ncycles, vdd, pins, t0=T0):
+    """Each input through a kit buffer from a PWL source (bench supply vddb)."""
+    out = [f"vclk clk_src 0 {pwl(clock_wave(ncycles, vdd, t0))}",
+           "xbclk CLK clk_src vddb 0 sg13g2_buf_4"]
+    for pin in pins:
+        out.append(f"v{pin.lower()} {pin.lower()}_src 0 {pwl(level_wave(lv[pin], vdd, t0))}")
+        out.append(f"xb{pin.lower()} {pin} {pin.lower()}_src vddb 0 sg13g2_buf_1")
+    return out
+
+
+def trim_lines(code):
+    out = []
+    for i in range(3):
+        level = "{vdd}" if (code >> i) & 1 else "0"
+        out.append(f"vtrim{i} trim{i}_src 0 {level}")
+        out.append(f"xbtrim{i} TRIM{i} trim{i}_src vddb 0 sg13g2_buf_1")
+    return out
+
+
+REG_STATE = {"s": 0, "sb": 1}          # katmar_reg slave latch holding Q = 0
+CTRL_STATE = {"act": 0, "actb": 1}     # katmar_ctrl cycle latch idle
+
+
+def state_ic(path, state):
+    return [f".ic v({path}.{node})={('{vdd}' if lvl else '0')}" for node, lvl in state.items()]
+
+
+def periphery_ic(prefix, regs):
+    """Start states of the registers (Q = 0) and of the control's cycle latch (idle)."""
+    ic = []
+    for r in regs:
+        ic += state_ic(f"{prefix}{r}", REG_STATE)
+    return ic + state_ic(f"{prefix}xctrl", CTRL_STATE)
+
+
+def cell_ic(path, value):
+    """.ic for a bit cell instance holding `value` on its BL side."""
+    q = "{vdd}" if value else "0"
+    qb = "0" if value else "{vdd}"
+    return [f".ic v({path}.q)={q} v({path}.qb)={qb}"]
+
+
+def deck_text(title, body, ic, saves, tstop, table, supply="vdd vdd 0 {vdd}"):
+    inc = [f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+           f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+           f'.include "{ROOT / "cells" / "katmar_array.sp"}"',
+           f'.include "{ROOT / "cells" / "katmar.sp"}"']
+    # KLU: the whole macro's operating point takes a quarter of the time of the default solver
+    ctl = [".option klu", ".control",
+           "set wr_singlescale", "set wr_vecnames",
+           "save " + " ".join(saves),
+           f"tran {PERIOD / 10:.3e} {tstop:.6e}",   # tstep sets the largest step: 1 ns
+           "wrdata " + table + " " + " ".join(saves),
+           "let npts = length(time)",
+           'echo "tran_points = $&npts"',
+           ".endc"]
+    return "\n".join([title] + inc + [supply, "vddb vddb 0 {vdd}"] + body + ic
+                     + ctl + [".end", ""])
+
+
+def run_ngspice(deck, name):
+    """Run one deck in SIGNOFF_DIR; return the path of its log. Fails on any problem."""
+    work = Path(os.environ["SIGNOFF_DIR"])
+    sp = work / f"{name}.sp"
+    log = work / f"{name}.log"
+    sp.write_text(deck)
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, stdout=fh,
+                              stderr=subprocess.STDOUT, check=False)
+    check_log(log, proc.returncode)
+    return log
+
+
+def log_value(log, name):
+    for line in Path(log).read_text().splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=", 1)[1])
+    raise BenchError(f"{log}: no '{name} =' line")
+
+
+# ---------------------------------------------------------------------------------------
+# Analysis of a finished run (pure functions: tests/test_runner.py)
+# ---------------------------------------------------------------------------------------
+
+def clock_edges(tab, ncycles, vdd, t0=T0):
+    t, clk = tab["time"], tab["v(clk)"]
+    return [wave.crossing(t, clk, vdd / 2, "rise", after=t0 + k * PERIOD - PERIOD / 2,
+                          before=t0 + k * PERIOD + PERIOD / 2) for k in range(ncycles)]
+
+
+def analyse(tab, ops, start_mem, start_q, vdd, cols, far_col, rows=ROWS, wl_prefix="v(xmac.wl",
+            q_prefix="v(q", bl="v(xmac.bl15)", blb="v(xmac.blb15)", sae="v(xmac.sae)", t0=T0):
+    """Per-cycle checks of a macro or column run.
+
+    Returns a dict: bit_errors (wrong Q bits after each read), wl_errors (cycles in which the
+    set of wordlines that rose is not exactly the addressed one), and for each timed read its
+    access time (CLK 50% to the far column's Q 50%), the bitline split at SAE 50% on the far
+    column, signed so that a split the wrong way is negative, and the slowest bit's access."""
+    t = tab["time"]
+    ncycles = len(ops) + 1
+    edges = clock_edges(tab, ncycles, vdd, t0)
+    mem = dict(start_mem)
+    q = start_q
+    res = {"bit_errors": 0, "wl_errors": 0, "reads": 0, "timed": [], "wrong": [],
+           "splits": []}
+    for k, op in enumerate(list(ops) + [Op("n")]):
+        tr = edges[k]
+        stop = tr + 0.9 * PERIOD
+        risen = {r for r in range(rows)
+                 if f"{wl_prefix}{r})" in tab
+                 and wave.high_spans(t, tab[f"{wl_prefix}{r})"], vdd / 2, tr, stop)}
+        expect_wl = {op.addr} if op.kind in "wr" else set()
+        if any(f"{wl_prefix}{r})" in tab for r in range(rows)):
+            visible = {r for r in range(rows) if f"{wl_prefix}{r})" in tab}
+            if risen != (expect_wl & visible):
+                res["wl_errors"] += 1
+                res["wrong"].append(f"cycle {k}: wordlines {sorted(risen)} rose, expected "
+                                    f"{sorted(expect_wl & visible)}")
+        if op.kind == "w":
+            mem[op.addr] = op.data
+            continue
+        if op.kind != "r":
+            continue
+        prev_q = q
+        q = mem[op.addr]
+        res["reads"] += 1
+        at = tr + PERIOD - 0.3e-9
+        got = [1 if wave.sample(t, tab[f"{q_prefix}{c})"], at) > vdd / 2 else 0 for c in cols]
+        want = [(q >> c) & 1 for c in cols]
+        nbad = sum(g != w for g, w in zip(got, want))
+        if nbad:
+            res["wrong"].append(f"cycle {k}: read word {op.addr}: {nbad} wrong bits")
+        res["bit_errors"] += nbad
+        if sae in tab:
+            bit = (q >> far_col) & 1
+            ts = wave.crossing(t, tab[sae], vdd / 2, "rise", after=tr, before=tr + PERIOD)
+            vbl, vblb = wave.sample(t, tab[bl], ts), wave.sample(t, tab[blb], ts)
+            res["splits"].append((vblb - vbl) if bit == 0 else (vbl - vblb))
+        if op.timed:
+            bit = (q >> far_col) & 1
+            if bit == (prev_q >> far_col) & 1:
+                raise BenchError(f"cycle {k}: the timed read does not toggle Q{far_col}")
+            edge = "rise" if bit else "fall"
+            tq = wave.crossing(t, tab[f"{q_prefix}{far_col})"], vdd / 2, edge, after=tr,
+                               before=tr + PERIOD)
+            slowest = tq
+            for c in cols:
+                b = (q >> c) & 1
+                if b != (prev_q >> c) & 1:
+                    e = "rise" if b else "fall"
+                    slowest = max(slowest, wave.crossing(t, tab[f"{q_prefix}{c})"], vdd / 2, e,
+                                                         after=tr, before=tr + PERIOD))
+            ts = wave.crossing(t, tab[sae], vdd / 2, "rise", after=tr, before=tr + PERIOD)
+            vbl = wave.sample(t, tab[bl], ts)
+            vblb = wave.sample(t, tab[blb], ts)
+            split = (vblb - vbl) if bit == 0 else (vbl - vblb)
+            res["timed"].append({"cycle": k, "t_access": tq - tr, "t_slowest": slowest - tr,
+                                 "bl_split": split, "t_sae": ts - tr})
+    return res
+
+
+# ---------------------------------------------------------------------------------------
+# The replica-and-one-column bench and the procedure
+# ---------------------------------------------------------------------------------------
+
+COLUMN_PINS = ["CE", "WE", "A0", "A1", "A2", "A3", "D0"]
+
+
+def column_body(code):
+    """The real registers, ctrl, replica and decoder, and one column (the far one) of 16
+    cells with its precharge, write driver, sense amplifier and output latch; the other 15
+    columns are present as their load on the wordlines and the control nets."""
+    b = []
+    for i in range(4):
+        b.append(f"xra{i} A{i} CLK aq{i} vdd 0 katmar_reg")
+    b += ["xrd0 D0 CLK dq0 vdd 0 katmar_reg",
+          "xrwe WE CLK weq vdd 0 katmar_reg",
+          "xrce CE CLK ceq vdd 0 katmar_reg",
+          "xctrl CLK ceq weq rdone pre_b wlen rwl sae wpulse vdd 0 katmar_ctrl",
+          "xrep rwl TRIM0 TRIM1 TRIM2 pre_b rdone vdd 0 katmar_replica",
+          "xdec aq0 aq1 aq2 aq3 wlen " + " ".join(f"wl{r}" for r in range(ROWS))
+          + " vdd 0 katmar_decoder"]
+    for r in range(ROWS):
+        b.append(f"xcol{r} bl blb wl{r} vdd 0 katmar_bitcell")
+        b.append(f"xcwl{r} wl{r} 0 cparasitic c={OTHER_COLS_WL}")
+    b += ["xpre bl blb pre_b vdd katmar_precharge",
+          "xcbl bl 0 cparasitic c=6f",
+          "xcblb blb 0 cparasitic c=6f",
+          "xwd dq0 wpulse bl blb vdd 0 katmar_wdrv",
+          "xsa bl blb sae so sob vdd 0 katmar_sa",
+          "xdo so sob sae Q0 vdd 0 katmar_dout",
+          "xlq0 qload0 Q0 vddb 0 sg13g2_inv_1",
+          f"xcq0 Q0 0 cparasitic c={Q_WIRE}",
+          f"xcsae sae 0 cparasitic c={OTHER_COLS_SAE}",
+          f"xcpre pre_b 0 cparasitic c={OTHER_COLS_PRE_B}",
+          f"xcwp wpulse 0 cparasitic c={OTHER_COLS_WPULSE}"]
+    b += trim_lines(code)
+    return b
+
+
+def column_case(code, value, vdd, tag):
+    """Write `value` into the far cell (every other cell holds the opposite, the far cell too
+    at the start), then read it back; Q starts at the opposite value."""
+    ops = [Op("w", FAR_ROW, value), Op("r", FAR_ROW, value, timed=True)]
+    lv, ncycles = input_levels(ops, ndata=1)
+    body = column_body(code) + driver_lines(lv, ncycles, vdd, COLUMN_PINS)
+    ic = []
+    for r in range(ROWS):
+        ic += cell_ic(f"xcol{r}", 1 - value)
+    ic += dout_ic("xdo", 1 - value)
+    ic += periphery_ic("", ["xra0", "xra1", "xra2", "xra3", "xrd0", "xrwe", "xrce"])
+    saves = (["v(clk)", "v(Q0)", "v(bl)", "v(blb)", "v(sae)"]
+             + [f"v(wl{r})" for r in range(ROWS)])
+    tstop = T0 + ncycles * PERIOD
+    table = f"{tag}.txt"
+    deck = deck_text(f"Katmar replica-and-one-column bench, code {code}, write and read {value}",
+                     body, ic, saves, tstop, table)
+    run_ngspice(deck, tag)
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
+    start_mem = {r: 1 - value for r in range(ROWS)}
+    res = analyse(tab, ops, start_mem, 1 - value, vdd, cols=[0], far_col=0,
+                  wl_prefix="v(wl", q_prefix="v(q", bl="v(bl)", blb="v(blb)", sae="v(sae)")
+    return res
+
+
+def first_passing_code(vdd, log=print):
+    """The procedure: codes from 0 upward, stopping at the first one that reads both values
+    right. Returns (first, split at the first passing code or best split seen, in volts)."""
+    best = None
+    for code in range(8):
+        ok = True
+        splits = []
+        for value in (0, 1):
+            res = column_case(code, value, vdd, f"column_code{code}_v{value}")
+            splits += [tm["bl_split"] for tm in res["timed"]]
+            if res["bit_errors"] or res["wl_errors"]:
+                ok = False
+        split = min(splits)
+        log(f"# column bench code {code}: {'pass' if ok else 'fail'}, smaller split "
+            f"{split * 1e3:.1f} mV")
+        best = split if best is None else max(best, split)
+        if ok:
+            return code, split
+    return 8, best
+
+
+def programmed(first):
+    return min(first + 2, 7)
+
+
+def dout_ic(path, value):
+    """Start state of katmar_dout: its Q output and latch nodes (names in cells/katmar_dout.sp)."""
+    return [f".ic v({path}.{node})={('{vdd}' if lvl else '0')}"
+            for node, lvl in dout_state(value).items()]
+
+
+def dout_state(value):
+    """katmar_dout's hold latch: QB is the inverse of Q."""
+    return {"qb": 1 - value}
+
+
+# ---------------------------------------------------------------------------------------
+# The whole macro
+# ---------------------------------------------------------------------------------------
+
+MACRO_PINS = ["CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{c}" for c in range(COLS)]
+REPLICA_FAR_TAP = "v(xmac.xrep.rwlf)"   # the replica wordline's far tap (cells/katmar_replica.sp)
+
+
+def macro_saves(extra=()):
+    return (["v(clk)"] + [f"v(q{c})" for c in range(COLS)]
+            + [f"v(xmac.wl{r})" for r in range(ROWS)]
+            + [f"v(xmac.bl{FAR_COL})", f"v(xmac.blb{FAR_COL})", "v(xmac.sae)",
+               "v(xmac.wlen)", "v(xmac.pre_b)", "v(xmac.wpulse)", REPLICA_FAR_TAP] + list(extra))
+
+
+def macro_body(lv, ncycles, code, vdd, t0=T0):
+    ports = ("CLK CE WE A0 A1 A2 A3 " + " ".join(f"D{c}" for c in range(COLS)) + " "
+             + " ".join(f"Q{c}" for c in range(COLS)) + " TRIM0 TRIM1 TRIM2 vdd 0")
+    body = [f"xmac {ports} katmar"]
+    for c in range(COLS):
+        body.append(f"xlq{c} qload{c} Q{c} vddb 0 sg13g2_inv_1")
+        body.append(f"xcq{c} Q{c} 0 cparasitic c={Q_WIRE}")
+    return body + trim_lines(code) + driver_lines(lv, ncycles, vdd, MACRO_PINS, t0)
+
+
+def macro_ic(start_mem, start_q, prefix="xmac"):
+    ic = []
+    for r in range(ROWS):
+        for c in range(COLS):
+            ic += cell_ic(f"{prefix}.xarr.xc{r}_{c}", (start_mem[r] >> c) & 1)
+    if start_q is not None:
+        for c in range(COLS):
+            ic += dout_ic(f"{prefix}.xdo{c}", (start_q >> c) & 1)
+    regs = ([f"xra{i}" for i in range(4)] + [f"xrd{c}" for c in range(COLS)]
+            + ["xrwe", "xrce"])
+    return ic + periphery_ic(prefix + ".", regs)
+
+
+def macro_run(ops, start_mem, start_q, code, vdd, tag, extra_saves=()):
+    lv, ncycles = input_levels(ops)
+    body = macro_body(lv, ncycles, code, vdd)
+    ic = macro_ic(start_mem, start_q)
+    saves = macro_saves(extra_saves)
+    tstop = T0 + ncycles * PERIOD
+    table = f"{tag}.txt"
+    deck = deck_text(f"Katmar macro, {tag}, trim code {code}", body, ic, saves, tstop, table)
+    log = run_ngspice(deck, tag)
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
+    res = analyse(tab, ops, start_mem, start_q, vdd, cols=list(range(COLS)), far_col=FAR_COL)
+    res["points_per_cycle"] = log_value(log, "tran_points") / ncycles
+    return tab, res
+
+
+PATTERN = 0xA5A5
+
+
+def checker(r):
+    return 0x5555 if r % 2 == 0 else 0xAAAA
+
+
+def report(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def procedure(vdd):
+    first, split = first_passing_code(vdd)
+    code = programmed(first)
+    report("first_code", first, "{:d}")
+    report("first_code_split_mv", split * 1e3)
+    report("programmed_code", code, "{:d}")
+    return code
+
+
+def bench_access(vdd):
+    code = procedure(vdd)
+    mem = {r: checker(r) for r in range(ROWS)}
+    mem[FAR_ROW] = PATTERN
+    mem[0] = PATTERN ^ 0xFFFF
+    ops = [Op("r", 0), Op("r", FAR_ROW, timed=True), Op("w", FAR_ROW, PATTERN ^ 0xFFFF),
+           Op("r", FAR_ROW, timed=True)]
+    tab, res = macro_run(ops, mem, PATTERN, code, vdd, "access")
+    fail_on_errors(res)
+    t_access, split, slowest = worst_timed(res["timed"])
+    report("t_access_ns", t_access * 1e9)
+    report("t_access_slowest_bit_ns", slowest * 1e9)
+    report("bl_diff_mv", split * 1e3)
+    t = tab["time"]
+    edges = clock_edges(tab, len(ops) + 1, vdd)
+    k = res["timed"][0]["cycle"]
+    tr = edges[k]
+    t_wlen = wave.crossing(t, tab["v(xmac.wlen)"], vdd / 2, "rise", after=tr)
+    t_wl = wave.crossing(t, tab[f"v(xmac.wl{FAR_ROW})"], vdd / 2, "rise", after=tr)
+    t_rwl = wave.crossing(t, tab[REPLICA_FAR_TAP], vdd / 2, "rise", after=tr)
+    report("clk_wlen_ns", (t_wlen - tr) * 1e9)
+    report("clk_wl15_ns", (t_wl - tr) * 1e9)
+    report("rwl_skew_ps", (t_rwl - t_wl) * 1e12)
+    report("wl15_sae_ns", (tr + res["timed"][0]["t_sae"] - t_wl) * 1e9)
+    report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+
+
+def bench_checkerboard(vdd, words, code=None):
+    """Checkerboard then its inverse in `words`; every word starts with the opposite data.
+    With no code given, the procedure picks it; else the code is fixed (the lowest code a
+    tester can program is 2)."""
+    if code is None:
+        code = procedure(vdd)
+    else:
+        report("programmed_code", code, "{:d}")
+    ops = []
+    mem = {r: checker(r) ^ 0xFFFF for r in range(ROWS)}
+    for flip in (0, 0xFFFF):
+        ops += [Op("w", r, checker(r) ^ flip) for r in words]
+        ops += [Op("r", r) for r in words]
+    tab, res = macro_run(ops, mem, 0, code, vdd, "checkerboard")
+    for line in res["wrong"]:
+        print(f"# {line}")
+    report("bit_errors", res["bit_errors"], "{:d}")
+    report("wl_errors", res["wl_errors"], "{:d}")
+    report("reads", res["reads"], "{:d}")
+    if not res["splits"]:
+        raise BenchError("no read was measured")
+    report("min_bl_split_mv", min(res["splits"]) * 1e3)
+    report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+
+
+def worst_timed(timed):
+    """The slower access, the smaller split and the slowest bit over the timed reads."""
+    if not timed:
+        raise BenchError("no timed read was measured")
+    return (max(tm["t_access"] for tm in timed), min(tm["bl_split"] for tm in timed),
+            max(tm["t_slowest"] for tm in timed))
+
+
+def fail_on_errors(res):
+    for line in res["wrong"]:
+        print(f"# {line}")
+    report("bit_errors", res["bit_errors"], "{:d}")
+    report("wl_errors", res["wl_errors"], "{:d}")
+    if res["bit_errors"] or res["wl_errors"]:
+        raise BenchError(f"{res['bit_errors']} wrong read bits, {res['wl_errors']} wrong "
+                         "wordline cycles at the programmed code")
+
+
+def average_current(t, i, start, stop):
+    """Mean of i over [start, stop] by the trapezoid rule on the record's own points."""
+    t = list(t)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise wave.WaveError(f"window {start:g}..{stop:g} lies outside the record")
+    import numpy as np
+    tt = np.asarray(t, float)
+    ii = np.asarray(i, float)
+    inside = (tt > start) & (tt < stop)
+    xs = np.concatenate(([start], tt[inside], [stop]))
+    ys = np.concatenate(([np.interp(start, tt, ii)], ii[inside], [np.interp(stop, tt, ii)]))
+    return float(np.trapezoid(ys, xs) / (stop - start))
+
+
+def bench_supply(vdd):
+    code = procedure(vdd)
+    mem = {r: checker(r) for r in range(ROWS)}
+    ops = []
+    for k in range(4):
+        ops += [Op("w", FAR_ROW, PATTERN ^ (0xFFFF * (k % 2))), Op("r", 0)]
+    tab, res = macro_run(ops, mem, 0, code, vdd, "supply", extra_saves=["i(vdd)"])
+    fail_on_errors(res)
+    edges = clock_edges(tab, len(ops) + 1, vdd)
+    t = tab["time"]
+    idd = -tab["i(vdd)"]
+    avg = average_current(t, idd, edges[2], edges[len(ops)])
+    report("idd_ma", avg * 1e3)
+    # peak current at the end of each write: from the wordline's fall to 1 ns after PRE_B fell
+    peak = 0.0
+    for k, op in enumerate(ops):
+        if op.kind != "w":
+            continue
+        tr = edges[k]
+        t_wl = wave.crossing(t, tab[f"v(xmac.wl{op.addr})"], vdd / 2, "fall", after=tr)
+        t_pre = wave.crossing(t, tab["v(xmac.pre_b)"], vdd / 2, "fall", after=tr)
+        window = (t >= t_wl) & (t <= t_pre + 1e-9)
+        peak = max(peak, float(idd[window].max()))
+    report("peak_end_write_ma", peak * 1e3)
+    report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+
+
+STANDBY_CODE = 7      # the longest replica delay: the code does not act with the clock stopped
+RAMP = 200e-9         # power-up: VDD from 0 to its corner value
+PU_T0 = 400e-9        # power-up: first clock edge
+
+
+def bench_standby(vdd):
+    """Clock stopped, checkerboard held; VDD current from a transient, and the array's share
+    from a second copy of the array alone (precharge on, as in standby) on its own supply."""
+    mem = {r: checker(r) for r in range(ROWS)}
+    lv, _ = input_levels([], ndata=COLS)
+    lv = {k: [0] for k in lv}
+    body = macro_body(lv, 0, STANDBY_CODE, vdd)
+    arr_ports = (" ".join(f"abl{c}" for c in range(COLS)) + " "
+                 + " ".join(f"ablb{c}" for c in range(COLS)) + " "
+                 + " ".join(f"awl{r}" for r in range(ROWS)) + " apre_b vdda 0")
+    body += ["vdda vdda 0 {vdd}", f"xarr {arr_ports} katmar_array", "vapre apre_b 0 0"]
+    body += [f"vawl{r} awl{r} 0 0" for r in range(ROWS)]
+    ic = macro_ic(mem, None)
+    for r in range(ROWS):
+        for c in range(COLS):
+            ic += cell_ic(f"xarr.xc{r}_{c}", (mem[r] >> c) & 1)
+    saves = ["i(vdd)", "i(vdda)", "v(clk)"]
+    tstop = 40e-9
+    deck = deck_text("Katmar standby: clock stopped, checkerboard held", body, ic, saves, tstop,
+                     "standby.txt")
+    run_ngspice(deck, "standby")
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "standby.txt", saves)
+    t = tab["time"]
+    idd = average_current(t, -tab["i(vdd)"], 20e-9, tstop)
+    iarr = average_current(t, -tab["i(vdda)"], 20e-9, tstop)
+    report("idd_ua", idd * 1e6)
+    report("array_ua", iarr * 1e6)
+    report("periphery_ua", (idd - iarr) * 1e6)
+
+
+def bench_powerup(vdd):
+    """VDD ramps with CLK low; no wordline, WPULSE or SAE may stay high; then one write and
+    one read must be right. No start state is set: the macro wakes where it falls."""
+    ops = [Op("w", 5, PATTERN), Op("r", 5)]
+    lv, ncycles = input_levels(ops)
+    body = macro_body(lv, ncycles, STANDBY_CODE, vdd, t0=PU_T0)
+    saves = macro_saves()
+    tstop = PU_T0 + ncycles * PERIOD
+    deck = deck_text("Katmar power-up: VDD ramp with the clock low, then a write and a read",
+                     body, [], saves, tstop, "powerup.txt",
+                     supply=f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})")
+    log = run_ngspice(deck, "powerup")
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "powerup.txt", saves)
+    t = tab["time"]
+    stuck = 0
+    quiet = (RAMP + 20e-9, PU_T0 - PERIOD / 2 - 1e-9)
+    for name in [f"v(xmac.wl{r})" for r in range(ROWS)] + ["v(xmac.wpulse)", "v(xmac.sae)"]:
+        if wave.high_spans(t, tab[name], vdd / 2, *quiet):
+            stuck += 1
+            print(f"# {name} is high after the supply ramp with the clock low")
+    res = analyse(tab, ops, {5: 0}, None, vdd, cols=list(range(COLS)), far_col=FAR_COL,
+                  t0=PU_T0)
+    for line in res["wrong"]:
+        print(f"# {line}")
+    report("stuck_high", stuck, "{:d}")
+    report("errors", stuck + res["bit_errors"] + res["wl_errors"], "{:d}")
+    report("tran_points", log_value(log, "tran_points"), "{:.0f}")
+
+
+def bench_demo(vdd):
+    """The main job, short: write four words, read them back, print both."""
+    code = procedure(vdd)
+    words = {0: 0x1234, 5: 0xBEEF, 10: 0x0F0F, 15: 0xA5A5}
+    mem = {r: 0 for r in range(ROWS)}
+    ops = [Op("w", a, d) for a, d in words.items()] + [Op("r", a) for a in words]
+    tab, res = macro_run(ops, mem, 0, code, vdd, "demo")
+    edges = clock_edges(tab, len(ops) + 1, vdd)
+    t = tab["time"]
+    for k, op in enumerate(ops):
+        if op.kind == "w":
+            print(f"wrote word {op.addr:2d} = 0x{op.data:04X}")
+        else:
+            at = edges[k] + PERIOD - 0.3e-9
+            got = wave.word_value([wave.sample(t, tab[f"v(q{c})"], at) > vdd / 2
+                                   for c in range(COLS)])
+            print(f"read  word {op.addr:2d} = 0x{got:04X} (expected 0x{words[op.addr]:04X})")
+    report("bit_errors", res["bit_errors"], "{:d}")
+
+
+BENCHES = {
+    "demo": bench_demo,
+    "standby": bench_standby,
+    "powerup": bench_powerup,
+    "access": bench_access,
+    "checkerboard": lambda vdd: bench_checkerboard(vdd, list(range(ROWS))),
+    "checkerboard_edges": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW]),
+    "checkerboard_code2": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW], code=2),
+    "supply": bench_supply,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(__doc__)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise SystemExit(f"run.py: {key} is not set; signoff runs this bench")
+    BENCHES[argv[1]](float(os.environ["SIGNOFF_VDD"]))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (BenchError, SpiceRunError, wave.WaveError) as exc:
+        print(f"run.py: {exc}", file=sys.stderr)
+        sys.exit(1)

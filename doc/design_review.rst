@@ -1,0 +1,47 @@
+Katmar design review, second round: cases
+=========================================
+
+Cases raised by a second reading of the plan and the specification (nothing was simulated for
+them). Each entry says the case in short, whether it held for the plan, and what in the project
+now shows it. Figures name the run that made them.
+
+1. Two addresses sharing one row pass every checkerboard
+   ------------------------------------------------------
+   *Case.* With decoder input A2 wired to A3, addresses 4-7 open rows 0-3 and 8-11 open rows
+   12-15. A checkerboard's data depends only on A0, so every read of a checkerboard and its
+   inverse is right, and the access and edge benches only use words 0 and 15.
+
+   *Held for the plan:* yes.
+
+   *Now.* benches/run.py records all 16 wordlines of the macro in every cycle and counts a cycle
+   as a wordline error unless the addressed wordline, and no other, rose (no-op cycles: none).
+   The count is printed as ``wl_errors`` by the checkerboard, checkerboard_edges, access and
+   supply benches; the project's rows ``checkerboard_wordlines`` (tt) and
+   ``edges_wordlines`` (every corner) hold it at 0. The count is tested in
+   tests/test_runner.py on records with an extra wordline and with a wordline in a no-op cycle.
+
+2. A shipped part has one code for all conditions
+   ----------------------------------------------
+   *Case.* Writes end on the same trimmed RDONE as reads. A slow part at -40 C and 1.08 V may
+   need code 3 to write while the tester at 27 C and 1.2 V programs code 2; no row checks the
+   lowest programmable code at the worst conditions.
+
+   *Held for the plan:* yes.
+
+   *Now.* The bench ``checkerboard_code2`` writes and reads a checkerboard and its inverse in
+   words 0 and 15 at fixed code 2 (the lowest code the tester can program) at every corner and
+   both temperature ends; the project's row ``function_code2`` fails on any wrong bit.
+
+3. Most trim codes never run on transistors: a dead trim bit passes every row
+   ---------------------------------------------------------------------------
+   *Case.* With TRIM2's switch unconnected, codes 4-7 repeat codes 0-3; the procedure finds
+   code 0 or 1 on most parts and the rows at code 2 pass, but a marginal part programmed to
+   code 4 gets the delay that already failed.
+
+   *Held for the plan:* yes.
+
+   *Now.* The replica-plus-control bench ``blk_replica`` steps all eight codes in one run at
+   every corner and prints the RWL-to-RDONE delay per code and the smallest and largest step as
+   a share of the mean step; the project's row ``trim_steps`` fails unless every step lies
+   between half and one and a half times the mean (a dead bit gives a step of about zero or a
+   negative one).

@@ -1,0 +1,1 @@
+"""Katmar measurement code: post-processing of bench output into figures."""

@@ -1,0 +1,145 @@
+"""Tests of the analysis in benches/run.py on synthetic waveforms with known answers."""
+import numpy as np
+import pytest
+
+import run
+from measure import wave
+
+VDD = 1.2
+
+
+def synth(ops, q_delay, sae_delay=0.6e-9, split=0.15, wl_extra=None, q_wrong_bit=None,
+          start_q=0):
+    """A made-up macro record: CLK, one WL per addressed cycle, Q bits that change q_delay after
+    each read's clock edge, BL/BLB of the far column split by `split` at SAE."""
+    n = len(ops) + 1
+    t = np.linspace(0, run.T0 + n * run.PERIOD, 40001)
+    tab = {"time": t}
+    clk = np.zeros_like(t)
+    for k in range(n):
+        tr = run.T0 + k * run.PERIOD
+        clk[(t >= tr) & (t < tr + run.PERIOD / 2)] = VDD
+    tab["v(clk)"] = clk
+    for r in range(16):
+        tab[f"v(xmac.wl{r})"] = np.zeros_like(t)
+    tab["v(xmac.sae)"] = np.zeros_like(t)
+    tab["v(xmac.bl15)"] = np.full_like(t, VDD)
+    tab["v(xmac.blb15)"] = np.full_like(t, VDD)
+    qbits = np.zeros((16, t.size))
+    q = start_q
+    for c in range(16):
+        qbits[c, :] = VDD * ((q >> c) & 1)
+    mem = {}
+    for k, op in enumerate(ops):
+        tr = run.T0 + k * run.PERIOD
+        win = (t > tr + 0.3e-9) & (t < tr + 1.5e-9)
+        if op.kind in "wr":
+            tab[f"v(xmac.wl{op.addr})"][win] = VDD
+        if wl_extra is not None and k == wl_extra[0]:
+            tab[f"v(xmac.wl{wl_extra[1]})"][win] = VDD
+        if op.kind == "w":
+            mem[op.addr] = op.data
+        if op.kind == "r":
+            q = mem.get(op.addr, op.data)
+            ts = tr + sae_delay
+            tab["v(xmac.sae)"][(t >= ts) & (t < tr + 2e-9)] = VDD
+            low = "v(xmac.bl15)" if not (q >> 15) & 1 else "v(xmac.blb15)"
+            ramp = (t > tr + 0.3e-9) & (t < tr + 2e-9)
+            tab[low][ramp] = VDD - split * (t[ramp] - (tr + 0.3e-9)) / (ts - tr - 0.3e-9)
+            for c in range(16):
+                b = (q >> c) & 1
+                if q_wrong_bit is not None and q_wrong_bit == (k, c):
+                    b ^= 1
+                qbits[c, t >= tr + q_delay] = VDD * b
+    for c in range(16):
+        tab[f"v(q{c})"] = qbits[c]
+    return tab, mem
+
+
+def test_access_known_answer():
+    ops = [run.Op("w", 15, 0x8001), run.Op("r", 15, timed=True)]
+    tab, _ = synth(ops, q_delay=1.7e-9, start_q=0)
+    res = run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
+    assert res["bit_errors"] == 0 and res["wl_errors"] == 0
+    (tm,) = res["timed"]
+    # the clock's 50% point is its edge, so access is the Q delay itself
+    assert tm["t_access"] == pytest.approx(1.7e-9, abs=2e-12)
+    assert tm["bl_split"] == pytest.approx(0.15, abs=3e-3)
+    assert tm["t_sae"] == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_split_the_wrong_way_is_negative():
+    ops = [run.Op("w", 15, 0x8000), run.Op("r", 15, timed=True)]
+    tab, _ = synth(ops, q_delay=1.0e-9)
+    # swap the bitlines: the cell's 1 now pulls the wrong line
+    tab["v(xmac.bl15)"], tab["v(xmac.blb15)"] = tab["v(xmac.blb15)"], tab["v(xmac.bl15)"]
+    res = run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
+    assert res["timed"][0]["bl_split"] == pytest.approx(-0.15, abs=3e-3)
+
+
+def test_wrong_bit_and_extra_wordline_are_counted():
+    ops = [run.Op("w", 4, 0x00FF), run.Op("r", 4)]
+    tab, _ = synth(ops, q_delay=1.0e-9, q_wrong_bit=(1, 3), wl_extra=(0, 0))
+    res = run.analyse(tab, ops, {4: 0}, 0, VDD, cols=range(16), far_col=15)
+    assert res["bit_errors"] == 1
+    assert res["wl_errors"] == 1
+
+
+def test_no_op_cycle_must_open_no_wordline():
+    ops = [run.Op("n"), run.Op("r", 2)]
+    tab, _ = synth(ops, q_delay=1.0e-9, wl_extra=(0, 7))
+    res = run.analyse(tab, ops, {2: 0}, 0, VDD, cols=range(16), far_col=15)
+    assert res["wl_errors"] == 1
+
+
+def test_timed_read_without_toggle_fails():
+    ops = [run.Op("w", 15, 0x0000), run.Op("r", 15, timed=True)]
+    tab, _ = synth(ops, q_delay=1.0e-9)
+    with pytest.raises(run.BenchError):
+        run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
+
+
+def test_missing_q_edge_fails():
+    ops = [run.Op("w", 15, 0x8000), run.Op("r", 15, timed=True)]
+    tab, _ = synth(ops, q_delay=1.0e-9)
+    tab["v(q15)"] = np.zeros_like(tab["time"])   # Q15 never rises
+    with pytest.raises(wave.WaveError):
+        run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_timed_both_orders(order):
+    slow = {"t_access": 2.0e-9, "bl_split": 0.20, "t_slowest": 2.1e-9}
+    fast = {"t_access": 1.0e-9, "bl_split": 0.10, "t_slowest": 1.2e-9}
+    timed = [slow, fast] if order == 0 else [fast, slow]
+    t_access, split, slowest = run.worst_timed(timed)
+    assert t_access == 2.0e-9 and split == 0.10 and slowest == 2.1e-9
+    with pytest.raises(run.BenchError):
+        run.worst_timed([])
+
+
+def test_average_current_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t % 2e-9) < 1e-9, 2e-3, 0.0)     # 2 mA half the time: 1 mA mean
+    assert run.average_current(t, i, 0, 10e-9) == pytest.approx(1e-3, rel=0.01)
+    assert run.average_current(t, np.full_like(t, 3e-4), 1e-9, 9e-9) == pytest.approx(3e-4)
+    with pytest.raises(wave.WaveError):
+        run.average_current(t, i, 5e-9, 20e-9)
+
+
+def test_programmed_code_saturates():
+    assert [run.programmed(f) for f in (0, 3, 5, 6, 8)] == [2, 5, 7, 7, 7]
+
+
+def test_stimulus_levels_and_pwl():
+    ops = [run.Op("w", 5, 0x0003), run.Op("r", 5)]
+    lv, n = run.input_levels(ops)
+    assert n == 3
+    assert lv["CE"] == [1, 1, 0] and lv["WE"] == [1, 0, 0]
+    assert lv["A0"] == [1, 1, 1] and lv["A1"] == [0, 0, 0] and lv["A2"] == [1, 1, 1]
+    assert lv["D0"][0] == 1 and lv["D2"][0] == 0
+    pts = run.level_wave([0, 1, 1, 0], VDD)
+    times = [p[0] for p in pts]
+    assert times == sorted(times)
+    # inputs change half a period before their clock edge
+    assert pts[1][0] == pytest.approx(run.T0 + run.PERIOD / 2)
