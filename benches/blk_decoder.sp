@@ -1337,7 +1337,9 @@ end
 if m > omax
   let omax = m
 end
-* address literals to WLEN: cycles 0..4 and 6 open a row (cycle 5 is the no-op)
+* address literals to WLEN: cycles 0..4 and 6 open a row (cycle 5 is the no-op); a literal
+* whose level differs at the two ends of the window crossed VDD/2 in it, and its last crossing
+* counts
 let amin = 1e6
 let ncy = 0
 let t_en = -1
@@ -1346,45 +1348,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=1.0n
+let vb = -1
+meas tran vb find v(a0) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=1.0n
+let vb = -1
+meas tran vb find v(a1) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=1.0n
+let vb = -1
+meas tran vb find v(a2) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=1.0n
+let vb = -1
+meas tran vb find v(a3) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=1.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=1.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=1.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=1.0n to=3.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=1.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=3.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=1.0n to=3.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12
@@ -1399,45 +1449,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=7.0n
+let vb = -1
+meas tran vb find v(a0) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=7.0n
+let vb = -1
+meas tran vb find v(a1) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=7.0n
+let vb = -1
+meas tran vb find v(a2) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=7.0n
+let vb = -1
+meas tran vb find v(a3) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=7.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=7.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=7.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=7.0n to=9.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=7.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=9.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=7.0n to=9.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12
@@ -1452,45 +1550,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=13.0n
+let vb = -1
+meas tran vb find v(a0) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=13.0n
+let vb = -1
+meas tran vb find v(a1) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=13.0n
+let vb = -1
+meas tran vb find v(a2) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=13.0n
+let vb = -1
+meas tran vb find v(a3) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=13.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=13.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=13.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=13.0n to=15.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=13.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=15.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=13.0n to=15.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12
@@ -1505,45 +1651,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=19.0n
+let vb = -1
+meas tran vb find v(a0) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=19.0n
+let vb = -1
+meas tran vb find v(a1) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=19.0n
+let vb = -1
+meas tran vb find v(a2) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=19.0n
+let vb = -1
+meas tran vb find v(a3) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=19.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=19.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=19.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=19.0n to=21.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=19.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=21.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=19.0n to=21.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12
@@ -1558,45 +1752,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=25.0n
+let vb = -1
+meas tran vb find v(a0) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=25.0n
+let vb = -1
+meas tran vb find v(a1) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=25.0n
+let vb = -1
+meas tran vb find v(a2) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=25.0n
+let vb = -1
+meas tran vb find v(a3) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=25.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=25.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=25.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=25.0n to=27.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=25.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=27.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=25.0n to=27.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12
@@ -1611,45 +1853,93 @@ if t_en < 0
   let bad = bad + 1
 end
 let tl = -1
-let tx = -1
-meas tran tx when v(a0)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a0) at=37.0n
+let vb = -1
+meas tran vb find v(a0) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a0)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a1)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a1) at=37.0n
+let vb = -1
+meas tran vb find v(a1) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a1)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a2)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a2) at=37.0n
+let vb = -1
+meas tran vb find v(a2) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a2)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(a3)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(a3) at=37.0n
+let vb = -1
+meas tran vb find v(a3) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(a3)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a0b)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a0b) at=37.0n
+let vb = -1
+meas tran vb find v(xdec.a0b) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a0b)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a1b)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a1b) at=37.0n
+let vb = -1
+meas tran vb find v(xdec.a1b) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a1b)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a2b)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a2b) at=37.0n
+let vb = -1
+meas tran vb find v(xdec.a2b) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a2b)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
-let tx = -1
-meas tran tx when v(xdec.a3b)=vh cross=last from=37.0n to=39.5n
-if tx > tl
-  let tl = tx
+let va = -1
+meas tran va find v(xdec.a3b) at=37.0n
+let vb = -1
+meas tran vb find v(xdec.a3b) at=39.5n
+if ((va - vh)*(vb - vh)) < 0
+  let tx = -1
+  meas tran tx when v(xdec.a3b)=vh cross=last from=37.0n to=39.5n
+  if tx > tl
+    let tl = tx
+  end
 end
 if tl > 0
   let mg = (t_en - tl)*1e12

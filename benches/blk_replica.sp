@@ -16,12 +16,13 @@ Katmar replica and trim bench: registers, ctrl, decoder, replica and one real co
 * Figures: for each code c, rwl_rdone_cC_ps (RWL to RDONE), wl15_sae_cC_ps (WL15 to SAE) and
 * dv_codeC_mv (BLB - BL at SAE 50%); rwl_skew_ps (replica far WL minus WL15, 50% points),
 * clk_wlen_ns, clk_wl15_ns, rdone_sae_ps (RDONE to SAE, code 0), trim_step_min_ps and
-* trim_step_max_ps (RWL to RDONE step a code), pre_b_lead_ps (PRE_B rise before WLEN rise) and
+* trim_step_max_ps (RWL to RDONE step a code) with trim_step_min_ratio and trim_step_max_ratio
+* (those steps over the mean step), pre_b_lead_ps (PRE_B rise before WLEN rise) and
 * wl_off_pre_b_ps (WL15 fall to PRE_B fall), read_errors (dout Q wrong at the end of a read);
 * for the write: write_wl_pulse_ps (WL15 50% to 50%), write_flip_ps (WL15 rise to the cell's
 * Q = QB crossing), write_margin_ps (WL15 fall minus that crossing), write_ok (1 when the cell
 * holds the new value after the cycle), wgate_off_pre_b_ps (write driver's pull-down gate fall to
-* PRE_B fall: precharge never fights the driver); restart_count (1 ns slices from 64 to 75 ns, while
+* PRE_B fall: precharge never fights the driver); restart_count (1 ns slices from 66 to 75 ns, while
 * CLK stays high after the cycle, in which WLEN or SAE passed VDD/2: 0 when nothing restarts).
 .options method=gear reltol=1e-4
 VDD VDD 0 {vdd}
@@ -487,6 +488,19 @@ if st > smax
 end
 echo "trim_step_min_ps = $&smin"
 echo "trim_step_max_ps = $&smax"
+* the same steps as a share of the mean step (d7 - d0)/7: a dead trim bit gives a step near
+* zero or below it (ratio well under 0.5) and a doubled one a ratio near 2
+let smean = (d7 - d0) / 7
+if smean > 0
+  let rmin = smin / smean
+  let rmax = smax / smean
+  echo "trim_step_mean_ps = $&smean"
+  echo "trim_step_min_ratio = $&rmin"
+  echo "trim_step_max_ratio = $&rmax"
+else
+  echo "error: the RWL to RDONE delay does not rise from code 0 to code 7"
+  let bad = bad + 1
+end
 * write of 1 into the far cell at code 0 (CLK rises at 55.1 ns)
 let wd = v(xc15.q) - v(xc15.qb)
 let t_wl = -1
@@ -531,29 +545,9 @@ meas tran t_sae when v(sae)=vh rise=1 from=60.8n to=75.0n
 if (t_en < 0) | (t_sae < 0)
   let bad = bad + 1
 end
-* restart count: 1 ns slices from 64 to 75 ns (the cycle is over by 64 ns at every corner) in
-* which WLEN or SAE passed VDD/2
+* restart count: 1 ns slices from 66 to 75 ns (the cycle, from 61.1 ns, is over by 66 ns at
+* every corner) in which WLEN or SAE passed VDD/2
 let rst = 0
-let mx = -1
-meas tran mx max v(wlen) from=64.0n to=65.0n
-if mx > vh
-  let rst = rst + 1
-end
-let mx = -1
-meas tran mx max v(sae) from=64.0n to=65.0n
-if mx > vh
-  let rst = rst + 1
-end
-let mx = -1
-meas tran mx max v(wlen) from=65.0n to=66.0n
-if mx > vh
-  let rst = rst + 1
-end
-let mx = -1
-meas tran mx max v(sae) from=65.0n to=66.0n
-if mx > vh
-  let rst = rst + 1
-end
 let mx = -1
 meas tran mx max v(wlen) from=66.0n to=67.0n
 if mx > vh

@@ -8,13 +8,17 @@
 * 2.5 mV of vin apart), from PULSE sources with 100 ps edges through two sg13g2_buf_8, each
 * driving 15 SAs (about the 16 of the real SAE net). While SAE is low (1.2 ns) the latch nodes
 * settle back onto the bitlines through the isolation PMOS.
-* Each instance's decision is read from SO and SOB 0.65 ns after each SAE edge; the count of
-* cycles that chose SO (an unresolved cycle, SO = SOB at the sample, counts one half) gives
-* its trip point: offset = vin midway between the last SO and the first SOB decision.
-* Figures: sa_offset_mean_mv, sa_offset_sigma_mv (sample sigma over the 30),
-* sa_offset_maxabs_mv, sa_unresolved (cycles, all instances, still unresolved at the sample:
-* near the trip only), sa_bad_decisions (an SO decision after an SOB one, a trip outside the
-* ramp, or a failed measure).
+* The deck writes sa_offset.dat into its run folder (wrdata: the SAE source, both input ramps,
+* VDD, and SO, SOB of every instance); benches/sa_offset_post.py reads it through
+* measure/offset.py. Per SAE cycle, vin is taken on the ramps at the SAE source's mid-edge and
+* each instance's decision from SO and SOB 0.6 ns later (0.65 ns after the edge starts), at
+* VDD/2: SO low alone, SOB low alone, or unresolved. The trip point (offset) is vin midway
+* between the last SO and the first SOB decision; an instance whose decisions do not change
+* exactly once, from SO to SOB, makes the post script fail.
+* Figures (post script): sa_offset_mean_mv, sa_offset_sigma_mv (sample sigma over the 30),
+* sa_offset_maxabs_mv, sa_vin_step_mv, sa_unresolved (cycles, all instances, unresolved at
+* the sample), sa_unresolved_far (those not between an instance's last SO and first SOB: a
+* latch too slow for the sample; they do not move its trip), sa_instances.
 
 .param tend = 80n
 .param vramp = 0.05
@@ -286,108 +290,20 @@ XCQ30 q30 VSS cparasitic c=10f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(blsrc) v(blbsrc) v(saea) v(saeb)
-
+save v(vdd) v(sae_i) v(blsrc) v(blbsrc)
 save v(so1) v(sob1) v(so2) v(sob2) v(so3) v(sob3) v(so4) v(sob4) v(so5) v(sob5) v(so6) v(sob6)
 save v(so7) v(sob7) v(so8) v(sob8) v(so9) v(sob9) v(so10) v(sob10) v(so11) v(sob11) v(so12) v(sob12)
 save v(so13) v(sob13) v(so14) v(sob14) v(so15) v(sob15) v(so16) v(sob16) v(so17) v(sob17) v(so18) v(sob18)
 save v(so19) v(sob19) v(so20) v(sob20) v(so21) v(sob21) v(so22) v(sob22) v(so23) v(sob23) v(so24) v(sob24)
 save v(so25) v(sob25) v(so26) v(sob26) v(so27) v(sob27) v(so28) v(sob28) v(so29) v(sob29) v(so30) v(sob30)
 tran 10p 80n
-let vd = v(vdd)[0]
-let half = vd/2
-let ncyc = 40
-let nbad = 0
-let nundt = 0
-* sample times: 0.65 ns after each SAE source edge starts (0.8 ns + 2 ns k)
-let per = 2n
-let t0 = 0.8n
-let tsamp = 0.65n
-* vin at the first and the last SAE edge, measured on the ramps
-let ta = t0 + 0.05n
-let tb = t0 + 0.05n + (ncyc-1)*per
-let va1 = -99
-let va2 = -99
-let vb1 = -99
-let vb2 = -99
-meas tran va1 find v(blbsrc) at=$&ta
-meas tran va2 find v(blsrc) at=$&ta
-meas tran vb1 find v(blbsrc) at=$&tb
-meas tran vb2 find v(blsrc) at=$&tb
-if va1 lt -50
-  let nbad = nbad + 1
-end
-if va2 lt -50
-  let nbad = nbad + 1
-end
-if vb1 lt -50
-  let nbad = nbad + 1
-end
-if vb2 lt -50
-  let nbad = nbad + 1
-end
-let vina = va1 - va2
-let vinb = vb1 - vb2
-let vstep = (vinb - vina)/(ncyc - 1)
-let offs = vector(30)
-let j = 0
-foreach ii 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  let nso = 0
-  let nsob = 0
-  let nund = 0
-  let k = 0
-  while k lt ncyc
-    let ts = t0 + k*per + tsamp
-    let d1 = -99
-    let d2 = -99
-    meas tran d1 find v(so$ii) at=$&ts
-    meas tran d2 find v(sob$ii) at=$&ts
-    if d1 lt -50
-      let nbad = nbad + 1
-    end
-    if d2 lt -50
-      let nbad = nbad + 1
-    end
-    let so_lo = d1 lt half
-    let sob_lo = d2 lt half
-    if so_lo = sob_lo
-      let nund = nund + 1
-    else
-      if so_lo
-        if nsob gt 0
-          let nbad = nbad + 1
-        end
-        let nso = nso + 1
-      else
-        let nsob = nsob + 1
-      end
-    end
-    let k = k + 1
-  end
-  if nsob = 0
-    let nbad = nbad + 1
-  end
-  if nso = 0
-    let nbad = nbad + 1
-  end
-  let nundt = nundt + nund
-  let offs[j] = vina + (nso + 0.5*nund - 0.5)*vstep
-  let om = offs[j]*1e3
-  echo "sa $ii: SO $&nso, SOB $&nsob, unresolved $&nund, offset $&om mV"
-  let j = j + 1
-end
-let omean = mean(offs)
-let osig = sqrt(mean((offs - omean)^2)*30/(30-1))
-let omax = vecmax(abs(offs))
-let sa_offset_mean_mv = omean*1e3
-let sa_offset_sigma_mv = osig*1e3
-let sa_offset_maxabs_mv = omax*1e3
-let vstep_mv = vstep*1e3
-echo "sa_offset_mean_mv = $&sa_offset_mean_mv"
-echo "sa_offset_sigma_mv = $&sa_offset_sigma_mv"
-echo "sa_offset_maxabs_mv = $&sa_offset_maxabs_mv"
-echo "sa_vin_step_mv = $&vstep_mv"
-echo "sa_unresolved = $&nundt"
-echo "sa_bad_decisions = $&nbad"
+set wr_singlescale
+set wr_vecnames
+wrdata sa_offset.dat v(sae_i) v(blsrc) v(blbsrc) v(vdd)
++ v(so1) v(sob1) v(so2) v(sob2) v(so3) v(sob3) v(so4) v(sob4) v(so5) v(sob5) v(so6) v(sob6)
++ v(so7) v(sob7) v(so8) v(sob8) v(so9) v(sob9) v(so10) v(sob10) v(so11) v(sob11) v(so12) v(sob12)
++ v(so13) v(sob13) v(so14) v(sob14) v(so15) v(sob15) v(so16) v(sob16) v(so17) v(sob17) v(so18) v(sob18)
++ v(so19) v(sob19) v(so20) v(sob20) v(so21) v(sob21) v(so22) v(sob22) v(so23) v(sob23) v(so24) v(sob24)
++ v(so25) v(sob25) v(so26) v(sob26) v(so27) v(sob27) v(so28) v(sob28) v(so29) v(sob29) v(so30) v(sob30)
 .endc
 .end

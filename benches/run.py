@@ -5,7 +5,10 @@ whole-macro deck at the programmed code.
     python3 benches/run.py BENCH
 
 with BENCH one of access, checkerboard, checkerboard_edges, checkerboard_code2, supply,
-standby, powerup and demo (the short write and read of `make sim`).
+demo (the short write and read of `make sim`) and trial (the cost trial of four macro
+cycles). The standby and power-up benches are plain decks, benches/standby.sp and
+benches/powerup.sp, that tools/gen_benches.py writes from this file's stimulus (macro_body,
+macro_ic, input_levels) and SPICE_OPTIONS: run `make cells` after a change to them.
 
 signoff starts it once for each corner and sample, with SIGNOFF_HEADER (models, corner,
 temperature, mismatch seed, the kit's standard cells), SIGNOFF_NETLIST (the leaf cells),
@@ -22,6 +25,7 @@ first passing code (8 if none passes), and the programmed code is min(first + 2,
 import os
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -161,13 +165,18 @@ def cell_ic(path, value):
     return [f".ic v({path}.q)={q} v({path}.qb)={qb}"]
 
 
-def deck_text(title, body, ic, saves, tstop, table, supply="vdd vdd 0 {vdd}"):
+# KLU: the whole macro's operating point takes a quarter of the time of the default solver.
+# Gear: with the default trapezoidal rule, 4 of 48 macro runs of one sign-off run stopped on
+# "timestep too small" at a register's clock node; Gear costs about 40% more time points.
+SPICE_OPTIONS = ".option klu method=gear"
+
+
+def deck_text(title, body, ic, saves, tstop, table):
     inc = [f'.include "{os.environ["SIGNOFF_HEADER"]}"',
            f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
            f'.include "{ROOT / "cells" / "katmar_array.sp"}"',
            f'.include "{ROOT / "cells" / "katmar.sp"}"']
-    # KLU: the whole macro's operating point takes a quarter of the time of the default solver
-    ctl = [".option klu", ".control",
+    ctl = [SPICE_OPTIONS, ".control",
            "set wr_singlescale", "set wr_vecnames",
            "save " + " ".join(saves),
            f"tran {PERIOD / 10:.3e} {tstop:.6e}",   # tstep sets the largest step: 1 ns
@@ -175,7 +184,7 @@ def deck_text(title, body, ic, saves, tstop, table, supply="vdd vdd 0 {vdd}"):
            "let npts = length(time)",
            'echo "tran_points = $&npts"',
            ".endc"]
-    return "\n".join([title] + inc + [supply, "vddb vddb 0 {vdd}"] + body + ic
+    return "\n".join([title] + inc + ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"] + body + ic
                      + ctl + [".end", ""])
 
 
@@ -185,11 +194,16 @@ def run_ngspice(deck, name):
     sp = work / f"{name}.sp"
     log = work / f"{name}.log"
     sp.write_text(deck)
+    start = time.monotonic()
     with open(log, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, stdout=fh,
                               stderr=subprocess.STDOUT, check=False)
+    SECONDS[name] = time.monotonic() - start
     check_log(log, proc.returncode)
     return log
+
+
+SECONDS = {}   # wall time of each deck run, by deck name: printed, never judged
 
 
 def log_value(log, name):
@@ -430,6 +444,7 @@ def macro_run(ops, start_mem, start_q, code, vdd, tag, extra_saves=()):
     tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
     res = analyse(tab, ops, start_mem, start_q, vdd, cols=list(range(COLS)), far_col=FAR_COL)
     res["points_per_cycle"] = log_value(log, "tran_points") / ncycles
+    res["seconds_per_cycle"] = SECONDS[tag] / ncycles
     return tab, res
 
 
@@ -478,6 +493,7 @@ def bench_access(vdd):
     report("rwl_skew_ps", (t_rwl - t_wl) * 1e12)
     report("wl15_sae_ns", (tr + res["timed"][0]["t_sae"] - t_wl) * 1e9)
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+    report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
 
 
 def bench_checkerboard(vdd, words, code=None):
@@ -503,6 +519,7 @@ def bench_checkerboard(vdd, words, code=None):
         raise BenchError("no read was measured")
     report("min_bl_split_mv", min(res["splits"]) * 1e3)
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+    report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
 
 
 def worst_timed(timed):
@@ -562,70 +579,7 @@ def bench_supply(vdd):
         peak = max(peak, float(idd[window].max()))
     report("peak_end_write_ma", peak * 1e3)
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
-
-
-STANDBY_CODE = 7      # the longest replica delay: the code does not act with the clock stopped
-RAMP = 200e-9         # power-up: VDD from 0 to its corner value
-PU_T0 = 400e-9        # power-up: first clock edge
-
-
-def bench_standby(vdd):
-    """Clock stopped, checkerboard held; VDD current from a transient, and the array's share
-    from a second copy of the array alone (precharge on, as in standby) on its own supply."""
-    mem = {r: checker(r) for r in range(ROWS)}
-    lv, _ = input_levels([], ndata=COLS)
-    lv = {k: [0] for k in lv}
-    body = macro_body(lv, 0, STANDBY_CODE, vdd)
-    arr_ports = (" ".join(f"abl{c}" for c in range(COLS)) + " "
-                 + " ".join(f"ablb{c}" for c in range(COLS)) + " "
-                 + " ".join(f"awl{r}" for r in range(ROWS)) + " apre_b vdda 0")
-    body += ["vdda vdda 0 {vdd}", f"xarr {arr_ports} katmar_array", "vapre apre_b 0 0"]
-    body += [f"vawl{r} awl{r} 0 0" for r in range(ROWS)]
-    ic = macro_ic(mem, None)
-    for r in range(ROWS):
-        for c in range(COLS):
-            ic += cell_ic(f"xarr.xc{r}_{c}", (mem[r] >> c) & 1)
-    saves = ["i(vdd)", "i(vdda)", "v(clk)"]
-    tstop = 40e-9
-    deck = deck_text("Katmar standby: clock stopped, checkerboard held", body, ic, saves, tstop,
-                     "standby.txt")
-    run_ngspice(deck, "standby")
-    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "standby.txt", saves)
-    t = tab["time"]
-    idd = average_current(t, -tab["i(vdd)"], 20e-9, tstop)
-    iarr = average_current(t, -tab["i(vdda)"], 20e-9, tstop)
-    report("idd_ua", idd * 1e6)
-    report("array_ua", iarr * 1e6)
-    report("periphery_ua", (idd - iarr) * 1e6)
-
-
-def bench_powerup(vdd):
-    """VDD ramps with CLK low; no wordline, WPULSE or SAE may stay high; then one write and
-    one read must be right. No start state is set: the macro wakes where it falls."""
-    ops = [Op("w", 5, PATTERN), Op("r", 5)]
-    lv, ncycles = input_levels(ops)
-    body = macro_body(lv, ncycles, STANDBY_CODE, vdd, t0=PU_T0)
-    saves = macro_saves()
-    tstop = PU_T0 + ncycles * PERIOD
-    deck = deck_text("Katmar power-up: VDD ramp with the clock low, then a write and a read",
-                     body, [], saves, tstop, "powerup.txt",
-                     supply=f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})")
-    log = run_ngspice(deck, "powerup")
-    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "powerup.txt", saves)
-    t = tab["time"]
-    stuck = 0
-    quiet = (RAMP + 20e-9, PU_T0 - PERIOD / 2 - 1e-9)
-    for name in [f"v(xmac.wl{r})" for r in range(ROWS)] + ["v(xmac.wpulse)", "v(xmac.sae)"]:
-        if wave.high_spans(t, tab[name], vdd / 2, *quiet):
-            stuck += 1
-            print(f"# {name} is high after the supply ramp with the clock low")
-    res = analyse(tab, ops, {5: 0}, None, vdd, cols=list(range(COLS)), far_col=FAR_COL,
-                  t0=PU_T0)
-    for line in res["wrong"]:
-        print(f"# {line}")
-    report("stuck_high", stuck, "{:d}")
-    report("errors", stuck + res["bit_errors"] + res["wl_errors"], "{:d}")
-    report("tran_points", log_value(log, "tran_points"), "{:.0f}")
+    report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
 
 
 def bench_demo(vdd):
@@ -648,10 +602,22 @@ def bench_demo(vdd):
     report("bit_errors", res["bit_errors"], "{:d}")
 
 
+def bench_trial(vdd):
+    """The cost trial before the checkerboard (architecture, "Budgets"): four cycles of the
+    whole macro at a fixed code 2, with no procedure: write words 0 and 15, read them back.
+    Prints time points and wall seconds a cycle (budget: 100 points and 25 s)."""
+    mem = {r: checker(r) for r in range(ROWS)}
+    ops = [Op("w", 0, PATTERN), Op("w", FAR_ROW, PATTERN ^ 0xFFFF), Op("r", 0), Op("r", FAR_ROW)]
+    tab, res = macro_run(ops, mem, 0, 2, vdd, "trial")
+    fail_on_errors(res)
+    report("cycles", len(ops) + 1, "{:d}")
+    report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
+    report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
+
+
 BENCHES = {
     "demo": bench_demo,
-    "standby": bench_standby,
-    "powerup": bench_powerup,
+    "trial": bench_trial,
     "access": bench_access,
     "checkerboard": lambda vdd: bench_checkerboard(vdd, list(range(ROWS))),
     "checkerboard_edges": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW]),

@@ -36,14 +36,17 @@ XMIP  MB VDD VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XT3N  MB CLKI S VSS sg13_lv_nmos w=0.60u l=0.13u
 XT3P  MB CLKB S VDD sg13_lv_pmos w=0.60u l=0.13u
 * slave node set high while CLK is low (minimum width: it lets go as CLKI rises, as TG3's NMOS
-* opens, and only slows the copy a little, the safe side)
+* opens, and only slows the copy a little, the safe side). S is driven in both phases (TG3 while
+* CLK is high, this PMOS while it is low), so the copy needs no feedback: TG4 below is held off
+* and stays only as S's junction load. A live TG4 fought this PMOS while CLK was low, and at
+* fs_hot, -40 C, with mismatch the NMOS side won (S stuck at 0.4 V, no cycle after the first).
 XSRP  S CLKI VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XSIN  SB S VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XSIP  SB S VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSFN  SF SB VSS VSS sg13_lv_nmos w=0.15u l=0.26u
 XSFP  SF SB VDD VDD sg13_lv_pmos w=0.15u l=0.26u
-XT4N  SF CLKB S VSS sg13_lv_nmos w=0.15u l=0.13u
-XT4P  SF CLKI S VDD sg13_lv_pmos w=0.15u l=0.13u
+XT4N  SF VSS S VSS sg13_lv_nmos w=0.15u l=0.13u
+XT4P  SF VDD S VDD sg13_lv_pmos w=0.15u l=0.13u
 XQN   DQ SB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XQP   DQ SB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * DQ load as an address Q: two NAND3 literal inputs and the complement inverter (4.2 + 1.5 um of

@@ -42,6 +42,9 @@ now shows it. Figures name the run that made them.
 
    *Now.* The replica-plus-control bench ``blk_replica`` steps all eight codes in one run at
    every corner and prints the RWL-to-RDONE delay per code and the smallest and largest step as
-   a share of the mean step; the project's row ``trim_steps`` fails unless every step lies
-   between half and one and a half times the mean (a dead bit gives a step of about zero or a
-   negative one).
+   a share of the mean step; the project's rows ``trim_step_low`` and ``trim_step_high`` fail
+   unless every step lies between half and one and a half times the mean (with equal unit steps
+   otherwise, a dead TRIM2 switch gives the step from code 3 to 4 a share of -7, a dead TRIM0
+   a share of 0 at every other step, a dead TRIM1 a share of -1.4 from code 1 to 2; each also
+   gives a largest share of 2.3 or more). At every corner the shares lie between 0.92 and 1.05
+   (first sign-off run of this configuration, schematic).

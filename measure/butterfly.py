@@ -31,6 +31,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.post import emit
+
 
 class ButterflyError(Exception):
     """The curves do not give a noise margin."""
@@ -168,15 +170,14 @@ def main(argv=None):
         print("usage: python3 -m measure.butterfly FOLDER PREFIX [NAME]", file=sys.stderr)
         return 2
     name = argv[2] if len(argv) == 3 else "snm"
-    try:
-        result = from_files(argv[0], argv[1])
-    except ButterflyError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"{name}_mv = {result['snm'] * 1e3:.3f}")
-    print(f"lobe_l_mv = {result['lobe_l'] * 1e3:.3f}")
-    print(f"lobe_r_mv = {result['lobe_r'] * 1e3:.3f}")
-    return 0
+
+    def figures(folder, prefix):
+        result = from_files(folder, prefix)
+        return [(f"{name}_mv", f"{result['snm'] * 1e3:.3f}"),
+                ("lobe_l_mv", f"{result['lobe_l'] * 1e3:.3f}"),
+                ("lobe_r_mv", f"{result['lobe_r'] * 1e3:.3f}")]
+
+    return emit(figures, ButterflyError, argv[0], argv[1])
 
 
 if __name__ == "__main__":

@@ -33,3 +33,46 @@ each block's list. Figures name the bench and corner that showed them (schematic
   checked for less than -50.
 - **Bench counts were silently wrong.** Cause: `<` in a `let` line of .control is taken as input
   redirection. Fix: every comparison uses lt, gt and le.
+
+## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
+
+- **RBL delay depended on the cycles before.** Cause: with its switch off, an unused trim cap's
+  bottom plate floated; RBL's fall pulled it below VSS, turned its switch on and added load by an
+  amount set by the charge left from earlier cycles. Fix: while TRIMb is low a second NMOS ties
+  that cap's bottom plate to RBL, so an unused cap holds no charge to move.
+- **RDONE to SAE too slow.** Cause: SAE came from a NAND3 with RDONE in the middle of the stack.
+  Fix: SAE = NAND2(RDONE, RDEN) with RDONE on top (it comes last), RDEN = ~WE & PRE_B formed
+  long before, and a driver sized for the ~115 fF of 16 SAs and wire.
+- **CLK to WLEN too long.** Cause: WLEN was a separate gate chain driving eight predecoder NAND3
+  inputs behind the cycle latch. Fix: WLEN (and RWL) are NAND2 of the latch's own inputs
+  (START_N, ACTB), so they rise one gate after START_N falls.
+- **CLK to WLEN read from the wrong edge.** Cause: the bench's measure took the first CLK crossing
+  of the run, not the timed cycle's. Fix: every measure has a `td` inside its own cycle.
+- **PRE_B rose after WLEN.** Cause: the precharge-off edge had a weaker pull-up into its ~45 fF
+  than WLEN's into ~28 fF. Fix: a wider PRE_B pull-up from an earlier copy of START_N, so PRE_B
+  rises first (pre_b_lead_ps, blk_replica: 10.9 ps at tt, schematic).
+
+- **No cycle after the first at fs_hot, -40 C, both mismatch samples** (access bench, first
+  sign-off run). Symptom: the column bench's read after a write never opened a wordline. Cause:
+  in the control's copy of the register path, a 0.15u PMOS set the slave node S high while CLK
+  was low against the live slave feedback (0.15u NMOS through a 0.15u gate); with fast NMOS,
+  slow PMOS and cold, the NMOS side won, S stayed at 0.4 V, DQN stayed high and the DONE latch
+  never cleared. Fix: S is driven in both phases (TG3 while CLK is high, the PMOS while it is
+  low), so the copy's feedback gate is held off and stays only as S's junction load. The copy
+  got a little faster: the address-to-WLEN margin at tt went from 97.9 to 94.4 ps (blk_decoder,
+  schematic).
+
+## Integration (katmar, benches/run.py)
+
+- **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
+  Fix: the runner's decks use `tran 1n` with the time step left to the truncation-error control:
+  79 points a cycle at tt (access bench).
+- **Whole-macro operating point took minutes.** Cause: the sparse solver and dynamic gmin
+  stepping on ~4000 devices. Fix: `.option klu` (about 3.7 times faster) and `.ic` on every
+  latch: the array cells, the dout latches, the registers and the cycle latch.
+- **"Timestep too small" in 4 of 48 macro runs** (first sign-off run: access at tt and ss_cold,
+  -40 C, with mismatch; powerup at tt), always at a register's clock or slave node or at CLK. Cause: not isolated
+  further than the integration rule (the trapezoidal rule's damping factor xmu = 0.45 did not
+  help; Gear removed the stop in the tt run, retried alone and again in the access bench). Fix: Gear integration in
+  every runner deck (`.option method=gear`): the failing runs pass; time points a cycle went from
+  about 80 to 105-112, over the 100-point budget (signoff/pending).
