@@ -19,6 +19,9 @@ now shows it. Figures name the run that made them.
    supply benches; the project's rows ``checkerboard_wordlines`` (tt) and
    ``edges_wordlines`` (every corner) hold it at 0. The count is tested in
    tests/test_runner.py on records with an extra wordline and with a wordline in a no-op cycle.
+   In the sign-off run of 2026-12-25 06:18 UTC (schematic) every cycle opened its own row and
+   no other: the whole-array checkerboard at tt and the edge checkerboards at every corner, two
+   mismatch samples each. A decoder with A2 wired to A3 was not simulated.
 
 2. A shipped part has one code for all conditions
    ----------------------------------------------
@@ -30,7 +33,9 @@ now shows it. Figures name the run that made them.
 
    *Now.* The bench ``checkerboard_code2`` writes and reads a checkerboard and its inverse in
    words 0 and 15 at fixed code 2 (the lowest code the tester can program) at every corner and
-   both temperature ends; the project's row ``function_code2`` fails on any wrong bit.
+   both temperature ends; the project's row ``function_code2`` fails on any wrong bit. In the
+   sign-off run of 2026-12-25 06:18 UTC (schematic, nominal devices) all ten runs read every bit
+   right at code 2; the smallest bit-line split was 315.5 mV, at sf_cold and 125 C.
 
 3. Most trim codes never run on transistors: a dead trim bit passes every row
    ---------------------------------------------------------------------------
@@ -47,4 +52,4 @@ now shows it. Figures name the run that made them.
    otherwise, a dead TRIM2 switch gives the step from code 3 to 4 a share of -7, a dead TRIM0
    a share of 0 at every other step, a dead TRIM1 a share of -1.4 from code 1 to 2; each also
    gives a largest share of 2.3 or more). At every corner the shares lie between 0.92 and 1.05
-   (first sign-off run of this configuration, schematic).
+   (sign-off run of 2026-12-25 06:18 UTC, schematic).
