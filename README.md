@@ -74,6 +74,11 @@ sample (250 each). The whole run B: 28.5 minutes wall, 207 CPU-minutes. The cost
 the checkerboard (`trial` bench, tt, 4 operations and a closing no-op): 106 points and 25.2 s a
 cycle.
 
+`.ci/run` on a clean clone (2026-12-25, started 07:00 UTC, empty HOME): 80 unit tests passed,
+then the same sign-off verdict and the same figures as run B (standby printed to more digits:
+7.94023 uA), 28.4 minutes wall, 205 CPU-minutes; standby and powerup ran there as plain decks,
+162 s and 69-88 s.
+
 ## Set-up and use
 
 On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
