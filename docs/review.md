@@ -14,9 +14,9 @@ model: the model is not built yet.
 | DR-3 | precharge fought the write drivers at the end of a write | blk_replica prints `wl_off_pre_b_ps` (WL15 fall to PRE_B fall) and `wgate_off_pre_b_ps` (write driver's pull-down gate fall to PRE_B fall) for a write at code 0; the supply bench prints `peak_end_write_ma` (largest VDD current from WL fall to 1 ns after PRE_B fell, each write); the access bench reads word 15 right after writing the opposite data into it, every bit checked | met: WL15 falls 284-418 ps and the write driver's gate 276-392 ps before PRE_B falls, at every corner (run B, blk_replica); supply peak at the end of a write 1.443 mA at tt (run B); the read after the opposite write had 0 wrong bits in all 20 access runs (run B) |
 | DR-4 | one-direction butterfly misread the hysteretic half-cell | snm bench sweeps each half-cell up and down and builds each lobe from its stored state's branches (measure/butterfly.py); tests/test_butterfly.py: a plain inverter pair whose four sweeps agree, curves with a known hysteresis and a known SNM, a swapped sweep, missing and garbled files | met: read_snm worst 208.4 mV at fs_hot (mean - 3 sigma of 50 samples, run B); the butterfly tests pass (`make unit`); with the feedback NMOS gates tied to VSS the snm bench gives 99 mV at fs_hot, nominal (a design run of the snm bench, in the design notes), so the bench sees the Schmitt feedback |
 | DR-5 | model leaves out t_det and takes V/2 as the trip | comes with the model (not built yet; signoff/pending) | not built yet |
-| DR-6 | code chosen on one draw, judged on another | benches/run.py: the procedure on the replica-and-one-column bench, then the macro at the programmed code with every read bit checked; `.ic` on every latch; each code a fresh deck; fails on an ngspice error, the transient fallback, a failed measure or a missing figure; tests/test_runner.py (garbled and missing tables and logs, a wrong bit, a wordline check) | met: first passing code 0 in all 20 access runs, programmed code 2; 0 wrong bits and 0 wrong-wordline cycles at the programmed code in every macro run of run B; the runner's tests pass (`make unit`) |
+| DR-6 | code chosen on one draw, judged on another | benches/run.py: the procedure on the replica-and-one-column bench, then the macro at the programmed code with every read bit checked; `.ic` on every latch; each code a fresh deck; fails on an ngspice error, the transient fallback, a failed measure or a missing figure; tests/test_wave.py (garbled and missing tables; ngspice logs with a stopped transient, the transient fallback, an error, an empty or missing log, a non-zero exit) and tests/test_runner.py (a wrong bit, an extra wordline, a wordline in a no-op cycle, a timed read that does not toggle, a missing Q edge) | met: first passing code 0 in all 20 access runs, programmed code 2; 0 wrong bits and 0 wrong-wordline cycles at the programmed code in every macro run of run B; the runner's tests pass (`make unit`) |
 | DR-7 | access bench timed the wrong event | access bench: data preset by `.ic` (pattern in word 15, its inverse in word 0); read word 0, read word 15 (timed), write the inverse into word 15, read it (timed); access = slower, split = smaller, far column; every Q bit checked; the timed read fails unless Q15 toggles | met: access time 0.668-1.713 ns, the slower of the two timed reads, far column (run B) |
 | DR-8 | self-test never ends when no code passes | comes with the self-test controller (not built yet; signoff/pending) | not built yet |
 | DR-9 | checkerboard overran one run's allowance | a 4-cycle trial at tt first (`trial` bench), then the checkerboard bench with minutes = 60; run times below | trial (tt): 106 points and 25.2 s a cycle, over the 100-point budget and at the 25 s one (Gear integration; pending); checkerboard at tt: 1116 s wall in run B, 115 points and 16.9 s a cycle, inside its 60 minutes |
 | DR-10 | planted faults rerun long rows | comes with the planted faults (not built yet; signoff/pending) | not built yet |
-| DR-11 | CLK to WLEN shorter than a register's clock-to-Q | access bench prints `clk_wlen_ns` and `clk_wl15_ns`; blk_decoder prints `addr_wlen_min_ps` (WLEN rise after the last address literal settled) and checks that each address opens only its row; the checkerboard writes each word right after a read of another, and its wordline check (project rows checkerboard_wordlines, edges_wordlines) counts any cycle that opens a row other than the addressed one | CLK to WLEN 0.247-0.623 ns, over its 0.55 ns budget at ss_cold (pending); CLK to WL15 0.373-0.924 ns, inside 0.95 ns (run B, access); address settled 94.4 ps (tt) and 139.8 ps (ss_cold) before WLEN rises, each address opens only its row (blk_decoder, nominal, after the control fix of 2026-12-25); 0 wrong-wordline cycles in the checkerboard at tt and in every edges run (run B) |
+| DR-11 | CLK to WLEN shorter than a register's clock-to-Q | access bench prints `clk_wlen_ns` and `clk_wl15_ns`; blk_decoder prints `addr_wlen_min_ps` (WLEN rise after the last address literal settled) and checks that each address opens only its row; the checkerboard writes word 0 right after a read of word 15 (where the inverse pattern starts), and its wordline check (project rows checkerboard_wordlines, edges_wordlines) counts any cycle that opens a row other than the addressed one | CLK to WLEN 0.247-0.623 ns, over its 0.55 ns budget at ss_cold (pending); CLK to WL15 0.373-0.924 ns, inside 0.95 ns (run B, access); address settled 94.4 ps (tt) and 139.8 ps (ss_cold) before WLEN rises, each address opens only its row (blk_decoder, nominal, after the control fix of 2026-12-25); 0 wrong-wordline cycles in the checkerboard at tt and in every edges run (run B) |
