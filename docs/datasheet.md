@@ -58,7 +58,7 @@ its limit and the corner of its worst value.
 | supply current, 100 MHz, alternating read and write | 0.241 mA | | tt only |
 | standby current, clock stopped | | 7.94 uA | ff_hot (1.32 V, 125 C) |
 
-Trim: the bit-line split rises 18-32 mV a code (blk_replica, nominal devices, run B;
+Trim: the bit-line split rises 17-32 mV a code (17-19 at ff_hot, 27-32 at ss_cold) (blk_replica, nominal devices, run B;
 dv_code.png), from 299-375 mV at code 0; every part simulated passed at code 0. The split at
 the programmed code is about three times the plan's sizing target of 120 mV, so the replica
 delay holds spare margin that a later step can trade for access time.

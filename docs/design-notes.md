@@ -43,17 +43,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **RDONE to SAE too slow.** Cause: SAE came from a NAND3 with RDONE in the middle of the stack.
   Fix: SAE = NAND2(RDONE, RDEN) with RDONE on top (it comes last), RDEN = ~WE & PRE_B formed
   long before, and a driver sized for the ~115 fF of 16 SAs and wire.
-- **CLK to WLEN too long.** Cause: WLEN was a separate gate chain driving eight predecoder NAND3
-  inputs behind the cycle latch. Fix: WLEN (and RWL) are NAND2 of the latch's own inputs
+- **CLK to WLEN too long.** Cause: WLEN came from gates of its own behind the cycle latch, into
+  the eight predecoder NAND3 inputs. Fix: WLEN (and RWL) are NAND2 of the latch's own inputs
   (START_N, ACTB), so they rise one gate after START_N falls.
-- **CLK to WLEN read from the wrong edge.** Cause: the bench's measure took the first CLK crossing
-  of the run, not the timed cycle's. Fix: every measure has a `td` inside its own cycle.
+- **CLK to WLEN read from the wrong edge.** Cause: the measure's window did not start inside
+  the timed cycle. Fix: every measure of the block benches starts (`td`) inside its own cycle.
 - **PRE_B rose after WLEN.** Cause: the precharge-off edge had a weaker pull-up into its ~45 fF
   than WLEN's into ~28 fF. Fix: a wider PRE_B pull-up from an earlier copy of START_N, so PRE_B
   rises first (pre_b_lead_ps, blk_replica: 10.9 ps at tt, schematic).
-
-- **No cycle after the first at fs_hot, -40 C, both mismatch samples** (access bench, first
-  sign-off run). Symptom: the column bench's read after a write never opened a wordline. Cause:
+- **No cycle after the first at fs_hot, -40 C, both mismatch samples** (access bench, sign-off
+  run of 2026-12-25 05:35 UTC). Symptom: the column bench's read after a write never opened a wordline. Cause:
   in the control's copy of the register path, a 0.15u PMOS set the slave node S high while CLK
   was low against the live slave feedback (0.15u NMOS through a 0.15u gate); with fast NMOS,
   slow PMOS and cold, the NMOS side won, S stayed at 0.4 V, DQN stayed high and the DONE latch
@@ -70,9 +69,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **Whole-macro operating point took minutes.** Cause: the sparse solver and dynamic gmin
   stepping on ~4000 devices. Fix: `.option klu` (about 3.7 times faster) and `.ic` on every
   latch: the array cells, the dout latches, the registers and the cycle latch.
-- **"Timestep too small" in 4 of 48 macro runs** (first sign-off run: access at tt and ss_cold,
+- **"Timestep too small" in 4 of 48 macro runs** (sign-off run of 2026-12-25 05:35 UTC: access at tt and ss_cold,
   -40 C, with mismatch; powerup at tt), always at a register's clock or slave node or at CLK. Cause: not isolated
   further than the integration rule (the trapezoidal rule's damping factor xmu = 0.45 did not
   help; Gear removed the stop in the tt run, retried alone and again in the access bench). Fix: Gear integration in
-  every runner deck (`.option method=gear`): the failing runs pass; time points a cycle went from
+  every runner deck (`.option method=gear`): in the sign-off run of 06:18 UTC every macro run completed; time points a cycle went from
   about 80 to 105-112, over the 100-point budget (signoff/pending).

@@ -10,7 +10,7 @@ model: the model is not built yet.
 | id | finding (short) | test or run that covers it | result now |
 |---|---|---|---|
 | DR-1 | replica WL rose before the far WL | access bench prints `rwl_skew_ps` (replica WL at its far tap minus WL15, 50% points, in the timed read); the project's row replica_skew holds it within 20 ps at every corner, both temperature ends, 2 samples; blk_replica prints it too | met: -4.92 to +1.53 ps over 20 access runs, worst ss_cold, -40 C, sample 2 (run B); blk_replica -0.07 to +0.80 ps at the five corners, nominal (run B) |
-| DR-2 | dV at the programmed code under 100 mV at 1.08 V | bitline_differential at every corner and temperature end (access bench); blk_replica prints `dv_codeC_mv` for all eight codes at every corner (run by the trim_step rows); plot docs/dv_code.png | met: bitline_differential worst 297.4 mV at sf_cold, 125 C, sample 2 (run B); dV against code, far cell, nominal: code 0 299-375 mV, code 2 343-423 mV, code 7 455-542 mV, 18-32 mV a code, lowest at sf_cold (run B, blk_replica) |
+| DR-2 | dV at the programmed code under 100 mV at 1.08 V | bitline_differential at every corner and temperature end (access bench); blk_replica prints `dv_codeC_mv` for all eight codes at every corner (run by the trim_step rows); plot docs/dv_code.png | met: bitline_differential worst 297.4 mV at sf_cold, 125 C, sample 2 (run B); dV against code, far cell, nominal: code 0 299-375 mV, code 2 343-423 mV, code 7 455-542 mV, the smallest split at sf_cold; 17-32 mV a code, 17-19 at ff_hot and 27-32 at ss_cold (run B, blk_replica) |
 | DR-3 | precharge fought the write drivers at the end of a write | blk_replica prints `wl_off_pre_b_ps` (WL15 fall to PRE_B fall) and `wgate_off_pre_b_ps` (write driver's pull-down gate fall to PRE_B fall) for a write at code 0; the supply bench prints `peak_end_write_ma` (largest VDD current from WL fall to 1 ns after PRE_B fell, each write); the access bench reads word 15 right after writing the opposite data into it, every bit checked | met: WL15 falls 284-418 ps and the write driver's gate 276-392 ps before PRE_B falls, at every corner (run B, blk_replica); supply peak at the end of a write 1.443 mA at tt (run B); the read after the opposite write had 0 wrong bits in all 20 access runs (run B) |
 | DR-4 | one-direction butterfly misread the hysteretic half-cell | snm bench sweeps each half-cell up and down and builds each lobe from its stored state's branches (measure/butterfly.py); tests/test_butterfly.py: a plain inverter pair whose four sweeps agree, curves with a known hysteresis and a known SNM, a swapped sweep, missing and garbled files | met: read_snm worst 208.4 mV at fs_hot (mean - 3 sigma of 50 samples, run B); the butterfly tests pass (`make unit`); with the feedback NMOS gates tied to VSS the snm bench gives 99 mV at fs_hot, nominal (a design run of the snm bench, in the design notes), so the bench sees the Schmitt feedback |
 | DR-5 | model leaves out t_det and takes V/2 as the trip | comes with the model (not built yet; signoff/pending) | not built yet |
