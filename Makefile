@@ -3,29 +3,29 @@
 #   make test   what CI runs: the unit tests, then signoff on every configuration
 #   make plots  redraws docs/*.png from the last `make test` run (needs matplotlib)
 
-PYTHON ?= python3
-CONFIGS := signoff/katmar.toml
+PYTHON ?= build/venv/bin/python
+CONFIGS := signoff/katmar_array.toml signoff/katmar.toml
 
-.PHONY: all cells sim test unit signoff plots clean
+.PHONY: all cells sim test unit signoff plots clean crossings venv layout rules
 
 all: cells
 
-cells: cells/katmar_array.sp cells/katmar.sp benches/standby.sp benches/powerup.sp
+cells: cells/katmar_array.sp cells/katmar.sp benches/blk_decoder.sp
 
 cells/katmar_array.sp cells/katmar.sp: tools/gen_cells.py
 	$(PYTHON) tools/gen_cells.py
 
-benches/standby.sp benches/powerup.sp: tools/gen_benches.py benches/run.py
+benches/blk_decoder.sp: tools/gen_benches.py
 	$(PYTHON) tools/gen_benches.py
 
-sim: cells
+sim: cells layout
 	signoff sim signoff/katmar.toml demo --corner tt
 	@grep -h '^\(wrote\|read \)' build/signoff/katmar.sim.demo/spec/demo/tt/command.log
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout rules
 	@mkdir -p build
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -38,8 +38,50 @@ test: cells unit
 	@mkdir -p build
 	$(MAKE) signoff
 
+# Corner crossings, outside CI: each block's shortest bench once at each crossing of
+# signoff/katmar_crossings.toml, three runs at a time, one core each. Tables and logs go to
+# build/crossings/ (one BENCH.CORNER.md and .log each, and status); any failed run or missed
+# row fails the target after all have run. access takes --samples 2, the fewest that draw
+# mismatch, and --at temp, as its rows would add the other end of the temperature range.
+crossings: cells
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for c in ss_hot_lv:125 ff_hot_lv:125 ss_bcs:-40 ff_wcs:125; do \
+	  echo "access $${c%%:*} --samples 2 --at temp=$${c##*:}"; done > build/crossings/jobs
+	@for b in blk_replica powerup; do for c in ss_hot_lv ff_hot_lv ss_bcs ff_wcs; do \
+	  echo "$$b $$c"; done; done >> build/crossings/jobs
+	@for b in snm write_margin; do for c in ss_hot_lv ff_hot_lv ss_bcs ff_wcs; do \
+	  echo "$$b $$c --samples 50"; done; done >> build/crossings/jobs
+	@xargs -P 3 -L 1 sh -c '\
+	  b=$$0; c=$$1; shift; out=build/signoff/katmar_crossings.sim.$$b.$$c; log=build/crossings/$$b.$$c.log; \
+	  cmd="signoff sim signoff/katmar_crossings.toml $$b --corner $$c $$* -j 1 --out $$out"; \
+	  echo "$$cmd" > $$log; echo "started $$(date -u "+%Y-%m-%d %H:%M:%S") UTC" >> $$log; \
+	  /usr/bin/time -f "cpu %U s user, %S s system; wall %e s" $$cmd >> $$log 2>&1; rc=$$?; \
+	  echo "ended $$(date -u "+%Y-%m-%d %H:%M:%S") UTC, exit $$rc" >> $$log; \
+	  cp $$out/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
+	  echo "$$b $$c exit $$rc" >> build/crossings/status; \
+	  echo "$$b $$c: exit $$rc"; exit $$rc' < build/crossings/jobs; \
+	rc=$$?; sort build/crossings/status; \
+	test $$(grep -c "exit 0$$" build/crossings/status) -eq $$(wc -l < build/crossings/jobs) && test $$rc -eq 0
+
+# the distribution's python3 refuses pip (PEP 668): a virtual environment
+venv: build/venv/bin/python
+
+build/venv/bin/python: requirements.txt
+	/usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# the drawn core: build/gds/katmar_{bitcell,precharge,array}.gds
+layout:
+	$(PYTHON) layout/katmar_array.py build/gds
+
+# the project's own LU.b and wide-line spacing figures on the array's GDS
+rules: layout
+	$(PYTHON) -m measure.layout_rules build/gds/katmar_array.gds katmar_array
+
 plots:
 	$(PYTHON) tools/plots.py build/signoff/katmar
+	$(PYTHON) layout/katmar_array.py build/gds docs/layout.png
 
 clean:
 	rm -rf build

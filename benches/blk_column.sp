@@ -1,36 +1,20 @@
-* blk_column: one column of Katmar (16 bit cells, precharge, write driver, SA, dout)
-*
-* One BL/BLB pair with 16 katmar_bitcell, the 6 fF bitline wire estimate split along it,
-* katmar_precharge, katmar_wdrv, katmar_sa and katmar_dout; Q drives sg13g2_inv_1 plus 10 fF.
-* Controls come from PWL sources (100 ps edges) through kit buffers. Start state (.ic):
-* rows 1..14 hold Q = 0, row 0 holds Q = 1, row 15 holds Q = 0, dout holds Q = 0.
-* Five 3 ns cycles (cycle k starts at 3k ns; PRE_B rises at +0.1, WL rises at +0.3):
-*   C0 write 1 to row 15 | C1 read row 15 (expect 1) | C2 write 0 to row 15 |
-*   C3 read row 15 (expect 0) | C4 read row 0 (expect 1)
-* Writes: WPULSE with WL from +0.3 to +1.3, PRE_B falls at +1.5 (after WL and WPULSE).
-* Reads: the SAE source rises wlsw = 0.25 ns after the WL source (a fixed WL-to-SAE delay,
-* short, so that the split at SAE at ss_cold is 100-150 mV, near what the SA must resolve); WL
-* falls 0.35 ns after the WL source rises, PRE_B at +0.85 ns, SAE falls at +2.2 ns.
-* Figures: t_write_ps (WL 50% to the cell's Q = QB crossing, worst write), dv_sae_mv
-* (|BL - BLB| at SAE 50%, smallest read), wl_sae_ps (WL 50% to SAE 50%), sae_q_ps (SAE 50%
-* to Q 50%, slowest read), restore_ns (PRE_B 50% fall to the low bitline at 98% of VDD,
-* slower write), errors (Q sampled at the end of each of the five cycles against 0 1 1 0 1,
-* plus one for each measure that failed).
+* blk_column: one column
 
 .param wlsw = 0.25n
 
 VDD  VDD 0 {vdd}
 VSS  VSS 0 0
 
-* ---- stimulus: PWL sources into kit buffers ----------------------------------------
-* PRE_B: low (precharge on) between cycles
+* stimulus: PWL into kit buffers
+* W1 R W0 R (row 15), R row 0
+* PRE_B: low between cycles
 VPRE pre_i 0 PWL(0 0
 + 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0
 + 3.1n 0 3.2n {vdd} 3.85n {vdd} 3.95n 0
 + 6.1n 0 6.2n {vdd} 7.5n {vdd} 7.6n 0
 + 9.1n 0 9.2n {vdd} 9.85n {vdd} 9.95n 0
 + 12.1n 0 12.2n {vdd} 12.85n {vdd} 12.95n 0)
-* WL15: C0, C1, C2, C3
+* WL15: C0 to C3
 VWL15 wl15_i 0 PWL(0 0
 + 0.3n 0 0.4n {vdd} 1.3n {vdd} 1.4n 0
 + 3.3n 0 3.4n {vdd} 3.65n {vdd} 3.75n 0
@@ -38,16 +22,16 @@ VWL15 wl15_i 0 PWL(0 0
 + 9.3n 0 9.4n {vdd} 9.65n {vdd} 9.75n 0)
 * WL0: C4
 VWL0 wl0_i 0 PWL(0 0 12.3n 0 12.4n {vdd} 12.65n {vdd} 12.75n 0)
-* WPULSE: C0 and C2
+* WPULSE: C0, C2
 VWP wp_i 0 PWL(0 0
 + 0.3n 0 0.4n {vdd} 1.3n {vdd} 1.4n 0
 + 6.3n 0 6.4n {vdd} 7.3n {vdd} 7.4n 0)
-* SAE: C1, C3, C4, rising wlsw after the WL source
+* SAE: wlsw after WL
 VSAE sae_i 0 PWL(0 0
 + {3.3n+wlsw} 0 {3.4n+wlsw} {vdd} 5.2n {vdd} 5.3n 0
 + {9.3n+wlsw} 0 {9.4n+wlsw} {vdd} 11.2n {vdd} 11.3n 0
 + {12.3n+wlsw} 0 {12.4n+wlsw} {vdd} 14.2n {vdd} 14.3n 0)
-* D: 1 for C0, 0 from C2 on
+* D: 1, then 0
 VD d_i 0 PWL(0 {vdd} 6.0n {vdd} 6.1n 0)
 
 XBPRE pre_b pre_i VDD VSS sg13g2_buf_4
@@ -57,20 +41,20 @@ XBWP wpulse wp_i VDD VSS sg13g2_buf_2
 XBSAE sae sae_i VDD VSS sg13g2_buf_2
 XBD d d_i VDD VSS sg13g2_buf_1
 
-* wordline loads: 8 fF of wire plus the 30 access gates of the other 15 columns (~0.8 fF each)
-XCWL15 wl15 VSS cparasitic c=32f
-XCWL0  wl0  VSS cparasitic c=32f
+* WL: wire (extracted 21.8 fF), 30 gates
+XCWL15 wl15 VSS cparasitic c=46f
+XCWL0  wl0  VSS cparasitic c=46f
 
-* ---- the column -------------------------------------------------------------------
-* the 6 fF bitline wire estimate, in four pieces along the line (rows 0, 5, 10, 15)
-XCBL0  bl  VSS cparasitic c=1.5f
-XCBL1  bl  VSS cparasitic c=1.5f
-XCBL2  bl  VSS cparasitic c=1.5f
-XCBL3  bl  VSS cparasitic c=1.5f
-XCBB0  blb VSS cparasitic c=1.5f
-XCBB1  blb VSS cparasitic c=1.5f
-XCBB2  blb VSS cparasitic c=1.5f
-XCBB3  blb VSS cparasitic c=1.5f
+* the column
+* bitline wire, four pieces: extracted 6.74 fF
+XCBL0  bl  VSS cparasitic c=1.7f
+XCBL1  bl  VSS cparasitic c=1.7f
+XCBL2  bl  VSS cparasitic c=1.7f
+XCBL3  bl  VSS cparasitic c=1.7f
+XCBB0  blb VSS cparasitic c=1.7f
+XCBB1  blb VSS cparasitic c=1.7f
+XCBB2  blb VSS cparasitic c=1.7f
+XCBB3  blb VSS cparasitic c=1.7f
 
 XC0  bl blb wl0  VDD VSS katmar_bitcell
 XC1  bl blb VSS  VDD VSS katmar_bitcell
@@ -94,11 +78,11 @@ XWD  d wpulse bl blb VDD VSS katmar_wdrv
 XSA  bl blb sae so sob VDD VSS katmar_sa
 XDO  so sob sae q VDD VSS katmar_dout
 
-* Q load: a kit std-cell input plus 10 fF of wire
+* Q load
 XQL  qn q VDD VSS sg13g2_inv_1
 XCQ  q VSS cparasitic c=10f
 
-* ---- start state -------------------------------------------------------------------
+* start state
 .ic v(xc0.q)={vdd} v(xc0.qb)=0
 .ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)=0 v(xc3.qb)={vdd}
 .ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd}
@@ -121,7 +105,7 @@ let dq15 = v(xc15.q) - v(xc15.qb)
 let dbl = v(bl) - v(blb)
 let nerr = 0
 
-* ---- write times: WL15 50% rise to the Q = QB crossing --------------------------------
+* write times
 let tw0 = -99
 let tw2 = -99
 meas tran tw0 trig v(wl15) val=$&half rise=1 targ dq15 val=0 rise=1
@@ -137,7 +121,7 @@ if tw2 gt t_write
   let t_write = tw2
 end
 
-* ---- reads: split at SAE, WL to SAE, SAE to Q -----------------------------------------
+* reads: split, delays
 let ts1 = -99
 let ts3 = -99
 let ts4 = -99
@@ -203,7 +187,7 @@ if tsq4 gt t_sq
   let t_sq = tsq4
 end
 
-* ---- precharge restore after each write: PRE_B 50% fall to the low bitline at 98% ------
+* restore: PRE_B fall to 98%
 let tr0 = -99
 let tr2 = -99
 meas tran tr0 trig v(pre_b) val=$&half fall=1 targ v(blb) val=$&hi98 rise=1 td=1.4n
@@ -219,7 +203,7 @@ if tr2 gt t_rest
   let t_rest = tr2
 end
 
-* ---- data: Q at the end of each cycle against 0 1 1 0 1 --------------------------------
+* data: Q each cycle
 let qc0 = -99
 let qc1 = -99
 let qc2 = -99
@@ -260,7 +244,7 @@ end
 if qc4 lt half
   let nerr = nerr + 1
 end
-* rows that were not written must still hold their start data
+* unwritten rows hold
 let c0ok = -99
 meas tran c0ok find v(xc0.q) at=14.9n
 if c0ok lt -50

@@ -1,36 +1,10 @@
-Katmar replica and trim bench: registers, ctrl, decoder, replica and one real column
-* One run: a first read at code 0 that sets every node's history, then one read of word 15
-* (A = 1111, CE = 1, WE = 0) at each TRIM code 0..7 from the far column cell, which holds Q = 0,
-* so BL falls and BLB stays; then, at code 0, a write of 1 into that cell, a read of it with CLK
-* held high for 14 ns after the cycle, and one more read.
-* The column is column 15: 16 katmar_bitcell on BL/BLB with the 6 fF wire estimate, and the real
-* katmar_precharge, katmar_wdrv (D from its register), katmar_sa and katmar_dout (Q into a kit
-* inverter and 10 fF). WL15 carries 15 more bit cells (the other columns) and 8 fF; the other
-* rows carry their column cell and 14 fF (30 access gates of the other columns, 0.19 fF each
-* from a charge measurement at ss_cold, and 8 fF of wire).
-* The other 15 columns' loads on the control nets, as devices of their gate widths (their wire,
-* 8 fF a net, is inside katmar_ctrl): PRE_B 15 precharge cells (15 x 1.3 um PMOS gate); WPULSE 15
-* write-driver input inverters (15 x 0.5u NMOS, 15 x 1.0u PMOS); SAE 15 SAs (per SA 1.0 um of
-* isolation PMOS and 0.9 um of NAND PMOS with source and drain at VDD, 2.0 um of tail NMOS and
-* 1.2 um of NAND NMOS with source and drain at VSS).
-* Figures: for each code c, rwl_rdone_cC_ps (RWL to RDONE), wl15_sae_cC_ps (WL15 to SAE) and
-* dv_codeC_mv (BLB - BL at SAE 50%); rwl_skew_ps (replica far WL minus WL15, 50% points),
-* clk_wlen_ns, clk_wl15_ns, rdone_sae_ps (RDONE to SAE, code 0), trim_step_min_ps and
-* trim_step_max_ps (RWL to RDONE step a code) with trim_step_min_ratio and trim_step_max_ratio
-* (those steps over the mean step), pre_b_lead_ps (PRE_B rise before WLEN rise) and
-* wl_off_pre_b_ps (WL15 fall to PRE_B fall), read_errors (dout Q wrong at the end of a read);
-* for the write: write_wl_pulse_ps (WL15 50% to 50%), write_flip_ps (WL15 rise to the cell's
-* Q = QB crossing), write_margin_ps (WL15 fall minus that crossing), write_ok (1 when the cell
-* holds the new value after the cycle), wgate_off_pre_b_ps (write driver's pull-down gate fall to
-* PRE_B fall: precharge never fights the driver); restart_count (1 ns slices from 66 to 75 ns, while
-* CLK stays high after the cycle, in which WLEN or SAE passed VDD/2: 0 when nothing restarts).
+Katmar replica and trim bench: ctrl, decoder, replica, one column
 .options method=gear reltol=1e-4
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* ---- stimulus: PWL sources through kit std-cell buffers, 100 ps edges
-* CLK: 6 ns cycles from 1.1 ns (codes 0..7 from 7.1 ns), the write at 55.1 ns, the read at
-* 61.1 ns with CLK high until 75 ns, a last read at 78.1 ns
+* stimulus: kit buffers, 100 ps edges
+* CLK: 8 reads, write, 2 reads
 VCLK CLKS 0 PWL(0 0
 + 1.0n 0 1.1n {vdd} 4.0n {vdd} 4.1n 0
 + 7.0n 0 7.1n {vdd} 10.0n {vdd} 10.1n 0
@@ -46,7 +20,7 @@ VCLK CLKS 0 PWL(0 0
 + 78.0n 0 78.1n {vdd} 81.0n {vdd} 81.1n 0
 + )
 XBCLK CLK CLKS VDD VSS sg13g2_buf_2
-* address 1111 and CE = 1: static levels through buffers
+* address 1111, CE = 1
 XTA0 A0S VDD VSS sg13g2_tiehi
 XBA0 A0D A0S VDD VSS sg13g2_buf_2
 XTA1 A1S VDD VSS sg13g2_tiehi
@@ -57,20 +31,19 @@ XTA3 A3S VDD VSS sg13g2_tiehi
 XBA3 A3D A3S VDD VSS sg13g2_buf_2
 XTCE CES VDD VSS sg13g2_tiehi
 XBCE CED CES VDD VSS sg13g2_buf_2
-* WE = 1 and D0 = 1 for the write at 55.1 ns (set 1.6 ns before, WE cleared 1.9 ns after)
+* WE, D0: the write
 VWE WES 0 PWL(0 0 53.5n 0 53.6n {vdd} 57.0n {vdd} 57.1n 0)
 XBWE WED WES VDD VSS sg13g2_buf_2
 VD0 D0S 0 PWL(0 0 53.5n 0 53.6n {vdd})
 XBD0 D0D D0S VDD VSS sg13g2_buf_2
-* TRIM code c for the read at 7.1 + 6c ns: changed while CLK is low and the macro is idle; back
-* to code 0 at 54 ns for the write and the reads after it
+* TRIM: changed while idle
 VTR0 TRS0 0 PWL(0 0 12.0n 0 12.1n {vdd} 18.0n {vdd} 18.1n 0 24.0n 0 24.1n {vdd} 30.0n {vdd} 30.1n 0 36.0n 0 36.1n {vdd} 42.0n {vdd} 42.1n 0 48.0n 0 48.1n {vdd} 54.0n {vdd} 54.1n 0)
 XBTR0 TRIM0 TRS0 VDD VSS sg13g2_buf_2
 VTR1 TRS1 0 PWL(0 0 18.0n 0 18.1n {vdd} 30.0n {vdd} 30.1n 0 42.0n 0 42.1n {vdd} 54.0n {vdd} 54.1n 0)
 XBTR1 TRIM1 TRS1 VDD VSS sg13g2_buf_2
 VTR2 TRS2 0 PWL(0 0 30.0n 0 30.1n {vdd} 54.0n {vdd} 54.1n 0)
 XBTR2 TRIM2 TRS2 VDD VSS sg13g2_buf_2
-* ---- registers (A0..3, CE, WE, D0)
+* registers
 XRA0 A0D CLK A0 VDD VSS katmar_reg
 XRA1 A1D CLK A1 VDD VSS katmar_reg
 XRA2 A2D CLK A2 VDD VSS katmar_reg
@@ -78,11 +51,11 @@ XRA3 A3D CLK A3 VDD VSS katmar_reg
 XRCE CED CLK CE VDD VSS katmar_reg
 XRWE WED CLK WE VDD VSS katmar_reg
 XRD0 D0D CLK D0 VDD VSS katmar_reg
-* ---- timing path
+* timing path
 XCTRL CLK CE WE RDONE PRE_B WLEN RWL SAE WPULSE VDD VSS katmar_ctrl
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS katmar_decoder
 XREP RWL TRIM0 TRIM1 TRIM2 PRE_B RDONE VDD VSS katmar_replica
-* ---- the column: 16 bit cells, far cell (row 15) holds Q = 0, the others Q = 1
+* column 15
 XC0 BL BLB WL0 VDD VSS katmar_bitcell
 XC1 BL BLB WL1 VDD VSS katmar_bitcell
 XC2 BL BLB WL2 VDD VSS katmar_bitcell
@@ -99,15 +72,16 @@ XC12 BL BLB WL12 VDD VSS katmar_bitcell
 XC13 BL BLB WL13 VDD VSS katmar_bitcell
 XC14 BL BLB WL14 VDD VSS katmar_bitcell
 XC15 BL BLB WL15 VDD VSS katmar_bitcell
-XCBL BL VSS cparasitic c=6f
-XCBLB BLB VSS cparasitic c=6f
+* bitline wire, extracted BL15
+XCBL BL VSS cparasitic c=6.7f
+XCBLB BLB VSS cparasitic c=6.7f
 XPRE BL BLB PRE_B VDD katmar_precharge
 XWD D0 WPULSE BL BLB VDD VSS katmar_wdrv
 XSA BL BLB SAE SO SOB VDD VSS katmar_sa
 XDO SO SOB SAE Q VDD VSS katmar_dout
 XLQ QL Q VDD VSS sg13g2_inv_1
 XCQ Q VSS cparasitic c=10f
-* ---- the other 15 columns on WL15 (bit lines held at VDD), and lumped loads on the other rows
+* wordline loads
 XW15C0 VDD VDD WL15 VDD VSS katmar_bitcell
 XW15C1 VDD VDD WL15 VDD VSS katmar_bitcell
 XW15C2 VDD VDD WL15 VDD VSS katmar_bitcell
@@ -123,30 +97,30 @@ XW15C11 VDD VDD WL15 VDD VSS katmar_bitcell
 XW15C12 VDD VDD WL15 VDD VSS katmar_bitcell
 XW15C13 VDD VDD WL15 VDD VSS katmar_bitcell
 XW15C14 VDD VDD WL15 VDD VSS katmar_bitcell
-XCWL15 WL15 VSS cparasitic c=8f
-XCWL0 WL0 VSS cparasitic c=14f
-XCWL1 WL1 VSS cparasitic c=14f
-XCWL2 WL2 VSS cparasitic c=14f
-XCWL3 WL3 VSS cparasitic c=14f
-XCWL4 WL4 VSS cparasitic c=14f
-XCWL5 WL5 VSS cparasitic c=14f
-XCWL6 WL6 VSS cparasitic c=14f
-XCWL7 WL7 VSS cparasitic c=14f
-XCWL8 WL8 VSS cparasitic c=14f
-XCWL9 WL9 VSS cparasitic c=14f
-XCWL10 WL10 VSS cparasitic c=14f
-XCWL11 WL11 VSS cparasitic c=14f
-XCWL12 WL12 VSS cparasitic c=14f
-XCWL13 WL13 VSS cparasitic c=14f
-XCWL14 WL14 VSS cparasitic c=14f
-* ---- the other 15 columns' gates on the control outputs
+* WL wire, extracted; other rows 32 gates + wire
+XCWL15 WL15 VSS cparasitic c=21.8f
+XCWL0 WL0 VSS cparasitic c=28f
+XCWL1 WL1 VSS cparasitic c=28f
+XCWL2 WL2 VSS cparasitic c=28f
+XCWL3 WL3 VSS cparasitic c=28f
+XCWL4 WL4 VSS cparasitic c=28f
+XCWL5 WL5 VSS cparasitic c=28f
+XCWL6 WL6 VSS cparasitic c=28f
+XCWL7 WL7 VSS cparasitic c=28f
+XCWL8 WL8 VSS cparasitic c=28f
+XCWL9 WL9 VSS cparasitic c=28f
+XCWL10 WL10 VSS cparasitic c=28f
+XCWL11 WL11 VSS cparasitic c=28f
+XCWL12 WL12 VSS cparasitic c=28f
+XCWL13 WL13 VSS cparasitic c=28f
+XCWL14 WL14 VSS cparasitic c=28f
+* other columns' control loads
 XLPB VDD PRE_B VDD VDD sg13_lv_pmos w=19.5u l=0.13u
 XLWPN VSS WPULSE VSS VSS sg13_lv_nmos w=7.5u l=0.13u
 XLWPP VDD WPULSE VDD VDD sg13_lv_pmos w=15.0u l=0.13u
 XLSEP VDD SAE VDD VDD sg13_lv_pmos w=28.5u l=0.13u
 XLSEN VSS SAE VSS VSS sg13_lv_nmos w=48.0u l=0.13u
-* ---- start states: cells, control latches, register slaves, output latch (Q = 1 before the
-* first read of 0)
+* start states
 .ic v(xc15.q)=0 v(xc15.qb)={vdd} v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)={vdd} v(xc1.qb)=0
 .ic v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc4.q)={vdd} v(xc4.qb)=0
 .ic v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0
@@ -168,7 +142,7 @@ tran 10p 82.0n
 let vh = 0.5*v(vdd)[0]
 let bad = 0
 let rerr = 0
-* code 0: read at 7.1 ns
+* code 0, 7.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=6.8n
 let t_rd = -1
@@ -225,7 +199,7 @@ let c15 = (t_wl - t_clk)*1e9
 echo "clk_wl15_ns = $&c15"
 let rs = (t_sae - t_rd)*1e12
 echo "rdone_sae_ps = $&rs"
-* code 1: read at 13.1 ns
+* code 1, 13.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=12.8n
 let t_rd = -1
@@ -255,7 +229,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c1_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code1_mv = $&dv"
-* code 2: read at 19.1 ns
+* code 2, 19.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=18.8n
 let t_rd = -1
@@ -285,7 +259,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c2_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code2_mv = $&dv"
-* code 3: read at 25.1 ns
+* code 3, 25.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=24.8n
 let t_rd = -1
@@ -315,7 +289,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c3_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code3_mv = $&dv"
-* code 4: read at 31.1 ns
+* code 4, 31.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=30.8n
 let t_rd = -1
@@ -345,7 +319,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c4_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code4_mv = $&dv"
-* code 5: read at 37.1 ns
+* code 5, 37.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=36.8n
 let t_rd = -1
@@ -375,7 +349,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c5_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code5_mv = $&dv"
-* code 6: read at 43.1 ns
+* code 6, 43.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=42.8n
 let t_rd = -1
@@ -405,7 +379,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c6_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code6_mv = $&dv"
-* code 7: read at 49.1 ns
+* code 7, 49.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=48.8n
 let t_rd = -1
@@ -488,8 +462,7 @@ if st > smax
 end
 echo "trim_step_min_ps = $&smin"
 echo "trim_step_max_ps = $&smax"
-* the same steps as a share of the mean step (d7 - d0)/7: a dead trim bit gives a step near
-* zero or below it (ratio well under 0.5) and a doubled one a ratio near 2
+* steps over mean step
 let smean = (d7 - d0) / 7
 if smean > 0
   let rmin = smin / smean
@@ -501,7 +474,7 @@ else
   echo "error: the RWL to RDONE delay does not rise from code 0 to code 7"
   let bad = bad + 1
 end
-* write of 1 into the far cell at code 0 (CLK rises at 55.1 ns)
+* write 1, code 0
 let wd = v(xc15.q) - v(xc15.qb)
 let t_wl = -1
 meas tran t_wl when v(wl15)=vh rise=1 td=54.8n
@@ -537,7 +510,7 @@ echo "write_margin_ps = $&wmg"
 echo "write_ok = $&wok"
 let gpb = (t_pbf - t_gf)*1e12
 echo "wgate_off_pre_b_ps = $&gpb"
-* read of the 1 at 61.1 ns with CLK held high to 75 ns: one WLEN and one SAE rise only
+* read, CLK held high
 let t_en = -1
 meas tran t_en when v(wlen)=vh rise=1 from=60.8n to=75.0n
 let t_sae = -1
@@ -545,8 +518,7 @@ meas tran t_sae when v(sae)=vh rise=1 from=60.8n to=75.0n
 if (t_en < 0) | (t_sae < 0)
   let bad = bad + 1
 end
-* restart count: 1 ns slices from 66 to 75 ns (the cycle, from 61.1 ns, is over by 66 ns at
-* every corner) in which WLEN or SAE passed VDD/2
+* restart count
 let rst = 0
 let mx = -1
 meas tran mx max v(wlen) from=66.0n to=67.0n

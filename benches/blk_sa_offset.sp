@@ -1,24 +1,4 @@
-* blk_sa_offset: input offset of katmar_sa under mismatch, 30 instances in one deck
-*
-* Each SA instance has its own bitline pair: 20 fF (cparasitic, the bitline with its cells and
-* periphery) fed through a kit rppd resistor (~0.3 kOhm) from two shared ramps, and drives its
-* own katmar_dout, whose Q carries an sg13g2_inv_1 and 10 fF. The input vin = V(BLB) - V(BL)
-* falls linearly from +50 mV (BL lower: SO must fall) to -50 mV (BLB lower: SOB must fall)
-* over 80 ns; the higher bitline sits at VDD as in a read. SAE fires every 2 ns (40 cycles,
-* 2.5 mV of vin apart), from PULSE sources with 100 ps edges through two sg13g2_buf_8, each
-* driving 15 SAs (about the 16 of the real SAE net). While SAE is low (1.2 ns) the latch nodes
-* settle back onto the bitlines through the isolation PMOS.
-* The deck writes sa_offset.dat into its run folder (wrdata: the SAE source, both input ramps,
-* VDD, and SO, SOB of every instance); benches/sa_offset_post.py reads it through
-* measure/offset.py. Per SAE cycle, vin is taken on the ramps at the SAE source's mid-edge and
-* each instance's decision from SO and SOB 0.6 ns later (0.65 ns after the edge starts), at
-* VDD/2: SO low alone, SOB low alone, or unresolved. The trip point (offset) is vin midway
-* between the last SO and the first SOB decision; an instance whose decisions do not change
-* exactly once, from SO to SOB, makes the post script fail.
-* Figures (post script): sa_offset_mean_mv, sa_offset_sigma_mv (sample sigma over the 30),
-* sa_offset_maxabs_mv, sa_vin_step_mv, sa_unresolved (cycles, all instances, unresolved at
-* the sample), sa_unresolved_far (those not between an instance's last SO and first SOB: a
-* latch too slow for the sample; they do not move its trip), sa_instances.
+* blk_sa_offset: 30 SAs, mismatch
 
 .param tend = 80n
 .param vramp = 0.05
@@ -26,18 +6,19 @@
 VDD  VDD 0 {vdd}
 VSS  VSS 0 0
 
-* the input ramps (shared by all instances)
+* input ramps: +50 to -50 mV
 VBLS  blsrc  0 PWL(0 {vdd-vramp} {tend/2} {vdd} {tend} {vdd})
 VBLBS blbsrc 0 PWL(0 {vdd} {tend/2} {vdd} {tend} {vdd-vramp})
 
-* SAE: 0.7 ns pulses every 2 ns, first rising at 0.8 ns
+* SAE every 2 ns
 VSAE sae_i 0 PULSE(0 {vdd} 0.8n 0.1n 0.1n 0.6n 2n)
 XBSA saea sae_i VDD VSS sg13g2_buf_8
 XBSB saeb sae_i VDD VSS sg13g2_buf_8
-* SAE wire, 16 columns x 3.2 um
+* SAE wire
 XCSA saea VSS cparasitic c=8f
 XCSB saeb VSS cparasitic c=8f
 
+* per instance: bitlines, dout
 XRL1 blsrc bl1 VSS rppd w=1u l=1u
 XRB1 blbsrc blb1 VSS rppd w=1u l=1u
 XCL1 bl1 VSS cparasitic c=20f
@@ -279,7 +260,7 @@ XDO30 so30 sob30 saeb q30 VDD VSS katmar_dout
 XQL30 qn30 q30 VDD VSS sg13g2_inv_1
 XCQ30 q30 VSS cparasitic c=10f
 
-* dout latches start at Q = 0
+* dout start: Q = 0
 .ic v(xdo1.qb)={vdd} v(q1)=0 v(xdo2.qb)={vdd} v(q2)=0 v(xdo3.qb)={vdd} v(q3)=0 v(xdo4.qb)={vdd} v(q4)=0 v(xdo5.qb)={vdd} v(q5)=0
 .ic v(xdo6.qb)={vdd} v(q6)=0 v(xdo7.qb)={vdd} v(q7)=0 v(xdo8.qb)={vdd} v(q8)=0 v(xdo9.qb)={vdd} v(q9)=0 v(xdo10.qb)={vdd} v(q10)=0
 .ic v(xdo11.qb)={vdd} v(q11)=0 v(xdo12.qb)={vdd} v(q12)=0 v(xdo13.qb)={vdd} v(q13)=0 v(xdo14.qb)={vdd} v(q14)=0 v(xdo15.qb)={vdd} v(q15)=0

@@ -1,10 +1,5 @@
-Katmar bit cell DC: read current, read bump and standby leakage
-* One katmar_bitcell holding Q = 0 (nodeset), on its own supply VDDC so that only the cell's
-* current is measured. WL comes from a kit buffer (its own supply) fed by a DC source.
-* Read (WL = BL = BLB = VDD): i_read_ua is the current the BL source sends through AXL and the
-* left pull-down stack; read_bump_mv is V(Q), the rise of the 0 node.
-* Standby (WL = 0, BL = BLB = VDD): leak_na is the current from VDDC, BL and BLB together,
-* all of which leaves the cell through VSS.
+Katmar bit cell DC: read current, read bump, leakage
+* cell on VDDC
 VDD vdd 0 dc {vdd}
 VDDC vddc 0 dc {vdd}
 VSS vss 0 dc 0
@@ -13,7 +8,7 @@ VBLB blb 0 dc {vdd}
 VWLIN wlin 0 dc {vdd}
 XWLB wl wlin vdd vss sg13g2_buf_2
 XDUT bl blb wl vddc vss katmar_bitcell
-* The state is set by a nodeset on every node of the loop and on WL, and checked after each op.
+* Q = 0, checked
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.vnl)=0 v(xdut.vnr)={0.6*vdd} v(wl)={vdd}
 .control
 set num_threads=1

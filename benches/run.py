@@ -1,26 +1,12 @@
 #!/usr/bin/env python3
-"""Katmar's command benches: the trim procedure on the replica-and-one-column bench, then a
-whole-macro deck at the programmed code.
+"""Katmar's command benches: trim procedure, then the macro at the programmed code.
 
-    python3 benches/run.py BENCH
+    build/venv/bin/python benches/run.py BENCH
 
-with BENCH one of access, checkerboard, checkerboard_edges, checkerboard_code2, supply,
-demo (the short write and read of `make sim`) and trial (the cost trial of four macro
-cycles). The standby and power-up benches are plain decks, benches/standby.sp and
-benches/powerup.sp, that tools/gen_benches.py writes from this file's stimulus (macro_body,
-macro_ic, input_levels) and SPICE_OPTIONS: run `make cells` after a change to them.
-
-signoff starts it once for each corner and sample, with SIGNOFF_HEADER (models, corner,
-temperature, mismatch seed, the kit's standard cells), SIGNOFF_NETLIST (the leaf cells),
-SIGNOFF_DIR (this run's folder) and SIGNOFF_VDD set. It writes its decks and logs into
-SIGNOFF_DIR, prints its figures as 'name = value', and exits non-zero on an ngspice error, a
-run that reached its operating point only by the transient fallback, a missing or malformed
-waveform, a measurement that does not exist, or a wrong read bit in a macro deck.
-
-The procedure (architecture, "Trim and the test procedure"): from code 0 upward, write 0 into
-the far cell of the column with every other cell of the column holding 1 and read it, then
-write 1 with the others holding 0 and read it; the first code with both reads right is the
-first passing code (8 if none passes), and the programmed code is min(first + 2, 7).
+BENCH: access, checkerboard, checkerboard_edges, checkerboard_code2, supply, standby, powerup,
+demo (`make sim`), trial (cost trial). signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and SIGNOFF_VDD. Exits non-zero on an ngspice error, the transient fallback, a missing or
+malformed waveform or measure, or a wrong read bit.
 """
 import os
 import subprocess
@@ -39,22 +25,15 @@ ROWS = 16
 COLS = 16
 FAR_ROW = 15
 FAR_COL = 15
-PERIOD = 10e-9          # 100 MHz, the supply row's rate; idle time costs few time points
-T0 = 2e-9               # first rising clock edge
-EDGE = 100e-12          # input edges of the bench's sources
-Q_WIRE = "10f"          # wire on each Q output (architecture, "Ports of the macro")
-# Gate loads of the 15 other columns on the control nets, in the column bench only (estimates
-# from the column cells' gate widths at about 1.5 fF per um of gate).
+PERIOD = 10e-9          # 100 MHz, the supply row's rate
+T0 = 2e-9               # first clock edge
+EDGE = 100e-12          # source edges
+Q_WIRE = "10f"          # Q wire (architecture, "Ports of the macro")
+# column bench: the other 15 columns' gates, about 1.5 fF/um
 OTHER_COLS_SAE = "45f"
 OTHER_COLS_PRE_B = "30f"
 OTHER_COLS_WPULSE = "45f"
-# The other 15 cells on each wordline of the column bench: 30 access gates, about 0.5 fF each.
-OTHER_COLS_WL = "15f"
-
-# Start states of the cells' inner nodes that hold state; a name is relative to the instance.
-# Each latch in the decks starts where the bench says, never where a failed operating point
-# would leave it.
-BITCELL_STATE = {"q": 1, "qb": 0}
+OTHER_COLS_WL = "15f"   # 30 access gates, about 0.5 fF each
 
 
 class BenchError(RuntimeError):
@@ -103,8 +82,8 @@ def clock_wave(ncycles, vdd, t0=T0):
 
 
 def input_levels(ops, ndata=COLS):
-    """Per-cycle levels of CE, WE, A0..3 and D0..: an extra no-op cycle ends the run."""
-    seq = list(ops) + [Op("n")]
+    """Per-cycle levels of CE, WE, A0..3 and D0..; one cycle an op, none added."""
+    seq = list(ops)
     lv = {"CE": [], "WE": []}
     lv.update({f"A{i}": [] for i in range(4)})
     lv.update({f"D{c}": [] for c in range(ndata)})
@@ -158,34 +137,114 @@ def periphery_ic(prefix, regs):
     return ic + state_ic(f"{prefix}xctrl", CTRL_STATE)
 
 
-def cell_ic(path, value):
-    """.ic for a bit cell instance holding `value` on its BL side."""
+def cell_ic(path, value, sep="."):
+    """.ic for a bit cell holding `value` on its BL side; sep "_" in a flat array."""
     q = "{vdd}" if value else "0"
     qb = "0" if value else "{vdd}"
-    return [f".ic v({path}.q)={q} v({path}.qb)={qb}"]
+    return [f".ic v({path}{sep}q)={q} v({path}{sep}qb)={qb}"]
 
 
-# KLU: the whole macro's operating point takes a quarter of the time of the default solver.
-# Gear: with the default trapezoidal rule, 4 of 48 macro runs of one sign-off run stopped on
-# "timestep too small" at a register's clock node; Gear costs about 40% more time points.
+def array_lines(netlist_text):
+    """The katmar_array subcircuit's lines, continuations joined, lower case."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    inside = found = False
+    body = []
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "katmar_array"
+            found = found or inside
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside:
+            body.append(words)
+    if not found:
+        raise BenchError("the cells netlist has no katmar_array subcircuit")
+    return body
+
+
+def array_sep(netlist_text):
+    """Separator of a cell's inner nets below katmar_array: "." when the array instantiates
+    katmar_bitcell (schematic), "_" when it is flat (extracted: x1/n becomes x1_n)."""
+    for words in array_lines(netlist_text):
+        if words[0].startswith("x"):
+            cell = [w for w in words[1:] if "=" not in w]
+            if cell and cell[-1] == "katmar_bitcell":
+                return "."
+    return "_"
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_value(text):
+    t = text.lower().split("=")[-1]
+    try:
+        if t[-1:] in SCALE:
+            return float(t[:-1]) * SCALE[t[-1]]
+        return float(t)
+    except ValueError:
+        raise BenchError(f"unreadable capacitor value {text!r}") from None
+
+
+def array_wiring(netlist_text, nets):
+    """Total wiring capacitance (F) on each of `nets` in the extracted katmar_array: every
+    capacitor with the net on one side, coupling counted to ground."""
+    want = {n.lower(): 0.0 for n in nets}
+    seen = False
+    for words in array_lines(netlist_text):
+        if words[0].startswith("c") and len(words) >= 4:
+            seen = True
+            value = spice_value(words[3])
+            for node in words[1:3]:
+                if node in want:
+                    want[node] += value
+    if not seen:
+        raise BenchError("katmar_array has no wiring capacitance: the cells netlist holds "
+                         "the schematic, not the extracted layout")
+    missing = [n for n in nets if want[n.lower()] <= 0]
+    if missing:
+        raise BenchError(f"no wiring capacitance on {', '.join(missing)}")
+    return {n: want[n.lower()] for n in nets}
+
+
+def netlist_sep():
+    """array_sep of $SIGNOFF_NETLIST."""
+    return array_sep(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+
+
+def column_wiring():
+    """The far column's and every row's wiring in $SIGNOFF_NETLIST's extracted array."""
+    nets = [f"BL{FAR_COL}", f"BLB{FAR_COL}"] + [f"WL{r}" for r in range(ROWS)]
+    return array_wiring(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), nets)
+
+
+# KLU: operating point 4x faster. Gear: trapezoidal runs stopped on "timestep too small"
+# at a register's clock node (4 of 48); Gear costs about 40% more points.
 SPICE_OPTIONS = ".option klu method=gear"
+SUPPLY = ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
 
 
-def deck_text(title, body, ic, saves, tstop, table):
+def deck_text(title, body, ic, saves, tstop, table=None, supply=SUPPLY, measures=()):
+    # katmar_array comes from the netlist: a later include would put the schematic back
     inc = [f'.include "{os.environ["SIGNOFF_HEADER"]}"',
            f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-           f'.include "{ROOT / "cells" / "katmar_array.sp"}"',
            f'.include "{ROOT / "cells" / "katmar.sp"}"']
-    ctl = [SPICE_OPTIONS, ".control",
+    ctl = [SPICE_OPTIONS, ".control", "set num_threads=1",
            "set wr_singlescale", "set wr_vecnames",
            "save " + " ".join(saves),
-           f"tran {PERIOD / 10:.3e} {tstop:.6e}",   # tstep sets the largest step: 1 ns
-           "wrdata " + table + " " + " ".join(saves),
-           "let npts = length(time)",
-           'echo "tran_points = $&npts"',
-           ".endc"]
-    return "\n".join([title] + inc + ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"] + body + ic
-                     + ctl + [".end", ""])
+           f"tran {PERIOD / 10:.3e} {tstop:.6e}"]   # tstep: largest step, 1 ns
+    if table:
+        ctl.append("wrdata " + table + " " + " ".join(saves))
+    ctl += list(measures) + ["let npts = length(time)", 'echo "tran_points = $&npts"', ".endc"]
+    return "\n".join([title] + inc + list(supply) + body + ic + ctl + [".end", ""])
 
 
 def run_ngspice(deck, name):
@@ -203,7 +262,7 @@ def run_ngspice(deck, name):
     return log
 
 
-SECONDS = {}   # wall time of each deck run, by deck name: printed, never judged
+SECONDS = {}   # wall time a deck, printed only
 
 
 def log_value(log, name):
@@ -232,13 +291,13 @@ def analyse(tab, ops, start_mem, start_q, vdd, cols, far_col, rows=ROWS, wl_pref
     access time (CLK 50% to the far column's Q 50%), the bitline split at SAE 50% on the far
     column, signed so that a split the wrong way is negative, and the slowest bit's access."""
     t = tab["time"]
-    ncycles = len(ops) + 1
+    ncycles = len(ops)
     edges = clock_edges(tab, ncycles, vdd, t0)
     mem = dict(start_mem)
     q = start_q
     res = {"bit_errors": 0, "wl_errors": 0, "reads": 0, "timed": [], "wrong": [],
            "splits": []}
-    for k, op in enumerate(list(ops) + [Op("n")]):
+    for k, op in enumerate(ops):
         tr = edges[k]
         stop = tr + 0.9 * PERIOD
         risen = {r for r in range(rows)
@@ -301,7 +360,7 @@ def analyse(tab, ops, start_mem, start_q, vdd, cols, far_col, rows=ROWS, wl_pref
 COLUMN_PINS = ["CE", "WE", "A0", "A1", "A2", "A3", "D0"]
 
 
-def column_body(code):
+def column_body(code, wires):
     """The real registers, ctrl, replica and decoder, and one column (the far one) of 16
     cells with its precharge, write driver, sense amplifier and output latch; the other 15
     columns are present as their load on the wordlines and the control nets."""
@@ -318,9 +377,11 @@ def column_body(code):
     for r in range(ROWS):
         b.append(f"xcol{r} bl blb wl{r} vdd 0 katmar_bitcell")
         b.append(f"xcwl{r} wl{r} 0 cparasitic c={OTHER_COLS_WL}")
+        b.append(f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}")
     b += ["xpre bl blb pre_b vdd katmar_precharge",
-          "xcbl bl 0 cparasitic c=6f",
-          "xcblb blb 0 cparasitic c=6f",
+          "* far column's bitline wiring, extracted",
+          f"xcbl bl 0 cparasitic c={wires[f'BL{FAR_COL}']:.4g}",
+          f"xcblb blb 0 cparasitic c={wires[f'BLB{FAR_COL}']:.4g}",
           "xwd dq0 wpulse bl blb vdd 0 katmar_wdrv",
           "xsa bl blb sae so sob vdd 0 katmar_sa",
           "xdo so sob sae Q0 vdd 0 katmar_dout",
@@ -338,7 +399,7 @@ def column_case(code, value, vdd, tag):
     at the start), then read it back; Q starts at the opposite value."""
     ops = [Op("w", FAR_ROW, value), Op("r", FAR_ROW, value, timed=True)]
     lv, ncycles = input_levels(ops, ndata=1)
-    body = column_body(code) + driver_lines(lv, ncycles, vdd, COLUMN_PINS)
+    body = column_body(code, column_wiring()) + driver_lines(lv, ncycles, vdd, COLUMN_PINS)
     ic = []
     for r in range(ROWS):
         ic += cell_ic(f"xcol{r}", 1 - value)
@@ -419,11 +480,11 @@ def macro_body(lv, ncycles, code, vdd, t0=T0):
     return body + trim_lines(code) + driver_lines(lv, ncycles, vdd, MACRO_PINS, t0)
 
 
-def macro_ic(start_mem, start_q, prefix="xmac"):
+def macro_ic(start_mem, start_q, prefix="xmac", sep="."):
     ic = []
     for r in range(ROWS):
         for c in range(COLS):
-            ic += cell_ic(f"{prefix}.xarr.xc{r}_{c}", (start_mem[r] >> c) & 1)
+            ic += cell_ic(f"{prefix}.xarr.xc{r}_{c}", (start_mem[r] >> c) & 1, sep)
     if start_q is not None:
         for c in range(COLS):
             ic += dout_ic(f"{prefix}.xdo{c}", (start_q >> c) & 1)
@@ -435,7 +496,7 @@ def macro_ic(start_mem, start_q, prefix="xmac"):
 def macro_run(ops, start_mem, start_q, code, vdd, tag, extra_saves=()):
     lv, ncycles = input_levels(ops)
     body = macro_body(lv, ncycles, code, vdd)
-    ic = macro_ic(start_mem, start_q)
+    ic = macro_ic(start_mem, start_q, sep=netlist_sep())
     saves = macro_saves(extra_saves)
     tstop = T0 + ncycles * PERIOD
     table = f"{tag}.txt"
@@ -472,17 +533,17 @@ def bench_access(vdd):
     code = procedure(vdd)
     mem = {r: checker(r) for r in range(ROWS)}
     mem[FAR_ROW] = PATTERN
-    mem[0] = PATTERN ^ 0xFFFF
-    ops = [Op("r", 0), Op("r", FAR_ROW, timed=True), Op("w", FAR_ROW, PATTERN ^ 0xFFFF),
+    # three cycles: Q preset to ~P in place of a first read
+    ops = [Op("r", FAR_ROW, timed=True), Op("w", FAR_ROW, PATTERN ^ 0xFFFF),
            Op("r", FAR_ROW, timed=True)]
-    tab, res = macro_run(ops, mem, PATTERN, code, vdd, "access")
+    tab, res = macro_run(ops, mem, PATTERN ^ 0xFFFF, code, vdd, "access")
     fail_on_errors(res)
     t_access, split, slowest = worst_timed(res["timed"])
     report("t_access_ns", t_access * 1e9)
     report("t_access_slowest_bit_ns", slowest * 1e9)
     report("bl_diff_mv", split * 1e3)
     t = tab["time"]
-    edges = clock_edges(tab, len(ops) + 1, vdd)
+    edges = clock_edges(tab, len(ops), vdd)
     k = res["timed"][0]["cycle"]
     tr = edges[k]
     t_wlen = wave.crossing(t, tab["v(xmac.wlen)"], vdd / 2, "rise", after=tr)
@@ -560,12 +621,13 @@ def bench_supply(vdd):
     ops = []
     for k in range(4):
         ops += [Op("w", FAR_ROW, PATTERN ^ (0xFFFF * (k % 2))), Op("r", 0)]
+    ops.append(Op("n"))   # its clock edge ends the window
     tab, res = macro_run(ops, mem, 0, code, vdd, "supply", extra_saves=["i(vdd)"])
     fail_on_errors(res)
-    edges = clock_edges(tab, len(ops) + 1, vdd)
+    edges = clock_edges(tab, len(ops), vdd)
     t = tab["time"]
     idd = -tab["i(vdd)"]
-    avg = average_current(t, idd, edges[2], edges[len(ops)])
+    avg = average_current(t, idd, edges[2], edges[len(ops) - 1])
     report("idd_ma", avg * 1e3)
     # peak current at the end of each write: from the wordline's fall to 1 ns after PRE_B fell
     peak = 0.0
@@ -589,7 +651,7 @@ def bench_demo(vdd):
     mem = {r: 0 for r in range(ROWS)}
     ops = [Op("w", a, d) for a, d in words.items()] + [Op("r", a) for a in words]
     tab, res = macro_run(ops, mem, 0, code, vdd, "demo")
-    edges = clock_edges(tab, len(ops) + 1, vdd)
+    edges = clock_edges(tab, len(ops), vdd)
     t = tab["time"]
     for k, op in enumerate(ops):
         if op.kind == "w":
@@ -603,16 +665,134 @@ def bench_demo(vdd):
 
 
 def bench_trial(vdd):
-    """The cost trial before the checkerboard (architecture, "Budgets"): four cycles of the
-    whole macro at a fixed code 2, with no procedure: write words 0 and 15, read them back.
-    Prints time points and wall seconds a cycle (budget: 100 points and 25 s)."""
+    """Cost trial (architecture, "Budgets"): four macro cycles at code 2, no procedure."""
     mem = {r: checker(r) for r in range(ROWS)}
     ops = [Op("w", 0, PATTERN), Op("w", FAR_ROW, PATTERN ^ 0xFFFF), Op("r", 0), Op("r", FAR_ROW)]
     tab, res = macro_run(ops, mem, 0, 2, vdd, "trial")
     fail_on_errors(res)
-    report("cycles", len(ops) + 1, "{:d}")
+    report("cycles", len(ops), "{:d}")
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
     report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
+
+
+# ---------------------------------------------------------------------------------------
+# Standby and power-up: measured in the deck
+# ---------------------------------------------------------------------------------------
+
+IDLE_CODE = 7            # longest replica delay (architecture, "Verification")
+STANDBY_STOP = 40e-9
+STANDBY_FROM = 20e-9     # after the start's settling
+RAMP = 200e-9            # VDD 0 to corner value
+PU_T0 = 400e-9           # first clock edge after the ramp
+QUIET = (RAMP + 20e-9, PU_T0 - PERIOD / 2 - 1e-9)   # CLK low, VDD settled
+PU_WORD = 5
+SAMPLE_BEFORE = 0.3e-9   # Q read before the next edge
+WL_WINDOW = 0.9          # share of a period watched
+
+
+def deck_figures(log, names):
+    for name in names:
+        report(name, log_value(log, name), "{:.6g}")
+
+
+def fail_if(cond, what):
+    return [f"if {cond}", f'  echo "Error: {what}"', "end"]
+
+
+def count_if(total, cond):
+    return [f"if {cond}", f"  let {total} = {total} + 1", "end"]
+
+
+def standby_deck(vdd, sep):
+    """Clock stopped, checkerboard held; a second array alone on vdda for its share."""
+    mem = {r: checker(r) for r in range(ROWS)}
+    lv = {k: [0] for k in input_levels([Op("n")])[0]}
+    body = macro_body(lv, 0, IDLE_CODE, vdd)
+    arr_ports = (" ".join(f"abl{c}" for c in range(COLS)) + " "
+                 + " ".join(f"ablb{c}" for c in range(COLS)) + " "
+                 + " ".join(f"awl{r}" for r in range(ROWS)) + " apre_b vdda 0")
+    body += ["* array alone: wordlines low, precharge on",
+             "vdda vdda 0 {vdd}", f"xarr {arr_ports} katmar_array", "vapre apre_b 0 0"]
+    body += [f"vawl{r} awl{r} 0 0" for r in range(ROWS)]
+    ic = macro_ic(mem, None, sep=sep)
+    for r in range(ROWS):
+        for c in range(COLS):
+            ic += cell_ic(f"xarr.xc{r}_{c}", (mem[r] >> c) & 1, sep)
+    window = f"from={STANDBY_FROM:.3e} to={STANDBY_STOP:.3e}"
+    measures = [f"meas tran i_vdd_mean avg i(vdd) {window}",
+                f"meas tran i_vdda_mean avg i(vdda) {window}",
+                "let idd_ua = -1e6 * i_vdd_mean",
+                "let array_ua = -1e6 * i_vdda_mean",
+                "let periphery_ua = idd_ua - array_ua",
+                'echo "idd_ua = $&idd_ua"',
+                'echo "array_ua = $&array_ua"',
+                'echo "periphery_ua = $&periphery_ua"']
+    return deck_text("Katmar standby", body, ic, ["i(vdd)", "i(vdda)"], STANDBY_STOP,
+                     measures=measures)
+
+
+def powerup_measures(ops):
+    """Stuck enables while quiet, each cycle's wordlines, Q after each read."""
+    watched = [f"wl{r}" for r in range(ROWS)] + ["wpulse", "sae"]
+    m = ["let vd = v(vddb)[0]", "let half = vd / 2", "* quiet window", "let stuck_high = 0"]
+    quiet = f"from={QUIET[0]:.3e} to={QUIET[1]:.3e}"
+    for name in watched:
+        m.append(f"meas tran {name}_quiet_max max v(xmac.{name}) {quiet}")
+        m += count_if("stuck_high", f"{name}_quiet_max gt half")
+    m.append("* clock edges")
+    for k in range(len(ops)):
+        lo = PU_T0 + k * PERIOD - PERIOD / 2
+        m.append(f"meas tran tclk{k} when v(clk)=$&half rise=1 td={lo:.4e}")
+        m += fail_if(f"tclk{k} ge {lo + PERIOD:.4e}", f"powerup: no clock edge in cycle {k}")
+        m.append(f"let tend{k} = tclk{k} + {WL_WINDOW * PERIOD:.3e}")
+    m += ["* wordlines: the addressed one only", "let wl_errors = 0"]
+    for k, op in enumerate(ops):
+        m.append(f"let wrong{k} = 0")
+        for r in range(ROWS):
+            m.append(f"meas tran wl{r}_c{k}_max max v(xmac.wl{r}) from=$&tclk{k} to=$&tend{k}")
+            high = op.kind in "wr" and op.addr == r
+            m += count_if(f"wrong{k}", f"wl{r}_c{k}_max {'le' if high else 'gt'} half")
+        m += count_if("wl_errors", f"wrong{k} gt 0")
+    m += ["* Q bits after each read", "let bit_errors = 0"]
+    mem = {}
+    for k, op in enumerate(ops):
+        if op.kind == "w":
+            mem[op.addr] = op.data
+        if op.kind != "r":
+            continue
+        m.append(f"let tq{k} = tclk{k} + {PERIOD - SAMPLE_BEFORE:.3e}")
+        for c in range(COLS):
+            m.append(f"meas tran q{c}_c{k} find v(q{c}) at=$&tq{k}")
+            want = (mem[op.addr] >> c) & 1
+            m += count_if("bit_errors", f"q{c}_c{k} {'le' if want else 'gt'} half")
+    m += ["let errors = stuck_high + wl_errors + bit_errors",
+          'echo "stuck_high = $&stuck_high"',
+          'echo "wl_errors = $&wl_errors"',
+          'echo "bit_errors = $&bit_errors"',
+          'echo "errors = $&errors"']
+    return m
+
+
+def powerup_deck(vdd):
+    """VDD ramp with CLK low, then write, read, no-op; no start state on purpose."""
+    ops = [Op("w", PU_WORD, PATTERN), Op("r", PU_WORD), Op("n")]
+    lv, ncycles = input_levels(ops)
+    body = macro_body(lv, ncycles, IDLE_CODE, vdd, t0=PU_T0)
+    saves = (["v(vddb)", "v(clk)"] + [f"v(q{c})" for c in range(COLS)]
+             + [f"v(xmac.wl{r})" for r in range(ROWS)] + ["v(xmac.wpulse)", "v(xmac.sae)"])
+    supply = [f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})", "vddb vddb 0 {vdd}"]
+    return deck_text("Katmar power-up", body, [], saves, PU_T0 + ncycles * PERIOD,
+                     supply=supply, measures=powerup_measures(ops))
+
+
+def bench_standby(vdd):
+    log = run_ngspice(standby_deck(vdd, netlist_sep()), "standby")
+    deck_figures(log, ["idd_ua", "array_ua", "periphery_ua", "tran_points"])
+
+
+def bench_powerup(vdd):
+    log = run_ngspice(powerup_deck(vdd), "powerup")
+    deck_figures(log, ["stuck_high", "wl_errors", "bit_errors", "errors", "tran_points"])
 
 
 BENCHES = {
@@ -623,6 +803,8 @@ BENCHES = {
     "checkerboard_edges": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW]),
     "checkerboard_code2": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW], code=2),
     "supply": bench_supply,
+    "standby": bench_standby,
+    "powerup": bench_powerup,
 }
 
 

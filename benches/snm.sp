@@ -1,16 +1,7 @@
-Katmar bit cell read and hold static noise margin (butterfly of the ST-1 cell)
-* One katmar_bitcell in the read condition: WL high through a kit buffer, BL and BLB clamped
-* at VDD (a precharged bitline that has not moved yet: the worst case of a read).
-* The loop is opened by forcing one storage node from the top level: a top-level node named
-* xdut.q is the cell's inner node Q once ngspice flattens the subcircuit. Each forcing source
-* reaches its node through a resistor that is 1e-3 ohm while that node is forced and 1e12 ohm
-* (open) otherwise; the curves use the node voltages themselves, so the resistor's drop does
-* not enter them.
-* Left half: input QB forced, output Q. Right half: input Q forced, output QB.
-* The ST-1 half is hysteretic (its feedback NMOS follows its own output), so each half is
-* swept up (output starts high) and down (output starts low); benches/snm_post.py builds each
-* lobe from the branches of the state it protects (measure/butterfly.py).
-* Curves: read_{lu,ld,ru,rd}.dat, then the same at WL = 0 (hold_*.dat), in the run folder.
+Katmar bit cell static noise margin, read and hold
+* read condition
+* loop opened by switched resistors
+* hysteretic: sweep up and down
 VDD vdd 0 dc {vdd}
 VSS vss 0 dc 0
 VBL bl 0 dc {vdd}
@@ -31,7 +22,7 @@ op
 let vmax = v(vdd)
 let vstep = vmax/600
 let vnstep = -vstep
-* control variables (set) outlive the op plot, vectors (let) do not
+* set variables outlive the plot
 set vm = "$&vmax"
 set vs = "$&vstep"
 set vn = "$&vnstep"

@@ -1,12 +1,6 @@
-Katmar bit cell write margin: bitline trip voltage, both sides
-* One katmar_bitcell, WL high through a kit buffer. Side L: the cell holds Q = 1 (nodeset),
-* BLB stays at VDD and BL is swept down from VDD by DC; the trip is the BL voltage at which Q
-* falls through VDD/2. Side R: the cell holds Q = 0, BL stays at VDD and BLB is swept down;
-* the trip is the BLB voltage at which QB falls through VDD/2. The bitline sources stand for
-* the write driver. bl_trip_mv is the worse (smaller) side. The start state of each sweep is
-* checked, and each sweep must flip the cell, or the run fails. The start state is set by a
-* nodeset on every node of the loop and on WL (Q and QB alone let the first operating point
-* fall into the other state at sf_cold); qstart = VDD holds Q = 1, qstart = 0 holds Q = 0.
+Katmar bit cell write margin: bitline trip, both sides
+* nodeset on every loop node: Q and QB alone fell into the other
+* state at sf_cold.
 .param qstart = {vdd}
 .nodeset v(xdut.q)={qstart} v(xdut.qb)={vdd-qstart} v(xdut.vnl)={0.6*qstart} v(xdut.vnr)={0.6*(vdd-qstart)} v(wl)={vdd}
 VDD vdd 0 dc {vdd}
@@ -25,7 +19,7 @@ let vstep = -vmax/1200
 set vm = "$&vmax"
 set vh = "$&vhalf"
 set vn = "$&vstep"
-* side L: Q = 1 held, BL swept down
+* side L: BL down
 dc vbl $vm 0 $vn
 let last = length(v(xdut.q)) - 1
 let qfirst = v(xdut.q)[0]
@@ -41,7 +35,7 @@ end
 meas dc trip_l when v(xdut.q)=$vh fall=1
 let trip_l_mv = trip_l*1e3
 set tl = "$&trip_l_mv"
-* side R: Q = 0 held, BLB swept down
+* side R: BLB down
 alterparam qstart = 0
 reset
 dc vblb $vm 0 $vn

@@ -1,15 +1,7 @@
-* katmar_decoder: static NAND row decoder, 4 address bits to 16 wordlines.
-* Complements of A are made here. Predecoder A (A1 A0) and predecoder B (A3 A2) are each four
-* NAND3 gates of two address literals and WLEN, then an inverter that drives one predecode line
-* (PA0..3, PB0..3) into four row gates. Row r = 4*(A3A2) + (A1A0): WLr = PA[r mod 4] AND PB[r div 4],
-* made as a NAND2 and an inverter WL driver. With WLEN low every predecode line is low, so no
-* WL can rise whatever the address does: address changes cannot glitch a row open.
-* WLEN is the last input to arrive, so it sits at the top of the NAND3 stack (next to the output).
-* The WL load (16 cells x 2 access gates and the 8 fF wire) is carried by the array, not here.
-* The replica (katmar_replica) copies one row of this chain device for device: keep them equal.
-* Ports: A0 A1 A2 A3 WLEN WL0 .. WL15 VDD VSS
+* katmar_decoder: static NAND decoder
 .subckt katmar_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-* complement inverters: each drives two NAND3 inputs of its predecoder (~4 fF)
+* replica copies a row: keep equal
+* complements: ~4 fF
 XIN0 A0B A0 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XIP0 A0B A0 VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XIN1 A1B A1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
@@ -18,10 +10,9 @@ XIN2 A2B A2 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XIP2 A2B A2 VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XIN3 A3B A3 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XIP3 A3B A3 VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-* WLEN runs past the eight NAND3 gates: about 20 um of wire
+* WLEN wire, ~20 um
 XCWLEN WLEN VSS cparasitic c=3f
-* predecoder A: literals of A1 A0; NMOS three in series at w=1.5u (each NAND3 output
-* drives one inverter of 4 um gate), PMOS w=0.6u in parallel (only the falling edge is timed)
+* predecoder A: WLEN on top
 XPA0N1 NA0 WLEN NA0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N2 NA0M1 A1B NA0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N3 NA0M2 A0B VSS VSS sg13_lv_nmos w=1.50u l=0.13u
@@ -46,8 +37,7 @@ XPA3N3 NA3M2 A0 VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA3P1 NA3 WLEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P2 NA3 A1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P3 NA3 A0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecode line drivers A: each line goes to four row NAND2 inputs (4 x 2.1 um gate) and runs
-* the decoder's height (16 x 2.4 um = 38 um, ~6 fF): ~18 fF in all; wp=3.0u for the rising edge
+* line drivers A: 18 fF rise
 XDA0N PA0 NA0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDA0P PA0 NA0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCA0 PA0 VSS cparasitic c=6f
@@ -60,8 +50,7 @@ XCA2 PA2 VSS cparasitic c=6f
 XDA3N PA3 NA3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDA3P PA3 NA3 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCA3 PA3 VSS cparasitic c=6f
-* predecoder B: literals of A3 A2; NMOS three in series at w=1.5u (each NAND3 output
-* drives one inverter of 4 um gate), PMOS w=0.6u in parallel (only the falling edge is timed)
+* predecoder B, same
 XPB0N1 NB0 WLEN NB0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N2 NB0M1 A3B NB0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N3 NB0M2 A2B VSS VSS sg13_lv_nmos w=1.50u l=0.13u
@@ -86,8 +75,7 @@ XPB3N3 NB3M2 A2 VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB3P1 NB3 WLEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P2 NB3 A3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P3 NB3 A2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecode line drivers B: each line goes to four row NAND2 inputs (4 x 2.1 um gate) and runs
-* the decoder's height (16 x 2.4 um = 38 um, ~6 fF): ~18 fF in all; wp=3.0u for the rising edge
+* line drivers B, same
 XDB0N PB0 NB0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDB0P PB0 NB0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCB0 PB0 VSS cparasitic c=6f
@@ -100,10 +88,7 @@ XCB2 PB2 VSS cparasitic c=6f
 XDB3N PB3 NB3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDB3P PB3 NB3 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCB3 PB3 VSS cparasitic c=6f
-* rows: NAND2 (PA on top, PB at VSS) at w=1.5u in series, drives the WL driver's 4.5 um of gate;
-* WL driver inverter wp=3.0u wn=1.5u for 32 access gates of 0.15u (~6 fF, from a charge
-* measurement at ss_cold) plus 8 fF of wire and its own junctions, ~17 fF: sized so that CLK to
-* WL15 stays under 0.95 ns at ss_cold
+* rows: WL driver, 17 fF
 XR0N1 WB0 PA0 WB0M VSS sg13_lv_nmos w=1.50u l=0.13u
 XR0N2 WB0M PB0 VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XR0P1 WB0 PA0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u

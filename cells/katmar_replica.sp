@@ -1,35 +1,16 @@
-* katmar_replica: replica wordline, replica bitline with binary MIM trim, and the RDONE detector.
-* Replica WL: a copy, device for device, of the decoder's chain for one row (two WLEN-gated
-* predecode NAND3 with their address inputs tied on, their line inverters, the row NAND2 and the
-* WL driver), with the same side loads (the other six NAND3 on WLEN, three more NAND2 on each
-* predecode line, the same wire estimates), into a full-length dummy WL (RWLF) carrying 32 access
-* gates of the bit cell's size and the 8 fF wire. The replica cells hang at its far end, so RWLF
-* tracks WL15 at column 15.
-* Replica bitline RBL: 8 always-reading cells, each a device-for-device copy of katmar_bitcell
-* with QB tied to VDD (so Q = 0 and the left half reads), 8 dummy cells with the access off, the
-* 6 fF wire, and copies of what the column periphery hangs on BL: the precharge, the SA's
-* isolation PMOS held on (as the real one is until SAE rises) with a copy of the SA's node A
-* behind it (latch pair, latch PMOS, tail, output inverter and its NAND inputs), and the write
-* driver's pull-down and cross-coupled hold PMOS; so RBL carries what BL carries (BL about 20 fF
-* at ss_cold: cells 2.3, precharge 0.7, write driver 1.8, SA 9.7, wire 6) and falls 8 times faster.
-* Trim: MIM loads C0, 2C0, 4C0 (unit caps of 1.95u square) with top plates on RBL; their bottom
-* plates go to VSS through NMOS switches on TRIM0..2. Nr and C0 are sized at ss_cold, 1.08 V for
-* a split step of 25-30 mV a code (architecture, "Trim and the test procedure"): the step is
-* V_sw C0 / (Nr C_BL). RDONE is the detector inverter on RBL: it rises when RBL falls through
-* its trip point.
-* Ports: RWL TRIM0 TRIM1 TRIM2 PRE_B RDONE VDD VSS
+* katmar_replica: replica path, MIM trim
 .subckt katmar_replica RWL TRIM0 TRIM1 TRIM2 PRE_B RDONE VDD VSS
-* ---- replica WL path: copy of the decoder (see katmar_decoder for the reason of each size)
-* RWL wire past eight NAND3 gates, as WLEN
+* decoder row chain copy
+* RWL wire
 XCRWL RWL VSS cparasitic c=3f
-* predecoder A gate of the timed row: address literals tied on
+* predecoder A: literals on
 XPA0N1 NA0 RWL NA0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N2 NA0M1 VDD NA0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N3 NA0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0P1 NA0 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA0P2 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA0P3 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecoder A: the three unselected gates, as load on RWL (one or both literals off)
+* predecoder A: idle loads
 XPA1N1 NA1 RWL NA1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA1N2 NA1M1 VDD NA1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA1N3 NA1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
@@ -48,18 +29,18 @@ XPA3N3 NA3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA3P1 NA3 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P2 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P3 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecode line driver A and the line's wire
+* line driver A
 XDAN PA NA0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDAP PA NA0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCA PA VSS cparasitic c=6f
-* predecoder B gate of the timed row: address literals tied on
+* predecoder B: literals on
 XPB0N1 NB0 RWL NB0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N2 NB0M1 VDD NB0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N3 NB0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0P1 NB0 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB0P2 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB0P3 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecoder B: the three unselected gates, as load on RWL (one or both literals off)
+* predecoder B: idle loads
 XPB1N1 NB1 RWL NB1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB1N2 NB1M1 VDD NB1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB1N3 NB1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
@@ -78,18 +59,18 @@ XPB3N3 NB3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB3P1 NB3 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P2 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P3 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* predecode line driver B and the line's wire
+* line driver B
 XDBN PB NB0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XDBP PB NB0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCB PB VSS cparasitic c=6f
-* row NAND2 of the timed row (PA on top, PB at VSS) and its WL driver
+* row gate, WL driver
 XRN1 WB PA WBM VSS sg13_lv_nmos w=1.50u l=0.13u
 XRN2 WBM PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XRP1 WB PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XRP2 WB PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XWN RWLF WB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XWP RWLF WB VDD VDD sg13_lv_pmos w=3.00u l=0.13u
-* three more row NAND2 on each predecode line (their other input belongs to an idle line, low)
+* idle row gates: load
 XLA0N1 WA0 PA WA0M VSS sg13_lv_nmos w=1.50u l=0.13u
 XLA0N2 WA0M VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XLA0P1 WA0 PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
@@ -114,12 +95,9 @@ XLB2N1 WC2 VSS WC2M VSS sg13_lv_nmos w=1.50u l=0.13u
 XLB2N2 WC2M PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* dummy WL wire, 16 cells x 3.2 um = 51 um
-XCRWLF RWLF VSS cparasitic c=8f
-* ---- 8 always-reading replica cells at the far end of RWLF: katmar_bitcell device for device
-* (same names, same sizes), QB tied to VDD: the left pull-down stack (N1, N2 on) and the access
-* discharge RBL through RQn; the right half sits between VDD nodes and only loads RQn and RWLF,
-* as the 1-side of a read cell with its bitline high
+* dummy WL wire: WL15 extracted
+XCRWLF RWLF VSS cparasitic c=21.8f
+* 8 reading cells, far end
 XRC0PL RQ0 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC0PR VDD RQ0 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC0N1 RQ0 VDD RVN0 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -200,7 +178,7 @@ XRC7NF VDD RQ7 RVN7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7FR VDD VDD RVR7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7AX RBL RWLF RQ7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-* ---- 8 dummy cells on RBL: the bit cell's access device, off (gate at VSS), holding a 1
+* 8 dummy cells, off
 XDC0AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XDC1AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XDC2AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -209,8 +187,7 @@ XDC4AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XDC5AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XDC6AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XDC7AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-* ---- the rest of the 32 access gates on RWLF: 8 pairs, a 1-side (between VDD nodes)
-* and a 0-side (channel on, between VSS nodes)
+* other RWLF access gates
 XGL0H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XGL0L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGL1H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -227,16 +204,12 @@ XGL6H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XGL6L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XGL7H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XGL7L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* ---- column loads on RBL, copies of the column's devices (the complementary dummy line is VDD
-* itself). katmar_precharge: precharge PMOS and equaliser on RBL, the second precharge PMOS as
-* PRE_B load only
+* column loads on RBL
+* precharge copy
 XPC1 RBL PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPC2 VDD PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPEQ RBL PRE_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* katmar_sa: isolation PMOS with its gate at VSS, on as the real one is while SAE is low, and node
-* A's devices behind it (RSAI): the latch NMOS pair (AB = VDD, so XNA is on and ties the tail node
-* RST to RSAI, as in the real SA before SAE), the latch PMOS, the tail (off), the output inverter
-* and the SO NAND inputs that it drives (SO held at VDD, as SAE = 0 does)
+* SA copy, isolation on
 XSAI RSAI VSS RBL VDD sg13_lv_pmos w=0.50u l=0.13u
 XSNA RSAI VDD RST VSS sg13_lv_nmos w=3.00u l=0.25u
 XSNAB VDD RSAI RST VSS sg13_lv_nmos w=3.00u l=0.25u
@@ -248,20 +221,18 @@ XSIAP RSAN RSAI VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XSON1 VDD RSAN RSM VSS sg13_lv_nmos w=0.60u l=0.13u
 XSON2 RSM VSS VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XSOP1 VDD RSAN VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-* katmar_wdrv, idle (WPULSE = 0: GL = 0, WPB = VDD): the pull-down NMOS, the hold PMOS with its
-* drain on BL (gate on the other line, VDD) and its enable (off), and the hold PMOS gated by BL
+* write driver copy, idle
 XWDN RBL VSS VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XWPXL RBL VDD RWHL VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPEL RWHL VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPXR VDD RBL RWHR VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPER RWHR VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-* bitline wire, 16 cells x 2.4 um
-XCRBL RBL VSS cparasitic c=6f
-* ---- trim: binary MIM loads of unit caps 1.95u square; per bit, an NMOS to VSS on TRIMb grounds
-* the bottom plates (0.7u per unit cap keeps R_on C near 10 ps at ss_cold), and while TRIMb is low
-* a second NMOS (on TRIMb's inverse) ties the bottom plates to RBL, so an unused cap holds no charge
-* to move: left floating it would swing below VSS, turn its switch on, and load RBL by an amount
-* that depends on the cycles before
+* bitline wire: BL15 extracted
+XCRBL RBL VSS cparasitic c=6.7f
+* trim: 25-30 mV a step
+* switches: R_on C 10 ps
+* An unused cap is tied to RBL: floating, it would swing below VSS,
+* turn its switch on and load RBL by its history.
 XCT00 RBL TB0 cap_cmim w=1.95u l=1.95u
 XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.70u l=0.13u
 XSH0 RBL TRB0 TB0 VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -281,9 +252,7 @@ XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=2.80u l=0.13u
 XSH2 RBL TRB2 TB2 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI2N TRB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI2P TRB2 TRIM2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* ---- detector: an inverter on RBL; its gate is part of RBL's load. PMOS-heavy, so that it trips
-* high (a small V_sw), and 3.0u so that it drives RDONE quickly into the control (the SAE NAND2's
-* RDONE input, 5.5 um, and the END_N inverter, 1.2 um, ~10 fF)
+* detector: trips high, 10 fF
 XDTN RDONE RBL VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XDTP RDONE RBL VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 .ends katmar_replica

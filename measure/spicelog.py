@@ -12,6 +12,8 @@ FATAL = [
     (re.compile(r"no such vector", re.I), "a vector the bench needs is missing"),
     (re.compile(r"could not find a valid modelname", re.I), "a device size with no model"),
     (re.compile(r"unknown subckt", re.I), "a subcircuit is missing"),
+    # a preset on a renamed node (flat extracted netlist): ngspice only warns
+    (re.compile(r"IC on non-existent node", re.I), "an .ic names a node that does not exist"),
 ]
 
 

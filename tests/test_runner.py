@@ -1,4 +1,6 @@
-"""Tests of the analysis in benches/run.py on synthetic waveforms with known answers."""
+"""benches/run.py on synthetic waveforms and netlists with known answers."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +8,7 @@ import run
 from measure import wave
 
 VDD = 1.2
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def synth(ops, q_delay, sae_delay=0.6e-9, split=0.15, wl_extra=None, q_wrong_bit=None,
@@ -134,12 +137,54 @@ def test_programmed_code_saturates():
 def test_stimulus_levels_and_pwl():
     ops = [run.Op("w", 5, 0x0003), run.Op("r", 5)]
     lv, n = run.input_levels(ops)
-    assert n == 3
-    assert lv["CE"] == [1, 1, 0] and lv["WE"] == [1, 0, 0]
-    assert lv["A0"] == [1, 1, 1] and lv["A1"] == [0, 0, 0] and lv["A2"] == [1, 1, 1]
+    assert n == 2     # no closing no-op
+    assert lv["CE"] == [1, 1] and lv["WE"] == [1, 0]
+    assert lv["A0"] == [1, 1] and lv["A1"] == [0, 0] and lv["A2"] == [1, 1]
     assert lv["D0"][0] == 1 and lv["D2"][0] == 0
     pts = run.level_wave([0, 1, 1, 0], VDD)
     times = [p[0] for p in pts]
     assert times == sorted(times)
     # inputs change half a period before their clock edge
     assert pts[1][0] == pytest.approx(run.T0 + run.PERIOD / 2)
+
+
+def test_array_names_follow_the_netlist():
+    hier = run.array_sep((CASES / "netlist_array_hier.sp").read_text())
+    flat = run.array_sep((CASES / "netlist_array_flat.sp").read_text())
+    assert (hier, flat) == (".", "_")
+    assert run.cell_ic("xmac.xarr.xc15_15", 1, hier) == [
+        ".ic v(xmac.xarr.xc15_15.q)={vdd} v(xmac.xarr.xc15_15.qb)=0"]
+    assert run.cell_ic("xmac.xarr.xc15_15", 0, flat) == [
+        ".ic v(xmac.xarr.xc15_15_q)=0 v(xmac.xarr.xc15_15_qb)={vdd}"]
+    ic = run.macro_ic({r: 0 for r in range(16)}, None, sep=flat)
+    assert ".ic v(xmac.xarr.xc3_4_q)=0 v(xmac.xarr.xc3_4_qb)={vdd}" in ic
+    assert not any("xarr.xc" in line and ".q)" in line for line in ic)
+
+
+def test_netlist_without_array_fails():
+    with pytest.raises(run.BenchError):
+        run.array_sep((CASES / "netlist_no_array.sp").read_text())
+    with pytest.raises(run.BenchError):
+        run.array_sep("")
+
+
+def test_array_wiring_sums_each_net():
+    text = (CASES / "netlist_array_flat.sp").read_text()
+    w = run.array_wiring(text, ["BL0", "BLB0", "WL0", "BL1"])
+    # BL0: to ground 2.5, to WL0 1.5 (continued line), to BLB0 0.5
+    assert w["BL0"] == pytest.approx(4.5e-15)
+    assert w["BLB0"] == pytest.approx(0.5e-15)
+    assert w["WL0"] == pytest.approx(1.5e-15)
+    assert w["BL1"] == pytest.approx(3e-15)
+
+
+def test_array_wiring_refuses_schematic_missing_or_garbled():
+    with pytest.raises(run.BenchError, match="schematic"):
+        run.array_wiring((CASES / "netlist_array_hier.sp").read_text(), ["BL0"])
+    flat = (CASES / "netlist_array_flat.sp").read_text()
+    with pytest.raises(run.BenchError, match="WL1"):
+        run.array_wiring(flat, ["BL0", "WL1"])
+    with pytest.raises(run.BenchError, match="unreadable"):
+        run.array_wiring(flat.replace("2.5e-15", "2.5xF"), ["BL0"])
+    with pytest.raises(run.BenchError):
+        run.array_wiring((CASES / "netlist_no_array.sp").read_text(), ["BL0"])
