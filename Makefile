@@ -1,31 +1,35 @@
 # Katmar: 16-word x 16-bit SRAM macro on IHP SG13G2.
 #   make sim    the macro at tt writes and reads a few words and prints them (minutes)
 #   make test   what CI runs: the unit tests, then signoff on every configuration
+#   make venv   build/venv from requirements.txt (what CI installs)
+#   make layout the drawn core into build/gds/, and docs/layout.png (needs matplotlib)
+#   make rules  the project's LU.b and wide-line spacing figures on the core's GDS
 #   make plots  redraws docs/*.png from the last `make test` run (needs matplotlib)
+#   make crossings  the corner crossings, outside CI (about 70 core-minutes)
 
 PYTHON ?= build/venv/bin/python
 CONFIGS := signoff/katmar_array.toml signoff/katmar.toml
 
-.PHONY: all cells sim test unit signoff plots clean crossings venv layout rules
+.PHONY: all cells sim test unit signoff plots clean crossings venv layout gds rules
 
 all: cells
 
 cells: cells/katmar_array.sp cells/katmar.sp benches/blk_decoder.sp
 
-cells/katmar_array.sp cells/katmar.sp: tools/gen_cells.py
+cells/katmar_array.sp cells/katmar.sp &: tools/gen_cells.py
 	$(PYTHON) tools/gen_cells.py
 
 benches/blk_decoder.sp: tools/gen_benches.py
 	$(PYTHON) tools/gen_benches.py
 
-sim: cells layout
+sim: cells gds
 	signoff sim signoff/katmar.toml demo --corner tt
 	@grep -h '^\(wrote\|read \)' build/signoff/katmar.sim.demo/spec/demo/tt/command.log
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells layout rules
+signoff: cells gds rules
 	@mkdir -p build
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -72,16 +76,18 @@ build/venv/bin/python: requirements.txt
 	touch $@
 
 # the drawn core: build/gds/katmar_{bitcell,precharge,array}.gds
-layout:
+gds:
 	$(PYTHON) layout/katmar_array.py build/gds
 
+layout:
+	$(PYTHON) layout/katmar_array.py build/gds docs/layout.png
+
 # the project's own LU.b and wide-line spacing figures on the array's GDS
-rules: layout
+rules: gds
 	$(PYTHON) -m measure.layout_rules build/gds/katmar_array.gds katmar_array
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/katmar
-	$(PYTHON) layout/katmar_array.py build/gds docs/layout.png
 
 clean:
 	rm -rf build

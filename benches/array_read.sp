@@ -68,8 +68,7 @@ XWD13 D WPULSE BL13 BLB13 VDD VSS katmar_wdrv
 XWD14 D WPULSE BL14 BLB14 VDD VSS katmar_wdrv
 XWD15 D WPULSE BL15 BLB15 VDD VSS katmar_wdrv
 
-* row 15: Q = 0 on even columns (BL falls), Q = 1 on odd (BLB falls); rows 0-14 inverse,
-* so that their leakage pulls the bitline that should stay high. Extracted nets are flat (x1/n is x1_n).
+* presets: row 15 alternating, rows 0-14 inverse (their leakage pulls the high line); flat names
 .ic v(xarr.xc0_0_q)={vdd} v(xarr.xc0_0_qb)=0 v(xarr.xc0_1_q)=0 v(xarr.xc0_1_qb)={vdd} v(xarr.xc0_2_q)={vdd} v(xarr.xc0_2_qb)=0 v(xarr.xc0_3_q)=0 v(xarr.xc0_3_qb)={vdd}
 + v(xarr.xc0_4_q)={vdd} v(xarr.xc0_4_qb)=0 v(xarr.xc0_5_q)=0 v(xarr.xc0_5_qb)={vdd} v(xarr.xc0_6_q)={vdd} v(xarr.xc0_6_qb)=0 v(xarr.xc0_7_q)=0 v(xarr.xc0_7_qb)={vdd}
 + v(xarr.xc0_8_q)={vdd} v(xarr.xc0_8_qb)=0 v(xarr.xc0_9_q)=0 v(xarr.xc0_9_qb)={vdd} v(xarr.xc0_10_q)={vdd} v(xarr.xc0_10_qb)=0 v(xarr.xc0_11_q)=0 v(xarr.xc0_11_qb)={vdd}
@@ -135,6 +134,8 @@ XWD15 D WPULSE BL15 BLB15 VDD VSS katmar_wdrv
 + v(xarr.xc15_8_q)=0 v(xarr.xc15_8_qb)={vdd} v(xarr.xc15_9_q)={vdd} v(xarr.xc15_9_qb)=0 v(xarr.xc15_10_q)=0 v(xarr.xc15_10_qb)={vdd} v(xarr.xc15_11_q)={vdd} v(xarr.xc15_11_qb)=0
 + v(xarr.xc15_12_q)=0 v(xarr.xc15_12_qb)={vdd} v(xarr.xc15_13_q)={vdd} v(xarr.xc15_13_qb)=0 v(xarr.xc15_14_q)=0 v(xarr.xc15_14_qb)={vdd} v(xarr.xc15_15_q)={vdd} v(xarr.xc15_15_qb)=0
 
+* sparse solver took minutes on the operating point at -40 C
+.option klu
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -150,7 +151,7 @@ end
 tran 2p 1.2n
 let vmax = v(vdd)[0]
 let half = vmax/2
-* presets: every cell at its .ic, since ngspice only warns on a missing node
+* every cell at its preset: ngspice only warns on a missing node
 let nok = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -169,7 +170,7 @@ end
 let twl = -1
 meas tran twl when v(wl15)=$&half rise=1
 let tm = twl + 0.3n
-* split in the read direction, smallest over the columns
+* smallest split over the columns
 let smin = 1e3
 let cmin = -1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -183,7 +184,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "worst column: $&cmin, WL15 at VDD/2: $&twl s"
-wrdata array_read_wave v(wl15) v(pre_b) v(bl0) v(blb0) v(bl1) v(blb1) v(bl15) v(blb15)
 let bl_split_mv = smin*1e3
 echo "bl_split_mv = $&bl_split_mv"
 .endc

@@ -75,3 +75,39 @@ each block's list. Figures name the bench and corner that showed them (schematic
   help; Gear removed the stop in the tt run, retried alone and again in the access bench). Fix: Gear integration in
   every runner deck (`.option method=gear`): in the sign-off run of 06:18 UTC every macro run completed; time points a cycle went from
   about 80 to 105-112, over the 100-point budget (signoff/pending).
+- **CI stopped at `pip install` where python3 is the distribution's own** (externally managed,
+  PEP 668). Fix: `make venv` builds build/venv from /usr/bin/python3 (python3-venv by apt), and
+  the Makefile and the command benches use build/venv/bin/python.
+- **CI cost near its budget** (run B: 207 CPU-minutes of 220, with the layout, faults and model
+  still to come). Fix: the access deck runs three cycles (Q preset by .ic in place of the first
+  read), checkerboard_code2 runs at its fixed code without the procedure, and no deck ends with
+  a no-op cycle that no check reads.
+- **Presets on the extracted array were silently ignored.** Cause: the extracted array is flat
+  (xc15_15/q becomes xc15_15_q), and ngspice only warns "IC on non-existent node". Fix: the
+  runner writes the flat names when the array netlist is flat, and that warning fails the run.
+
+## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
+
+- **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
+  estimate (ten devices, each half's stack and feedback device in one diffusion column).
+  Core 78.4 x 34.95 um (2,768.5 um2), inside its 4,500 um2 budget.
+- **Array LVS found VDD in pieces.** Fix: a full-height Metal2 VDD spine in every column joins
+  the rows' pull-up sources and N-well ties to the precharge rail.
+- **WL-to-WL coupling 13 fF.** Cause: the wordline ran on the cell's shared edge, beside the
+  mirrored row's wordline. Fix: the WL track moved to 1.45 um, the lowest coupling of four
+  positions tried.
+- **Q and QB not an exact mirror.** Q 1.29 fF, QB 1.26 fF of wiring (extracted cell). Left as
+  drawn: 2% of the node.
+- **Wordline wire 21.8 fF, not the 8 fF estimated.** The drawn line is Metal3 over 78 um of
+  cells, with the rails and the next row's wordline beside it. Fix: the replica's dummy WL, the column bench's WL and the decoder bench's
+  WL loads take the extracted figure (BL 6.6-6.7 fF, WL 21.8 fF, PRE_B 18.1 fF: extraction of
+  2026-12-25 11:47 UTC). CLK to WL15 rose from 0.524 to 0.540 ns at tt (blk_decoder, schematic);
+  a 4u/2u WL driver gave 0.8645 against 0.8647 ns at ss_cold, because the row gate then drives
+  a third more gate: kept 3u/1.5u.
+- **array_read: no operating point after 6 minutes at -40 C.** Cause: the sparse solver in
+  dynamic gmin stepping on the flat array. Fix: `.option klu`: both temperatures in about a
+  minute (tt).
+- **First circuit fault gave no figure.** With the feedback gates on the opposite storage
+  nodes, 3 of 250 snm runs were not bistable and the butterfly stopped with an error, which is
+  no catch. Fix: the planted slip ties both feedback gates to VSS; the cell stays bistable and
+  read_snm falls to 22.1 mV at ff_hot (mean - 3 sigma; fault run of 2026-12-25 12:13 UTC).
