@@ -138,10 +138,13 @@ def periphery_ic(prefix, regs):
 
 
 def cell_ic(path, value, sep="."):
-    """.ic for a bit cell holding `value` on its BL side; sep "_" in a flat array."""
-    q = "{vdd}" if value else "0"
-    qb = "0" if value else "{vdd}"
-    return [f".ic v({path}{sep}q)={q} v({path}{sep}qb)={qb}"]
+    """.ic on a bit cell holding `value` on its BL side, .nodeset on its stack mid-nodes;
+    sep "_" in a flat array."""
+    q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
+    # the 1 side's mid-node: only its feedback NMOS drives it
+    vnl, vnr = ("{0.5*vdd}", "0") if value else ("0", "{0.5*vdd}")
+    return [f".ic v({path}{sep}q)={q} v({path}{sep}qb)={qb}",
+            f".nodeset v({path}{sep}vnl)={vnl} v({path}{sep}vnr)={vnr}"]
 
 
 def array_lines(netlist_text):

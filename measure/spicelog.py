@@ -14,6 +14,7 @@ FATAL = [
     (re.compile(r"unknown subckt", re.I), "a subcircuit is missing"),
     # a preset on a renamed node (flat extracted netlist): ngspice only warns
     (re.compile(r"IC on non-existent node", re.I), "an .ic names a node that does not exist"),
+    (re.compile(r"Nodeset on non-existent node", re.I), "a .nodeset names a node that does not exist"),
 ]
 
 

@@ -153,9 +153,11 @@ def test_array_names_follow_the_netlist():
     flat = run.array_sep((CASES / "netlist_array_flat.sp").read_text())
     assert (hier, flat) == (".", "_")
     assert run.cell_ic("xmac.xarr.xc15_15", 1, hier) == [
-        ".ic v(xmac.xarr.xc15_15.q)={vdd} v(xmac.xarr.xc15_15.qb)=0"]
+        ".ic v(xmac.xarr.xc15_15.q)={vdd} v(xmac.xarr.xc15_15.qb)=0",
+        ".nodeset v(xmac.xarr.xc15_15.vnl)={0.5*vdd} v(xmac.xarr.xc15_15.vnr)=0"]
     assert run.cell_ic("xmac.xarr.xc15_15", 0, flat) == [
-        ".ic v(xmac.xarr.xc15_15_q)=0 v(xmac.xarr.xc15_15_qb)={vdd}"]
+        ".ic v(xmac.xarr.xc15_15_q)=0 v(xmac.xarr.xc15_15_qb)={vdd}",
+        ".nodeset v(xmac.xarr.xc15_15_vnl)=0 v(xmac.xarr.xc15_15_vnr)={0.5*vdd}"]
     ic = run.macro_ic({r: 0 for r in range(16)}, None, sep=flat)
     assert ".ic v(xmac.xarr.xc3_4_q)=0 v(xmac.xarr.xc3_4_qb)={vdd}" in ic
     assert not any("xarr.xc" in line and ".q)" in line for line in ic)
@@ -188,3 +190,4 @@ def test_array_wiring_refuses_schematic_missing_or_garbled():
         run.array_wiring(flat.replace("2.5e-15", "2.5xF"), ["BL0"])
     with pytest.raises(run.BenchError):
         run.array_wiring((CASES / "netlist_no_array.sp").read_text(), ["BL0"])
+

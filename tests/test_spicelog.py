@@ -19,6 +19,11 @@ def test_ic_on_missing_node_fails():
         check_log(CASES / "ngspice_ic_nonexistent_node.log", 0)
 
 
+def test_nodeset_on_missing_node_fails():
+    with pytest.raises(SpiceRunError, match="nodeset names a node"):
+        check_log(CASES / "ngspice_nodeset_nonexistent_node.log", 0)
+
+
 @pytest.mark.parametrize("line", ["Error: no such vector v(q15)",
                                   "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
                                   "Note: Starting true gmin stepping ... transient op"])

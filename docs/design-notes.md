@@ -86,6 +86,26 @@ each block's list. Figures name the bench and corner that showed them (schematic
   (xc15_15/q becomes xc15_15_q), and ngspice only warns "IC on non-existent node". Fix: the
   runner writes the flat names when the array netlist is flat, and that warning fails the run.
 
+- **checkerboard_edges at ss_cold, sample 1: operating point only by the transient fallback**
+  (CI run of 2026-12-25 12:25 UTC, the first with the extracted array in every macro bench).
+  Dynamic and true gmin stepping and source stepping all failed. Cause: each cell's mid-node on
+  its 1 side (VNL or VNR) is driven only by its feedback NMOS, in subthreshold at -40 C, and all
+  512 mid-nodes started at 0. Fix: the runner adds a .nodeset of VDD/2 on the 1 side's mid-node
+  and 0 on the other's; the same deck then converges in dynamic gmin stepping, and both samples
+  pass (`signoff sim` of 13:20 UTC). An .ic on the mid-nodes instead did not converge.
+- **Power-up stops with "timestep too small" at tt and sf_cold** (same CI run; met on the
+  schematic array at all five corners in run B). The stop comes during the 200 ns supply ramp,
+  at VDD 0.64 V (tt) and 0.71 V (sf_cold), reported at the A0 register or CLK. The saved
+  waveforms show its moment: many identical cells leaving metastability in the same
+  nanosecond, or, with the cells given a start state, the 32 bitlines precharging together.
+  The extracted wordline capacitances are the trigger: without them the same deck runs, and
+  the schematic array runs. Tried, each moving the stop to another time or corner and curing
+  none at all three of tt, sf_cold and ss_cold: Gear order 1, trapezoidal, reltol 1e-4, trtol 1,
+  vntol 1e-7 and 1e-5, gmin 1e-11 and 1e-10, abstol 1e-10, itl4 50, cshunt 1e-17 to 1e-15,
+  rshunt 1e12, a 0.5 ns step limit, the sparse solver, ramps of 100 ns and 1 us, and a random
+  start imbalance in each cell (fixed seed). Not fixed: startup stays in signoff/pending, and the
+  bench keeps its 200 ns ramp.
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
