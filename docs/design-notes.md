@@ -92,7 +92,12 @@ each block's list. Figures name the bench and corner that showed them (schematic
   its 1 side (VNL or VNR) is driven only by its feedback NMOS, in subthreshold at -40 C, and all
   512 mid-nodes started at 0. Fix: the runner adds a .nodeset of VDD/2 on the 1 side's mid-node
   and 0 on the other's; the same deck then converges in dynamic gmin stepping, and both samples
-  pass (`signoff sim` of 13:20 UTC). An .ic on the mid-nodes instead did not converge.
+  pass (`signoff sim` of 13:20 UTC). An .ic on the mid-nodes instead did not converge. The next
+  CI run (13:49 UTC) then lost the operating point of access at fs_hot, -40 C, sample 2, which
+  had converged before. Fix: `.option rshunt=1e12` in every runner deck, 1 Tohm from each node
+  to ground (about 1 pA a node at 1.2 V); with it both decks converge in dynamic gmin stepping
+  (`signoff sim` of 14:23 UTC: access at fs_hot, checkerboard_edges at ss_cold, every run met),
+  where rshunt=1e13 did not.
 - **Power-up stops with "timestep too small" at tt and sf_cold** (same CI run; met on the
   schematic array at all five corners in run B). The stop comes during the 200 ns supply ramp,
   at VDD 0.64 V (tt) and 0.71 V (sf_cold), reported at the A0 register or CLK. The saved
