@@ -232,8 +232,9 @@ def column_wiring():
 # KLU: operating point 4x faster. Gear: trapezoidal runs stopped on "timestep too small"
 # at a register's clock node (4 of 48); Gear costs about 40% more points. rshunt: 1 Tohm
 # from every node to ground (about 1 pA each), without which gmin stepping failed on the
-# extracted array in 2 of 50 operating points.
-SPICE_OPTIONS = ".option klu method=gear rshunt=1e12"
+# extracted array in 2 of 50 operating points. noopiter: straight to gmin stepping; the
+# direct Newton never converged with 256 cells held by .ic and cost 100 full iterations.
+SPICE_OPTIONS = ".option klu method=gear rshunt=1e12 noopiter"
 SUPPLY = ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
 
 
