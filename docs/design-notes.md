@@ -98,6 +98,18 @@ each block's list. Figures name the bench and corner that showed them (schematic
   to ground (about 1 pA a node at 1.2 V); with it both decks converge in dynamic gmin stepping
   (`signoff sim` of 14:23 UTC: access at fs_hot, checkerboard_edges at ss_cold, every run met),
   where rshunt=1e13 did not.
+- **Macro decks spent three quarters of their time in the operating point** (design runs of
+  2026-12-25 16:00-16:55 UTC: the access deck at tt, -40 C, sample 1, extracted array, three
+  decks at a time on 8 cores): 683 of 2,851 Newton iterations and 294 of 396 s. An
+  operating-point iteration evaluates every device (about 0.43 s); a transient one, with the
+  idle cells bypassed, about 0.04 s. Cause: with 256 cells held by .ic the direct Newton never
+  converges (itl1 500 did not help) and falls to dynamic gmin stepping; with the cells free
+  the same deck converges directly in 40 s. Tried: nodesets in place of the cells' .ic (320 s);
+  source stepping at once (216 s at tt, no solution at ss_cold, -40 C); uic (120 s, but every
+  wordline rose to 0.58 V and SAE to 1.2 V while the periphery settled from 0 V, a start no
+  part sees). Kept: `noopiter`, which skips the failing direct attempt (579 in place of 683
+  iterations), with the same waveforms as before at tt, ss_cold and fs_hot. The CI's CPU time
+  is not brought back under its budget by this (CI cost, below).
 - **Power-up stops with "timestep too small" at tt and sf_cold** (same CI run; met on the
   schematic array at all five corners in run B). The stop comes during the 200 ns supply ramp,
   at VDD 0.64 V (tt) and 0.71 V (sf_cold), reported at the A0 register or CLK. The saved
