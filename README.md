@@ -27,57 +27,63 @@ WE = 0 reads word A to Q, which holds until the next read.
 
 ## Results
 
-Every figure below is from one run, **run B**: `signoff run signoff/katmar.toml` of
-2026-12-25, started 06:18 UTC, on the schematic netlists (no layout is drawn yet, so no row is
-judged on an extracted array, though access_time and bitline_differential name one); nothing is
-from a model, which is not built yet. "Worst" is the value the row is judged on, "where" its
-corner, temperature and mismatch sample. The verdict of run B: SIGNOFF OPEN (all that failed is
-in signoff/pending).
+Every figure below is from one run, **run C**: `.ci/run` on a clean clone of commit 1ffe850,
+started 2026-12-25 17:53 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8
+cores. The macro benches simulate the extracted array (katmar_array from the drawn layout,
+wiring capacitance only) with the periphery as schematic; the bit cell's rows (read_snm,
+write_margin) are the schematic cell. Nothing is from a model, which is not built yet. "Worst"
+is the value the row is judged on, "where" its corner, temperature and mismatch sample. The
+verdicts of run C: katmar_array SIGNOFF PASS; katmar SIGNOFF OPEN (all that failed is in
+signoff/pending).
 
 | row (locked unless marked) | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| first_trim_code | <= 5 | 0 | every run (20) | 0 | met, schematic |
-| access_time | <= 5 ns | 1.713 ns | ss_cold, -40 C, sample 1 | 0.668-1.713 ns | met, schematic array |
-| access_time_stretch | <= 3 ns | 1.713 ns | ss_cold, -40 C, sample 1 | | met (stretch) |
-| bitline_differential | >= 100 mV | 297.4 mV | sf_cold, 125 C, sample 2 | 297-466 mV | met, schematic array |
-| read_snm (mean - 3 sigma, 50 samples) | >= 100 mV | 208.4 mV | fs_hot | 208-378 mV | met, schematic |
-| write_margin (mean - 3 sigma, 50 samples) | >= 150 mV | 260.9 mV | sf_cold | 261-741 mV | met, schematic |
-| standby_current | <= 15 uA | 7.94 uA | ff_hot (array 2.07, periphery 5.87) | | met, schematic |
+| first_trim_code | <= 5 | 0 | every run (20) | 0 | met, extracted array |
+| access_time | <= 5 ns | 1.764 ns | ss_cold, -40 C, sample 2 | 0.684-1.764 ns | met, extracted array |
+| access_time_stretch | <= 3 ns | 1.764 ns | ss_cold, -40 C, sample 2 | | met (stretch), extracted array |
+| bitline_differential | >= 100 mV | 289.4 mV | sf_cold, 125 C, sample 2 | 289-433 mV | met, extracted array |
+| read_snm (mean - 3 sigma, 50 samples) | >= 100 mV | 208.4 mV | fs_hot | 208-378 mV | met, schematic cell |
+| write_margin (mean - 3 sigma, 50 samples) | >= 150 mV | 260.9 mV | sf_cold | 261-741 mV | met, schematic cell |
+| standby_current | <= 15 uA | 7.94 uA | ff_hot (array 2.07, periphery 5.87 uA) | | met, extracted array |
 | standby_current_stretch | <= 3 uA | 7.94 uA | ff_hot | | missed (stretch; pending) |
-| supply_current | <= 0.3 mA | 0.2413 mA | tt | | met, schematic |
+| supply_current | <= 0.3 mA | 0.249 mA | tt | | met, extracted array |
+| startup | 0 errors | 0 at ff_hot, fs_hot; none at tt, ss_cold, sf_cold | | | pending: ngspice stops in the supply ramp |
 | model_access | <= 10 % | - | | | not built (pending) |
-| function_typical | 0 wrong bits | 0 | tt, 16 words, 32 reads | | met, schematic |
-| function_corners | 0 wrong bits | 0 | every corner, 2 samples | | met, schematic |
-| startup | 0 errors | 0 | every corner | | met, schematic |
+| function_typical | 0 wrong bits | 0 | tt, 16 words, 32 reads | | met, extracted array |
+| function_corners | 0 wrong bits | 0 | every corner, 2 samples | | met, extracted array |
 | bist_bench, bist_reset | 0 | - | | | not built (pending) |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 / >= 0 ns | - | | | not built (pending) |
-| checkerboard_wordlines (project) | 0 wrong-wordline cycles | 0 | tt | | met, schematic |
-| edges_wordlines (project) | 0 | 0 | every corner, 2 samples | | met, schematic |
-| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | | met, schematic |
-| replica_skew (project) | within 20 ps | -4.92 ps | ss_cold, -40 C, sample 2 | -4.9 to 1.5 ps | met, schematic |
-| trim_step_low (project) | share >= 0.5 | 0.924 | ss_cold | 0.924-0.964 | met, schematic |
-| trim_step_high (project) | share <= 1.5 | 1.053 | ss_cold | 1.023-1.053 | met, schematic |
+| array_read_split (katmar_array) | >= 100 mV | 197.9 mV | ss_cold, 125 C | 197.9-633.5 mV | met, extracted array |
+| checkerboard_wordlines (project) | 0 wrong-wordline cycles | 0 | tt | | met, extracted array |
+| edges_wordlines (project) | 0 | 0 | every corner, 2 samples | | met, extracted array |
+| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | | met, extracted array |
+| replica_skew (project) | within 20 ps | 12.48 ps | ss_cold, 125 C, sample 1 | 1.7 to 12.5 ps | met, extracted array |
+| trim_step_low (project) | share >= 0.5 | 0.924 | ss_cold | 0.924-0.961 | met, schematic column, extracted bitline load |
+| trim_step_high (project) | share <= 1.5 | 1.055 | ss_cold | 1.022-1.055 | met, schematic column, extracted bitline load |
 
-Budgets of the plan (architecture, "Budgets"), from run B unless named: CLK to WLEN 0.247-0.623 ns
-(budget 0.55 ns, missed at ss_cold: pending), CLK to WL15 0.373-0.924 ns (0.95 ns), WL15 to SAE
-0.170-0.454 ns (1.0 ns), bit-line split at the first passing code 232-369 mV on the column bench,
-SA offset sigma 7.7-8.9 mV (12 mV; blk_sa_offset at ss_cold, two mismatch samples of 30 SAs
-each, `signoff sim` of 2026-12-25 06:49 UTC, schematic), supply peak at the end of a write 1.443 mA (tt), time points a macro cycle
-102-115 (100: missed, pending).
+katmar_array in run C: DRC clean (the array, the cell and the precharge), LVS matched (2,608
+devices and 51 ports), 963.6 fF of extracted wiring, area 2,768.5 um2, fault_layout caught by
+LVS; in katmar, fault_circuit caught by read_snm (22.1 mV at ff_hot). The project's own rule
+figures on the same GDS (`make rules`, run C): LU.b, the farthest N+ outside NWell lies 2.445
+um from a substrate tie (20 um allowed); wide-line spacing, no line on Metal1 to TopMetal2 is
+wide enough for the rule with a neighbour in reach.
 
-Run times (wall, from each run folder's file times, run B with 8 runs at a time on 8 cores):
-access 152-327 s a run (20 runs), checkerboard 1116 s (one run; 115 points and 16.9 s a cycle),
-checkerboard_edges 197-322 s (10), checkerboard_code2 199-267 s (10), supply 204 s, standby
-156 s, powerup 64-84 s (5; both as command benches of the runner in run B, since made plain decks
-of the same circuit and stimulus), blk_replica 146-268 s (5), snm 1-3 s and write_margin 1 s a
-sample (250 each). The whole run B: 28.5 minutes wall, 207 CPU-minutes. The cost trial before
-the checkerboard (`trial` bench, tt, 4 operations and a closing no-op): 106 points and 25.2 s a
-cycle.
+Budgets of the plan (architecture, "Budgets"), run C: CLK to WLEN 0.250-0.621 ns (0.65 ns),
+CLK to WL15 0.385-0.939 ns (0.95 ns), WL15 to SAE 0.179-0.492 ns (1.0 ns), all met; bit-line
+split at the first passing code 212-341 mV on the column bench; supply 0.249 mA (0.2 mA:
+missed, pending); supply peak at the end of a write 1.24 mA (tt); time points a macro cycle
+113-127 in the access runs, 108-116 in the edges runs and 107-119 in the code-2 runs (120:
+missed in 7 of 20 access runs, pending); CI CPU time 399.5 CPU-minutes (220: missed, pending).
 
-`.ci/run` on a clean clone (2026-12-25, started 07:00 UTC, empty HOME): 80 unit tests passed,
-then the same sign-off verdict and the same figures as run B (standby printed to more digits:
-7.94023 uA), 28.4 minutes wall, 205 CPU-minutes; standby and powerup ran there as plain decks,
-162 s and 69-88 s.
+Run times (run C, wall, from each run folder's file times, 8 runs at a time on 8 cores):
+access 223-619 s a run (20), checkerboard 1866 s (one run, 64 cycles), checkerboard_edges
+315-692 s (10), checkerboard_code2 313-457 s (10), supply 383 s, standby 614 s, powerup
+83-116 s (5), blk_replica 297-496 s (5), array_read 95-146 s (10). The whole of `.ci/run`:
+54.3 minutes wall and 399.5 CPU-minutes (user plus system). The CI run of 2026-12-25 12:25
+UTC, with the extracted array but before the operating-point options, took 205.6 CPU-minutes and 30.4
+minutes on the machine of that day; on this one a cycle's transient takes about 34 s (access
+at tt, -40 C, three decks at a time) against about 17 s there (`signoff sim` of 12:10 UTC),
+and each macro deck's operating point 2 to 6 minutes (design notes, Integration).
 
 ## Set-up and use
 
@@ -86,7 +92,7 @@ KLayout and Magic as `signoff` uses them, and `signoff`), these commands do all 
 work:
 
     make venv    # build/venv from /usr/bin/python3 and requirements.txt (numpy, scipy, pytest, klayout)
-    make sim     # the macro at tt writes four words and reads them back, printing both (3.5 min)
+    make sim     # the macro at tt writes four words and reads them back, printing both (minutes)
     make test    # what CI runs: the unit tests, the layout and its rules, then `signoff run` on every configuration
 
 `.ci/run` installs make, python3 and python3-venv by apt, builds the virtual environment, checks
@@ -135,6 +141,8 @@ signoff/pending, which CI prints; while it has rows, nothing is released.
 
 signoff/pending lists, a row each with its reason and measured figure: the rows and parts not
 built yet (the access-time model, the March C- self-test controller with its Icarus bench and
-OpenROAD flow, and their two planted faults), the stretch standby row, the plan's budgets that
-the sign-off run missed, and the block benches' in-deck measures, which have no tests of their
-own. `make test` prints that list before the sign-off verdict.
+OpenROAD flow, and their two planted faults), the startup row on the extracted array (ngspice
+stops in the supply ramp at some corners), the stretch standby row, the plan's budgets that
+run C missed (supply energy, time points a cycle, and CI's CPU time), and the block benches'
+in-deck measures, which have no tests of their own. `make test` prints that list before the
+sign-off verdict.

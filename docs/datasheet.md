@@ -1,9 +1,10 @@
 # Katmar datasheet (first cut)
 
 16-word x 16-bit single-port synchronous SRAM macro, IHP SG13G2, sg13_lv devices and cap_cmim.
-Supply 1.08 to 1.32 V, -40 to 125 C. Every figure here is from a simulation of the schematic
-netlists (no layout has been drawn yet) and names its run; none is from the model, which is not
-built yet.
+Supply 1.08 to 1.32 V, -40 to 125 C. Every figure here is from a simulation and names its run:
+the macro on the extracted core (the drawn array with its wiring capacitance) and the
+schematic periphery, the bit cell's margins on the schematic cell; none is from the model,
+which is not built yet.
 
 ## Pins
 
@@ -44,28 +45,36 @@ runs at the programmed code. The self-test controller itself is not built yet (s
 
 ## Characteristics
 
-From run B (`signoff run signoff/katmar.toml` of 2026-12-25, 06:18 UTC, schematic netlists,
+From run C (`.ci/run` on a clean clone, 2026-12-25, started 17:53 UTC; extracted array,
 fixed-seed mismatch samples where the row has them); the README's table gives every row with
 its limit and the corner of its worst value.
 
 | quantity | tt (1.2 V; -40 and 125 C) | worst over the corners | where |
 |---|---|---|---|
-| access time, CLK to Q, far row and column | 1.004-1.048 ns | 1.713 ns | ss_cold (1.08 V), -40 C |
-| bit-line split at SAE, programmed code | 383-432 mV | 297 mV | sf_cold (1.08 V), 125 C |
+| access time, CLK to Q, far row and column | 1.029-1.076 ns | 1.764 ns | ss_cold (1.08 V), -40 C |
+| bit-line split at SAE, programmed code | 368-411 mV | 289.4 mV | sf_cold (1.08 V), 125 C |
 | first passing trim code / programmed code | 0 / 2 | 0 / 2 | every corner |
-| read SNM, mean - 3 sigma (50 samples) | 282 mV | 208 mV | fs_hot |
-| write trip, mean - 3 sigma (50 samples) | 422 mV | 261 mV | sf_cold |
-| supply current, 100 MHz, alternating read and write | 0.241 mA | | tt only |
+| read SNM, mean - 3 sigma (50 samples, schematic cell) | - | 208.4 mV | fs_hot |
+| write trip, mean - 3 sigma (50 samples, schematic cell) | - | 260.9 mV | sf_cold |
+| supply current, 100 MHz, alternating read and write | 0.249 mA | | tt only |
 | standby current, clock stopped | | 7.94 uA | ff_hot (1.32 V, 125 C) |
+| core (16 x 16 cells and the precharge row), drawn | 78.4 x 34.95 um, 2,768.5 um2 | | |
 
-Trim: the bit-line split rises 17-32 mV a code (17-19 at ff_hot, 27-32 at ss_cold) (blk_replica, nominal devices, run B;
-dv_code.png), from 299-375 mV at code 0; every part simulated passed at code 0. The split at
-the programmed code is about three times the plan's sizing target of 120 mV, so the replica
-delay holds spare margin that a later step can trade for access time.
+Trim: the bit-line split rises 17-27 mV a code (blk_replica, schematic column with the
+extracted bitline load, nominal devices, run C; dv_code.png), from 290-363 mV at code 0;
+every part simulated passed at code 0. The split at the programmed code is more than twice
+the plan's sizing target of 120 mV, so the replica delay holds spare margin that a later step
+can trade for access time.
+
+Power-up: on the extracted array ngspice stops with "timestep too small" during the 200 ns
+supply ramp at tt, ss_cold and sf_cold (VDD 0.64, 0.87 and 0.71 V), so no figure exists there
+(signoff/pending); at ff_hot and fs_hot it met the row (0 errors, run C).
 
 ## Plots
 
 - butterfly_tt.png: read butterflies of the bit cell at tt, mismatch samples 1-10 of the snm
-  bench (schematic); drawn by tools/plots.py from a signoff run.
+  bench (schematic); drawn by tools/plots.py from run C.
 - dv_code.png: bit-line split at SAE against TRIM code at each corner, far cell, blk_replica
-  bench (schematic, nominal devices); drawn by tools/plots.py from a signoff run.
+  bench (schematic column, nominal devices); drawn by tools/plots.py from run C.
+- layout.png: the drawn core, katmar_array (16 x 16 cells, alternate rows mirrored, the
+  precharge row), from build/gds/katmar_array.gds; drawn by `make layout`.

@@ -108,10 +108,20 @@ each block's list. Figures name the bench and corner that showed them (schematic
   source stepping at once (216 s at tt, no solution at ss_cold, -40 C); uic (120 s, but every
   wordline rose to 0.58 V and SAE to 1.2 V while the periphery settled from 0 V, a start no
   part sees). Kept: `noopiter`, which skips the failing direct attempt (579 in place of 683
-  iterations), with the same waveforms as before at tt, ss_cold and fs_hot. The CI's CPU time
-  is not brought back under its budget by this (CI cost, below).
-- **Power-up stops with "timestep too small" at tt and sf_cold** (same CI run; met on the
-  schematic array at all five corners in run B). The stop comes during the 200 ns supply ramp,
+  iterations), with the same waveforms as before (access at tt and ss_cold, -40 C, sample 1,
+  and fs_hot, -40 C, sample 2). The CI's CPU time is not brought back under its budget by
+  this (next note).
+- **CI far over its budget on this machine, and two benches over their time-outs** (CI run
+  of 2026-12-25 16:55 UTC, stopped). The standby bench, whose deck holds two arrays, ran over
+  its 10 minutes in the operating point, and the checkerboard (64 cycles, started 25 minutes
+  in, after the 20 access runs) had 60 minutes while the access runs took 88-229 s a cycle,
+  operating point included, on the same busy cores. Cause: the operating point above, and a cycle's
+  transient at about twice its cost on the machine of the 12:25 UTC run. Fix for the run only:
+  standby 20 minutes, checkerboard 90 minutes and first in the configuration, so that it runs
+  beside the others. Not fixed: the CPU time (ci_budget in signoff/pending, run C's figure).
+- **Power-up stops with "timestep too small" at tt and sf_cold** (CI run of 12:25 UTC; met on
+  the schematic array at all five corners in run B; in run C, with `noopiter`, at ss_cold too,
+  at VDD 0.87 V). The stop comes during the 200 ns supply ramp,
   at VDD 0.64 V (tt) and 0.71 V (sf_cold), reported at the A0 register or CLK. The saved
   waveforms show its moment: many identical cells leaving metastability in the same
   nanosecond, or, with the cells given a start state, the 32 bitlines precharging together.
