@@ -117,8 +117,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
   in, after the 20 access runs) had 60 minutes while the access runs took 88-229 s a cycle,
   operating point included, on the same busy cores. Cause: the operating point above, and a cycle's
   transient at about twice its cost on the machine of the 12:25 UTC run. Fix for the run only:
-  standby 20 minutes, checkerboard 90 minutes and first in the configuration, so that it runs
-  beside the others. Not fixed: the CPU time (ci_budget in signoff/pending, run C's figure).
+  standby 20 minutes, checkerboard 90 minutes (listing it first in the configuration did not
+  move it: in run C it still started after the access runs, and took 1,866 s). Not fixed: the CPU time (ci_budget in signoff/pending, run C's figure).
 - **Power-up stops with "timestep too small" at tt and sf_cold** (CI run of 12:25 UTC; met on
   the schematic array at all five corners in run B; in run C, with `noopiter`, at ss_cold too,
   at VDD 0.87 V). The stop comes during the 200 ns supply ramp,

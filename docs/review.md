@@ -18,7 +18,7 @@ not built yet.
 | DR-6 | code chosen on one draw, judged on another | benches/run.py: the procedure on the replica-and-one-column bench, then the macro at the programmed code with every read bit checked; `.ic` on every latch; each code a fresh deck; fails on an ngspice error, the transient fallback, a failed measure or a missing figure; tests/test_wave.py (garbled and missing tables; ngspice logs with a stopped transient, the transient fallback, an error, an empty or missing log, a non-zero exit) and tests/test_runner.py (a wrong bit, an extra wordline, a wordline in a no-op cycle, a timed read that does not toggle, a missing Q edge) | met: first passing code 0 in all 20 access runs, programmed code 2; 0 wrong bits and 0 wrong-wordline cycles at the programmed code in every macro run of run C that finished (power-up stopped at three corners, signoff/pending); the runner's tests pass (`make unit`) |
 | DR-7 | access bench timed the wrong event | access bench: data preset by `.ic` (pattern in word 15, its inverse in word 0); read word 0, read word 15 (timed), write the inverse into word 15, read it (timed); access = slower, split = smaller, far column; every Q bit checked; the timed read fails unless Q15 toggles | met: access time 0.684-1.764 ns, the slower of the two timed reads, far column (run C, extracted array); 0.668-1.713 ns on the schematic array (run B) |
 | DR-8 | self-test never ends when no code passes | comes with the self-test controller (not built yet; signoff/pending) | not built yet |
-| DR-9 | checkerboard overran one run's allowance | a 4-cycle trial at tt first (`trial` bench), then the checkerboard bench, listed first in the configuration, with minutes = 90 | trial (tt, schematic): 106 points and 25.2 s a cycle; checkerboard at tt: 1116 s wall in run B (schematic array, 60 minutes allowed); on the extracted array 1866 s in run C, 116 points and 28.7 s a cycle: the 60 minutes were raised to 90 for this machine (design notes, Integration) |
+| DR-9 | checkerboard overran one run's allowance | a 4-cycle trial at tt first (`trial` bench), then the checkerboard bench with minutes = 90 | trial (tt, schematic): 106 points and 25.2 s a cycle; checkerboard at tt: 1116 s wall in run B (schematic array, 60 minutes allowed); on the extracted array 1866 s in run C, 116 points and 28.7 s a cycle: the 60 minutes were raised to 90 for this machine (design notes, Integration) |
 | DR-10 | planted faults rerun long rows | comes with the planted faults (not built yet; signoff/pending) | not built yet |
 | DR-11 | CLK to WLEN shorter than a register's clock-to-Q | access bench prints `clk_wlen_ns` and `clk_wl15_ns`; blk_decoder prints `addr_wlen_min_ps` (WLEN rise after the last address literal settled) and checks that each address opens only its row; the checkerboard writes word 0 right after a read of word 15 (where the inverse pattern starts), and its wordline check (project rows checkerboard_wordlines, edges_wordlines) counts any cycle that opens a row other than the addressed one | CLK to WLEN 0.250-0.621 ns, inside its 0.65 ns budget; CLK to WL15 0.385-0.939 ns, inside 0.95 ns (run C, access, extracted array); address settled 94.4 ps (tt) and 139.8 ps (ss_cold) before WLEN rises, each address opens only its row (blk_decoder, nominal, after the control fix of 2026-12-25); 0 wrong-wordline cycles in the checkerboard at tt and in every edges run (run C) |
 
