@@ -83,7 +83,8 @@ access 223-619 s a run (20), checkerboard 1866 s (one run, 64 cycles), checkerbo
 UTC, with the extracted array but before the operating-point options, took 205.6 CPU-minutes and 30.4
 minutes on the machine of that day; on this one a cycle's transient takes about 34 s (access
 at tt, -40 C, three decks at a time) against about 17 s there (`signoff sim` of 12:10 UTC),
-and each macro deck's operating point 2 to 6 minutes (design notes, Integration).
+and each macro deck's operating point about 2 to 6 minutes in the design runs of 16:00-16:55
+UTC (design notes, Integration).
 
 ## Set-up and use
 

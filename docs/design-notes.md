@@ -100,11 +100,12 @@ each block's list. Figures name the bench and corner that showed them (schematic
   where rshunt=1e13 did not.
 - **Macro decks spent three quarters of their time in the operating point** (design runs of
   2026-12-25 16:00-16:55 UTC: the access deck at tt, -40 C, sample 1, extracted array, three
-  decks at a time on 8 cores): 683 of 2,851 Newton iterations and 294 of 396 s. An
+  decks at a time on 8 cores): 683 of 2,851 Newton iterations and 294 of 396 s; the
+  transient's three cycles took 102 s, about 34 s a cycle. An
   operating-point iteration evaluates every device (about 0.43 s); a transient one, with the
   idle cells bypassed, about 0.04 s. Cause: with 256 cells held by .ic the direct Newton never
-  converges (itl1 500 did not help) and falls to dynamic gmin stepping; with the cells free
-  the same deck converges directly in 40 s. Tried: nodesets in place of the cells' .ic (320 s);
+  converges (itl1 500 did not help) and falls to dynamic gmin stepping; an `op` of the same
+  deck, which ignores .ic and so leaves the cells free, converges directly in 40 s. Tried: nodesets in place of the cells' .ic (320 s);
   source stepping at once (216 s at tt, no solution at ss_cold, -40 C); uic (120 s, but every
   wordline rose to 0.58 V and SAE to 1.2 V while the periphery settled from 0 V, a start no
   part sees). Kept: `noopiter`, which skips the failing direct attempt (579 in place of 683
