@@ -138,7 +138,7 @@ XLSEN VSS SAE VSS VSS sg13_lv_nmos w=48.0u l=0.13u
 .control
 set num_threads=1
 save vdd clk wlen rwl wl15 xrep.rwlf rdone sae pre_b bl blb wpulse q xrep.rbl xc15.q xc15.qb xwd.gr
-tran 10p 82.0n
+tran 100p 82.0n
 let vh = 0.5*v(vdd)[0]
 let bad = 0
 let rerr = 0

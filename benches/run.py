@@ -9,6 +9,7 @@ and SIGNOFF_VDD. Exits non-zero on an ngspice error, the transient fallback, a m
 malformed waveform or measure, or a wrong read bit.
 """
 import os
+import re
 import subprocess
 import sys
 import time
@@ -234,6 +235,7 @@ def column_wiring():
 # from every node to ground (about 1 pA each), without which gmin stepping failed on the
 # extracted array in 2 of 50 operating points. noopiter: straight to gmin stepping; the
 # direct Newton never converged with 256 cells held by .ic and cost 100 full iterations.
+# A deck run with start guesses drops noopiter: its direct Newton converges.
 SPICE_OPTIONS = ".option klu method=gear rshunt=1e12 noopiter"
 SUPPLY = ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
 
@@ -253,8 +255,16 @@ def deck_text(title, body, ic, saves, tstop, table=None, supply=SUPPLY, measures
     return "\n".join([title] + inc + list(supply) + body + ic + ctl + [".end", ""])
 
 
-def run_ngspice(deck, name):
-    """Run one deck in SIGNOFF_DIR; return the path of its log. Fails on any problem."""
+def run_ngspice(deck, name, guess=False):
+    """Run one deck in SIGNOFF_DIR; return the path of its log. Fails on any problem.
+    guess: first an operating point with no start state, whose node voltages become the held
+    operating point's start guesses (start_guess)."""
+    if guess:
+        deck = guessed_deck(deck, name)
+    return run_deck(deck, name)
+
+
+def run_deck(deck, name):
     work = Path(os.environ["SIGNOFF_DIR"])
     sp = work / f"{name}.sp"
     log = work / f"{name}.log"
@@ -269,6 +279,119 @@ def run_ngspice(deck, name):
 
 
 SECONDS = {}   # wall time a deck, printed only
+
+
+# ---------------------------------------------------------------------------------------
+# Start guesses. With 256 cells held by .ic the operating point falls to gmin stepping: 2 to 6
+# minutes a macro deck. With no start state it takes under a minute, and from its node
+# voltages, given as .nodeset, the held operating point converges directly. The .ic still
+# sets every held node; the guesses only shorten the search.
+# ---------------------------------------------------------------------------------------
+
+IC_ITEM = re.compile(r"v\(([^)\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
+GUESSES_A_LINE = 8
+
+
+def op_deck(deck, table):
+    """`deck` with no .ic or .nodeset, its control an operating point that prints every node."""
+    keep = []
+    in_control = False
+    for line in deck.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+        elif low.startswith(".endc"):
+            in_control = False
+        elif not (in_control or low == ".end" or low.startswith((".ic ", ".nodeset "))):
+            keep.append(line)
+    return "\n".join(keep + [".control", "set num_threads=1", "op", f"print all > {table}",
+                             ".endc", ".end", ""])
+
+
+def read_op(path):
+    """ngspice's `print all` of an operating point: {node or vector, lower case: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no operating point table")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition(" = ")
+        try:
+            if not sep:
+                raise ValueError
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: unreadable line {line.strip()!r}") from None
+    if not values:
+        raise BenchError(f"{path}: no node voltages")
+    return values
+
+
+def ic_value(text, vdd):
+    t = text.strip().lower()
+    if t == "{vdd}":
+        return vdd
+    try:
+        return float(t)
+    except ValueError:
+        raise BenchError(f"start value {text!r} is neither {{vdd}} nor a number") from None
+
+
+def start_guess(deck, op, vdd):
+    """.nodeset lines for `deck` from the free operating point `op`: every node of it (device
+    inner nodes, named with '#', aside), each held node at its .ic value, and in each bit cell
+    whose free state is the opposite of its .ic the two stack mid-nodes swapped."""
+    held = {}
+    for line in deck.splitlines():
+        if line.strip().lower().startswith(".ic "):
+            for node, value in IC_ITEM.findall(line):
+                held[node.lower()] = ic_value(value, vdd)
+    if not held:
+        raise BenchError("start guesses asked for a deck with no .ic")
+    guess = {n: v for n, v in op.items() if "#" not in n}
+    guess.update(held)
+    for node, value in held.items():
+        if not node.endswith("q"):
+            continue
+        stem = node[:-1]
+        left, right = stem + "vnl", stem + "vnr"
+        if node in op and left in op and right in op and (op[node] > vdd / 2) != (value > vdd / 2):
+            guess[left], guess[right] = op[right], op[left]
+    items = [f"v({n})={v:.6g}" for n, v in guess.items()]
+    return [".nodeset " + " ".join(items[i:i + GUESSES_A_LINE])
+            for i in range(0, len(items), GUESSES_A_LINE)]
+
+
+def with_guesses(deck, guesses):
+    """`deck` with its own .nodeset lines replaced by `guesses`, and without noopiter."""
+    out = []
+    for line in deck.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".nodeset "):
+            continue
+        if low.startswith(".control"):
+            out += guesses
+        if low.startswith(".option"):
+            line = " ".join(w for w in line.split() if w.lower() != "noopiter")
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def guessed_deck(deck, name):
+    """The deck with start guesses; the deck as it is when the free operating point fails."""
+    table = f"{name}_op.txt"
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        run_deck(op_deck(deck, table), f"{name}_op")
+        guesses = start_guess(deck, read_op(Path(os.environ["SIGNOFF_DIR"]) / table), vdd)
+    except (SpiceRunError, BenchError) as exc:
+        print(f"# {name}: no start guesses, the free operating point failed: {exc}")
+        return deck
+    print(f"# {name}: {len(guesses)} lines of start guesses, free operating point "
+          f"{SECONDS[name + '_op']:.0f} s")
+    return with_guesses(deck, guesses)
 
 
 def log_value(log, name):
@@ -507,7 +630,7 @@ def macro_run(ops, start_mem, start_q, code, vdd, tag, extra_saves=()):
     tstop = T0 + ncycles * PERIOD
     table = f"{tag}.txt"
     deck = deck_text(f"Katmar macro, {tag}, trim code {code}", body, ic, saves, tstop, table)
-    log = run_ngspice(deck, tag)
+    log = run_ngspice(deck, tag, guess=True)
     tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
     res = analyse(tab, ops, start_mem, start_q, vdd, cols=list(range(COLS)), far_col=FAR_COL)
     res["points_per_cycle"] = log_value(log, "tran_points") / ncycles
@@ -792,7 +915,7 @@ def powerup_deck(vdd):
 
 
 def bench_standby(vdd):
-    log = run_ngspice(standby_deck(vdd, netlist_sep()), "standby")
+    log = run_ngspice(standby_deck(vdd, netlist_sep()), "standby", guess=True)
     deck_figures(log, ["idd_ua", "array_ua", "periphery_ua", "tran_points"])
 
 

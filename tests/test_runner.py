@@ -191,3 +191,69 @@ def test_array_wiring_refuses_schematic_missing_or_garbled():
     with pytest.raises(run.BenchError):
         run.array_wiring((CASES / "netlist_no_array.sp").read_text(), ["BL0"])
 
+
+
+# ---- start guesses
+GUESS_DECK = """t
+.ic v(x.xc0_q)={vdd} v(x.xc0_qb)=0
+.nodeset v(x.xc0_vnl)={0.5*vdd} v(x.xc0_vnr)=0
+.ic v(x.xc1_q)=0 v(x.xc1_qb)={vdd}
+.option klu noopiter
+.control
+tran 1n 10n
+.endc
+.end
+"""
+# cell 0 settled free as 0 (opposite of its .ic), cell 1 as 0 (as its .ic)
+FREE_OP = {"x.xc0_q": 0.01, "x.xc0_qb": 1.19, "x.xc0_vnl": 0.02, "x.xc0_vnr": 0.95,
+           "x.xc1_q": 0.02, "x.xc1_qb": 1.18, "x.xc1_vnl": 0.03, "x.xc1_vnr": 0.93,
+           "x.wl0": 0.001, "n.x.xm1.nsg13_lv_nmos#gp": 0.5}
+
+
+def guesses(lines):
+    out = {}
+    for line in lines:
+        assert line.startswith(".nodeset ")
+        for node, value in run.IC_ITEM.findall(line):
+            out[node] = float(value)
+    return out
+
+
+def test_start_guess_swaps_a_flipped_cell_only():
+    g = guesses(run.start_guess(GUESS_DECK, FREE_OP, VDD))
+    assert g["x.xc0_q"] == VDD and g["x.xc0_qb"] == 0.0
+    assert (g["x.xc0_vnl"], g["x.xc0_vnr"]) == (0.95, 0.02)
+    assert (g["x.xc1_vnl"], g["x.xc1_vnr"]) == (0.03, 0.93)
+    assert g["x.wl0"] == 0.001
+    assert not any("#" in n for n in g)
+
+
+def test_start_guess_needs_ic_and_readable_values():
+    with pytest.raises(run.BenchError):
+        run.start_guess("t\n.option klu\n.end\n", FREE_OP, VDD)
+    with pytest.raises(run.BenchError):
+        run.start_guess("t\n.ic v(a)={2*vdd}\n", FREE_OP, VDD)
+
+
+def test_op_deck_and_guessed_deck():
+    op = run.op_deck(GUESS_DECK, "t_op.txt")
+    assert ".ic" not in op and ".nodeset" not in op and "tran" not in op
+    assert "print all > t_op.txt" in op and op.rstrip().endswith(".end")
+    g = run.with_guesses(GUESS_DECK, [".nodeset v(a)=1"])
+    assert "noopiter" not in g and "{0.5*vdd}" not in g
+    assert g.index(".nodeset v(a)=1") < g.index(".control")
+    assert g.count(".ic ") == 2
+
+
+def test_read_op(tmp_path):
+    f = tmp_path / "op.txt"
+    f.write_text("a0 = 1.2000e+00\nxmac.wl0 = 8.8e-09\n")
+    assert run.read_op(f) == {"a0": 1.2, "xmac.wl0": 8.8e-09}
+    f.write_text("a0 = high\n")
+    with pytest.raises(run.BenchError):
+        run.read_op(f)
+    f.write_text("")
+    with pytest.raises(run.BenchError):
+        run.read_op(f)
+    with pytest.raises(run.BenchError):
+        run.read_op(tmp_path / "missing.txt")
