@@ -4,13 +4,14 @@
 #   make venv   build/venv from requirements.txt (what CI installs)
 #   make layout the drawn core into build/gds/, and docs/layout.png (needs matplotlib)
 #   make rules  the project's LU.b and wide-line spacing figures on the core's GDS
-#   make plots  redraws docs/*.png from the last `make test` run (needs matplotlib)
+#   make plots  redraws docs/*.png from the last `make test` run and the model sweep (needs matplotlib)
+#   make model-sweep  the model against supply and code, outside CI (docs/model_sweep_tt.md)
 #   make crossings  the corner crossings, outside CI (about 70 core-minutes)
 
 PYTHON ?= build/venv/bin/python
 CONFIGS := signoff/katmar_array.toml signoff/katmar.toml
 
-.PHONY: all cells sim test unit signoff plots clean crossings venv layout gds rules
+.PHONY: all cells sim test unit signoff plots clean crossings venv layout gds rules model-sweep
 
 all: cells
 
@@ -87,7 +88,18 @@ rules: gds
 	$(PYTHON) -m measure.layout_rules build/gds/katmar_array.gds katmar_array
 
 plots:
-	$(PYTHON) tools/plots.py build/signoff/katmar
+	$(PYTHON) tools/plots.py build/signoff/katmar build/model_sweep/model_sweep.csv
+
+# The model at 1.08, 1.2 and 1.32 V, two mismatch samples, every code; outside CI (about 20
+# core-minutes a corner). docs/model_sweep_CORNER.md records the runs, failed ones too.
+SWEEP_CORNERS ?= tt
+model-sweep: cells gds
+	@mkdir -p build/model_sweep
+	@rc=0; for c in $(SWEEP_CORNERS); do \
+	  $(PYTHON) model/sweep.py --corner $$c --out build/model_sweep/$$c || rc=1; \
+	  cp build/model_sweep/$$c/model_sweep.md docs/model_sweep_$$c.md; \
+	done; \
+	cp build/model_sweep/tt/model_sweep.csv build/model_sweep/model_sweep.csv 2>/dev/null; exit $$rc
 
 clean:
 	rm -rf build

@@ -1,0 +1,597 @@
+#!/usr/bin/env python3
+"""Katmar model bench: block decks, the model, and the transistors' access that judges it.
+
+    build/venv/bin/python benches/model_bench.py          the bench
+    build/venv/bin/python benches/model_bench.py sa       the SA offset deck alone
+    build/venv/bin/python benches/model_bench.py budget FOLDER
+                          exits 1 when a run of `sa` under FOLDER is over the sigma budget
+
+At the run's corner and sample (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD) it simulates the SA offset (30 SAs), the cells' read current, read SNM and write
+margin (30 cells), the column bitline, and the replica, control and decoder with their loads
+(every code); feeds the model; runs the trim procedure on the replica-and-one-column bench;
+and prints the model's and the transistors' access at the programmed code, their error, every
+model input, and each code's fail probability. Exits non-zero when a simulation or a
+measurement fails.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import run  # noqa: E402
+from measure import wave  # noqa: E402
+from measure.butterfly import ButterflyError, butterfly  # noqa: E402
+from measure.offset import OffsetError, measure_file  # noqa: E402
+from measure.spicelog import SpiceRunError  # noqa: E402
+from model import katmar_model as km  # noqa: E402
+
+BenchError = run.BenchError
+report = run.report
+CELLS = 30                  # bit cells of the margin deck
+SAS = 30                    # sense amplifiers of the offset deck (benches/blk_sa_offset.sp)
+
+
+def replica_cells(path=ROOT / "cells" / "katmar_replica.sp"):
+    """Nr: the replica's reading cells, access devices from RBL gated by the replica WL."""
+    n = sum(1 for ln in Path(path).read_text().splitlines()
+            if ln[:1].lower() == "x" and [w.lower() for w in ln.split()[1:3]] == ["rbl", "rwlf"])
+    if n == 0:
+        raise BenchError(f"{path}: no reading cell on RBL")
+    return n
+
+
+# ---------------------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------------------
+
+
+def includes():
+    return [f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def plain_deck(title, body, control, options=run.SPICE_OPTIONS):
+    return "\n".join([title] + includes() + [options] + list(body)
+                     + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+                     + list(control) + [".endc", ".end", ""])
+
+
+# ---- SA offset: blk_sa_offset.sp's instances, a staircase fine near zero --------------
+
+SA_PERIOD = 2e-9            # SAE source period (blk_sa_offset.sp)
+SA_CYCLES = 26
+SA_SPAN = 0.12              # V, each side
+SA_BEND = 3.0               # steps ~3 mV near zero, ~30 mV at the ends
+SA_DELAY = 0.6e-9           # sample after the SAE source's mid-edge (benches/sa_offset_post.py)
+SA_FIRST = 0.8e-9 + 0.05e-9  # first SAE source mid-edge
+
+
+def sa_steps(cycles=SA_CYCLES, span=SA_SPAN, bend=SA_BEND):
+    """vin = V(BLB) - V(BL) of each SAE cycle, from +span down to -span, dense near zero."""
+    u = np.linspace(1.0, -1.0, cycles)
+    return span * np.sinh(bend * u) / math.sinh(bend)
+
+
+def sa_instances(text):
+    """The instance lines of benches/blk_sa_offset.sp (SAE buffers, per-SA parts) and its
+    output latches' start states; its sources and control are replaced."""
+    keep = [ln for ln in text.splitlines() if ln[:1].lower() == "x" or ln.lower().startswith(".ic")]
+    if sum(1 for ln in keep if ln.split()[-1].lower() == "katmar_sa") != SAS:
+        raise BenchError(f"benches/blk_sa_offset.sp: expected {SAS} katmar_sa instances")
+    return keep
+
+
+def sa_deck(vdd, vin):
+    """The offset deck: every SA sees vin(k) at SAE cycle k, BL and BLB through their RC."""
+    t_edge = SA_FIRST + SA_PERIOD * np.arange(len(vin))
+    pts_bl, pts_blb = [], []
+    for t, v in zip(t_edge, vin):
+        # vin > 0: BL low
+        pts_bl.append((t - 0.5e-9, vdd - max(v, 0.0)))
+        pts_bl.append((t + 0.7e-9, vdd - max(v, 0.0)))
+        pts_blb.append((t - 0.5e-9, vdd - max(-v, 0.0)))
+        pts_blb.append((t + 0.7e-9, vdd - max(-v, 0.0)))
+    pts_bl.insert(0, (0.0, pts_bl[0][1]))
+    pts_blb.insert(0, (0.0, pts_blb[0][1]))
+    tstop = t_edge[-1] + SA_DELAY + 0.2e-9
+    body = ["VDD VDD 0 {vdd}", "VSS VSS 0 0",
+            f"VBLS blsrc 0 {run.pwl(pts_bl)}", f"VBLBS blbsrc 0 {run.pwl(pts_blb)}",
+            f"VSAE sae_i 0 PULSE(0 {{vdd}} 0.8n 0.1n 0.1n 0.6n {SA_PERIOD:.3e})"]
+    body += sa_instances((ROOT / "benches" / "blk_sa_offset.sp").read_text())
+    outs = " ".join(f"v(so{i}) v(sob{i})" for i in range(1, SAS + 1))
+    ctl = ["save v(vdd) v(sae_i) v(blsrc) v(blbsrc) " + outs,
+           f"tran 0.2n {tstop:.4e}",
+           "wrdata sa_offset.dat v(sae_i) v(blsrc) v(blbsrc) v(vdd) " + outs]
+    # reltol as blk_sa_offset.sp: at 1e-3, "timestep too small" in an SAE buffer (sf_cold)
+    return plain_deck("Katmar model: SA offset, 30 instances", body, ctl,
+                      run.SPICE_OPTIONS + " reltol=1e-4")
+
+
+def sa_offset(vdd):
+    vin = sa_steps()
+    run.run_ngspice(sa_deck(vdd, vin), "model_sa")
+    res = measure_file(Path(os.environ["SIGNOFF_DIR"]) / "sa_offset.dat", SAS, len(vin),
+                       SA_DELAY)
+    return res
+
+
+# ---- bit cells: read current, read SNM, write margin ----------------------------------
+
+SNM_POINTS = 120
+WM_POINTS = 150
+
+
+def cell_deck(vdd):
+    """30 cells, each its own instance, on shared sources: read current (BLB side, Q = 1),
+    the four read half-cell sweeps, and each side's bitline write trip."""
+    n = CELLS
+    body = [".param qstart = {vdd}",
+            "vdd vdd 0 {vdd}", "vbl bla 0 {vdd}", "vblb blba 0 {vdd}", "vwlin wlin 0 {vdd}",
+            "xwlb wl wlin vdd 0 sg13g2_buf_4", "vfq fq 0 0", "vfqb fqb 0 0"]
+    for i in range(1, n + 1):
+        body += [f"vam{i} blba blb{i} 0",
+                 f"xc{i} bla blb{i} wl vdd 0 katmar_bitcell",
+                 f"rfq{i} fq xc{i}.q 1e12", f"rfqb{i} fqb xc{i}.qb 1e12",
+                 f".nodeset v(xc{i}.q)={{qstart}} v(xc{i}.qb)={{vdd-qstart}} "
+                 f"v(xc{i}.vnl)={{0.6*qstart}} v(xc{i}.vnr)={{0.6*(vdd-qstart)}}"]
+    q = " ".join(f"v(xc{i}.q)" for i in range(1, n + 1))
+    qb = " ".join(f"v(xc{i}.qb)" for i in range(1, n + 1))
+    both_l = " ".join(f"v(xc{i}.qb) v(xc{i}.q)" for i in range(1, n + 1))
+    both_r = " ".join(f"v(xc{i}.q) v(xc{i}.qb)" for i in range(1, n + 1))
+    up = f"0 {vdd:.4f} {vdd / SNM_POINTS:.5e}"
+    down = f"{vdd:.4f} 0 {-vdd / SNM_POINTS:.5e}"
+    wm = f"{vdd:.4f} 0 {-vdd / WM_POINTS:.5e}"
+    ctl = ["option reltol=1e-5 abstol=1e-14", "op"]
+    for i in range(1, n + 1):
+        ctl += [f"let ir{i} = i(vam{i})", f"let vq{i} = v(xc{i}.q)",
+                f'echo "cell{i}_iread = $&ir{i}"', f'echo "cell{i}_q = $&vq{i}"']
+    ctl += [
+           "* write trip, side L: BL down from Q = 1",
+           f"dc vbl {wm}", "wrdata wm_l.dat " + q,
+           "alterparam qstart = 0", "reset",
+           "* side R: BLB down from Q = 0",
+           f"dc vblb {wm}", "wrdata wm_r.dat " + qb,
+           "* read butterfly: each half forced through 1 mOhm"]
+    ctl += [f"alter rfqb{i} = 1e-3" for i in range(1, n + 1)]
+    ctl += [f"dc vfqb {up}", "wrdata snm_lu.dat " + both_l,
+            f"dc vfqb {down}", "wrdata snm_ld.dat " + both_l]
+    ctl += [f"alter rfqb{i} = 1e12" for i in range(1, n + 1)]
+    ctl += [f"alter rfq{i} = 1e-3" for i in range(1, n + 1)]
+    ctl += [f"dc vfq {up}", "wrdata snm_ru.dat " + both_r,
+            f"dc vfq {down}", "wrdata snm_rd.dat " + both_r]
+    # Newton from the nodesets: gmin stepping first (noopiter) let cells fall into Q = 0
+    return plain_deck("Katmar model: 30 bit cells, read current, read SNM, write trip", body, ctl,
+                      ".option klu")
+
+
+def read_table(path, names):
+    """{name: column} of a wrdata table whose first column is its scale (any name)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such table")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    head = [h.lower() for h in lines[0]]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(head) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: rows of the wrong length or values not finite")
+    table = {h: data[:, k] for k, h in enumerate(head)}
+    missing = [n for n in names if n.lower() not in table]
+    if missing:
+        raise BenchError(f"{path}: no column {missing[0]}")
+    return table
+
+
+def bl_trip(sweep, q, vdd, what):
+    """Bitline voltage at which the stored 1 falls through VDD/2 on a downward sweep."""
+    if q[0] < vdd / 2 or q[-1] > vdd / 2:
+        raise BenchError(f"{what}: the sweep does not flip the cell from 1 to 0")
+    return wave.crossing(sweep, q, vdd / 2, "fall")
+
+
+def cells(vdd):
+    run.run_ngspice(cell_deck(vdd), "model_cells")
+    work = Path(os.environ["SIGNOFF_DIR"])
+    n = CELLS
+    log = work / "model_cells.log"
+    for i in range(1, n + 1):
+        if run.log_value(log, f"cell{i}_q") < vdd / 2:
+            raise BenchError(f"cell {i} does not hold Q = 1 at the read-current point")
+    i_read = np.array([run.log_value(log, f"cell{i}_iread") for i in range(1, n + 1)])
+    if np.any(i_read <= 0):
+        raise BenchError("a read current flows the wrong way")
+    wl = read_table(work / "wm_l.dat", [f"v(xc{i}.q)" for i in range(1, n + 1)])
+    wr = read_table(work / "wm_r.dat", [f"v(xc{i}.qb)" for i in range(1, n + 1)])
+    sl, sr = list(wl.values())[0], list(wr.values())[0]
+    wm = np.array([min(bl_trip(sl, wl[f"v(xc{i}.q)"], vdd, f"cell {i} side L"),
+                       bl_trip(sr, wr[f"v(xc{i}.qb)"], vdd, f"cell {i} side R"))
+                   for i in range(1, n + 1)])
+    curves = {}
+    for part in ("lu", "ld", "ru", "rd"):
+        curves[part] = read_table(work / f"snm_{part}.dat",
+                                  [f"v(xc{i}.q)" for i in range(1, n + 1)])
+    snm = []
+    for i in range(1, n + 1):
+        q, qb = f"v(xc{i}.q)", f"v(xc{i}.qb)"
+        try:
+            b = butterfly((curves["lu"][qb], curves["lu"][q]), (curves["ld"][qb], curves["ld"][q]),
+                          (curves["ru"][q], curves["ru"][qb]), (curves["rd"][q], curves["rd"][qb]))
+        except ButterflyError as exc:
+            raise BenchError(f"cell {i}: {exc}") from None
+        snm.append(b["snm"])
+    return {"i_read": i_read, "wm": wm, "snm": np.array(snm)}
+
+
+# ---- replica, control and decoder, with their loads: every code -----------------------
+
+SA_SPLITS = (0.12, 0.36)     # V: SAE-to-output at two splits gives the latch's time constant
+TIMING_CODES = [0] + list(range(km.CODES))   # the first cycle settles the start state
+TIMING_PINS = ["CE", "WE", "A0", "A1", "A2", "A3"]
+# SAE: 4 SAs here, the other 12 columns' gates as the column bench's share
+SAE_OTHER = f"{45 * 12 / 15:.0f}f"
+
+
+def sa_reads(k):
+    """(split, value read) of each of the four SAs in cycle k; values alternate by cycle."""
+    return [(SA_SPLITS[j // 2], (k + j) % 2) for j in range(4)]
+
+
+def split_pwl(values, vdd, low_when):
+    """PWL of one SA input: vdd - split in the cycles where the read value is `low_when`."""
+    pts = []
+    for k, (split, value) in enumerate(values):
+        level = vdd - split if value == low_when else vdd
+        t = run.T0 + k * run.PERIOD - run.PERIOD / 2
+        if k == 0:
+            pts.append((0.0, level))
+        else:
+            pts += [(t, pts[-1][1]), (t + run.EDGE, level)]
+    return run.pwl(pts)
+
+
+def timing_deck(vdd, wires):
+    ops = [run.Op("r", run.FAR_ROW) for _ in TIMING_CODES]
+    lv, ncycles = run.input_levels(ops, ndata=0)
+    b = [f"xra{i} A{i} CLK aq{i} vdd 0 katmar_reg" for i in range(4)]
+    b += ["xrwe WE CLK weq vdd 0 katmar_reg", "xrce CE CLK ceq vdd 0 katmar_reg",
+          "xctrl CLK ceq weq rdone pre_b wlen rwl sae wpulse vdd 0 katmar_ctrl",
+          "xrep rwl TRIM0 TRIM1 TRIM2 pre_b rdone vdd 0 katmar_replica",
+          "xdec aq0 aq1 aq2 aq3 wlen " + " ".join(f"wl{r}" for r in range(run.ROWS))
+          + " vdd 0 katmar_decoder",
+          "* wordline loads: a cell on held bitlines, 15 columns' gates, the extracted wire",
+          "vblh blh 0 {vdd}", "vblbh blbh 0 {vdd}"]
+    for r in range(run.ROWS):
+        b += [f"xcol{r} blh blbh wl{r} vdd 0 katmar_bitcell",
+              f"xcwl{r} wl{r} 0 cparasitic c={run.OTHER_COLS_WL}",
+              f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}"]
+    b += ["* column loads on the control nets",
+          "xpre blh blbh pre_b vdd katmar_precharge",
+          "xwd 0 wpulse blh blbh vdd 0 katmar_wdrv",
+          f"xcsae sae 0 cparasitic c={SAE_OTHER}",
+          f"xcpre pre_b 0 cparasitic c={run.OTHER_COLS_PRE_B}",
+          f"xcwp wpulse 0 cparasitic c={run.OTHER_COLS_WPULSE}",
+          "* four SAs with their output latches: two splits, both read values"]
+    reads = [sa_reads(k) for k in range(ncycles)]
+    for j in range(4):
+        col = [r[j] for r in reads]
+        b += [f"vbls{j} bls{j} 0 {split_pwl(col, vdd, 0)}",
+              f"vblbs{j} blbs{j} 0 {split_pwl(col, vdd, 1)}",
+              f"xrl{j} bls{j} bl{j} 0 rppd w=1u l=1u", f"xrb{j} blbs{j} blb{j} 0 rppd w=1u l=1u",
+              f"xcl{j} bl{j} 0 cparasitic c=20f", f"xcb{j} blb{j} 0 cparasitic c=20f",
+              f"xsa{j} bl{j} blb{j} sae so{j} sob{j} vdd 0 katmar_sa",
+              f"xdo{j} so{j} sob{j} sae q{j} vdd 0 katmar_dout",
+              f"xlq{j} qload{j} q{j} vddb 0 sg13g2_inv_1",
+              f"xcq{j} q{j} 0 cparasitic c={run.Q_WIRE}"]
+    for i in range(3):
+        levels = [(c >> i) & 1 for c in TIMING_CODES]
+        b += [f"vtrim{i} trim{i}_src 0 {run.pwl(run.level_wave(levels, vdd))}",
+              f"xbtrim{i} TRIM{i} trim{i}_src vddb 0 sg13g2_buf_1"]
+    b += run.driver_lines(lv, ncycles, vdd, TIMING_PINS)
+    ic = []
+    for r in range(run.ROWS):
+        ic += run.cell_ic(f"xcol{r}", 1)
+    for j in range(4):
+        ic += run.dout_ic(f"xdo{j}", 1 - reads[0][j][1])
+    ic += run.periphery_ic("", [f"xra{i}" for i in range(4)] + ["xrwe", "xrce"])
+    saves = (["v(clk)", f"v(wl{run.FAR_ROW})", "v(xrep.rwlf)", "v(rdone)", "v(xrep.rbl)",
+              "v(sae)"] + [f"v({n}{j})" for j in range(4) for n in ("so", "sob", "q")])
+    tstop = run.T0 + ncycles * run.PERIOD
+    deck = run.deck_text("Katmar model: registers, control, replica and decoder, every code",
+                         b, ic, saves, tstop, "model_timing.txt")
+    return deck, saves, ncycles, reads
+
+
+def timing(vdd):
+    deck, saves, ncycles, reads = timing_deck(vdd, run.column_wiring())
+    run.run_ngspice(deck, "model_timing")
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "model_timing.txt", saves)
+    return timing_figures(tab, ncycles, reads, vdd)
+
+
+def timing_figures(tab, ncycles, reads, vdd):
+    """Per-code and mean delays of the timing deck's record (cycle 0 is left out)."""
+    t = tab["time"]
+    half = vdd / 2
+    edges = run.clock_edges(tab, ncycles, vdd)
+    out = {"t_clk_wl": [], "t_bl": {}, "t_det": [], "v_trip": [], "t_sa": {s: [] for s in SA_SPLITS},
+           "t_out": {0: [], 1: []}}
+    for k in range(1, ncycles):
+        tr, stop = edges[k], edges[k] + run.PERIOD
+
+        def rise(name, after=tr):
+            return wave.crossing(t, tab[name], half, "rise", after=after, before=stop)
+
+        t_wl = rise(f"v(wl{run.FAR_ROW})")
+        t_rwl = rise("v(xrep.rwlf)")
+        t_rd = rise("v(rdone)")
+        t_sae = rise("v(sae)")
+        out["t_clk_wl"].append(t_wl - tr)
+        out["t_bl"][TIMING_CODES[k]] = t_rd - t_rwl
+        out["t_det"].append(t_sae - t_rd)
+        out["v_trip"].append(wave.sample(t, tab["v(xrep.rbl)"], t_rd))
+        for j, (split, value) in enumerate(reads[k]):
+            low = f"v(so{j})" if value == 0 else f"v(sob{j})"
+            t_so = wave.crossing(t, tab[low], half, "fall", after=t_sae, before=stop)
+            t_q = wave.crossing(t, tab[f"v(q{j})"], half, "rise" if value else "fall",
+                                after=tr, before=stop)
+            end = wave.sample(t, tab[f"v(q{j})"], stop - 0.3e-9)
+            if (end > half) != bool(value):
+                raise BenchError(f"timing deck, cycle {k}: SA {j} read {1 - value}, not {value}")
+            out["t_sa"][split].append(t_so - t_sae)
+            if split == SA_SPLITS[-1]:
+                # from a latch near its trip SO falls slowly and Q lags it more
+                out["t_out"][value].append(t_q - t_so)
+    if sorted(out["t_bl"]) != list(range(km.CODES)):
+        raise BenchError("timing deck: a code has no replica delay")
+    lo, hi = SA_SPLITS
+    t_lo, t_hi = np.mean(out["t_sa"][lo]), np.mean(out["t_sa"][hi])
+    tau = (t_lo - t_hi) / math.log(hi / lo)
+    if tau < 0:
+        raise BenchError("timing deck: the SA resolves the larger split more slowly")
+    return {"t_clk_wl": float(np.mean(out["t_clk_wl"])),
+            "t_bl": [out["t_bl"][c] for c in range(km.CODES)],
+            "t_det": float(np.mean(out["t_det"])),
+            "v_rbl_rdone": float(np.mean(out["v_trip"])),
+            "t_sa": float(t_hi), "dv_sa": hi, "tau_sa": float(tau),
+            "t_out": float(max(np.mean(out["t_out"][0]), np.mean(out["t_out"][1]))),
+            "t_out_rise": float(np.mean(out["t_out"][1])),
+            "t_out_fall": float(np.mean(out["t_out"][0]))}
+
+
+# ---- the detector's trip point: RBL forced down, DC ---------------------------------
+
+def detector_deck(vdd):
+    body = ["vdd vdd 0 {vdd}", "vforce rbl_src 0 {vdd}",
+            "xbrwl rwl 0 vdd 0 sg13g2_buf_2", "xbpre pre_b vdd vdd 0 sg13g2_buf_2",
+            "xrep rwl 0 0 0 pre_b rdone vdd 0 katmar_replica",
+            "rforce rbl_src xrep.rbl 1e-3"]
+    ctl = [f"dc vforce {vdd:.4f} 0 {-vdd / 240:.5e}",
+           f"meas dc v_trip_dc when v(rdone)={vdd / 2:.5f} rise=1",
+           'echo "v_trip_dc = $&v_trip_dc"']
+    return plain_deck("Katmar model: replica detector's trip point, RBL forced", body, ctl,
+                      ".option klu")
+
+
+def detector(vdd):
+    log = run.run_ngspice(detector_deck(vdd), "model_detector")
+    v = run.log_value(log, "v_trip_dc")
+    if not 0 < v < vdd:
+        raise BenchError(f"detector trip point {v:g} V lies outside the supply")
+    return v
+
+
+# ---- the far column's bitline: its capacitance from one cell's charge -----------------
+
+def bitline_deck(wires):
+    b = ["vpre pre_i 0 pwl(0 0 0.2n 0 0.3n {vdd})",
+         "vwl wl_i 0 pwl(0 0 0.6n 0 0.7n {vdd})",
+         "xbpre pre_b pre_i vdd 0 sg13g2_buf_4",
+         f"xbwl wl{run.FAR_ROW} wl_i vdd 0 sg13g2_buf_2",
+         "xbwlo wlo 0 vdd 0 sg13g2_buf_2",
+         "xbsae sae 0 vdd 0 sg13g2_buf_2",
+         "xbwp wpulse 0 vdd 0 sg13g2_buf_2",
+         "* the read cell through an ammeter",
+         f"vam bl blc{run.FAR_ROW} 0",
+         f"xcol{run.FAR_ROW} blc{run.FAR_ROW} blb wl{run.FAR_ROW} vdd 0 katmar_bitcell",
+         f"xcwl wl{run.FAR_ROW} 0 cparasitic c={run.OTHER_COLS_WL}",
+         f"xcww wl{run.FAR_ROW} 0 cparasitic c={wires[f'WL{run.FAR_ROW}']:.4g}"]
+    for r in range(run.ROWS - 1):
+        b.append(f"xcol{r} bl blb wlo vdd 0 katmar_bitcell")
+    b += ["xpre bl blb pre_b vdd katmar_precharge",
+          f"xcbl bl 0 cparasitic c={wires[f'BL{run.FAR_COL}']:.4g}",
+          f"xcblb blb 0 cparasitic c={wires[f'BLB{run.FAR_COL}']:.4g}",
+          "xwd 0 wpulse bl blb vdd 0 katmar_wdrv",
+          "xsa bl blb sae so sob vdd 0 katmar_sa",
+          "xdo so sob sae q vdd 0 katmar_dout"]
+    ic = run.cell_ic(f"xcol{run.FAR_ROW}", 0)
+    for r in range(run.ROWS - 1):
+        ic += run.cell_ic(f"xcol{r}", 1)
+    ic += run.dout_ic("xdo", 1)
+    saves = ["v(bl)", "v(blb)", f"v(wl{run.FAR_ROW})", "i(vam)"]
+    return run.deck_text("Katmar model: the far column's bitline read by one cell", b, ic, saves,
+                         1.6e-9, "model_bitline.txt"), saves
+
+
+def bitline(vdd, window):
+    deck, saves = bitline_deck(run.column_wiring())
+    run.run_ngspice(deck, "model_bitline")
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "model_bitline.txt", saves)
+    return bitline_figures(tab, vdd, window)
+
+
+def bitline_figures(tab, vdd, window):
+    """C_BL = charge the cell drew / rise of the split V(BLB) - V(BL), over `window` from
+    WL15's 50% point: BLB sags as BL falls, so this is the capacitance the split sees.
+    Also the BL node's own."""
+    t = tab["time"]
+    t1 = wave.crossing(t, tab[f"v(wl{run.FAR_ROW})"], vdd / 2, "rise")
+    t2 = t1 + window
+    charge = run.average_current(t, tab["i(vam)"], t1, t2) * window
+
+    def split(at):
+        return wave.sample(t, tab["v(blb)"], at) - wave.sample(t, tab["v(bl)"], at)
+
+    rise = split(t2) - split(t1)
+    drop = wave.sample(t, tab["v(bl)"], t1) - wave.sample(t, tab["v(bl)"], t2)
+    if charge <= 0 or rise <= 0 or drop <= 0:
+        raise BenchError("bitline deck: the cell does not discharge BL")
+    return {"c_bl": charge / rise, "c_bl_node": charge / drop, "i_mean": charge / window}
+
+
+# ---------------------------------------------------------------------------------------
+# The bench
+# ---------------------------------------------------------------------------------------
+
+
+def model_params(vdd, sa, cell, tim, bl, v_trip):
+    base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0, c_bl=bl["c_bl"],
+                     i_cell=float(np.mean(cell["i_read"])),
+                     i_cell_sigma=float(np.std(cell["i_read"], ddof=1)),
+                     t_clk_wl=tim["t_clk_wl"], t_det=tim["t_det"], t_sa=tim["t_sa"],
+                     dv_sa=tim["dv_sa"], tau_sa=tim["tau_sa"], t_out=tim["t_out"],
+                     offset_mean=sa["mean"], offset_sigma=sa["sigma"],
+                     snm_mean=float(np.mean(cell["snm"])),
+                     snm_sigma=float(np.std(cell["snm"], ddof=1)),
+                     wm_mean=float(np.mean(cell["wm"])), wm_sigma=float(np.std(cell["wm"], ddof=1)))
+    c_rbl, c0, resid = km.fit_replica(base, tim["t_bl"])
+    return km.with_inputs(base, c_rbl=c_rbl, c0=c0), resid
+
+
+def transistor_access(code, vdd):
+    """CLK to Q of the far cell on the column bench at `code`: the slower of reading 0 and 1."""
+    times, splits = [], []
+    for value in (0, 1):
+        res = run.column_case(code, value, vdd, f"column_prog{code}_v{value}")
+        if res["bit_errors"] or res["wl_errors"]:
+            raise BenchError(f"column bench: reading {value} fails at the programmed code {code}")
+        times += [tm["t_access"] for tm in res["timed"]]
+        splits += [tm["bl_split"] for tm in res["timed"]]
+    if len(times) != 2:
+        raise BenchError("column bench: a timed read is missing")
+    return max(times), min(splits)
+
+
+def run_folder():
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return str(work.relative_to(ROOT)) if work.is_relative_to(ROOT) else str(work)
+
+
+def bench(vdd):
+    print(f"# run: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+          f"seed {os.environ.get('SIGNOFF_SEED', '?')}, {vdd:g} V, "
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C; {run_folder()}")
+    sa = sa_offset(vdd)
+    cell = cells(vdd)
+    tim = timing(vdd)
+    # the split's window: WL to SAE at code 2, the code a first pass at 0 programs
+    bl = bitline(vdd, tim["t_bl"][2] + tim["t_det"])
+    v_trip = detector(vdd)
+    p, resid = model_params(vdd, sa, cell, tim, bl, v_trip)
+    print("# model inputs")
+    for line in km.input_lines(p):
+        print(line)
+    print("# block figures")
+    for c, tb in enumerate(tim["t_bl"]):
+        report(f"t_bl_sim_code{c}_ns", tb * 1e9)
+    report("t_bl_fit_resid_ps", resid * 1e12)
+    report("v_rbl_at_rdone_v", tim["v_rbl_rdone"])
+    report("t_out_rise_ns", tim["t_out_rise"] * 1e9)
+    report("t_out_fall_ns", tim["t_out_fall"] * 1e9)
+    report("sa_offset_maxabs_mv", sa["maxabs"] * 1e3)
+    report("i_cell_column_ua", bl["i_mean"] * 1e6)
+    report("c_bl_node_ff", bl["c_bl_node"] * 1e15)
+    report("snm_min_mv", float(np.min(cell["snm"])) * 1e3)
+    report("wm_min_mv", float(np.min(cell["wm"])) * 1e3)
+    print("# model against code")
+    for c in range(km.CODES):
+        report(f"t_access_model_code{c}_ns", km.t_access(p, c) * 1e9)
+        report(f"dv_model_code{c}_mv", km.dv(p, c) * 1e3)
+        report(f"p_fail_bit_code{c}", km.p_bit(p, c), "{:.4g}")
+        report(f"p_fail_array_code{c}", km.p_array(p, c), "{:.4g}")
+        report(f"log10_p_fail_array_code{c}", km.log_p_array(p, c) / math.log(10))
+    report("first_code_model", km.first_code(p), "{:d}")
+    print("# transistors: the procedure on the replica-and-one-column bench")
+    first, split = run.first_passing_code(vdd)
+    code = run.programmed(first)
+    report("first_code", first, "{:d}")
+    report("first_code_split_mv", split * 1e3)
+    report("programmed_code", code, "{:d}")
+    t_tr, split_tr = transistor_access(code, vdd)
+    t_mo = km.t_access(p, code)
+    report("t_access_transistor_ns", t_tr * 1e9)
+    report("t_access_model_ns", t_mo * 1e9)
+    report("bl_split_transistor_mv", split_tr * 1e3)
+    report("bl_split_model_mv", km.dv(p, code) * 1e3)
+    report("access_error_pct", abs(t_mo - t_tr) / t_tr * 100)
+    for name, sec in run.SECONDS.items():
+        print(f"# {name}: {sec:.0f} s")
+
+
+def bench_sa(vdd):
+    """The offset deck alone (the model fault's check)."""
+    sa = sa_offset(vdd)
+    report("sa_offset_mean_mv", sa["mean"] * 1e3)
+    report("sa_offset_sigma_mv", sa["sigma"] * 1e3)
+    report("sa_offset_maxabs_mv", sa["maxabs"] * 1e3)
+    report("sa_unresolved", sa["unresolved"], "{:d}")
+
+
+SIGMA_BUDGET_MV = 12.0       # architecture, "Budgets"
+SAYS = "SA offset sigma above the 12 mV budget"
+
+
+def budget(folder):
+    """0 when every model_sa run under `folder` printed a sigma within budget; else 1, with
+    SAYS when a sigma is over it."""
+    logs = sorted(Path(folder).rglob("command.log"))
+    if not logs:
+        print(f"model_bench.py: no command.log under {folder}", file=sys.stderr)
+        return 1
+    over = False
+    for log in logs:
+        try:
+            sigma = run.log_value(log, "sa_offset_sigma_mv")
+        except BenchError as exc:
+            print(f"model_bench.py: {exc}", file=sys.stderr)
+            return 1
+        print(f"{log}: sa_offset_sigma_mv = {sigma:.3f}")
+        over = over or sigma > SIGMA_BUDGET_MV
+    if over:
+        print(SAYS)
+        return 1
+    return 0
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "budget":
+        return budget(argv[2])
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] != "sa"):
+        raise SystemExit(__doc__)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise SystemExit(f"model_bench.py: {key} is not set; signoff runs this bench")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if len(argv) == 2:
+        bench_sa(vdd)
+    else:
+        bench(vdd)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, SpiceRunError, wave.WaveError, OffsetError, km.ModelError) as exc:
+        print(f"model_bench.py: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -134,6 +134,21 @@ each block's list. Figures name the bench and corner that showed them (schematic
   start imbalance in each cell (fixed seed). Not fixed: startup stays in signoff/pending, and the
   bench keeps its 200 ns ramp.
 
+- **Operating point with the cells held took most of each macro deck** (above). Fix: start
+  guesses. Each macro deck and the standby deck first run an operating point with no start
+  state; its node voltages (device-internal nodes aside), with the held nodes at their .ic
+  values and each opposite cell's two mid-nodes swapped, become .nodeset lines of the held
+  operating point, which then converges by direct Newton (noopiter dropped for it). The .ic
+  still sets every held node. Design run of 2026-12-25 20:10 UTC, access deck at tt, -40 C,
+  sample 1, extracted array, run alone: 280 s without, 104 s with the guesses plus 48 s for
+  the free operating point; every saved node's waveform within 0.11 mV and the crossings
+  within 1 fs of the run without. `signoff sim` of 20:20 UTC, access at ss_cold, -40 C, two
+  samples: 200 s a run against about 340 s in run C, and 1.764 ns access in sample 2, as in
+  run C. When the free operating point fails, the deck runs as before, without guesses.
+- **blk_replica: 8,656 time points for 82 ns.** Cause: `tran 10p`. Fix: `tran 100p`, 3,978
+  points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
+  RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
@@ -159,3 +174,44 @@ each block's list. Figures name the bench and corner that showed them (schematic
   nodes, 3 of 250 snm runs were not bistable and the butterfly stopped with an error, which is
   no catch. Fix: the planted slip ties both feedback gates to VSS; the cell stays bistable and
   read_snm falls to 22.1 mV at ff_hot (mean - 3 sigma; fault run of 2026-12-25 12:13 UTC).
+
+## Model (model/katmar_model.py; bench model)
+
+- **Cell deck: one of 30 cells lost its state in the operating point** (cell 21 fell to Q = 0
+  at tt with `noopiter`, in gmin stepping). Fix: the cell deck runs direct Newton from
+  nodesets (`.option klu` alone).
+- **SA deck: "timestep too small" in an SAE buffer** at sf_cold, sample 2, at the default
+  reltol (model design run of 2026-12-25 21:10 UTC). Fix: reltol=1e-4, as in blk_sa_offset.sp,
+  and a 26-step input staircase of +-120 mV, finest near zero.
+- **Model 5.6-5.8 % slow at ff_hot** (same design run). Cause: SAE to Q was taken at a 60 mV
+  split, where SO falls slowly and Q lagged 0.13-0.15 ns. Fix: SAs at 120 and 360 mV splits;
+  t_out from the 360 mV ones, the latch's regeneration time from the pair. Then 0.01-0.54 %
+  at every corner (model design runs of 21:20-21:50 UTC).
+- **The model's split is 0-33 % above the column bench's** (ff_hot about 0, ss_cold up to
+  +33 %). Cause: the model takes the cell's DC read current at a full wordline for the whole
+  WL-to-SAE time, while the wordline is still rising. Not fixed: no row judges the model's
+  split, and the access time is unaffected. C_BL is taken from the rise of the split over WL
+  to SAE at code 2 (22.6-23.1 fF), not from BL alone (18.9-19.4 fF), because BLB sags 50-140
+  mV while BL falls; the path of that sag is not found yet.
+- **The model bench costs about 4 core-minutes a run** (SA 100 s, timing 60 s, cells 35-43 s,
+  four column runs 60 s) against the plan's 2.5: 40-45 core-minutes for the ten runs of
+  model_access, part of the CI budget's miss.
+
+## Self-test controller (katmar_bist; benches bist and flow)
+
+- **A bench gap: a decision one cycle early passed every case.** The controller compares Q two
+  edges after each read; deciding before the last compare skips the final read of the final
+  element. Only a coupling fault that a write of word 14 makes in word 15 exposes it. Fix: that
+  coupling case is in the bench, and the controller decides once the compare pipeline is empty.
+- **The planted order slip (element 3 run upward) passed all other cases.** It is caught by one
+  coupling fault, a rising write to word 7 setting bit 4 of word 6, which needs the descending
+  r0 w1 (bist bench, `failures = 4` with the slip applied to a copy).
+- **Icarus 13.0 reports `$isunknown` of a concatenation of nets as true** with every bit known.
+  Fix: the benches copy the outputs into a variable and test that.
+- **Flow: 15 KLayout DRC errors on the bare block**, all chip-level density rules (Activ,
+  GatPoly, Metal1-5, TopMetal, 800 um windows) on a 126 um block. Fix: the kit's deck runs with
+  its own densityRules=false switch; density is met by the chip's fill. Its 62 other rules
+  found nothing.
+- **Flow: hold closest at the Q inputs** (input delay min 0, no credit for the macro's hold):
+  the flow adds two hold buffers; hold slack +0.111 ns at the fast corner (flow run of
+  2026-12-25 20:33 UTC, `signoff sim signoff/katmar.toml flow --corner tt`).
