@@ -53,3 +53,95 @@ now shows it. Figures name the run that made them.
    a share of 0 at every other step, a dead TRIM1 a share of -1.4 from code 1 to 2; each also
    gives a largest share of 2.3 or more). At every corner the shares lie between 0.92 and 1.05
    (sign-off run of 2026-12-25 06:18 UTC, schematic).
+
+Model, self-test and planted faults: cases
+==========================================
+
+Cases of the second review (Katmar design review, round 2, "the plan for the drawn core, the
+model and the self-test") and of the review of the first cut that the model and the self-test
+answer. Each says the case in short, whether it held for the plan, and what in the project now
+shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (README, "Results").
+
+4. The model leaves out the detector and takes V/2 as the trip point (DR-5)
+   -------------------------------------------------------------------------
+   *Case.* Without the RDONE-to-SAE delay and with V_sw = V/2, the model misses 0.15-0.35 ns of
+   a 1.3-2.5 ns access: 10-16 % at ss_cold, against the 10 % row.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* model/katmar_model.py adds t_det and uses V_sw = V - V_trip; the model bench takes
+   V_trip from the detector's DC deck and t_det from the replica-and-control deck of the same
+   run, then compares the model with the column bench at the programmed code
+   (``model.access_error_pct``, row model_access). tests/test_model.py fails a model with V/2
+   or V_trip in place of V - V_trip, or without t_det. Run D: 0.012-0.537 %, worst ss_cold, sample 1 (model 1.661 ns, transistors 1.670 ns); V_trip 0.578-0.795 V and t_det 0.068-0.156 ns over the corners.
+
+5. The self-test never ends when no code passes (DR-8)
+   ----------------------------------------------------
+   *Case.* A code counter that wraps from 7 to 0 never raises done, or raises it at code 0 so
+   that the tester programs 2; a first pass at 7 then looks like no pass.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* rtl/katmar_bist.sv stops after code 7 fails with done = 1, pass = 0 and code = 7.
+   The bist bench runs the model's table never.mem and eleven planted memory faults, each of
+   which must end there within 1,305 cycles, and first7.mem, which must end at code 7 with
+   pass = 1; it also resets the controller in mid-run and during code 7. Run D: bist.failures 0, bist.unknown_after_reset 0.
+
+6. Planted faults rerun long rows (DR-10)
+   --------------------------------------
+   *Case.* A fault aimed at model_access or at an extracted-array row reruns 10 to 20 long
+   runs, about 540 core-minutes.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* Each fault aims at a short check: fault_circuit at read_snm (snm bench),
+   fault_model at a [[fault]] command that runs the model's SA-offset deck at tt, fault_layout
+   at LVS of katmar_array, fault_logic at bist_bench in Icarus. Run D: all four caught; fault_circuit by read_snm (22.1 mV at ff_hot), fault_model by its command ("SA offset sigma above the 12 mV budget"), fault_logic by bist_bench (4 failures), fault_layout by LVS of katmar_array; the faults check took 242 s.
+
+7. The model's planted fault cannot make a row fail (DR-14)
+   ---------------------------------------------------------
+   *Case.* A ten times narrower SA input pair raises the offset sigma about 3.2 times, still far
+   below the split at code 0; no row sees it, and the model's own decks see the same slip.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* The fault's command fails above the plan's 12 mV sigma budget. In run D's faults
+   check the sigma was 26.77 and 31.62 mV with the patch and 8.06 and 9.69 mV in the clean
+   copy, at tt, samples 1 and 2.
+
+8. A self-test that outputs first + 2 hides the first passing code (DR-15)
+   ------------------------------------------------------------------------
+   *Case.* First passing codes 5, 6 and 7 all give 7, and a tester that follows the datasheet
+   adds two again.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* The bist bench's cases first5 and first6 must end at codes 5 and 6 with pass = 1
+   and must differ; the datasheet's test procedure programs min(first + 2, 7).
+
+9. Only the "first pass at 0" case can come from the nominal tables (DR-16)
+   -------------------------------------------------------------------------
+   *Case.* With 232 mV of split at code 0 against an offset sigma under 9 mV, the nominal
+   tables have no failing bit at any code.
+
+   *Held for the plan:* found by the review; the plan now names the fix below.
+
+   *Now.* model/make_bist_tables.py draws 16 column offsets and 256 cell currents (seed 16)
+   and pushes them through the model of the tt run recorded in tests/cases/model_command_tt.log;
+   it writes the nominal table and four with one input moved: the SA offset mean to 374 mV
+   (first pass 5) and 412 mV (first pass 7), the array cells' read current scaled to 0.039
+   (first pass 6) and 0.036 (none). tests/test_model.py checks each table's first pass and that
+   the committed tables are the generator's.
+
+10. The trim never has anything to pick (FC-4)
+    ------------------------------------------
+    *Case.* Every simulated part passes at code 0, so every part is programmed to code 2 and a
+    marginal part is not seen.
+
+    *Held for the first cut:* yes: first passing code 0 in all 20 access runs of run C.
+
+    *Now.* The model says how far code 0 is from failing: in its ten design runs (every corner,
+    two samples, 2026-12-25 21:20-21:50 UTC) the array's fail probability at code 0 lies between
+    1e-28 and 1e-114, and moving the first pass to code 5 at tt takes an SA offset mean of
+    374 mV or a cell current 0.039 times its own. Run D: first passing code 0 in the model and on the column bench in all ten model runs; the array fail probability at code 0 from 1e-28 (ss_cold, sample 2) to 1e-83 (ff_hot). Re-centring the trim range stays
+    later work.

@@ -1,10 +1,29 @@
-# Katmar datasheet (first cut)
+# Katmar datasheet
 
-16-word x 16-bit single-port synchronous SRAM macro, IHP SG13G2, sg13_lv devices and cap_cmim.
-Supply 1.08 to 1.32 V, -40 to 125 C. Every figure here is from a simulation and names its run:
-the macro on the extracted core (the drawn array with its wiring capacitance) and the
-schematic periphery, the bit cell's margins on the schematic cell; none is from the model,
-which is not built yet.
+16-word x 16-bit single-port synchronous SRAM macro, IHP SG13G2, sg13_lv devices and cap_cmim,
+for automotive controllers: supply 1.08 to 1.32 V, -40 to 125 C. Every figure names its run and
+says whether it comes from the model, the schematic or the extracted layout. "Run D" is `.ci/run`
+on a clean clone of commit 29f65c5, started 2026-12-25 22:03 UTC on 8 cores; its macro benches
+simulate the drawn core extracted (wiring capacitance) with the periphery as schematic.
+
+## The design in short
+
+The bit cell is the ST-1 Schmitt-trigger cell: ten transistors, each half's pull-down a stack of
+two NMOS whose mid-node a feedback NMOS lifts when that half holds a 1, so a read cannot pull it
+over. Its read margin is therefore set by the feedback, not by a weak access device, and the
+cell reads with its bitlines precharged to VDD like a 6T cell.
+
+A cycle times itself from CLK's rising edge. The control block raises PRE_B (precharge off),
+then WLEN and the replica wordline together. On a read the addressed cells split their bitlines
+while eight always-reading replica cells pull the replica bitline down into a load that TRIM2..0
+add to in steps of one MIM unit; a detector fires RDONE when the replica bitline crosses its trip
+point, the control raises SAE, the 16 latch sense amplifiers resolve and the output latches
+update Q. RDONE also ends the cycle: the wordline falls, and only then PRE_B falls and the
+precharge restores the bitlines. A write drives BL or BLB low through WPULSE while the wordline
+is open, and ends on the same RDONE.
+
+The trim code sets how long the bitlines split before SAE. A part's code is found once, in
+production test, by the built-in March C- self-test, and then programmed on the TRIM pins.
 
 ## Pins
 
@@ -19,62 +38,106 @@ which is not built yet.
 | TRIM2..TRIM0 | in | static sense-enable code 0..7 (0 the shortest); the programmed code in use |
 | VDD, VSS | supply | one supply; VSS is the substrate tie |
 
-A, D, WE and CE are captured at CLK rise (budget: setup 200 ps, hold 100 ps at the worst
-corner). Bench loads: each Q drives a kit standard-cell input and 10 fF; inputs come from kit
+The self-test controller (katmar_bist, logic beside the macro) has the ports clk, rst_n
+(asynchronous, low), test_en; it drives CE, WE, A, D and TRIM and reads Q, and outputs pass,
+done and code[2:0], the first passing code.
+
+## Timing
+
+| quantity | value | source |
+|---|---|---|
+| clock period | 10 ns (100 MHz), the rate of the supply row and of the controller's flow | |
+| A, D, WE, CE setup / hold to CLK rise | 200 ps / 100 ps (budget) | architecture; blk_decoder checks each address set at the setup budget and changed at the hold budget |
+| CLK to Q (access), far row and column, programmed code | 1.029-1.076 ns at tt (-40 and 125 C); 0.684-1.764 ns over every corner, worst ss_cold (1.08 V), -40 C, sample 2 | run D, access bench, extracted array |
+| CLK to WLEN / to WL15 | 0.250-0.621 ns / 0.385-0.939 ns over every corner (worst ss_cold, -40 C) | run D, access bench, extracted array |
+| WL15 to SAE at the programmed code | 0.179-0.492 ns (worst ss_cold, -40 C) | run D, access bench, extracted array |
+| access time, model against transistors | within 0.012-0.537 % at every corner, two samples (worst ss_cold, sample 1: model 1.661 ns, transistors 1.670 ns) | run D, model bench (model; transistors on the replica-and-one-column bench) |
+
+Bench loads: each Q drives a kit standard-cell input and 10 fF; inputs come from kit
 standard-cell buffers with 100 ps edges.
 
-## Operation
+## Test procedure
 
-One cycle is self-timed from CLK's rising edge: PRE_B rises (precharge off), then WLEN and the
-replica wordline rise together; on a read the bitlines split, the replica bitline falls faster
-by its eight always-reading cells, slowed by the TRIM load, its detector raises RDONE, SAE
-fires the sense amplifiers and Q updates; on a write WPULSE drives BL or BLB low while the
-wordline is open. RDONE ends the cycle: WLEN and the wordline fall, WPULSE falls, and only then
-PRE_B falls and the precharge restores the bitlines. A CLK held high does not start a second
-cycle.
+1. Hold rst_n low, then high; raise test_en. The controller runs March C- over the 16 words
+   (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; r0: 160 operations) at TRIM code 0, then
+   1, and so on, and stops at the first code whose whole March passes.
+2. Wait for done: 164 cycles when code 0 passes, 163 (c + 1) + 1 when code c is the first to
+   pass, at most 1,305 cycles (13.05 us at 100 MHz) when none does.
+3. Read pass and code. pass = 1: program TRIM = min(code + 2, 7). pass = 0 (done, code 7): no
+   code passed; the part is rejected (the procedure would program 7).
+4. Lower test_en: CE stays low from the next edge; the result stays visible until the next
+   run or a reset.
 
-## Trim procedure (production test)
+The two codes above the first pass are the margin for the supply, temperature and ageing the
+tester does not see. What the procedure finds:
 
-The bit-line split at sense enable rises about linearly with the code:
-dV(c) = V_sw (C_RBL + c C0) / (Nr C_BL) + I_cell t_det / C_BL, with Nr = 8 replica cells and
-C0 a 1.95 um square MIM unit. In test mode the March C- self-test runs from code 0 upward and
-reports pass or fail; the tester programs the first passing code plus two, saturating at 7.
-In the benches the same procedure runs on the replica-and-one-column bench at each corner
-(write and read 0 and 1 in the far cell at each code, from code 0), and the whole macro then
-runs at the programmed code. The self-test controller itself is not built yet (signoff/pending).
+- On transistors: the same procedure runs on the replica-and-one-column bench (writes and reads
+  of 0 and 1 in the far cell at each code, from code 0) at every corner, both temperature ends
+  and two mismatch samples. In run D the first passing code was 0 in all 20 access runs and all 10 model runs, so every part was programmed to code 2; the split at code 0 on the column bench was 212-341 mV against an SA offset sigma of 7.7-9.9 mV, and every macro read at code 2 was right (run D: access, checkerboard, checkerboard_edges, and checkerboard_code2 at fixed code 2 at every corner and both temperature ends).
+- The model: first passing code 0 at every corner and sample of run D (array fail probability under 1e-6 from code 0 on). Code 0 is far from failing: the array's fail probability at code
+  0 is 1e-28 at ss_cold, sample 2, the worst, and 1e-83 at ff_hot (run D, model bench), and moving the first pass to code 5 at tt takes an SA offset mean of 374 mV
+  or the cells' read current scaled to 0.039 (the self-test bench's tables, below).
+- The self-test controller on the model's failing-bit tables (Icarus, bist bench): first pass at
+  code 0 (nominal), 5, 6 and 7, and none, each ends at that code; 11 planted memory faults
+  (stuck-at, transition, coupling between neighbouring words, two addresses on one row) each
+  end with pass = 0 at code 7. Run D: bist.failures 0, bist.unknown_after_reset 0; the tables are tests/cases/bist/*.mem, generated by model/make_bist_tables.py from the tt model run recorded in tests/cases/model_command_tt.log.
 
 ## Characteristics
 
-From run C (`.ci/run` on a clean clone, 2026-12-25, started 17:53 UTC; extracted array,
-fixed-seed mismatch samples where the row has them); the README's table gives every row with
-its limit and the corner of its worst value.
+Run D; the README's table gives every row with its limit and the corner of its worst value.
 
-| quantity | tt (1.2 V; -40 and 125 C) | worst over the corners | where |
-|---|---|---|---|
-| access time, CLK to Q, far row and column | 1.029-1.076 ns | 1.764 ns | ss_cold (1.08 V), -40 C |
-| bit-line split at SAE, programmed code | 368-411 mV | 289.4 mV | sf_cold (1.08 V), 125 C |
-| first passing trim code / programmed code | 0 / 2 | 0 / 2 | every corner |
-| read SNM, mean - 3 sigma (50 samples, schematic cell) | - | 208.4 mV | fs_hot |
-| write trip, mean - 3 sigma (50 samples, schematic cell) | - | 260.9 mV | sf_cold |
-| supply current, 100 MHz, alternating read and write | 0.249 mA | | tt only |
-| standby current, clock stopped | | 7.94 uA | ff_hot (1.32 V, 125 C) |
-| core (16 x 16 cells and the precharge row), drawn | 78.4 x 34.95 um, 2,768.5 um2 | | |
+| quantity | tt (1.2 V) | worst over the corners | where | source |
+|---|---|---|---|---|
+| access time, CLK to Q, far row and column | 1.029-1.076 ns | 1.764 ns | ss_cold (1.08 V), -40 C | extracted array |
+| bit-line split at SAE, programmed code | 368-411 mV | 289.4 mV | sf_cold (1.08 V), 125 C | extracted array |
+| first passing trim code / programmed code | 0 / 2 | 0 / 2 | every corner | extracted array, model |
+| access time, model against transistors | 0.13-0.43 % | 0.54 % | ss_cold, sample 1 | model, column bench |
+| array fail probability at code 0 | 1e-73, 1e-55 | 1e-28 | ss_cold, sample 2 | model |
+| read SNM, mean - 3 sigma (50 samples) | - | 208.4 mV | fs_hot | schematic cell |
+| write trip, mean - 3 sigma (50 samples) | - | 260.9 mV | sf_cold | schematic cell |
+| supply current, 100 MHz, alternating read and write | 0.249 mA | | tt only | extracted array |
+| standby current, clock stopped | | 7.94 uA (array 2.07, periphery 5.87) | ff_hot (1.32 V, 125 C) | extracted array |
+| power-up: stuck enables, wrong wordlines, wrong bits | no figure | 0 | ff_hot and fs_hot; ngspice stops in the ramp at tt, ss_cold, sf_cold (pending) | extracted array |
+| core (16 x 16 cells and the precharge row), drawn | 78.4 x 34.95 um, 2,768.5 um2 | | | layout |
 
-Trim: the bit-line split rises 17-27 mV a code (blk_replica, schematic column with the
-extracted bitline load, nominal devices, run C; dv_code.png), from 290-363 mV at code 0;
-every part simulated passed at code 0. The split at the programmed code is more than twice
-the plan's sizing target of 120 mV, so the replica delay holds spare margin that a later step
-can trade for access time.
+## Self-test controller
 
-Power-up: on the extracted array ngspice stops with "timestep too small" during the 200 ns
-supply ramp at tt, ss_cold and sf_cold (VDD 0.64, 0.87 and 0.71 V), so no figure exists there
-(signoff/pending); at ff_hot and fs_hot it met the row (0 errors, run C).
+katmar_bist through the kit's stock OpenROAD flow (flow/run_flow.py; ihp-sg13g2 standard
+cells, 10 ns clock, slow 1.08 V 125 C and fast 1.32 V -40 C Liberty, 5% derate early and late):
+236 standard cells (27 flip-flops), 3,186 um2 of cells in a 125.8 um square die; no routing or DRC violation; worst setup slack +4.040 ns (slow corner), worst hold slack +0.111 ns (fast corner) (run D, flow bench; the same figures in the flow design run of 20:33 UTC). The kit deck's density rules are left to the chip's fill (design notes, Self-test controller).
+
+## Model
+
+model/katmar_model.py predicts access time and fail probability from block simulations of the
+same corner and sample:
+
+    t_access(c, V) = t_clk_wl + t_bl(c) + t_det + t_sa(dV) + t_out
+    t_bl(c)       = (C_RBL + c C0) (V - V_trip) / (Nr I_cell)
+    dV(c)         = I_cell (t_bl(c) + t_det) / C_BL
+    t_sa(dV)      = t_sa0 + tau ln(dV_sa / dV)
+    P_bit(c)      = P(offset > dV) + P(SNM < 0) + P(WM < 0), Gaussian
+    P_array(c)    = 1 - (1 - P_bit(c))^256
+
+V_trip is the detector's simulated trip point, t_det the delay from RDONE to SAE at the SA pins,
+C_RBL and C0 a straight-line fit to the simulated RWL-to-RDONE delay of all eight codes. The
+model's split is 0-33 % above the column bench's (it takes the DC read current at a full
+wordline while the wordline is still rising); its access time is within 0.54 % at every corner in run D.
 
 ## Plots
 
+Drawn by `make plots` (tools/plots.py) unless named otherwise.
+
+- access_code.png: access time against code at 1.08, 1.2 and 1.32 V, tt (model), with the
+  transistors' access at the programmed code (replica-and-one-column bench); `make model-sweep` of 2026-12-25 22:50 UTC, two samples a supply, recorded in docs/model_sweep_tt.md.
+- dv_code.png: bit-line split at SAE against code at each corner, far cell, blk_replica bench
+  (schematic column with the extracted bitline load, nominal devices), run D.
+- fail_code.png: array fail probability against code at 1.08, 1.2 and 1.32 V, tt (model);
+  `make model-sweep` of 2026-12-25 22:50 UTC, two samples a supply, recorded in docs/model_sweep_tt.md.
 - butterfly_tt.png: read butterflies of the bit cell at tt, mismatch samples 1-10 of the snm
-  bench (schematic); drawn by tools/plots.py from run C.
-- dv_code.png: bit-line split at SAE against TRIM code at each corner, far cell, blk_replica
-  bench (schematic column, nominal devices); drawn by tools/plots.py from run C.
+  bench (schematic), run D.
 - layout.png: the drawn core, katmar_array (16 x 16 cells, alternate rows mirrored, the
   precharge row), from build/gds/katmar_array.gds; drawn by `make layout`.
+
+![access against code](access_code.png) ![split against code](dv_code.png)
+![fail probability against code](fail_code.png) ![butterfly](butterfly_tt.png)
+![core layout](layout.png)

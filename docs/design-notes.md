@@ -144,7 +144,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   the free operating point; every saved node's waveform within 0.11 mV and the crossings
   within 1 fs of the run without. `signoff sim` of 20:20 UTC, access at ss_cold, -40 C, two
   samples: 200 s a run against about 340 s in run C, and 1.764 ns access in sample 2, as in
-  run C. When the free operating point fails, the deck runs as before, without guesses.
+  run C. When the free operating point fails, the deck runs as before, without guesses. In
+  run D (.ci/run of 2026-12-25 22:03 UTC) it failed in none of the 43 decks (1,870 s of free
+  operating points in all); access took 158-261 s a run against 223-619 s in run C, and every
+  row's worst figure was run C's except the trim-step shares, which blk_replica's larger step
+  moved (0.925 and 1.064 at sf_cold, from 0.924 and 1.055 at ss_cold).
 - **blk_replica: 8,656 time points for 82 ns.** Cause: `tran 10p`. Fix: `tran 100p`, 3,978
   points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
   RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.

@@ -14,12 +14,12 @@ self-test controller and its flow (below, with its time). Figures from the model
 | DR-2 | dV at the programmed code under 100 mV at 1.08 V | bitline_differential at every corner and temperature end (access bench); blk_replica prints `dv_codeC_mv` for all eight codes at every corner (run by the trim_step rows); plot docs/dv_code.png | met: bitline_differential worst 289.4 mV at sf_cold, 125 C, sample 2 (run C, extracted array), 297.4 mV on the schematic array (run B); dV against code, far cell, nominal: code 0 299-375 mV, code 2 343-423 mV, code 7 455-542 mV, the smallest split at sf_cold; 17-32 mV a code, 17-19 at ff_hot and 27-32 at ss_cold (run B, blk_replica) |
 | DR-3 | precharge fought the write drivers at the end of a write | blk_replica prints `wl_off_pre_b_ps` (WL15 fall to PRE_B fall) and `wgate_off_pre_b_ps` (write driver's pull-down gate fall to PRE_B fall) for a write at code 0; the supply bench prints `peak_end_write_ma` (largest VDD current from WL fall to 1 ns after PRE_B fell, each write); the access bench reads word 15 right after writing the opposite data into it, every bit checked | met: WL15 falls 284-418 ps and the write driver's gate 276-392 ps before PRE_B falls, at every corner (run B, blk_replica); supply peak at the end of a write 1.443 mA at tt (run B); the read after the opposite write had 0 wrong bits in all 20 access runs (run B) |
 | DR-4 | one-direction butterfly misread the hysteretic half-cell | snm bench sweeps each half-cell up and down and builds each lobe from its stored state's branches (measure/butterfly.py); tests/test_butterfly.py: a plain inverter pair whose four sweeps agree, curves with a known hysteresis and a known SNM, a swapped sweep, missing and garbled files | met: read_snm worst 208.4 mV at fs_hot (mean - 3 sigma of 50 samples, run C, schematic cell); the butterfly tests pass (`make unit`); with the feedback NMOS gates tied to VSS the snm bench gives 99 mV at fs_hot, nominal (a design run of the snm bench, in the design notes), so the bench sees the Schmitt feedback |
-| DR-5 | model leaves out t_det and takes V/2 as the trip | model/katmar_model.py: t_access = t_clk_wl + t_bl(c) + t_det + t_sa(dV) + t_out, t_bl(c) = (C_RBL + c C0) V_sw / (Nr I_cell) with V_sw = V - V_trip; the model bench (benches/model_bench.py) takes V_trip from the detector's DC deck and t_det (RDONE to SAE at the SA pins) from the replica-and-control deck of the same run; prints access_error_pct against the column bench at the programmed code (row model_access, every corner, 2 samples); tests/test_model.py fails a model with V/2 or V_trip in place of V - V_trip, or without t_det | met: 0.01-0.54 % in the 10 design runs of the model bench (2026-12-25 21:20-21:50 UTC, `signoff sim ... model`, extracted array), worst ss_cold sample 1; V_trip 0.68 V and t_det 0.095 ns at tt. CI figure: RUN_D_MODEL |
+| DR-5 | model leaves out t_det and takes V/2 as the trip | model/katmar_model.py: t_access = t_clk_wl + t_bl(c) + t_det + t_sa(dV) + t_out, t_bl(c) = (C_RBL + c C0) V_sw / (Nr I_cell) with V_sw = V - V_trip; the model bench (benches/model_bench.py) takes V_trip from the detector's DC deck and t_det (RDONE to SAE at the SA pins) from the replica-and-control deck of the same run; prints access_error_pct against the column bench at the programmed code (row model_access, every corner, 2 samples); tests/test_model.py fails a model with V/2 or V_trip in place of V - V_trip, or without t_det | met: 0.01-0.54 % in the 10 design runs of the model bench (2026-12-25 21:20-21:50 UTC, `signoff sim ... model`, extracted array), worst ss_cold sample 1; V_trip 0.68 V and t_det 0.095 ns at tt. CI figure: Run D: 0.012-0.537 %, worst ss_cold, sample 1 (model 1.661 ns, transistors 1.670 ns); V_trip 0.578-0.795 V and t_det 0.068-0.156 ns over the corners. |
 | DR-6 | code chosen on one draw, judged on another | benches/run.py: the procedure on the replica-and-one-column bench, then the macro at the programmed code with every read bit checked; `.ic` on every latch; each code a fresh deck; fails on an ngspice error, the transient fallback, a failed measure or a missing figure; tests/test_wave.py (garbled and missing tables; ngspice logs with a stopped transient, the transient fallback, an error, an empty or missing log, a non-zero exit) and tests/test_runner.py (a wrong bit, an extra wordline, a wordline in a no-op cycle, a timed read that does not toggle, a missing Q edge) | met: first passing code 0 in all 20 access runs, programmed code 2; 0 wrong bits and 0 wrong-wordline cycles at the programmed code in every macro run of run C that finished (power-up stopped at three corners, signoff/pending); the runner's tests pass (`make unit`) |
 | DR-7 | access bench timed the wrong event | access bench: data preset by `.ic` (pattern in word 15, its inverse in word 0); read word 0, read word 15 (timed), write the inverse into word 15, read it (timed); access = slower, split = smaller, far column; every Q bit checked; the timed read fails unless Q15 toggles | met: access time 0.684-1.764 ns, the slower of the two timed reads, far column (run C, extracted array); 0.668-1.713 ns on the schematic array (run B) |
-| DR-8 | self-test never ends when no code passes | rtl/katmar_bist.sv saturates: after code 7 fails, done = 1, pass = 0, code = 7; the bist bench (tb/tb_katmar_bist.sv around the model's tables) has the cases first pass at 0, 5, 6, 7, no pass (table never.mem), reset in mid-run and during code 7, and eleven planted memory faults, each of which must end at done, pass = 0, code 7, with done inside 1,305 cycles; the reset test (tb/tb_katmar_bist_reset.sv) fails on any unknown output after reset | met: bist.failures 0 and bist.unknown_after_reset 0 (`signoff sim signoff/katmar.toml bist --corner tt`, 2026-12-25 21:40 UTC, the model's regenerated tables). CI figure: RUN_D_BIST |
+| DR-8 | self-test never ends when no code passes | rtl/katmar_bist.sv saturates: after code 7 fails, done = 1, pass = 0, code = 7; the bist bench (tb/tb_katmar_bist.sv around the model's tables) has the cases first pass at 0, 5, 6, 7, no pass (table never.mem), reset in mid-run and during code 7, and eleven planted memory faults, each of which must end at done, pass = 0, code 7, with done inside 1,305 cycles; the reset test (tb/tb_katmar_bist_reset.sv) fails on any unknown output after reset | met: bist.failures 0 and bist.unknown_after_reset 0 (`signoff sim signoff/katmar.toml bist --corner tt`, 2026-12-25 21:40 UTC, the model's regenerated tables). CI figure: Run D: bist.failures 0, bist.unknown_after_reset 0. |
 | DR-9 | checkerboard overran one run's allowance | a 4-cycle trial at tt first (`trial` bench), then the checkerboard bench with minutes = 90 | trial (tt, schematic): 106 points and 25.2 s a cycle; checkerboard at tt: 1116 s wall in run B (schematic array, 60 minutes allowed); on the extracted array 1866 s in run C, 116 points and 28.7 s a cycle: the 60 minutes were raised to 90 for this machine (design notes, Integration) |
-| DR-10 | planted faults rerun long rows | each fault aims at a short check: fault_circuit on read_snm (snm bench); fault_model by a [[fault]] command that runs the model's SA-offset deck at tt, two samples, and fails above the 12 mV sigma budget; fault_layout by LVS of katmar_array; fault_logic on bist_bench (Icarus, seconds) | RUN_D_FAULTS |
+| DR-10 | planted faults rerun long rows | each fault aims at a short check: fault_circuit on read_snm (snm bench); fault_model by a [[fault]] command that runs the model's SA-offset deck at tt, two samples, and fails above the 12 mV sigma budget; fault_layout by LVS of katmar_array; fault_logic on bist_bench (Icarus, seconds) | Run D: all four caught; fault_circuit by read_snm (22.1 mV at ff_hot), fault_model by its command ("SA offset sigma above the 12 mV budget"), fault_logic by bist_bench (4 failures), fault_layout by LVS of katmar_array; the faults check took 242 s. |
 | DR-11 | CLK to WLEN shorter than a register's clock-to-Q | access bench prints `clk_wlen_ns` and `clk_wl15_ns`; blk_decoder prints `addr_wlen_min_ps` (WLEN rise after the last address literal settled) and checks that each address opens only its row; the checkerboard writes word 0 right after a read of word 15 (where the inverse pattern starts), and its wordline check (project rows checkerboard_wordlines, edges_wordlines) counts any cycle that opens a row other than the addressed one | CLK to WLEN 0.250-0.621 ns, inside its 0.65 ns budget; CLK to WL15 0.385-0.939 ns, inside 0.95 ns (run C, access, extracted array); address settled 94.4 ps (tt) and 139.8 ps (ss_cold) before WLEN rises, each address opens only its row (blk_decoder, nominal, after the control fix of 2026-12-25); 0 wrong-wordline cycles in the checkerboard at tt and in every edges run (run C) |
 
 Findings of the second review (Katmar design review, round 2, "the plan for the drawn core, the
@@ -28,8 +28,8 @@ model and the self-test"): DR-12 to DR-16; and of the review of the first cut: F
 | id | finding (short) | test or run that covers it | result now |
 |---|---|---|---|
 | DR-12 | presets on the extracted array ignored | benches/run.py writes flat names (`xarr.xc15_15_q`) when the array netlist is flat; measure/spicelog.py fails a run whose log says "IC on non-existent node" (tests/test_spicelog.py on tests/cases/ngspice_ic_nonexistent_node.log; tests/test_runner.py on flat and hierarchical netlists); the access deck's first read is of the preset word 15, every bit checked; array_read checks all 256 cells at their preset | met: no run of run C logged "IC on non-existent node" (such a run fails); the preset words read right in all 20 access runs, 0 wrong bits; array_read found every one of the 256 cells at its preset at the start of its run at each corner (run C); the tests pass (`make unit`: 103 passed in run C) |
-| DR-13 | CI budget too small for what is to come | the cuts: a 3-cycle access deck, checkerboard_code2 at its fixed code without the procedure, no closing no-op; the CPU time of every run summed | missed on this machine: run C took 399.5 CPU-minutes and 54.3 minutes wall on 8 cores against 220 CPU-minutes (ci_budget in signoff/pending); the CI run of 12:25 UTC, with the same cuts and the extracted array, took 205.6 CPU-minutes on the machine of that day |
-| DR-14 | the model's planted fault could make no row fail | tests/faults/sa_input_pair_narrow.patch narrows the SA's input pair from 3.00 to 0.30 um; the [[fault]] fault_model runs the model's SA-offset deck (bench model_sa) at tt, two samples, and fails, printing "SA offset sigma above the 12 mV budget", above 12 mV | offset sigma 26.8 and 31.6 mV with the patch, 8.06 and 9.69 mV without (the fault's command by hand in a patched and a clean copy of the tree, 2026-12-25 21:41 UTC; the deck holds SAs and output latches, schematic). CI: RUN_D_FAULTS |
+| DR-13 | CI budget too small for what is to come | the cuts: a 3-cycle access deck, checkerboard_code2 at its fixed code without the procedure, no closing no-op, start guesses for each macro deck's operating point, blk_replica at a 100 ps largest step; the CPU time of every run summed | missed on this machine: run D took 332.9 CPU-minutes and 52.4 minutes wall on 8 cores against 220 CPU-minutes, with the model, self-test and flow benches added and the macro decks' operating point cut by start guesses; run C, before both, took 399.5 CPU-minutes (ci_budget in signoff/pending); the CI run of 12:25 UTC, with the same cuts and the extracted array, took 205.6 CPU-minutes on the machine of that day |
+| DR-14 | the model's planted fault could make no row fail | tests/faults/sa_input_pair_narrow.patch narrows the SA's input pair from 3.00 to 0.30 um; the [[fault]] fault_model runs the model's SA-offset deck (bench model_sa) at tt, two samples, and fails, printing "SA offset sigma above the 12 mV budget", above 12 mV | caught in run D: offset sigma 26.77 and 31.62 mV with the patch, 8.06 and 9.69 mV in the clean copy, tt, samples 1 and 2 (the deck holds SAs and output latches, schematic). Run D: all four caught; fault_circuit by read_snm (22.1 mV at ff_hot), fault_model by its command ("SA offset sigma above the 12 mV budget"), fault_logic by bist_bench (4 failures), fault_layout by LVS of katmar_array; the faults check took 242 s. |
 | DR-15 | a self-test that outputs first + 2 hides the first code | the controller outputs pass, done and the first passing code; the tester programs min(first + 2, 7) (datasheet, "Test procedure"); the bist bench's cases first5 and first6 must end at codes 5 and 6, and differ | met: first5 ends at code 5 and first6 at code 6, pass = 1 (bist bench run above); first7 at code 7, pass = 1; never.mem at code 7, pass = 0 |
 | DR-16 | only "first pass at 0" came from the nominal tables | model/make_bist_tables.py: a fixed-seed draw (seed 16) of 16 column offsets and 256 cell currents through the model, from the tt model run recorded in tests/cases/model_command_tt.log; nominal_tt.mem, and first5, first6, first7 and never.mem with one input moved (SA offset mean for 5 and 7, array cell current for 6 and never); generated files, committed with their generator; tests/test_model.py checks each table's first pass and that the committed tables equal the generator's | the five tables give first passes 0, 5, 6, 7 and none, and the bist bench ends at those codes |
 | FC-1 | CI stops where python3 is the distribution's own | .ci/run installs python3-venv by apt; `make venv` builds build/venv from /usr/bin/python3; the Makefile and the command benches use build/venv/bin/python; CI run from a clean clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` | met: run C, `.ci/run` from a clean clone under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=`, exit 0, with katmar_array SIGNOFF PASS and katmar SIGNOFF OPEN |
