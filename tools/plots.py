@@ -1,6 +1,10 @@
 """Draws the datasheet's plots from the run folders of a `signoff run` (make plots).
 
+    python3 tools/plots.py RUN_FOLDER [RUN_FOLDER ...] SWEEP_TABLE
     python3 tools/plots.py build/signoff/katmar build/model_sweep/model_sweep.csv
+
+Each bench is read from the first run folder that holds it (`signoff sim --out` empties its
+folder, so the snm and blk_replica runs of a plot may lie in two).
 
 Writes, each PNG saying in its metadata that this script made it and from which folder:
   docs/butterfly_tt.png  read butterflies of the bit cell at tt, the first ten mismatch samples
@@ -132,16 +136,25 @@ def fail_codes(rows, table, out):
            "Array (256 bits) fail probability against code, tt (model)", table, out)
 
 
+def holding(runs, bench):
+    """The first run folder with BENCH's results."""
+    for run in runs:
+        if (run / "spec" / bench).is_dir():
+            return run
+    raise SystemExit(f"no run folder of {[str(r) for r in runs]} holds spec/{bench}")
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: tools/plots.py RUN_FOLDER SWEEP_TABLE "
+    if len(argv) < 3:
+        raise SystemExit("usage: tools/plots.py RUN_FOLDER [RUN_FOLDER ...] SWEEP_TABLE "
                          "(build/signoff/katmar build/model_sweep/model_sweep.csv)")
-    run, table = Path(argv[1]), Path(argv[2])
-    if not (run / "spec").is_dir():
-        raise SystemExit(f"{run}: no spec folder of a signoff run")
+    runs, table = [Path(a) for a in argv[1:-1]], Path(argv[-1])
+    for run in runs:
+        if not (run / "spec").is_dir():
+            raise SystemExit(f"{run}: no spec folder of a signoff run")
     rows = sweep_rows(table)
-    butterflies(run, ROOT / "docs" / "butterfly_tt.png")
-    dv_codes(run, ROOT / "docs" / "dv_code.png")
+    butterflies(holding(runs, "snm"), ROOT / "docs" / "butterfly_tt.png")
+    dv_codes(holding(runs, "blk_replica"), ROOT / "docs" / "dv_code.png")
     access_codes(rows, table, ROOT / "docs" / "access_code.png")
     fail_codes(rows, table, ROOT / "docs" / "fail_code.png")
     return 0

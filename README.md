@@ -118,7 +118,7 @@ step of the Makefile and of the command benches runs build/venv/bin/python. Outs
 project's LU.b and wide-line spacing figures on the core's GDS, `make model-sweep` runs the model
 at 1.08, 1.2 and 1.32 V (two samples each, about 25 core-minutes at tt) and records
 docs/model_sweep_tt.md, `make plots` redraws the datasheet's plots from the last sign-off run and
-the sweep (these two need requirements-docs.txt in the environment), `make crossings` runs the
+the sweep (it needs requirements-docs.txt in the environment), `make crossings` runs the
 corner crossings (docs/crossings.md). One bench alone, while working:
 `signoff sim signoff/katmar.toml BENCH --corner tt` (for example model, bist or flow).
 

@@ -125,16 +125,22 @@ wordline while the wordline is still rising); its access time is within 0.54 % a
 
 ## Plots
 
-Drawn by `make plots` (tools/plots.py) unless named otherwise.
+Drawn by tools/plots.py (`make plots` reads one sign-off run's folder; these were drawn from
+the runs named, of the commit that run D signed).
 
 - access_code.png: access time against code at 1.08, 1.2 and 1.32 V, tt (model), with the
-  transistors' access at the programmed code (replica-and-one-column bench); `make model-sweep` of 2026-12-25 22:50 UTC, two samples a supply, recorded in docs/model_sweep_tt.md.
+  transistors' access at the programmed code (replica-and-one-column bench); the mean of two
+  samples a supply, `make model-sweep` of 2026-12-25 23:42 UTC, whose tables are those of
+  docs/model_sweep_tt.md.
 - dv_code.png: bit-line split at SAE against code at each corner, far cell, blk_replica bench
-  (schematic column with the extracted bitline load, nominal devices), run D.
-- fail_code.png: array fail probability against code at 1.08, 1.2 and 1.32 V, tt (model);
-  `make model-sweep` of 2026-12-25 22:50 UTC, two samples a supply, recorded in docs/model_sweep_tt.md.
+  (schematic column with the extracted bitline load, nominal devices);
+  `signoff sim signoff/katmar.toml blk_replica` at the five corners, 2026-12-25 23:42 UTC
+  (trim steps 0.925 and 1.064 at sf_cold, as in run D).
+- fail_code.png: array fail probability against code at 1.08, 1.2 and 1.32 V, tt (model); the
+  mean of two samples a supply, from the same model sweep.
 - butterfly_tt.png: read butterflies of the bit cell at tt, mismatch samples 1-10 of the snm
-  bench (schematic), run D.
+  bench (schematic); `signoff sim signoff/katmar.toml snm --corner tt`, 2026-12-25 23:43 UTC
+  (read SNM 282.1 mV, mean minus 3 sigma of 50 samples).
 - layout.png: the drawn core, katmar_array (16 x 16 cells, alternate rows mirrored, the
   precharge row), from build/gds/katmar_array.gds; drawn by `make layout`.
 
