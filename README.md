@@ -85,9 +85,9 @@ CLK to WL15 0.385-0.939 ns (0.95 ns), WL15 to SAE 0.179-0.492 ns (1.0 ns), all m
 split at the first passing code 212-341 mV on the column bench; supply 0.249 mA (0.2 mA:
 missed, pending); supply peak at the end of a write 1.24 mA (tt); time points a macro cycle
 113-127 in the access runs, 108-116 in the edges runs and 107-119 in the code-2 runs (120:
-missed in 7 of 20 access runs, pending); CI CPU time 332.9 CPU-minutes (220: missed,
-pending); the model bench 2,876 s for its ten runs (plan 25 core-minutes: missed, in the CI
-budget's row).
+missed in 7 of 20 access runs, pending); CI CPU time 332.9 CPU-minutes (220: missed on that
+machine; 197.4 in run E, below; pending); the model bench 2,876 s for its ten runs (plan 25
+core-minutes: missed; 1,503 s in run E; in the CI budget's row).
 
 Run times (run D, wall, from each run folder's file times, 8 runs at a time on 8 cores):
 access 158-261 s a run (20), checkerboard 1755 s (one run, 64 cycles), checkerboard_edges
@@ -98,6 +98,17 @@ system). Each macro deck now first runs an operating point with no start state a
 node voltages to the held operating point as start guesses (design notes, Integration): 1,870
 s of free operating points over 43 decks, where run C (17:53 UTC, before them) spent 2 to 6
 minutes a deck in gmin stepping; access took 223-619 s a run there.
+
+**Run E**, the check of the handed-in commit: `.ci/run` on a clean clone of commit 7964a1c (run
+D's code; since then only the docs, the plots and tools/plots.py, which CI does not run),
+started 2026-12-25 23:56 UTC the same way on a new machine of the same kind (8 cores): exit 0,
+183 unit tests passed, katmar_array SIGNOFF PASS, katmar SIGNOFF OPEN (only startup failed,
+as in run D), the faults caught as in run D (fault_model: SA offset sigma 26.77 and 31.62 mV),
+and every row's worst figure, where and range the same as in the table above. It took 33.4
+minutes wall and 197.4 CPU-minutes (11,733 s user plus 110 s system): access 91-143 s a run,
+checkerboard 1,186 s, checkerboard_edges 183-219 s, checkerboard_code2 156-181 s, model
+142-167 s (1,503 s for ten), blk_replica 126-239 s, powerup 58-85 s, supply 184 s, standby
+46 s, flow 80 s, the faults 170 s. The same code took 1.7 times as long on run D's machine.
 
 ## Set-up and use
 

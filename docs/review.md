@@ -28,7 +28,7 @@ model and the self-test"): DR-12 to DR-16; and of the review of the first cut: F
 | id | finding (short) | test or run that covers it | result now |
 |---|---|---|---|
 | DR-12 | presets on the extracted array ignored | benches/run.py writes flat names (`xarr.xc15_15_q`) when the array netlist is flat; measure/spicelog.py fails a run whose log says "IC on non-existent node" (tests/test_spicelog.py on tests/cases/ngspice_ic_nonexistent_node.log; tests/test_runner.py on flat and hierarchical netlists); the access deck's first read is of the preset word 15, every bit checked; array_read checks all 256 cells at their preset | met: no run of run C logged "IC on non-existent node" (such a run fails); the preset words read right in all 20 access runs, 0 wrong bits; array_read found every one of the 256 cells at its preset at the start of its run at each corner (run C); the tests pass (`make unit`: 103 passed in run C) |
-| DR-13 | CI budget too small for what is to come | the cuts: a 3-cycle access deck, checkerboard_code2 at its fixed code without the procedure, no closing no-op, start guesses for each macro deck's operating point, blk_replica at a 100 ps largest step; the CPU time of every run summed | missed on this machine: run D took 332.9 CPU-minutes and 52.4 minutes wall on 8 cores against 220 CPU-minutes, with the model, self-test and flow benches added and the macro decks' operating point cut by start guesses; run C, before both, took 399.5 CPU-minutes (ci_budget in signoff/pending); the CI run of 12:25 UTC, with the same cuts and the extracted array, took 205.6 CPU-minutes on the machine of that day |
+| DR-13 | CI budget too small for what is to come | the cuts: a 3-cycle access deck, checkerboard_code2 at its fixed code without the procedure, no closing no-op, start guesses for each macro deck's operating point, blk_replica at a 100 ps largest step; the CPU time of every run summed | met in run E (23:56 UTC, the handed-in commit): 197.4 CPU-minutes and 33.4 minutes wall on 8 cores; missed on the machine of run D, which took 332.9 CPU-minutes and 52.4 minutes wall on 8 cores against 220 CPU-minutes, with the model, self-test and flow benches added and the macro decks' operating point cut by start guesses; run C, before both, took 399.5 CPU-minutes (ci_budget in signoff/pending); the CI run of 12:25 UTC, with the same cuts and the extracted array, took 205.6 CPU-minutes on the machine of that day |
 | DR-14 | the model's planted fault could make no row fail | tests/faults/sa_input_pair_narrow.patch narrows the SA's input pair from 3.00 to 0.30 um; the [[fault]] fault_model runs the model's SA-offset deck (bench model_sa) at tt, two samples, and fails, printing "SA offset sigma above the 12 mV budget", above 12 mV | caught in run D: offset sigma 26.77 and 31.62 mV with the patch, 8.06 and 9.69 mV in the clean copy, tt, samples 1 and 2 (the deck holds SAs and output latches, schematic). Run D: all four caught; fault_circuit by read_snm (22.1 mV at ff_hot), fault_model by its command ("SA offset sigma above the 12 mV budget"), fault_logic by bist_bench (4 failures), fault_layout by LVS of katmar_array; the faults check took 242 s. |
 | DR-15 | a self-test that outputs first + 2 hides the first code | the controller outputs pass, done and the first passing code; the tester programs min(first + 2, 7) (datasheet, "Test procedure"); the bist bench's cases first5 and first6 must end at codes 5 and 6, and differ | met: first5 ends at code 5 and first6 at code 6, pass = 1 (bist bench run above); first7 at code 7, pass = 1; never.mem at code 7, pass = 0 |
 | DR-16 | only "first pass at 0" came from the nominal tables | model/make_bist_tables.py: a fixed-seed draw (seed 16) of 16 column offsets and 256 cell currents through the model, from the tt model run recorded in tests/cases/model_command_tt.log; nominal_tt.mem, and first5, first6, first7 and never.mem with one input moved (SA offset mean for 5 and 7, array cell current for 6 and never); generated files, committed with their generator; tests/test_model.py checks each table's first pass and that the committed tables equal the generator's | the five tables give first passes 0, 5, 6, 7 and none, and the bist bench ends at those codes |
