@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Katmar model bench: block decks, the model, and the transistors' access that judges it.
-
-    build/venv/bin/python benches/model_bench.py          the bench
-    build/venv/bin/python benches/model_bench.py sa       the SA offset deck alone
-    build/venv/bin/python benches/model_bench.py budget FOLDER
-                          exits 1 when a run of `sa` under FOLDER is over the sigma budget
-
-At the run's corner and sample (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD) it simulates the SA offset (30 SAs), the cells' read current, read SNM and write
-margin (30 cells), the column bitline, and the replica, control and decoder with their loads
-(every code); feeds the model; runs the trim procedure on the replica-and-one-column bench;
-and prints the model's and the transistors' access at the programmed code, their error, every
-model input, and each code's fail probability. Exits non-zero when a simulation or a
-measurement fails.
-"""
+"""Katmar model bench: block decks, the model, and the transistors' access that judges it."""
 import math
 import os
 import sys
@@ -31,6 +17,11 @@ from measure.butterfly import ButterflyError, butterfly  # noqa: E402
 from measure.offset import OffsetError, measure_file  # noqa: E402
 from measure.spicelog import SpiceRunError  # noqa: E402
 from model import katmar_model as km  # noqa: E402
+
+USAGE = """usage:
+    benches/model_bench.py                the bench (signoff sets SIGNOFF_HEADER, _NETLIST, _DIR, _VDD)
+    benches/model_bench.py sa             the SA offset deck alone
+    benches/model_bench.py budget FOLDER  exits 1 when a run of `sa` under FOLDER is over budget"""
 
 BenchError = run.BenchError
 report = run.report
@@ -468,6 +459,46 @@ def model_params(vdd, sa, cell, tim, bl, v_trip):
     return km.with_inputs(base, c_rbl=c_rbl, c0=c0), resid
 
 
+SHARE_TABLE = "first_code_share.csv"
+
+
+def share_lines(p, table):
+    """Prints each code's share and writes them to `table` (CSV)."""
+    p_le, share, never = km.share_table(p)
+    rows = [("code", "p_array", "p_first_le", "share")]
+    for c in range(km.CODES):
+        report(f"p_first_le_code{c}", p_le[c], "{:.6g}")
+        report(f"share_first_code{c}", share[c], "{:.4g}")
+        rows.append((str(c), f"{km.p_array(p, c):.6g}", f"{p_le[c]:.6g}", f"{share[c]:.6g}"))
+    report("share_never", never, "{:.4g}")
+    rows.append(("never", "", "", f"{never:.6g}"))
+    table.write_text("".join(",".join(r) + "\n" for r in rows))
+
+
+def read_share_table(path):
+    """{code: share} and the never share of a SHARE_TABLE; BenchError when it is not one."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no share table")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "code,p_array,p_first_le,share" or len(lines) != km.CODES + 2:
+        raise BenchError(f"{path}: not a share table of codes 0..{km.CODES - 1} and never")
+    shares = []
+    for c, line in enumerate(lines[1:]):
+        cells = line.split(",")
+        want = str(c) if c < km.CODES else "never"
+        try:
+            if len(cells) != 4 or cells[0] != want:
+                raise ValueError
+            shares.append(float(cells[3]))
+        except ValueError:
+            raise BenchError(f"{path}: row {c + 2} is not code {want}'s share") from None
+    shares = np.array(shares)
+    if not np.all(np.isfinite(shares)) or np.any(shares < 0) or abs(shares.sum() - 1) > 1e-4:
+        raise BenchError(f"{path}: the shares are not a distribution")
+    return shares[:-1], float(shares[-1])
+
+
 def transistor_access(code, vdd):
     """CLK to Q of the far cell on the column bench at `code`: the slower of reading 0 and 1."""
     times, splits = [], []
@@ -521,6 +552,12 @@ def bench(vdd):
         report(f"p_fail_array_code{c}", km.p_array(p, c), "{:.4g}")
         report(f"log10_p_fail_array_code{c}", km.log_p_array(p, c) / math.log(10))
     report("first_code_model", km.first_code(p), "{:d}")
+    print("# the split's parts")
+    report("replica_term_c0_mv", km.replica_term(p, 0) * 1e3)
+    report("trim_step_mv", km.trim_step(p) * 1e3)
+    report("floor_mv", km.floor(p) * 1e3)
+    print("# share of parts by first passing code (model)")
+    share_lines(p, Path(os.environ["SIGNOFF_DIR"]) / SHARE_TABLE)
     print("# transistors: the procedure on the replica-and-one-column bench")
     first, split = run.first_passing_code(vdd)
     code = run.programmed(first)
@@ -577,7 +614,7 @@ def main(argv):
     if len(argv) == 3 and argv[1] == "budget":
         return budget(argv[2])
     if len(argv) > 2 or (len(argv) == 2 and argv[1] != "sa"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(key):
             raise SystemExit(f"model_bench.py: {key} is not set; signoff runs this bench")

@@ -744,20 +744,62 @@ def average_current(t, i, start, stop):
     return float(np.trapezoid(ys, xs) / (stop - start))
 
 
+SUPPLY_READS = (0, 1)    # checker(0) and checker(1): complementary, so every Q bit toggles
+SUPPLY_Q_SAMPLE = 0.3e-9  # Q sampled this long before a clock edge
+
+
+def supply_ops():
+    """Writes of P and ~P to word 15, each followed by a read of word 0 or 1 in turn."""
+    ops = []
+    for k in range(4):
+        ops += [Op("w", FAR_ROW, PATTERN ^ (0xFFFF * (k % 2))), Op("r", SUPPLY_READS[k % 2])]
+    ops.append(Op("n"))   # its clock edge ends the window
+    return ops
+
+
+def q_toggles(tab, ops, edges, vdd, cols=range(COLS), q_prefix="v(q"):
+    """Q bits that changed in each read cycle, Q sampled before its clock edge and before the
+    next; a read in the last cycle has no next edge and is left out."""
+    t = tab["time"]
+    out = []
+    for k, op in enumerate(ops[:-1]):
+        if op.kind != "r":
+            continue
+        before, after = edges[k] - SUPPLY_Q_SAMPLE, edges[k + 1] - SUPPLY_Q_SAMPLE
+        if before < t[0]:
+            raise BenchError(f"cycle {k}: Q before the read lies outside the record")
+        n = 0
+        for c in cols:
+            name = f"{q_prefix}{c})"
+            if name not in tab:
+                raise BenchError(f"no {name} in the record")
+            n += (wave.sample(t, tab[name], before) > vdd / 2) != (
+                wave.sample(t, tab[name], after) > vdd / 2)
+        out.append(int(n))
+    if not out:
+        raise BenchError("no read cycle to count Q toggles in")
+    return out
+
+
+def require_full_toggles(toggles, cols=COLS):
+    if min(toggles) < cols:
+        raise BenchError(f"a read toggled {min(toggles)} of {cols} Q bits: the supply window "
+                         "must read complementary words")
+
+
 def bench_supply(vdd):
     code = procedure(vdd)
     mem = {r: checker(r) for r in range(ROWS)}
-    ops = []
-    for k in range(4):
-        ops += [Op("w", FAR_ROW, PATTERN ^ (0xFFFF * (k % 2))), Op("r", 0)]
-    ops.append(Op("n"))   # its clock edge ends the window
-    tab, res = macro_run(ops, mem, 0, code, vdd, "supply", extra_saves=["i(vdd)"])
+    ops = supply_ops()
+    start_q = mem[SUPPLY_READS[1]]   # so that the first read toggles too
+    tab, res = macro_run(ops, mem, start_q, code, vdd, "supply", extra_saves=["i(vdd)"])
     fail_on_errors(res)
     edges = clock_edges(tab, len(ops), vdd)
     t = tab["time"]
     idd = -tab["i(vdd)"]
     avg = average_current(t, idd, edges[2], edges[len(ops) - 1])
     report("idd_ma", avg * 1e3)
+    report("energy_cycle_pj", avg * vdd * PERIOD * 1e12)
     # peak current at the end of each write: from the wordline's fall to 1 ns after PRE_B fell
     peak = 0.0
     for k, op in enumerate(ops):
@@ -771,6 +813,10 @@ def bench_supply(vdd):
     report("peak_end_write_ma", peak * 1e3)
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
     report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
+    toggles = q_toggles(tab, ops, edges, vdd)
+    report("q_toggles_min", min(toggles), "{:d}")
+    report("q_toggle_reads", len(toggles), "{:d}")
+    require_full_toggles(toggles)
 
 
 def bench_demo(vdd):

@@ -187,6 +187,58 @@ def programmed(first):
     return min(first + 2, CODES - 1)
 
 
+# ---- the split's two parts: dV(c) = replica_term(c) + floor ----------------------------
+
+def replica_term(p, c):
+    """V_sw (C_RBL + c C0) / (Nr C_BL): the split from RWL to RDONE."""
+    return v_sw(p) * (p.c_rbl + c * p.c0) / (p.nr * p.c_bl)
+
+
+def trim_step(p):
+    """V_sw C0 / (Nr C_BL)."""
+    return v_sw(p) * p.c0 / (p.nr * p.c_bl)
+
+
+def floor(p):
+    """I_cell t_det / C_BL: the split from RDONE to SAE, which no code removes."""
+    return p.i_cell * p.t_det / p.c_bl
+
+
+# ---- share of parts by first passing code ---------------------------------------------
+# Over parts at one corner and supply, each with its own draw of every bit's SA offset, read
+# current and margins from log_p_bit's Gaussians, bits independent as in P_array (on silicon a
+# column's 16 bits share one SA). A bit that reads at code c reads at every code above it, its
+# split only grows, so a part's first passing code is <= c exactly when it passes at c.
+
+def check_p_array(p_arr):
+    """P_array(c), c = 0..7, as an array; ModelError when it is not one."""
+    try:
+        pa = np.asarray(p_arr, float)
+    except (TypeError, ValueError):
+        raise ModelError("a fail probability is not a number") from None
+    if pa.shape != (CODES,) or not np.all(np.isfinite(pa)):
+        raise ModelError(f"need {CODES} finite fail probabilities, one a code")
+    if np.any(pa < 0) or np.any(pa > 1):
+        raise ModelError("a fail probability lies outside 0..1")
+    if np.any(pa[1:] > pa[:-1] * (1 + 1e-9)):
+        raise ModelError("the array fail probability rises with the code")
+    return np.minimum.accumulate(pa)    # rounding
+
+
+def first_code_share(p_arr):
+    """P(first <= c) and P(first = c) for c = 0..7, and P(no code passes)."""
+    pa = check_p_array(p_arr)
+    p_le = 1 - pa                                      # P(first <= c) = 1 - P_array(c)
+    p_before = np.concatenate(([1.0], pa[:-1]))        # P_array(c - 1); P_array(-1) = 1
+    share = p_before - pa                              # P(first = c)
+    return p_le, share, pa[-1]
+
+
+def share_table(p):
+    """The model's shares at its corner: P(first <= c), P(first = c), P(never)."""
+    return first_code_share([p_array(p, c) for c in range(CODES)])
+
+
 # ---- fitting the replica from its simulated delays ------------------------------------
 
 def fit_replica(p, t_bl_codes):

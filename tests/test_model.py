@@ -247,3 +247,62 @@ def test_committed_tables_are_the_generators():
         mbt.make(RUN_LOG, tmp)
         for name, _, _ in mbt.TABLES:
             assert (Path(tmp) / name).read_text() == (CASES / "bist" / name).read_text(), name
+
+
+# ---- the split's parts and the share of parts by first passing code --------------------
+
+def test_split_parts_known_answer():
+    # V_sw 0.45 V, Nr C_BL = 8 x 25 fF: replica 0.45 x 80 / 200 = 180 mV, step 22.5 mV;
+    # floor 30 uA x 0.1 ns / 25 fF = 120 mV
+    assert km.replica_term(P, 0) == pytest.approx(0.180, rel=1e-9)
+    assert km.trim_step(P) == pytest.approx(0.0225, rel=1e-9)
+    assert km.floor(P) == pytest.approx(0.120, rel=1e-9)
+    for c in range(km.CODES):
+        assert km.replica_term(P, c) + km.floor(P) == pytest.approx(km.dv(P, c), rel=1e-12)
+    assert km.replica_term(P, 3) - km.replica_term(P, 2) == pytest.approx(km.trim_step(P))
+
+
+MADE_UP = [1.0, 0.5, 0.25, 0.1, 0.01, 1e-3, 1e-6, 0.0]
+
+
+def test_first_code_share_known_answer():
+    p_le, share, never = km.first_code_share(MADE_UP)
+    assert p_le == pytest.approx([0, 0.5, 0.75, 0.9, 0.99, 0.999, 0.999999, 1.0], abs=1e-15)
+    assert share == pytest.approx([0, 0.5, 0.25, 0.15, 0.09, 0.009, 0.000999, 1e-6], abs=1e-15)
+    assert never == 0.0
+    _, share, never = km.first_code_share([0.9] * 7 + [0.8])
+    assert share == pytest.approx([0.1] + [0.0] * 6 + [0.1]) and never == pytest.approx(0.8)
+    assert share.sum() + never == pytest.approx(1.0)
+
+
+def test_first_code_share_keeps_the_tail():
+    # 1 - (1 - P) would round these to 0
+    _, share, _ = km.first_code_share([1e-28, 1e-40] + [1e-50] * 6)
+    assert share[0] == pytest.approx(1.0)
+    assert share[1] == pytest.approx(1e-28, rel=1e-9)
+    assert share[2] == pytest.approx(1e-40, rel=1e-9)
+
+
+def test_first_code_share_monotone_in_code():
+    for q in (P, replace(P, offset_sigma=0.07), replace(P, offset_sigma=0.12),
+              replace(P, offset_mean=0.2, offset_sigma=0.05)):
+        p_le, share, never = km.share_table(q)
+        assert np.all(np.diff(p_le) >= 0)
+        assert np.all(share >= 0) and share.sum() + never == pytest.approx(1.0)
+    # the parts' first pass moves up as the SA offset widens
+
+    def mean_first(q):
+        _, share, never = km.share_table(q)
+        return float(np.dot(np.arange(km.CODES), share) + km.CODES * never)
+
+    means = [mean_first(replace(P, offset_sigma=s)) for s in (0.01, 0.07, 0.10, 0.12)]
+    assert means[0] == pytest.approx(0.0, abs=1e-12)
+    assert all(a < b for a, b in zip(means, means[1:]))
+
+
+@pytest.mark.parametrize("bad", [MADE_UP[:7], MADE_UP + [0.0], MADE_UP[:6] + [float("nan"), 0],
+                                 [1.2] + MADE_UP[1:], MADE_UP[:7] + [-0.1],
+                                 [0.1, 0.2] + MADE_UP[2:], MADE_UP[:7] + ["x"], None])
+def test_first_code_share_fails_on_garbled_input(bad):
+    with pytest.raises(km.ModelError):
+        km.first_code_share(bad)

@@ -180,3 +180,49 @@ def test_replica_cells(tmp_path):
     f.write_text("* nothing\n")
     with pytest.raises(run.BenchError):
         mb.replica_cells(f)
+
+
+def test_share_table_round_trip(tmp_path, capsys):
+    from dataclasses import replace
+
+    from model import katmar_model as km
+    from test_model import P
+    q = replace(P, offset_sigma=0.07)
+    table = tmp_path / mb.SHARE_TABLE
+    mb.share_lines(q, table)
+    out = capsys.readouterr().out
+    _, share, never = km.share_table(q)
+    assert f"share_first_code0 = {share[0]:.4g}" in out
+    assert f"share_never = {never:.4g}" in out
+    got, got_never = mb.read_share_table(table)
+    assert got == pytest.approx(share, rel=1e-5) and got_never == pytest.approx(never, rel=1e-5)
+    assert table.read_text().splitlines()[0] == "code,p_array,p_first_le,share"
+
+
+def test_share_table_known_answer(tmp_path):
+    rows = ["code,p_array,p_first_le,share"]
+    rows += [f"{c},,,{v}" for c, v in enumerate([0, 0.5, 0.25, 0.15, 0.1, 0, 0, 0])]
+    (tmp_path / "t.csv").write_text("\n".join(rows + ["never,,,0"]) + "\n")
+    share, never = mb.read_share_table(tmp_path / "t.csv")
+    assert list(share) == [0, 0.5, 0.25, 0.15, 0.1, 0, 0, 0] and never == 0
+
+
+@pytest.mark.parametrize("edit", ["missing", "header", "number", "sum", "order", "short"])
+def test_share_table_garbled_fails(tmp_path, edit):
+    rows = ["code,p_array,p_first_le,share"] + [f"{c},,,{0.125}" for c in range(8)]
+    rows.append("never,,,0")
+    if edit == "header":
+        rows[0] = "code,share"
+    elif edit == "number":
+        rows[3] = "2,,,x"
+    elif edit == "sum":
+        rows[3] = "2,,,0.5"
+    elif edit == "order":
+        rows[2], rows[3] = rows[3], rows[2]
+    elif edit == "short":
+        rows = rows[:-1]
+    path = tmp_path / "t.csv"
+    if edit != "missing":
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(mb.BenchError):
+        mb.read_share_table(path)

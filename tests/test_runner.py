@@ -257,3 +257,54 @@ def test_read_op(tmp_path):
         run.read_op(f)
     with pytest.raises(run.BenchError):
         run.read_op(tmp_path / "missing.txt")
+
+
+# ---- the supply bench's reads ------------------------------------------------------------
+
+def test_supply_reads_alternate_complementary_words():
+    ops = run.supply_ops()
+    reads = [op.addr for op in ops if op.kind == "r"]
+    assert len(reads) == 4 and ops[-1].kind == "n"
+    for a, b in zip(reads, reads[1:]):
+        assert run.checker(a) ^ run.checker(b) == 0xFFFF
+    # every read follows a write: alternating read and write
+    assert [op.kind for op in ops[:-1]] == ["w", "r"] * 4
+
+
+def test_q_toggles_known_answer():
+    ops = [run.Op("r", 0, 0x5555), run.Op("r", 1, 0xAAAA), run.Op("w", 15, 0x1234),
+           run.Op("r", 0, 0x5555), run.Op("r", 1, 0x00AA), run.Op("n")]
+    tab, _ = synth(ops, q_delay=1.2e-9, start_q=0xAAAA)
+    edges = run.clock_edges(tab, len(ops), VDD)
+    # 0x5555 to 0x00AA: 0x55FF differs, 12 bits
+    assert run.q_toggles(tab, ops, edges, VDD) == [16, 16, 16, 12]
+    with pytest.raises(run.BenchError, match="12 of 16"):
+        run.require_full_toggles([16, 16, 16, 12])
+    run.require_full_toggles([16, 16, 16, 16])
+
+
+def test_q_toggles_old_supply_window_fails():
+    # the old window: every read of word 0
+    ops = [run.Op("w", 15, 0xA5A5), run.Op("r", 0, 0x5555), run.Op("w", 15, 0x5A5A),
+           run.Op("r", 0, 0x5555), run.Op("n")]
+    tab, _ = synth(ops, q_delay=1.2e-9, start_q=0xAAAA)
+    edges = run.clock_edges(tab, len(ops), VDD)
+    toggles = run.q_toggles(tab, ops, edges, VDD)
+    assert toggles == [16, 0]
+    with pytest.raises(run.BenchError):
+        run.require_full_toggles(toggles)
+
+
+def test_q_toggles_missing_input_fails():
+    ops = [run.Op("w", 15, 0x0001), run.Op("r", 0, 0x5555), run.Op("n")]
+    tab, _ = synth(ops, q_delay=1.2e-9)
+    edges = run.clock_edges(tab, len(ops), VDD)
+    del tab["v(q7)"]
+    with pytest.raises(run.BenchError, match="q7"):
+        run.q_toggles(tab, ops, edges, VDD)
+    with pytest.raises(run.BenchError):
+        run.q_toggles(tab, [run.Op("w", 1), run.Op("n")], edges, VDD)
+    # a read in the record's first cycle has no Q before it
+    early = [e - run.T0 for e in edges]
+    with pytest.raises(run.BenchError):
+        run.q_toggles(tab, [run.Op("r", 0), run.Op("n")], early, VDD)

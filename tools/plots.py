@@ -1,24 +1,4 @@
-"""Draws the datasheet's plots from the run folders of a `signoff run` (make plots).
-
-    python3 tools/plots.py RUN_FOLDER [RUN_FOLDER ...] SWEEP_TABLE
-    python3 tools/plots.py build/signoff/katmar build/model_sweep/model_sweep.csv
-
-Each bench is read from the first run folder that holds it (`signoff sim --out` empties its
-folder, so the snm and blk_replica runs of a plot may lie in two).
-
-Writes, each PNG saying in its metadata that this script made it and from which folder:
-  docs/butterfly_tt.png  read butterflies of the bit cell at tt, the first ten mismatch samples
-                         of the snm bench (schematic): both lobes, each from the branches of its
-                         stored state (measure/butterfly.py);
-  docs/dv_code.png       bit-line split at SAE against TRIM code at each corner (blk_replica,
-                         schematic), with the 100 mV limit of the bitline differential row;
-and from the model sweep's table (make model-sweep: build/model_sweep/model_sweep.csv):
-  docs/access_code.png   access time against code at each supply (model), with the transistors'
-                         access at the programmed code (replica-and-one-column bench);
-  docs/fail_code.png     array fail probability against code at each supply (model).
-Needs matplotlib (requirements-docs.txt); CI does not run it. A missing run folder or figure
-is an error: no plot is drawn from part of the data.
-"""
+"""The datasheet's plots, from sign-off run folders and the model sweep (make plots)."""
 
 import csv
 import math
@@ -33,8 +13,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.butterfly import read_vtc  # noqa: E402
+from model_bench import SHARE_TABLE, BenchError, read_share_table  # noqa: E402
+
+USAGE = """usage:
+    tools/plots.py RUN_FOLDER [RUN_FOLDER ...] SWEEP_TABLE
+        every plot: docs/butterfly_tt.png (snm), dv_code.png (blk_replica),
+        first_code_share.png (model), access_code.png and fail_code.png (the sweep's CSV);
+        a bench is read from the first run folder that holds it
+    tools/plots.py share [--corners tt,ss_cold] RUN_FOLDER [RUN_FOLDER ...]
+        docs/first_code_share.png alone, from model bench runs
+Needs matplotlib (requirements-docs.txt). A missing run folder, corner or figure is an error:
+no plot is drawn from part of the data."""
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SAMPLES = 10
@@ -136,6 +128,45 @@ def fail_codes(rows, table, out):
            "Array (256 bits) fail probability against code, tt (model)", table, out)
 
 
+SHARE_FLOOR = 1e-100
+
+
+def share_runs(runs, corners):
+    """{corner: [(sample folder, shares, never)]}, each corner from the first run folder with
+    model runs at it; a corner with none is an error."""
+    found = {}
+    for corner in corners:
+        for run in runs:
+            folders = sorted((run / "spec" / "model").glob(f"{corner}_sample_*"))
+            if folders:
+                break
+        else:
+            raise SystemExit(f"no model run at {corner} in {[str(r) for r in runs]}")
+        try:
+            found[corner] = [(f, *read_share_table(f / SHARE_TABLE)) for f in folders]
+        except BenchError as exc:
+            raise SystemExit(str(exc)) from None
+    return found
+
+
+def share_codes(found, out):
+    fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+    x = list(range(9))
+    for k, (corner, samples) in enumerate(found.items()):
+        for n, (folder, shares, never) in enumerate(samples):
+            y = [max(v, SHARE_FLOOR) for v in list(shares) + [never]]
+            ax.semilogy(x, y, marker="o" if n == 0 else "s", ms=3, color=f"C{k}",
+                        ls="-" if n == 0 else "--",
+                        label=f"{corner}, {folder.name[len(corner) + 1:].replace('_', ' ')}")
+    ax.set_ylim(SHARE_FLOOR / 10, 10)
+    ax.set_xticks(x, [str(c) for c in range(8)] + ["none"])
+    sources = sorted({str(s[0][0].parents[2]) for s in found.values()})
+    finish(fig, ax, "share of parts whose first passing code is c",
+           "Share of parts by first passing code (model)\n"
+           f"P(first <= c) = 1 - P_array(c); shares below {SHARE_FLOOR:.0e} drawn at it",
+           ", ".join(sources), out)
+
+
 def holding(runs, bench):
     """The first run folder with BENCH's results."""
     for run in runs:
@@ -145,9 +176,17 @@ def holding(runs, bench):
 
 
 def main(argv):
+    if len(argv) >= 3 and argv[1] == "share":
+        corners, rest = CORNERS, argv[2:]
+        if rest[0] == "--corners" and len(rest) > 2:
+            corners, rest = rest[1].split(","), rest[2:]
+        runs = [Path(a) for a in rest]
+        if not runs or any(not (r / "spec").is_dir() for r in runs):
+            raise SystemExit(USAGE)
+        share_codes(share_runs(runs, corners), ROOT / "docs" / "first_code_share.png")
+        return 0
     if len(argv) < 3:
-        raise SystemExit("usage: tools/plots.py RUN_FOLDER [RUN_FOLDER ...] SWEEP_TABLE "
-                         "(build/signoff/katmar build/model_sweep/model_sweep.csv)")
+        raise SystemExit(USAGE)
     runs, table = [Path(a) for a in argv[1:-1]], Path(argv[-1])
     for run in runs:
         if not (run / "spec").is_dir():
@@ -155,6 +194,7 @@ def main(argv):
     rows = sweep_rows(table)
     butterflies(holding(runs, "snm"), ROOT / "docs" / "butterfly_tt.png")
     dv_codes(holding(runs, "blk_replica"), ROOT / "docs" / "dv_code.png")
+    share_codes(share_runs(runs, CORNERS), ROOT / "docs" / "first_code_share.png")
     access_codes(rows, table, ROOT / "docs" / "access_code.png")
     fail_codes(rows, table, ROOT / "docs" / "fail_code.png")
     return 0
