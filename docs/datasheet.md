@@ -69,7 +69,30 @@ standard-cell buffers with 100 ps edges.
    run or a reset.
 
 The two codes above the first pass are the margin for the supply, temperature and ageing the
-tester does not see. What the procedure finds:
+tester does not see.
+
+**The trim cannot read a marginal part.** The split at SAE is a replica term, which the code
+sets, plus a floor, the split that builds between RDONE and SAE, which no code removes:
+dV(c) = V_sw (C_RBL + c C0) / (Nr C_BL) + I_cell t_det / C_BL (Model, below). The floor alone is
+12 to 18 SA offset sigmas at every corner, so a part whose SA offset lies 6 sigma out still
+reads right at code 0: every part passes at code 0, and its first passing code says nothing of
+its margin. The plan's budget (architecture, "Budgets": replica term at code 0 <= 30 mV, step
+>= 15 mV, t_det <= 0.07 ns at tt) is not met. Model bench, two mismatch samples a corner,
+`signoff sim signoff/katmar.toml model --corner C --samples 2`, 2026-12-26 02:08-02:32 UTC, on
+the cells of commit 16c78e4 (provisional: the replica and control cells are being re-centred):
+
+| corner | floor (mV) | replica term, code 0 (mV) | step (mV) | t_det (ns) | SA offset sigma (mV) | share of parts first passing above code 0 |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 141.4-142.8 | 195.4-204.9 | 21.5-22.6 | 0.094-0.096 | 8.1-9.7 | 1.5e-55 or less |
+| ss_cold, 1.08 V, -40 C | 127.0-127.5 | 190.7-201.5 | 24.1-25.6 | 0.155-0.156 | 8.2-9.6 | 1.1e-28 or less |
+| ff_hot, 1.32 V, 125 C | 132.1-134.4 | 174.3-183.8 | 18.1-18.8 | 0.068-0.070 | 7.7-9.4 | 9.2e-62 or less |
+| sf_cold, 1.08 V, -40 C | 115.6-116.3 | 162.1-173.6 | 19.2-20.4 | 0.124-0.125 | 7.9-9.6 | 2.4e-31 or less |
+| fs_hot, 1.08 V, 125 C | 138.0-139.3 | 186.4-195.9 | 20.5-21.3 | 0.121-0.123 | 8.1-9.9 | 3.0e-47 or less |
+
+The share above code 0 is P_array(0). The column bench's first passing code was 0 in all ten
+runs (split at code 0: 229-307 mV). first_code_share.png (Plots, below) draws each code's share.
+
+What the procedure finds:
 
 - On transistors: the same procedure runs on the replica-and-one-column bench (writes and reads
   of 0 and 1 in the far cell at each code, from code 0) at every corner, both temperature ends
@@ -117,9 +140,19 @@ same corner and sample:
     t_sa(dV)      = t_sa0 + tau ln(dV_sa / dV)
     P_bit(c)      = P(offset > dV) + P(SNM < 0) + P(WM < 0), Gaussian
     P_array(c)    = 1 - (1 - P_bit(c))^256
+    dV(c)         = V_sw (C_RBL + c C0) / (Nr C_BL) + I_cell t_det / C_BL   replica term + floor
+    step          = V_sw C0 / (Nr C_BL)
+    P(first <= c) = 1 - P_array(c)
+    P(first = c)  = P_array(c - 1) - P_array(c),  P_array(-1) = 1;  no code passes: P_array(7)
 
 V_trip is the detector's simulated trip point, t_det the delay from RDONE to SAE at the SA pins,
 C_RBL and C0 a straight-line fit to the simulated RWL-to-RDONE delay of all eight codes. The
+shares are over parts at one corner and supply, each with its own draw of every bit's SA offset,
+read current and margins from the Gaussians of P_bit, the 256 bits independent (on silicon a
+column's 16 bits share one SA). A bit's split only grows with the code, so a part's first
+passing code is at most c exactly when it passes at c. The model bench prints the floor, the
+replica term at code 0, the step and each code's share, and writes the shares to
+first_code_share.csv in its run folder. The
 model's split is 0-33 % above the column bench's (it takes the DC read current at a full
 wordline while the wordline is still rising); its access time is within 0.54 % at every corner in run D.
 
@@ -138,6 +171,11 @@ the runs named, of the commit that run D signed).
   (trim steps 0.925 and 1.064 at sf_cold, as in run D).
 - fail_code.png: array fail probability against code at 1.08, 1.2 and 1.32 V, tt (model); the
   mean of two samples a supply, from the same model sweep.
+- first_code_share.png: share of parts whose first passing code is c, c = 0..7 and none, at
+  each corner, two samples (model, from its block decks: schematic periphery with the extracted
+  array's wire loads); `signoff sim signoff/katmar.toml model --corner C --samples 2` at the five
+  corners, 2026-12-26 02:08-02:32 UTC, cells of commit 16c78e4 (provisional, as above); drawn by
+  `tools/plots.py share` from those run folders.
 - butterfly_tt.png: read butterflies of the bit cell at tt, mismatch samples 1-10 of the snm
   bench (schematic); `signoff sim signoff/katmar.toml snm --corner tt`, 2026-12-25 23:43 UTC
   (read SNM 282.1 mV, mean minus 3 sigma of 50 samples).
@@ -146,4 +184,5 @@ the runs named, of the commit that run D signed).
 
 ![access against code](access_code.png) ![split against code](dv_code.png)
 ![fail probability against code](fail_code.png) ![butterfly](butterfly_tt.png)
+![share of parts by first passing code](first_code_share.png)
 ![core layout](layout.png)

@@ -201,6 +201,13 @@ each block's list. Figures name the bench and corner that showed them (schematic
   four column runs 60 s) against the plan's 2.5: 40-45 core-minutes for the ten runs of
   model_access, part of the CI budget's miss.
 
+- **The trim cannot read a marginal part** (design review, round 3, DR-18). Cause: the split's
+  floor, I_cell t_det / C_BL, is 116-143 mV and the replica term at code 0 162-205 mV over the
+  five corners, against an SA offset sigma of 7.7-9.9 mV: every part the model describes passes
+  at code 0 (model bench runs of 2026-12-26 02:08-02:32 UTC, two samples a corner). Not fixed
+  here: the plan's budget needs a replica term at code 0 <= 30 mV and t_det <= 0.07 ns at tt
+  (0.094-0.096 ns); the datasheet says so under "Test procedure".
+
 ## Self-test controller (katmar_bist; benches bist and flow)
 
 - **A bench gap: a decision one cycle early passed every case.** The controller compares Q two
