@@ -76,8 +76,8 @@ sets, plus a floor, the split that builds between RDONE and SAE, which no code r
 dV(c) = V_sw (C_RBL + c C0) / (Nr C_BL) + I_cell t_det / C_BL (Model, below). The floor alone is
 12 to 18 SA offset sigmas at every corner, so a part whose SA offset lies 6 sigma out still
 reads right at code 0: every part passes at code 0, and its first passing code says nothing of
-its margin. The plan's budget (architecture, "Budgets": replica term at code 0 <= 30 mV, step
->= 15 mV, t_det <= 0.07 ns at tt) is not met. Model bench, two mismatch samples a corner,
+its margin. Against the plan's budget (architecture, "Budgets": replica term at code 0 <= 30
+mV, step >= 15 mV, t_det <= 0.07 ns at tt) the step is met, the other two are not. Model bench, two mismatch samples a corner,
 `signoff sim signoff/katmar.toml model --corner C --samples 2`, 2026-12-26 02:08-02:32 UTC, on
 the cells of commit 16c78e4 (provisional: the replica and control cells are being re-centred):
 
