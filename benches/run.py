@@ -815,6 +815,13 @@ RAMP = 200e-9            # VDD 0 to corner value
 PU_T0 = 400e-9           # first clock edge after the ramp
 QUIET = (RAMP + 20e-9, PU_T0 - PERIOD / 2 - 1e-9)   # CLK low, VDD settled
 PU_WORD = 5
+PU_OPS = [Op("w", PU_WORD, PATTERN), Op("r", PU_WORD), Op("n")]
+# low while quiet: PRE_B low also means the cycle latch is idle
+PU_QUIET = [f"wl{r}" for r in range(ROWS)] + ["wlen", "rwl", "wpulse", "sae", "pre_b"]
+# Charge floor of the truncation-error control. ngspice's default, 1e-14 C, is ten times a bit
+# cell's node charge at the supply where the cells resolve (about 1.5 fF at 0.65 V), so the
+# step control did not see the 256 cells flip and the ramp stopped on "timestep too small".
+PU_CHGTOL = 1e-17
 SAMPLE_BEFORE = 0.3e-9   # Q read before the next edge
 WL_WINDOW = 0.9          # share of a period watched
 
@@ -862,12 +869,13 @@ def standby_deck(vdd, sep):
 
 def powerup_measures(ops):
     """Stuck enables while quiet, each cycle's wordlines, Q after each read."""
-    watched = [f"wl{r}" for r in range(ROWS)] + ["wpulse", "sae"]
-    m = ["let vd = v(vddb)[0]", "let half = vd / 2", "* quiet window", "let stuck_high = 0"]
+    m = ["let vd = v(vddb)[0]", "let half = vd / 2", "* quiet window", "let stuck_high = 0",
+         "let quiet_max = -1"]
     quiet = f"from={QUIET[0]:.3e} to={QUIET[1]:.3e}"
-    for name in watched:
+    for name in PU_QUIET:
         m.append(f"meas tran {name}_quiet_max max v(xmac.{name}) {quiet}")
         m += count_if("stuck_high", f"{name}_quiet_max gt half")
+        m += [f"if {name}_quiet_max gt quiet_max", f"  let quiet_max = {name}_quiet_max", "end"]
     m.append("* clock edges")
     for k in range(len(ops)):
         lo = PU_T0 + k * PERIOD - PERIOD / 2
@@ -896,6 +904,7 @@ def powerup_measures(ops):
             m += count_if("bit_errors", f"q{c}_c{k} {'le' if want else 'gt'} half")
     m += ["let errors = stuck_high + wl_errors + bit_errors",
           'echo "stuck_high = $&stuck_high"',
+          'echo "quiet_max_v = $&quiet_max"',
           'echo "wl_errors = $&wl_errors"',
           'echo "bit_errors = $&bit_errors"',
           'echo "errors = $&errors"']
@@ -904,12 +913,13 @@ def powerup_measures(ops):
 
 def powerup_deck(vdd):
     """VDD ramp with CLK low, then write, read, no-op; no start state on purpose."""
-    ops = [Op("w", PU_WORD, PATTERN), Op("r", PU_WORD), Op("n")]
+    ops = PU_OPS
     lv, ncycles = input_levels(ops)
     body = macro_body(lv, ncycles, IDLE_CODE, vdd, t0=PU_T0)
     saves = (["v(vddb)", "v(clk)"] + [f"v(q{c})" for c in range(COLS)]
-             + [f"v(xmac.wl{r})" for r in range(ROWS)] + ["v(xmac.wpulse)", "v(xmac.sae)"])
+             + [f"v(xmac.{n})" for n in PU_QUIET])
     supply = [f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})", "vddb vddb 0 {vdd}"]
+    body.append(f".option chgtol={PU_CHGTOL:.0e}")
     return deck_text("Katmar power-up", body, [], saves, PU_T0 + ncycles * PERIOD,
                      supply=supply, measures=powerup_measures(ops))
 
@@ -921,7 +931,8 @@ def bench_standby(vdd):
 
 def bench_powerup(vdd):
     log = run_ngspice(powerup_deck(vdd), "powerup")
-    deck_figures(log, ["stuck_high", "wl_errors", "bit_errors", "errors", "tran_points"])
+    deck_figures(log, ["stuck_high", "quiet_max_v", "wl_errors", "bit_errors", "errors",
+                       "tran_points"])
 
 
 BENCHES = {
