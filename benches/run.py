@@ -818,9 +818,10 @@ PU_WORD = 5
 PU_OPS = [Op("w", PU_WORD, PATTERN), Op("r", PU_WORD), Op("n")]
 # low while quiet: PRE_B low also means the cycle latch is idle
 PU_QUIET = [f"wl{r}" for r in range(ROWS)] + ["wlen", "rwl", "wpulse", "sae", "pre_b"]
-# Charge floor of the truncation-error control. ngspice's default, 1e-14 C, is ten times a bit
-# cell's node charge at the supply where the cells resolve (about 1.5 fF at 0.65 V), so the
-# step control did not see the 256 cells flip and the ramp stopped on "timestep too small".
+# register outputs: Q = 0 from power-up (cells/katmar_reg.sp); printed, not in the row
+PU_REGS = [f"aq{i}" for i in range(4)] + [f"dq{c}" for c in range(COLS)] + ["weq", "ceq"]
+# charge floor of the step control: the default, 1e-14 C, is ten times a cell node's charge
+# (about 1.5 fF at 0.65 V), and with it the cells' flip in the ramp stopped ngspice
 PU_CHGTOL = 1e-17
 SAMPLE_BEFORE = 0.3e-9   # Q read before the next edge
 WL_WINDOW = 0.9          # share of a period watched
@@ -876,6 +877,10 @@ def powerup_measures(ops):
         m.append(f"meas tran {name}_quiet_max max v(xmac.{name}) {quiet}")
         m += count_if("stuck_high", f"{name}_quiet_max gt half")
         m += [f"if {name}_quiet_max gt quiet_max", f"  let quiet_max = {name}_quiet_max", "end"]
+    m.append("let regs_set = 0")
+    for name in PU_REGS:
+        m.append(f"meas tran {name}_quiet_max max v(xmac.{name}) {quiet}")
+        m += count_if("regs_set", f"{name}_quiet_max gt half")
     m.append("* clock edges")
     for k in range(len(ops)):
         lo = PU_T0 + k * PERIOD - PERIOD / 2
@@ -905,6 +910,7 @@ def powerup_measures(ops):
     m += ["let errors = stuck_high + wl_errors + bit_errors",
           'echo "stuck_high = $&stuck_high"',
           'echo "quiet_max_v = $&quiet_max"',
+          'echo "regs_set = $&regs_set"',
           'echo "wl_errors = $&wl_errors"',
           'echo "bit_errors = $&bit_errors"',
           'echo "errors = $&errors"']
@@ -917,7 +923,7 @@ def powerup_deck(vdd):
     lv, ncycles = input_levels(ops)
     body = macro_body(lv, ncycles, IDLE_CODE, vdd, t0=PU_T0)
     saves = (["v(vddb)", "v(clk)"] + [f"v(q{c})" for c in range(COLS)]
-             + [f"v(xmac.{n})" for n in PU_QUIET])
+             + [f"v(xmac.{n})" for n in PU_QUIET + PU_REGS])
     supply = [f"vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})", "vddb vddb 0 {vdd}"]
     body.append(f".option chgtol={PU_CHGTOL:.0e}")
     return deck_text("Katmar power-up", body, [], saves, PU_T0 + ncycles * PERIOD,
@@ -931,8 +937,8 @@ def bench_standby(vdd):
 
 def bench_powerup(vdd):
     log = run_ngspice(powerup_deck(vdd), "powerup")
-    deck_figures(log, ["stuck_high", "quiet_max_v", "wl_errors", "bit_errors", "errors",
-                       "tran_points"])
+    deck_figures(log, ["stuck_high", "quiet_max_v", "regs_set", "wl_errors", "bit_errors",
+                       "errors", "tran_points"])
 
 
 BENCHES = {

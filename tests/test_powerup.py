@@ -17,10 +17,10 @@ def src(node, points):
     return f"v{node.replace('.', '_')} {node} 0 {run.pwl(points)}"
 
 
-def made_up(wlen_peak=0.0, drop=None, wrong_row=None, wrong_bit=None):
+def made_up(wlen_peak=0.0, drop=None, wrong_row=None, wrong_bit=None, reg_set=None):
     """Sources named as the macro's nets: a correct power-up, with WLEN pulsed to `wlen_peak`
     in the quiet window; `drop` leaves one net out; the read opens `wrong_row` in place of
-    word 5, Q bit `wrong_bit` reads inverted."""
+    word 5, Q bit `wrong_bit` reads inverted, register output `reg_set` sits high."""
     t0, per = run.PU_T0, run.PERIOD
     lines = [f"vvddb vddb 0 {VDD}", src("clk", run.clock_wave(3, VDD, t0))]
     for r in range(run.ROWS):
@@ -36,12 +36,15 @@ def made_up(wlen_peak=0.0, drop=None, wrong_row=None, wrong_bit=None):
     lines.append(src("xmac.wlen", quiet))
     for n in ("rwl", "wpulse", "sae", "pre_b"):
         lines.append(src(f"xmac.{n}", [(0, 0)]))
+    for n in run.PU_REGS:
+        lines.append(src(f"xmac.{n}", [(0, VDD if n == reg_set else 0)]))
     for c in range(run.COLS):
         b = ((run.PATTERN >> c) & 1) ^ (c == wrong_bit)
         lines.append(src(f"q{c}", [(0, 0), (t0 + per + 3e-9, 0), (t0 + per + 3.1e-9, VDD * b)]))
     lines = [x for x in lines if not (drop and f" {drop} " in x)]
     saves = ["v(vddb)", "v(clk)"] + [f"v(q{c})" for c in range(run.COLS)]
-    saves += [f"v(xmac.{n})" for n in run.PU_QUIET if not (drop and n in drop)]
+    saves += [f"v(xmac.{n})" for n in run.PU_QUIET + run.PU_REGS
+              if not (drop and drop == f"xmac.{n}")]
     ctl = [".control", "save " + " ".join(saves), f"tran 1n {STOP:.4e}"]
     ctl += run.powerup_measures(run.PU_OPS) + [".endc", ".end", ""]
     return "\n".join(["made-up power-up"] + lines + ctl)
@@ -55,13 +58,19 @@ def figures(tmp_path, deck):
                             stderr=subprocess.STDOUT, check=False).returncode
     check_log(log, rc)
     return {k: run.log_value(log, k)
-            for k in ("stuck_high", "quiet_max_v", "wl_errors", "bit_errors", "errors")}
+            for k in ("stuck_high", "quiet_max_v", "regs_set", "wl_errors", "bit_errors",
+                      "errors")}
 
 
 def test_clean_power_up(tmp_path):
     f = figures(tmp_path, made_up())
-    assert f == {"stuck_high": 0, "quiet_max_v": 0, "wl_errors": 0, "bit_errors": 0,
-                 "errors": 0}
+    assert f == {"stuck_high": 0, "quiet_max_v": 0, "regs_set": 0, "wl_errors": 0,
+                 "bit_errors": 0, "errors": 0}
+
+
+def test_register_set_is_printed_not_an_error(tmp_path):
+    f = figures(tmp_path, made_up(reg_set="ceq"))
+    assert (f["regs_set"], f["stuck_high"], f["errors"]) == (1, 0, 0)
 
 
 def test_wlen_high_while_quiet_is_counted(tmp_path):
