@@ -120,19 +120,51 @@ each block's list. Figures name the bench and corner that showed them (schematic
   transient at about twice its cost on the machine of the 12:25 UTC run. Fix for the run only:
   standby 20 minutes, checkerboard 90 minutes (listing it first in the configuration did not
   move it: in run C it still started after the access runs, and took 1,866 s). Not fixed: the CPU time (ci_budget in signoff/pending, run C's figure).
-- **Power-up stops with "timestep too small" at tt and sf_cold** (CI run of 12:25 UTC; met on
-  the schematic array at all five corners in run B; in run C, with `noopiter`, at ss_cold too,
-  at VDD 0.87 V). The stop comes during the 200 ns supply ramp,
-  at VDD 0.64 V (tt) and 0.71 V (sf_cold), reported at the A0 register or CLK. The saved
-  waveforms show its moment: many identical cells leaving metastability in the same
-  nanosecond, or, with the cells given a start state, the 32 bitlines precharging together.
-  The extracted wordline capacitances are the trigger: without them the same deck runs, and
-  the schematic array runs. Tried, each moving the stop to another time or corner and curing
-  none at all three of tt, sf_cold and ss_cold: Gear order 1, trapezoidal, reltol 1e-4, trtol 1,
+- **Power-up stopped with "timestep too small" at tt, ss_cold and sf_cold** (CI run of 12:25
+  UTC, runs C and D; met on the schematic array at all five corners in run B), during the 200 ns
+  supply ramp at VDD 0.64-0.87 V, reported at CLK or the A0 register. Tried first, each moving
+  the stop and curing none at all three corners: Gear order 1, trapezoidal, reltol 1e-4, trtol 1,
   vntol 1e-7 and 1e-5, gmin 1e-11 and 1e-10, abstol 1e-10, itl4 50, cshunt 1e-17 to 1e-15,
-  rshunt 1e12, a 0.5 ns step limit, the sparse solver, ramps of 100 ns and 1 us, and a random
-  start imbalance in each cell (fixed seed). Not fixed: startup stays in signoff/pending, and the
-  bench keeps its 200 ns ramp.
+  rshunt 1e12, a 0.5 ns step limit, the sparse solver, ramps of 100 ns and 1 us, a random start
+  imbalance in each cell. Then, in copies of the deck (design runs of 2026-12-26 02:08-02:53 UTC,
+  tt, extracted array unless named):
+  - A defined power-up state for the periphery's latches: 1.0u x 0.5u MOS capacitors on SF
+    (to VSS), SB and MF (to VDD) of all 22 registers and on ACT, ACTB, DONE and DONE_B of the
+    control. Stop at 107.0 ns against 106.1 ns without: not cured. The registers and the control had settled idle by
+    100 ns; at the stop only bit cells moved. PRE_B held low through the ramp by a 10u NMOS (a
+    power-on hold's clamp): stop at 107.2 ns. Two mismatch samples of the unchanged deck: stops
+    at 96.1 and 103.2 ns.
+  - The array alone, bitlines precharged, VDD ramped as in the bench: the extracted array stops
+    at 107.2 ns with PRE_B and every wordline at 0 V from ideal sources, as in the macro, and at
+    108.2 ns with them through 10 kohm, 125 ns without its wiring capacitors; the schematic array
+    (through 10 kohm) at 130 ns. The node named at a stop is the first unconverged node in
+    ngspice's list (CLK and the A0 register come first in the macro), not the place of the
+    trouble.
+  - Cause: near VDD 0.65 V the 256 cells, all leaning one way (all end with Q = 1), flip within
+    3 ns. The truncation-error control scales each charge by max(|q|, chgtol), and ngspice's
+    default chgtol, 1e-14 C, is ten times a cell node's charge (about 1.5 fF at 0.65 V): the
+    step control does not see the cells and steps across their flip. Array alone:
+    chgtol 1e-15 stops, 1e-16 and 1e-18 run.
+  - Fix, part 1: `.option chgtol=1e-17` in the power-up deck. Macro at tt with 1e-16 and with
+    1e-18: the cells flip at 106.3-109.1 and 106.4-109.2 ns; in the quiet window the address,
+    WE and CE registers hold 0, the cycle latch is idle and every enable is low in both. Below
+    VDD 0.6 V, before the control settles, all wordlines reach about half of VDD (0.24 V at
+    0.46 V), PRE_B goes high and SAE fires once (0.61 V at 99 ns); no check watches the ramp.
+  - Part 2: at the crossing ss, 1.32 V, -40 C (design review, FC-7) part 1 alone still stopped,
+    at 115.9 ns (VDD 0.77 V), with the 22 registers' slaves undecided (S 0.29 V, SB 0.46 V). A
+    0.5u x 0.5u NMOS gate from each register's SF to VSS brings every register up with Q = 0 by
+    VDD 0.81 V there, and the ramp runs (1.0u: by 0.78 V). It sits off the clock-to-Q path:
+    blk_decoder at ss_cold, -40 C, CLK to WLEN 0.5466 ns, CLK to WL15 0.8647 ns, address to
+    WLEN 140.3 ps, no wrong or missing wordline (0.5466, 0.8647 and 139.8 without it). The
+    control's latches needed nothing: while CLK is low its copy register is preset, and RDONE
+    holds ACTB and DONE until the replica bitline is precharged. The ff, 1.08 V, -40 C crossing
+    ran with part 1 alone (0 errors).
+  - The quiet window now also checks WLEN, RWL and PRE_B (PRE_B low there means the cycle latch
+    is idle) and prints how many register outputs are high. Committed bench, `signoff sim` of
+    2026-12-26 02:54-03:07 UTC, one run a corner, nominal, extracted array: 0 errors and no
+    register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at ss, 1.32 V, -40 C; largest
+    enable in the quiet window 0.18 mV (ff_hot). Cost: 1,836-2,286 time points and 3.3-4.6
+    minutes a run, against about 120 points to the stop before.
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
