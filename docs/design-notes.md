@@ -161,8 +161,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
     ran with part 1 alone (0 errors).
   - The quiet window now also checks WLEN, RWL and PRE_B (PRE_B low there means the cycle latch
     is idle) and prints how many register outputs are high. Committed bench, `signoff sim` of
-    2026-12-26 02:54-03:07 UTC, one run a corner, nominal, extracted array: 0 errors and no
-    register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at ss, 1.32 V, -40 C; largest
+    2026-12-26 02:54-03:12 UTC, one run a corner, nominal, extracted array: 0 errors and no
+    register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at the crossings ss, 1.32 V,
+    -40 C and ff, 1.08 V, -40 C; largest
     enable in the quiet window 0.18 mV (ff_hot). Cost: 1,836-2,286 time points and 3.3-4.6
     minutes a run beside other runs: about 19 core-minutes for the five corners, against the
     plan's 10.
