@@ -163,10 +163,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
     is idle) and prints how many register outputs are high. Committed bench, `signoff sim` of
     2026-12-26 02:54-03:12 UTC, one run a corner, nominal, extracted array: 0 errors and no
     register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at the crossings ss, 1.32 V,
-    -40 C and ff, 1.08 V, -40 C; largest
-    enable in the quiet window 0.18 mV (ff_hot). Cost: 1,836-2,286 time points and 3.3-4.6
-    minutes a run beside other runs: about 19 core-minutes for the five corners, against the
-    plan's 10.
+    -40 C and ff, 1.08 V, -40 C; largest enable in the quiet window 0.18 mV (ff_hot). Cost:
+    1,836-2,286 time points and 3.3-4.6 minutes a run beside other runs, about 19 core-minutes
+    for the five corners against the plan's 10.
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
