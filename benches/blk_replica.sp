@@ -199,6 +199,19 @@ let c15 = (t_wl - t_clk)*1e9
 echo "clk_wl15_ns = $&c15"
 let rs = (t_sae - t_rd)*1e12
 echo "rdone_sae_ps = $&rs"
+echo "t_det_ps = $&rs"
+* split at RDONE: the replica's share
+let vbr = -1
+meas tran vbr find v(bl) at=t_rd
+let vbbr = -1
+meas tran vbbr find v(blb) at=t_rd
+if (vbr < 0) | (vbbr < 0)
+  let bad = bad + 1
+end
+let dvr = (vbbr - vbr)*1e3
+echo "dv_rdone_c0_mv = $&dvr"
+let fl = dv - dvr
+echo "floor_c0_mv = $&fl"
 * code 1, 13.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=12.8n
@@ -486,7 +499,9 @@ let t_gf = -1
 meas tran t_gf when v(xwd.gr)=vh fall=1 td=54.8n
 let t_pbf = -1
 meas tran t_pbf when v(pre_b)=vh fall=1 td=54.8n
-if (t_wl < 0) | (t_wlf < 0) | (t_gf < 0) | (t_pbf < 0)
+let t_wp = -1
+meas tran t_wp when v(wpulse)=vh rise=1 td=54.8n
+if (t_wl < 0) | (t_wlf < 0) | (t_gf < 0) | (t_pbf < 0) | (t_wp < 0)
   let bad = bad + 1
 end
 let wok = 0
@@ -508,6 +523,10 @@ echo "write_flip_ps = $&wfl"
 let wmg = wpw - wfl
 echo "write_margin_ps = $&wmg"
 echo "write_ok = $&wok"
+let wwr = wpw / wfl
+echo "write_width_ratio = $&wwr"
+let wpl = (t_wl - t_wp)*1e12
+echo "wpulse_lead_ps = $&wpl"
 let gpb = (t_pbf - t_gf)*1e12
 echo "wgate_off_pre_b_ps = $&gpb"
 * read, CLK held high

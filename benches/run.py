@@ -16,6 +16,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -482,6 +484,72 @@ def analyse(tab, ops, start_mem, start_q, vdd, cols, far_col, rows=ROWS, wl_pref
     return res
 
 
+def window_min(t, v, start, stop):
+    """Lowest value of v in [start, stop]."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise wave.WaveError(f"window {start:g}..{stop:g} lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    return float(min(np.min(v[inside], initial=np.inf), wave.sample(t, v, start),
+                     wave.sample(t, v, stop)))
+
+
+def need(tab, names):
+    missing = [n for n in names if n not in tab]
+    if missing:
+        raise BenchError(f"no waveform {', '.join(missing)}")
+
+
+def read_end(tab, windows, vdd, wl, bls, sae):
+    """Over the reads in `windows` ((start, stop) each): the latest wordline fall after SAE
+    (SAE 50% rise to the wordline's 50% fall, s) and the lowest bitline (V)."""
+    need(tab, [wl, sae] + list(bls))
+    if not windows:
+        raise BenchError("no read to measure its end")
+    t = tab["time"]
+    late, low = -np.inf, np.inf
+    for start, stop in windows:
+        ts = wave.crossing(t, tab[sae], vdd / 2, "rise", after=start, before=stop)
+        tw = wave.crossing(t, tab[wl], vdd / 2, "rise", after=start, before=stop)
+        tf = wave.crossing(t, tab[wl], vdd / 2, "fall", after=tw, before=stop)
+        late = max(late, tf - ts)
+        low = min([low] + [window_min(t, tab[b], start, stop) for b in bls])
+    return late, low
+
+
+def write_timing(tab, start, stop, vdd, wl, wpulse, q, qb, value):
+    """A write of `value` into a cell: the wordline's width (50% to 50%), the flip time (WL
+    50% rise to q crossing qb), their ratio, and WPULSE's lead on the wordline (50% points)."""
+    need(tab, [wl, wpulse, q, qb])
+    t = tab["time"]
+    t_wr = wave.crossing(t, tab[wl], vdd / 2, "rise", after=start, before=stop)
+    t_wf = wave.crossing(t, tab[wl], vdd / 2, "fall", after=t_wr, before=stop)
+    t_wp = wave.crossing(t, tab[wpulse], vdd / 2, "rise", after=start, before=stop)
+    diff = np.asarray(tab[q], float) - np.asarray(tab[qb], float)
+    t_fl = wave.crossing(t, diff, 0.0, "rise" if value else "fall", after=start, before=stop)
+    if (wave.sample(t, diff, stop) > 0) != bool(value):
+        raise BenchError(f"the write of {value} left the cell holding {1 - value}")
+    flip = t_fl - t_wr
+    if flip <= 0:
+        raise BenchError("the cell flipped before its wordline reached VDD/2")
+    width = t_wf - t_wr
+    return {"width": width, "flip": flip, "ratio": width / flip, "lead": t_wr - t_wp}
+
+
+def access_parts(tab, tr, stop, vdd, q, edge, wlen, wl, sae):
+    """CLK to WLEN, WLEN to WL, WL to SAE and SAE to Q (50% points) of one read whose clock
+    edge is at tr; they sum to its access time."""
+    need(tab, [q, wlen, wl, sae])
+    t = tab["time"]
+    t_en = wave.crossing(t, tab[wlen], vdd / 2, "rise", after=tr, before=stop)
+    t_wl = wave.crossing(t, tab[wl], vdd / 2, "rise", after=tr, before=stop)
+    t_sae = wave.crossing(t, tab[sae], vdd / 2, "rise", after=tr, before=stop)
+    t_q = wave.crossing(t, tab[q], vdd / 2, edge, after=tr, before=stop)
+    return {"clk_wlen": t_en - tr, "wlen_wl": t_wl - t_en, "wl_sae": t_sae - t_wl,
+            "sae_q": t_q - t_sae}
+
+
 # ---------------------------------------------------------------------------------------
 # The replica-and-one-column bench and the procedure
 # ---------------------------------------------------------------------------------------
@@ -662,10 +730,14 @@ def bench_access(vdd):
     code = procedure(vdd)
     mem = {r: checker(r) for r in range(ROWS)}
     mem[FAR_ROW] = PATTERN
+    sep = netlist_sep()
+    cell = f"xmac.xarr.xc{FAR_ROW}_{FAR_COL}{sep}"
+    cell_q, cell_qb = f"v({cell}q)", f"v({cell}qb)"
     # three cycles: Q preset to ~P in place of a first read
     ops = [Op("r", FAR_ROW, timed=True), Op("w", FAR_ROW, PATTERN ^ 0xFFFF),
            Op("r", FAR_ROW, timed=True)]
-    tab, res = macro_run(ops, mem, PATTERN ^ 0xFFFF, code, vdd, "access")
+    tab, res = macro_run(ops, mem, PATTERN ^ 0xFFFF, code, vdd, "access",
+                         extra_saves=[cell_q, cell_qb])
     fail_on_errors(res)
     t_access, split, slowest = worst_timed(res["timed"])
     report("t_access_ns", t_access * 1e9)
@@ -673,15 +745,37 @@ def bench_access(vdd):
     report("bl_diff_mv", split * 1e3)
     t = tab["time"]
     edges = clock_edges(tab, len(ops), vdd)
-    k = res["timed"][0]["cycle"]
-    tr = edges[k]
-    t_wlen = wave.crossing(t, tab["v(xmac.wlen)"], vdd / 2, "rise", after=tr)
-    t_wl = wave.crossing(t, tab[f"v(xmac.wl{FAR_ROW})"], vdd / 2, "rise", after=tr)
+
+    def window(k):
+        return edges[k], min(edges[k] + 0.95 * PERIOD, t[-1])
+
+    wl = f"v(xmac.wl{FAR_ROW})"
+    # parts of the slower timed read
+    slow = max(res["timed"], key=lambda tm: tm["t_access"])
+    k = slow["cycle"]
+    bit = ({0: PATTERN, 2: PATTERN ^ 0xFFFF}[k] >> FAR_COL) & 1
+    parts = access_parts(tab, *window(k), vdd, f"v(q{FAR_COL})", "rise" if bit else "fall",
+                         "v(xmac.wlen)", wl, "v(xmac.sae)")
+    report("clk_wlen_ns", parts["clk_wlen"] * 1e9)
+    report("wlen_wl15_ns", parts["wlen_wl"] * 1e9)
+    report("wl15_sae_ns", parts["wl_sae"] * 1e9)
+    report("sae_q_ns", parts["sae_q"] * 1e9)
+    report("clk_wl15_ns", (parts["clk_wlen"] + parts["wlen_wl"]) * 1e9)
+    # replica skew in the first timed read
+    tr = edges[res["timed"][0]["cycle"]]
+    t_wl = wave.crossing(t, tab[wl], vdd / 2, "rise", after=tr)
     t_rwl = wave.crossing(t, tab[REPLICA_FAR_TAP], vdd / 2, "rise", after=tr)
-    report("clk_wlen_ns", (t_wlen - tr) * 1e9)
-    report("clk_wl15_ns", (t_wl - tr) * 1e9)
     report("rwl_skew_ps", (t_rwl - t_wl) * 1e12)
-    report("wl15_sae_ns", (tr + res["timed"][0]["t_sae"] - t_wl) * 1e9)
+    late, low = read_end(tab, [window(tm["cycle"]) for tm in res["timed"]], vdd, wl,
+                         [f"v(xmac.bl{FAR_COL})", f"v(xmac.blb{FAR_COL})"], "v(xmac.sae)")
+    report("sae_wl15_fall_ns", late * 1e9)
+    report("bl_min_v", low)
+    w = write_timing(tab, *window(1), vdd, wl, "v(xmac.wpulse)", cell_q, cell_qb,
+                     (ops[1].data >> FAR_COL) & 1)
+    report("write_wl15_width_ns", w["width"] * 1e9)
+    report("write_flip_ns", w["flip"] * 1e9)
+    report("write_width_ratio", w["ratio"])
+    report("wpulse_lead_ps", w["lead"] * 1e12)
     report("points_per_cycle", res["points_per_cycle"], "{:.0f}")
     report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
 
@@ -735,7 +829,6 @@ def average_current(t, i, start, stop):
     t = list(t)
     if start < t[0] or stop > t[-1] or stop <= start:
         raise wave.WaveError(f"window {start:g}..{stop:g} lies outside the record")
-    import numpy as np
     tt = np.asarray(t, float)
     ii = np.asarray(i, float)
     inside = (tt > start) & (tt < stop)

@@ -29,56 +29,86 @@ XCDQ  DQ VSS cparasitic c=3f
 * complement inverter copy, 2x
 XIN   DQN DQ VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XIP   DQN DQ VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-* START_N: NAND3, ~25 fF
+* START_N: NAND3, ~35 fF; its end is timed by DONE_B
 XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=3.00u l=0.13u
 XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=3.00u l=0.13u
 XSTN3 STM2 DONE_B VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 XSTP1 START_N DQN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP2 START_N CE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XSTP3 START_N DONE_B VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XSTP3 START_N DONE_B VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 * STARTP_N: PRE_B's copy, ~25 fF
 XSPN1 STARTP_N DQN SPM1 VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPN2 SPM1 CE SPM2 VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPN3 SPM2 DONE_B VSS VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPP1 STARTP_N DQN VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XSPP2 STARTP_N CE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-XSPP3 STARTP_N DONE_B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XSPP3 STARTP_N DONE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * cycle latch: ACTB drives 5
-XAC1N ACT START_N ACM1 VSS sg13_lv_nmos w=0.40u l=0.13u
-XAC2N ACM1 ACTB VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XAC1P ACT START_N VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XAC2P ACT ACTB VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XAB1N ACTB ACT ABM1 VSS sg13_lv_nmos w=1.00u l=0.13u
-XAB2N ABM1 END_N VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-XAB1P ACTB ACT VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+* power-up: ACT wakes low, ACTB high (CLK low, START_N and END_N high)
+XAC1N ACT START_N ACM1 VSS sg13_lv_nmos w=0.80u l=0.13u
+XAC2N ACM1 ACTB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+* sets ACT at START
+XAC1P ACT START_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+* hold only: weak, so ACT wakes low
+XAC2P ACT ACTB VDD VDD sg13_lv_pmos w=0.15u l=0.50u
+XAB1N ACTB ACT ABM1 VSS sg13_lv_nmos w=2.00u l=0.13u
+XAB2N ABM1 END_N VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+* strong: ACTB wakes high
+XAB1P ACTB ACT VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XAB2P ACTB END_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-* WLEN: 28 fF, sets CLK-to-WLEN
+* ramp skew: ACTB rides VDD, ACT held to VSS (gate caps, ~6 fF each)
+XCAB  VDD ACTB VDD VDD sg13_lv_pmos w=1.00u l=0.50u
+XCA   VSS ACT VSS VSS sg13_lv_nmos w=1.00u l=0.50u
+* WEB: WE settles long before START_N
+XWEN  WEB WE VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XWEP  WEB WE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+* WLEN: 35 fF, sets CLK-to-WLEN
+* START_N is a pulse that ends before RDONE can rise; ACTB then holds.
+XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
 XWL1N WLEN START_N WLM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XWL2N WLM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
-XWL2P WLEN ACTB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-* RWL: same as WLEN
+* hold: RDONE cuts it in a read
+XWL2P WLH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XWL4P WLH WEB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XWL3P WLEN ACTB WLH VDD sg13_lv_pmos w=2.00u l=0.13u
+* read end: one gate from RDONE
+XWL3N WLEN RDONE WLM2 VSS sg13_lv_nmos w=4.00u l=0.13u
+XWL4N WLM2 WEB VSS VSS sg13_lv_nmos w=4.00u l=0.13u
+* RWL: as WLEN, ends on RDONE alone
+XRW1P RWL START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
 XRW1N RWL START_N RWM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2N RWM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XRW1P RWL START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
-XRW2P RWL ACTB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-* done latch: no restart, small
-XDN1N DONE END_N DNM1 VSS sg13_lv_nmos w=0.40u l=0.13u
-XDN2N DNM1 DONE_B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XDN1P DONE END_N VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XDN2P DONE DONE_B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XDB1N DONE_B DQN DBM1 VSS sg13_lv_nmos w=0.80u l=0.13u
-XDB2N DBM1 DONE VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-XDB1P DONE_B DQN VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XDB2P DONE_B DONE VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-* WPULSE: ~45 fF
-XWP1N WPB ACT WPM1 VSS sg13_lv_nmos w=0.80u l=0.13u
-XWP2N WPM1 WE VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-XWP1P WPB ACT VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XRW2P RWH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XRW3P RWL ACTB RWH VDD sg13_lv_pmos w=2.00u l=0.13u
+XRW3N RWL RDONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+* done latch: set once ACT is, ends START_N
+* power-up: DONE wakes high, DONE_B low, so START_N stays high until
+* the copy's DQN is low and then the latch clears to idle.
+XDN1N DONE ACTB DNM1 VSS sg13_lv_nmos w=0.30u l=0.13u
+XDN2N DNM1 DONE_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* strong: DONE wakes high, ends START_N
+XDN1P DONE ACTB VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XDN2P DONE DONE_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XDB1N DONE_B DQN DBM1 VSS sg13_lv_nmos w=1.20u l=0.13u
+XDB2N DBM1 DONE VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+* weak: DONE_B clears while CLK is low
+XDB1P DONE_B DQN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XDB2P DONE_B DONE VDD VDD sg13_lv_pmos w=0.15u l=0.26u
+* WPULSE = WLEN and WE: leads WL15 by two gates
+XWP1N WPB WLEN WPM1 VSS sg13_lv_nmos w=1.20u l=0.13u
+XWP2N WPM1 WE VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+XWP1P WPB WLEN VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XWP2P WPB WE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+* ~45 fF
 XWPDN WPULSE WPB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XWPDP WPULSE WPB VDD VDD sg13_lv_pmos w=3.00u l=0.13u
+XWPDP WPULSE WPB VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 XCWP  WPULSE VSS cparasitic c=8f
+* write end: WPULSE delayed by a cell-like stack (tracks the flip)
+XW1N1 W1 WPULSE W1M VSS sg13_lv_nmos w=0.15u l=0.13u
+XW1N2 W1M WPULSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XW1P  W1 WPULSE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XW2N  WDONE W1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XW2P  WDONE W1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 * precharge end delay: > WLEN-to-WL
 XY1N  Y1 ACT VSS VSS sg13_lv_nmos w=0.30u l=0.26u
 XY1P  Y1 ACT VDD VDD sg13_lv_pmos w=0.60u l=0.26u
@@ -108,24 +138,31 @@ XPB1N PRE_B ACTD_N PBM1 VSS sg13_lv_nmos w=2.40u l=0.13u
 XPB2N PBM1 STARTP_N PBM2 VSS sg13_lv_nmos w=2.40u l=0.13u
 XPB3N PBM2 ACTB VSS VSS sg13_lv_nmos w=2.40u l=0.13u
 XCPB  PRE_B VSS cparasitic c=8f
-* RDEN: untimed, small
-XWEN  WEB WE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XWEP  WEB WE VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* RDEN = read and (ACT or ACTD): set long before RDONE, falls with PRE_B,
+* low at power-up while RBL is still uncharged and RDONE high
+XAX1N ACTX ACTB AXM1 VSS sg13_lv_nmos w=0.40u l=0.13u
+XAX2N AXM1 ACTD_N VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XAX1P ACTX ACTB VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XAX2P ACTX ACTD_N VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XRE1N RENN WEB REM1 VSS sg13_lv_nmos w=0.40u l=0.13u
-XRE2N REM1 PRE_B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XRE2N REM1 ACTX VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XRE1P RENN WEB VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XRE2P RENN PRE_B VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XREIN RDEN RENN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XREIP RDEN RENN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-* SAE: 115 fF, fast rise
-XSE1N SAEN RDONE SEM1 VSS sg13_lv_nmos w=4.00u l=0.13u
-XSE2N SEM1 RDEN VSS VSS sg13_lv_nmos w=4.00u l=0.13u
+XRE2P RENN ACTX VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XREIN RDEN RENN VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XREIP RDEN RENN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+* SAE: 115 fF, two gates from RDONE
+XSE1N SAEN RDONE SEM1 VSS sg13_lv_nmos w=6.00u l=0.13u
+XSE2N SEM1 RDEN VSS VSS sg13_lv_nmos w=6.00u l=0.13u
 XSE1P SAEN RDONE VDD VDD sg13_lv_pmos w=1.50u l=0.13u
 XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=1.50u l=0.13u
 XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=4.00u l=0.13u
 XSDP  SAE SAEN VDD VDD sg13_lv_pmos w=18.00u l=0.13u
 XCSAE SAE VSS cparasitic c=8f
-* END_N = ~RDONE
-XENDN END_N RDONE VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XENDP END_N RDONE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+* END_N: RDONE in a read, WDONE in a write
+XEN1N END_N RDONE ENM1 VSS sg13_lv_nmos w=0.80u l=0.13u
+XEN2N ENM1 WEB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XEN3N END_N WDONE VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XEN1P ENM RDONE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XEN2P ENM WEB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XEN3P END_N WDONE ENM VDD sg13_lv_pmos w=0.80u l=0.13u
 .ends katmar_ctrl

@@ -1,209 +1,233 @@
 * katmar_replica: replica path, MIM trim
 .subckt katmar_replica RWL TRIM0 TRIM1 TRIM2 PRE_B RDONE VDD VSS
-* decoder row chain copy
-* RWL wire
-XCRWL RWL VSS cparasitic c=3f
+* decoder row chain copy: same sizes
+* RWL wire, and the WPULSE gate WLEN carries
+XCRWL RWL VSS cparasitic c=5f
 * predecoder A: literals on
 XPA0N1 NA0 RWL NA0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N2 NA0M1 VDD NA0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N3 NA0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPA0P1 NA0 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPA0P1 NA0 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA0P2 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA0P3 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * predecoder A: idle loads
 XPA1N1 NA1 RWL NA1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA1N2 NA1M1 VDD NA1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA1N3 NA1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPA1P1 NA1 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPA1P1 NA1 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA1P2 NA1 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA1P3 NA1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA2N1 NA2 RWL NA2M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA2N2 NA2M1 VSS NA2M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA2N3 NA2M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPA2P1 NA2 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPA2P1 NA2 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA2P2 NA2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA2P3 NA2 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3N1 NA3 RWL NA3M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA3N2 NA3M1 VSS NA3M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA3N3 NA3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPA3P1 NA3 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPA3P1 NA3 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA3P2 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P3 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * line driver A
-XDAN PA NA0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XDAN PA NA0 VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XDAP PA NA0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCA PA VSS cparasitic c=6f
 * predecoder B: literals on
 XPB0N1 NB0 RWL NB0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N2 NB0M1 VDD NB0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB0N3 NB0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPB0P1 NB0 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPB0P1 NB0 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB0P2 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB0P3 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * predecoder B: idle loads
 XPB1N1 NB1 RWL NB1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB1N2 NB1M1 VDD NB1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB1N3 NB1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPB1P1 NB1 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPB1P1 NB1 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB1P2 NB1 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB1P3 NB1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB2N1 NB2 RWL NB2M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB2N2 NB2M1 VSS NB2M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB2N3 NB2M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPB2P1 NB2 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPB2P1 NB2 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB2P2 NB2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB2P3 NB2 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3N1 NB3 RWL NB3M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB3N2 NB3M1 VSS NB3M2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPB3N3 NB3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XPB3P1 NB3 RWL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPB3P1 NB3 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB3P2 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P3 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * line driver B
-XDBN PB NB0 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XDBN PB NB0 VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XDBP PB NB0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCB PB VSS cparasitic c=6f
 * row gate, WL driver
-XRN1 WB PA WBM VSS sg13_lv_nmos w=1.50u l=0.13u
-XRN2 WBM PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XRP1 WB PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XRP2 WB PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XWN RWLF WB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XWP RWLF WB VDD VDD sg13_lv_pmos w=3.00u l=0.13u
+XRN1 WB PA WBM VSS sg13_lv_nmos w=2.50u l=0.13u
+XRN2 WBM PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XRP1 WB PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XRP2 WB PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XWN RWLF WB VSS VSS sg13_lv_nmos w=5.00u l=0.13u
+XWP RWLF WB VDD VDD sg13_lv_pmos w=6.00u l=0.13u
 * idle row gates: load
-XLA0N1 WA0 PA WA0M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA0N2 WA0M VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA0P1 WA0 PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLA0P2 WA0 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB0N1 WC0 VSS WC0M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB0N2 WC0M PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB0P1 WC0 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB0P2 WC0 PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLA1N1 WA1 PA WA1M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA1N2 WA1M VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA1P1 WA1 PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLA1P2 WA1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB1N1 WC1 VSS WC1M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB1N2 WC1M PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB1P1 WC1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB1P2 WC1 PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLA2N1 WA2 PA WA2M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA2N2 WA2M VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLA2P1 WA2 PA VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLA2P2 WA2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB2N1 WC2 VSS WC2M VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB2N2 WC2M PB VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XLA0N1 WA0 PA WA0M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA0N2 WA0M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA0P1 WA0 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA0P2 WA0 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB0N1 WC0 VSS WC0M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB0N2 WC0M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB0P1 WC0 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB0P2 WC0 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA1N1 WA1 PA WA1M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA1N2 WA1M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA1P1 WA1 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA1P2 WA1 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB1N1 WC1 VSS WC1M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB1N2 WC1M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB1P1 WC1 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB1P2 WC1 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA2N1 WA2 PA WA2M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA2N2 WA2M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA2P1 WA2 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA2P2 WA2 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB2N1 WC2 VSS WC2M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB2N2 WC2M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * dummy WL wire: WL15 extracted
 XCRWLF RWLF VSS cparasitic c=21.8f
-* 8 reading cells, far end
+* 24 reading cells, far end: the 0 side of a cell holding 0
+* access gates with the others: 32, as WL15
 XRC0PL RQ0 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC0PR VDD RQ0 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC0N1 RQ0 VDD RVN0 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC0N2 RVN0 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC0R1 VDD RQ0 RVR0 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC0R2 RVR0 RQ0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC0NF VDD RQ0 RVN0 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC0FR VDD VDD RVR0 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC0AX RBL RWLF RQ0 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC0AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC1PL RQ1 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC1PR VDD RQ1 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC1N1 RQ1 VDD RVN1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC1N2 RVN1 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC1R1 VDD RQ1 RVR1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC1R2 RVR1 RQ1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC1NF VDD RQ1 RVN1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC1FR VDD VDD RVR1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC1AX RBL RWLF RQ1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC1AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC2PL RQ2 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC2PR VDD RQ2 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC2N1 RQ2 VDD RVN2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC2N2 RVN2 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC2R1 VDD RQ2 RVR2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC2R2 RVR2 RQ2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC2NF VDD RQ2 RVN2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC2FR VDD VDD RVR2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC2AX RBL RWLF RQ2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC2AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC3PL RQ3 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC3PR VDD RQ3 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC3N1 RQ3 VDD RVN3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC3N2 RVN3 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC3R1 VDD RQ3 RVR3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC3R2 RVR3 RQ3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC3NF VDD RQ3 RVN3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC3FR VDD VDD RVR3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC3AX RBL RWLF RQ3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC3AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC4PL RQ4 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC4PR VDD RQ4 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC4N1 RQ4 VDD RVN4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC4N2 RVN4 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC4R1 VDD RQ4 RVR4 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC4R2 RVR4 RQ4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC4NF VDD RQ4 RVN4 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC4FR VDD VDD RVR4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC4AX RBL RWLF RQ4 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC4AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC5PL RQ5 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC5PR VDD RQ5 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC5N1 RQ5 VDD RVN5 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC5N2 RVN5 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC5R1 VDD RQ5 RVR5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC5R2 RVR5 RQ5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC5NF VDD RQ5 RVN5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC5FR VDD VDD RVR5 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC5AX RBL RWLF RQ5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC5AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC6PL RQ6 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC6PR VDD RQ6 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC6N1 RQ6 VDD RVN6 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC6N2 RVN6 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC6R1 VDD RQ6 RVR6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC6R2 RVR6 RQ6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC6NF VDD RQ6 RVN6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC6FR VDD VDD RVR6 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC6AX RBL RWLF RQ6 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC6AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7PL RQ7 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
-XRC7PR VDD RQ7 VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC7N1 RQ7 VDD RVN7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7N2 RVN7 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC7R1 VDD RQ7 RVR7 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC7R2 RVR7 RQ7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7NF VDD RQ7 RVN7 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC7FR VDD VDD RVR7 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC7AX RBL RWLF RQ7 VSS sg13_lv_nmos w=0.15u l=0.13u
-XRC7AR VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-* 8 dummy cells, off
-XDC0AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC1AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC2AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC3AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC4AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC5AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC6AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XDC7AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC8PL RQ8 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC8N1 RQ8 VDD RVN8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC8N2 RVN8 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC8NF VDD RQ8 RVN8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC8AX RBL RWLF RQ8 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC9PL RQ9 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC9N1 RQ9 VDD RVN9 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC9N2 RVN9 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC9NF VDD RQ9 RVN9 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC9AX RBL RWLF RQ9 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC10PL RQ10 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC10N1 RQ10 VDD RVN10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC10N2 RVN10 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC10NF VDD RQ10 RVN10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC10AX RBL RWLF RQ10 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC11PL RQ11 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC11N1 RQ11 VDD RVN11 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC11N2 RVN11 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC11NF VDD RQ11 RVN11 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC11AX RBL RWLF RQ11 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC12PL RQ12 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC12N1 RQ12 VDD RVN12 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC12N2 RVN12 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC12NF VDD RQ12 RVN12 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC12AX RBL RWLF RQ12 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC13PL RQ13 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC13N1 RQ13 VDD RVN13 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC13N2 RVN13 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC13NF VDD RQ13 RVN13 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC13AX RBL RWLF RQ13 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC14PL RQ14 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC14N1 RQ14 VDD RVN14 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC14N2 RVN14 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC14NF VDD RQ14 RVN14 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC14AX RBL RWLF RQ14 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC15PL RQ15 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC15N1 RQ15 VDD RVN15 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC15N2 RVN15 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC15NF VDD RQ15 RVN15 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC15AX RBL RWLF RQ15 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC16PL RQ16 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC16N1 RQ16 VDD RVN16 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC16N2 RVN16 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC16NF VDD RQ16 RVN16 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC16AX RBL RWLF RQ16 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC17PL RQ17 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC17N1 RQ17 VDD RVN17 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC17N2 RVN17 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC17NF VDD RQ17 RVN17 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC17AX RBL RWLF RQ17 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC18PL RQ18 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC18N1 RQ18 VDD RVN18 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC18N2 RVN18 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC18NF VDD RQ18 RVN18 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC18AX RBL RWLF RQ18 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC19PL RQ19 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC19N1 RQ19 VDD RVN19 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC19N2 RVN19 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC19NF VDD RQ19 RVN19 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC19AX RBL RWLF RQ19 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC20PL RQ20 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC20N1 RQ20 VDD RVN20 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC20N2 RVN20 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC20NF VDD RQ20 RVN20 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC20AX RBL RWLF RQ20 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC21PL RQ21 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC21N1 RQ21 VDD RVN21 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC21N2 RVN21 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC21NF VDD RQ21 RVN21 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC21AX RBL RWLF RQ21 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC22PL RQ22 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC22N1 RQ22 VDD RVN22 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC22N2 RVN22 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC22NF VDD RQ22 RVN22 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC22AX RBL RWLF RQ22 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC23PL RQ23 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC23N1 RQ23 VDD RVN23 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC23N2 RVN23 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC23NF VDD RQ23 RVN23 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC23AX RBL RWLF RQ23 VSS sg13_lv_nmos w=0.15u l=0.13u
 * other RWLF access gates
-XGL0H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL0L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL1H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL1L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL2H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL2L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL3H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL3L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL4H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL4L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL5H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL5L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL6H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL6L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL7H VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL7L VSS RWLF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL0 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL1 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL2 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL3 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL4 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL5 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL6 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XGL7 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 * column loads on RBL
 * precharge copy
 XPC1 RBL PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
@@ -229,30 +253,30 @@ XWPXR VDD RBL RWHR VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPER RWHR VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * bitline wire: BL15 extracted
 XCRBL RBL VSS cparasitic c=6.7f
-* trim: 25-30 mV a step
+* trim: 15-20 mV a step at the SA
 * switches: R_on C 10 ps
 * An unused cap is tied to RBL: floating, it would swing below VSS,
 * turn its switch on and load RBL by its history.
-XCT00 RBL TB0 cap_cmim w=1.95u l=1.95u
-XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=0.70u l=0.13u
+XCT00 RBL TB0 cap_cmim w=3.00u l=3.00u
+XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u
 XSH0 RBL TRB0 TB0 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI0N TRB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI0P TRB0 TRIM0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT10 RBL TB1 cap_cmim w=1.95u l=1.95u
-XCT11 RBL TB1 cap_cmim w=1.95u l=1.95u
-XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=1.40u l=0.13u
+XCT10 RBL TB1 cap_cmim w=3.00u l=3.00u
+XCT11 RBL TB1 cap_cmim w=3.00u l=3.00u
+XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=3.20u l=0.13u
 XSH1 RBL TRB1 TB1 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI1N TRB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI1P TRB1 TRIM1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT20 RBL TB2 cap_cmim w=1.95u l=1.95u
-XCT21 RBL TB2 cap_cmim w=1.95u l=1.95u
-XCT22 RBL TB2 cap_cmim w=1.95u l=1.95u
-XCT23 RBL TB2 cap_cmim w=1.95u l=1.95u
-XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=2.80u l=0.13u
+XCT20 RBL TB2 cap_cmim w=3.00u l=3.00u
+XCT21 RBL TB2 cap_cmim w=3.00u l=3.00u
+XCT22 RBL TB2 cap_cmim w=3.00u l=3.00u
+XCT23 RBL TB2 cap_cmim w=3.00u l=3.00u
+XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=6.40u l=0.13u
 XSH2 RBL TRB2 TB2 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI2N TRB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI2P TRB2 TRIM2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* detector: trips high, 10 fF
-XDTN RDONE RBL VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XDTP RDONE RBL VDD VDD sg13_lv_pmos w=3.00u l=0.13u
+* detector: trips high, 25 fF
+XDTN RDONE RBL VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XDTP RDONE RBL VDD VDD sg13_lv_pmos w=5.00u l=0.13u
 .ends katmar_replica

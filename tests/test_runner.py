@@ -257,3 +257,112 @@ def test_read_op(tmp_path):
         run.read_op(f)
     with pytest.raises(run.BenchError):
         run.read_op(tmp_path / "missing.txt")
+
+
+def ramp(t, t50, rise=True, width=50e-12):
+    """0 to VDD (or VDD to 0) through VDD/2 at t50."""
+    up = np.clip((t - t50) / width + 0.5, 0.0, 1.0) * VDD
+    return up if rise else VDD - up
+
+
+def read_case(t_sae, t_wl_fall, bl_low):
+    t = np.linspace(0, 4e-9, 4001)
+    tab = {"time": t, "v(sae)": ramp(t, t_sae),
+           "v(wl)": np.minimum(ramp(t, 1.0e-9), ramp(t, t_wl_fall, rise=False)),
+           "v(bl)": np.full_like(t, VDD), "v(blb)": np.full_like(t, VDD)}
+    dip = (t > 1.2e-9) & (t < 3e-9)
+    tab["v(blb)"][dip] = bl_low
+    return tab
+
+
+def stitched(a, b):
+    """Two read records one after the other, 4 ns apart."""
+    t = np.concatenate((a["time"], b["time"][1:] + 4e-9))
+    return {k: (t if k == "time" else np.concatenate((a[k], b[k][1:]))) for k in a}
+
+
+def test_read_end_known_answer():
+    tab = read_case(2.0e-9, 2.25e-9, 0.9)
+    late, low = run.read_end(tab, [(0.5e-9, 3.9e-9)], VDD, "v(wl)", ["v(bl)", "v(blb)"],
+                             "v(sae)")
+    assert late == pytest.approx(0.25e-9, abs=2e-12)
+    assert low == pytest.approx(0.9, abs=1e-6)
+
+
+def test_read_end_wordline_before_sae_is_negative():
+    tab = read_case(2.0e-9, 1.9e-9, 0.9)
+    late, _ = run.read_end(tab, [(0.5e-9, 3.9e-9)], VDD, "v(wl)", ["v(bl)", "v(blb)"], "v(sae)")
+    assert late == pytest.approx(-0.1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_read_end_worst_both_orders(order):
+    slow = read_case(2.0e-9, 2.4e-9, 0.95)     # late fall, higher bitline
+    fast = read_case(2.0e-9, 2.1e-9, 0.7)      # early fall, lower bitline
+    tab = stitched(slow, fast) if order == 0 else stitched(fast, slow)
+    wins = [(0.5e-9, 3.9e-9), (4.5e-9, 7.9e-9)]
+    late, low = run.read_end(tab, wins, VDD, "v(wl)", ["v(bl)", "v(blb)"], "v(sae)")
+    assert late == pytest.approx(0.4e-9, abs=2e-12)
+    assert low == pytest.approx(0.7, abs=1e-6)
+
+
+def test_read_end_missing_input_fails():
+    tab = read_case(2.0e-9, 2.25e-9, 0.9)
+    with pytest.raises(run.BenchError):
+        run.read_end(tab, [], VDD, "v(wl)", ["v(bl)"], "v(sae)")
+    with pytest.raises(run.BenchError):
+        run.read_end(tab, [(0.5e-9, 3.9e-9)], VDD, "v(wl)", ["v(bl15)"], "v(sae)")
+    tab["v(wl)"] = ramp(tab["time"], 1.0e-9)           # never falls
+    with pytest.raises(wave.WaveError):
+        run.read_end(tab, [(0.5e-9, 3.9e-9)], VDD, "v(wl)", ["v(bl)"], "v(sae)")
+
+
+def write_case(value=0, t_flip=1.2e-9):
+    t = np.linspace(0, 3e-9, 3001)
+    q = ramp(t, t_flip, rise=bool(value), width=200e-12)
+    return {"time": t, "v(wl)": np.minimum(ramp(t, 1.0e-9), ramp(t, 1.6e-9, rise=False)),
+            "v(wp)": ramp(t, 0.9e-9), "v(q)": q, "v(qb)": VDD - q}
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_write_timing_known_answer(value):
+    w = run.write_timing(write_case(value), 0.5e-9, 2.9e-9, VDD, "v(wl)", "v(wp)", "v(q)",
+                         "v(qb)", value)
+    assert w["width"] == pytest.approx(0.6e-9, abs=2e-12)
+    assert w["flip"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert w["ratio"] == pytest.approx(3.0, rel=1e-2)
+    assert w["lead"] == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_write_timing_late_pulse_is_negative_lead():
+    tab = write_case()
+    tab["v(wp)"] = ramp(tab["time"], 1.05e-9)
+    w = run.write_timing(tab, 0.5e-9, 2.9e-9, VDD, "v(wl)", "v(wp)", "v(q)", "v(qb)", 0)
+    assert w["lead"] == pytest.approx(-50e-12, abs=2e-12)
+
+
+def test_write_timing_wrong_or_missing_fails():
+    tab = write_case(0)
+    with pytest.raises(wave.WaveError):       # a write of 1 that never flips to 1
+        run.write_timing(tab, 0.5e-9, 2.9e-9, VDD, "v(wl)", "v(wp)", "v(q)", "v(qb)", 1)
+    with pytest.raises(run.BenchError):       # flipped before the wordline's 50% point
+        run.write_timing(write_case(0, t_flip=0.95e-9), 0.5e-9, 2.9e-9, VDD, "v(wl)",
+                         "v(wp)", "v(q)", "v(qb)", 0)
+    del tab["v(qb)"]
+    with pytest.raises(run.BenchError):
+        run.write_timing(tab, 0.5e-9, 2.9e-9, VDD, "v(wl)", "v(wp)", "v(q)", "v(qb)", 0)
+
+
+def test_access_parts_sum_to_access():
+    t = np.linspace(0, 3e-9, 3001)
+    tab = {"time": t, "v(wlen)": ramp(t, 0.4e-9), "v(wl)": ramp(t, 0.7e-9),
+           "v(sae)": ramp(t, 1.0e-9), "v(q)": ramp(t, 1.35e-9, rise=False)}
+    p = run.access_parts(tab, 0.1e-9, 2.9e-9, VDD, "v(q)", "fall", "v(wlen)", "v(wl)", "v(sae)")
+    assert p["clk_wlen"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert p["wlen_wl"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert p["wl_sae"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert p["sae_q"] == pytest.approx(0.35e-9, abs=2e-12)
+    with pytest.raises(wave.WaveError):       # Q rises nowhere: wrong edge
+        run.access_parts(tab, 0.1e-9, 2.9e-9, VDD, "v(q)", "rise", "v(wlen)", "v(wl)", "v(sae)")
+    with pytest.raises(run.BenchError):
+        run.access_parts(tab, 0.1e-9, 2.9e-9, VDD, "v(q0)", "fall", "v(wlen)", "v(wl)", "v(sae)")
