@@ -61,6 +61,37 @@ each block's list. Figures name the bench and corner that showed them (schematic
   got a little faster: the address-to-WLEN margin at tt went from 97.9 to 94.4 ps (blk_decoder,
   schematic).
 
+- **The read wordline outlived SAE** (design review FC-2). Cause: WLEN fell through RDONE,
+  END_N, DONE, DONE_B, START_N, WLEN. Fix: RDONE is an input of the WLEN and RWL gates (one
+  gate), so the wordline falls in parallel with SAE. Kept off the rise: START_N is now a pulse
+  that the DONE latch ends once ACT is set, so the RDONE-gated PMOS sits only in the ACTB hold
+  branch and the START_N PMOS drives WLEN alone.
+- **First cut of that fix: WLEN fell 82 ps after RDONE at tt.** Cause: START_N was still low
+  when RDONE rose (ACTB fell through a 0.6u stack, START_N rose through a 1.2u PMOS), so the
+  kill NMOS fought the START_N PMOS. Fix: ACTB stack 2u, START_N's DONE_B PMOS 4u; START_N
+  ends about 100 ps before RDONE at tt (scratch deck from blk_replica, 2026-12-26 02:20 UTC).
+- **A shared RDONE PMOS in series with WLEN's rise cost 54 ps of CLK to WLEN** (tt, same
+  deck). Replaced by the pulsed START_N above.
+- **A three-stage detector was slower than one** (RDONE 798 against 757 ps after CLK, tt):
+  each stage costs about 30 ps here. Kept one inverter, tripping high.
+- **The wordline rose before WPULSE in a write** (design review FC-3). Fix: WPULSE = WLEN and WE,
+  two gates against the decoder's four; the write ends on WDONE, WPULSE delayed by a cell-like
+  NMOS stack, never on the replica: RWL still rises in a write, but RDONE's kill, END_N and
+  SAE are gated by WE.
+- **The write wordline stayed on 560 ps for a 72 ps flip** (blk_replica, tt, 2026-12-26 02:36 UTC).
+  Cause: after WDONE, ACTB rose through a 1u PMOS into ~25 fF. Fix: 4u.
+- **The control woke active** (ACT 0.33 V, ACTB 0.23 V at VDD 0.6 V, tt, control and replica
+  alone, VDD ramped over 200 ns with CLK low; scratch deck). Cause: START_N lagged VDD, so ACT's
+  set PMOS leaked into the small ACT node. Fix: the DONE latch wakes set (START_N held high until
+  the copy's DQN is low), ACT's hold PMOS is weak and long, and gate capacitors tie ACTB to VDD
+  and ACT to VSS. Then SAE still rose to VDD in the ramp: RBL is uncharged until PRE_B falls,
+  so RDONE is high. Fix: SAE is gated by RDEN = not WE and (ACT or its delayed copy), low at
+  power-up, set long before RDONE and held until PRE_B falls.
+- **Decoder fall against rise.** Wider fall devices (WLEN PMOS of the predecoder 2u, line
+  driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
+  ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
+  back. The replica's copy has the same sizes.
+
 ## Integration (katmar, benches/run.py)
 
 - **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
