@@ -125,8 +125,6 @@ XY6N  Y6 Y5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XY6P  Y6 Y5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XY7N  ACTD_N Y6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XY7P  ACTD_N Y6 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-* ramp skew: ACTD_N rides VDD, so RDEN stays low while RDONE is high
-XCYD  VDD ACTD_N VDD VDD sg13_lv_pmos w=1.00u l=0.50u
 XYL1N VSS Y1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XYL1P VDD Y1 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XYL2N VSS Y2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
@@ -142,18 +140,18 @@ XPB2N PBM1 STARTP_N PBM2 VSS sg13_lv_nmos w=2.40u l=0.13u
 XPB3N PBM2 ACTB VSS VSS sg13_lv_nmos w=2.40u l=0.13u
 XCPB  PRE_B VSS cparasitic c=8f
 * RDEN = read and CLK and (ACT or ACTD): set long before RDONE, falls with
-* PRE_B, low at power-up while RBL is still uncharged and RDONE high
-XAX1N ACTX ACTB AXM1 VSS sg13_lv_nmos w=0.40u l=0.13u
-XAX2N AXM1 ACTD_N VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XAX1P ACTX ACTB VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XAX2P ACTX ACTD_N VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-* DQN: CLK high; settles first in a hot ramp, where ACTD_N lags
-XRE1N RENN WEB REM1 VSS sg13_lv_nmos w=0.60u l=0.13u
-XRE2N REM1 ACTX REM2 VSS sg13_lv_nmos w=0.60u l=0.13u
-XRE3N REM2 DQN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XRE1P RENN WEB VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XRE2P RENN ACTX VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XRE3P RENN DQN VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+* PRE_B or CLK; low at power-up, when RBL is still uncharged and RDONE high
+XAX1N ACTX ACTB AXM1 VSS sg13_lv_nmos w=1.00u l=0.13u
+XAX2N AXM1 ACTD_N VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XAX1P ACTX ACTB VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XAX2P ACTX ACTD_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+* DQN settles first in a hot ramp, ACTD_N in a cold one
+XRE1N RENN WEB REM1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XRE2N REM1 ACTX REM2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XRE3N REM2 DQN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XRE1P RENN WEB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XRE2P RENN ACTX VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XRE3P RENN DQN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XREIN RDEN RENN VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XREIP RDEN RENN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * SAE: 115 fF, two gates from RDONE
