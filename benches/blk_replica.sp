@@ -172,6 +172,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c0_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code0_mv = $&dv"
+let dvc0 = dv
 let t_clk = -1
 meas tran t_clk when v(clk)=vh rise=1 td=6.8n
 let t_en = -1
@@ -242,6 +243,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c1_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code1_mv = $&dv"
+let dvc1 = dv
 * code 2, 19.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=18.8n
@@ -272,6 +274,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c2_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code2_mv = $&dv"
+let dvc2 = dv
 * code 3, 25.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=24.8n
@@ -302,6 +305,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c3_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code3_mv = $&dv"
+let dvc3 = dv
 * code 4, 31.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=30.8n
@@ -332,6 +336,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c4_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code4_mv = $&dv"
+let dvc4 = dv
 * code 5, 37.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=36.8n
@@ -362,6 +367,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c5_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code5_mv = $&dv"
+let dvc5 = dv
 * code 6, 43.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=42.8n
@@ -392,6 +398,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c6_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code6_mv = $&dv"
+let dvc6 = dv
 * code 7, 49.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=48.8n
@@ -422,6 +429,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c7_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code7_mv = $&dv"
+let dvc7 = dv
 let smin = 1e6
 let smax = -1e6
 let st = d1 - d0
@@ -487,6 +495,39 @@ else
   echo "error: the RWL to RDONE delay does not rise from code 0 to code 7"
   let bad = bad + 1
 end
+* split steps between codes
+let vmin = 1e6
+let vst = dvc1 - dvc0
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc2 - dvc1
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc3 - dvc2
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc4 - dvc3
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc5 - dvc4
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc6 - dvc5
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc7 - dvc6
+if vst < vmin
+  let vmin = vst
+end
+echo "dv_step_min_mv = $&vmin"
+let vmean = (dvc7 - dvc0) / 7
+echo "dv_step_mean_mv = $&vmean"
 * write 1, code 0
 let wd = v(xc15.q) - v(xc15.qb)
 let t_wl = -1

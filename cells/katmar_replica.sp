@@ -1,8 +1,8 @@
 * katmar_replica: replica path, MIM trim
 .subckt katmar_replica RWL TRIM0 TRIM1 TRIM2 PRE_B RDONE VDD VSS
 * decoder row chain copy: same sizes
-* RWL wire, and the WPULSE gate WLEN carries
-XCRWL RWL VSS cparasitic c=5f
+* RWL wire: centres the skew on the extracted WL15
+XCRWL RWL VSS cparasitic c=3f
 * predecoder A: literals on
 XPA0N1 NA0 RWL NA0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XPA0N2 NA0M1 VDD NA0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
@@ -253,26 +253,26 @@ XWPXR VDD RBL RWHR VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPER RWHR VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * bitline wire: BL15 extracted
 XCRBL RBL VSS cparasitic c=6.7f
-* trim: 15-20 mV a step at the SA
+* trim: 18-25 mV a step at the SA
 * switches: R_on C 10 ps
 * An unused cap is tied to RBL: floating, it would swing below VSS,
 * turn its switch on and load RBL by its history.
-XCT00 RBL TB0 cap_cmim w=3.00u l=3.00u
-XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u
+XCT00 RBL TB0 cap_cmim w=3.30u l=3.30u
+XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=1.90u l=0.13u
 XSH0 RBL TRB0 TB0 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI0N TRB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI0P TRB0 TRIM0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT10 RBL TB1 cap_cmim w=3.00u l=3.00u
-XCT11 RBL TB1 cap_cmim w=3.00u l=3.00u
-XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=3.20u l=0.13u
+XCT10 RBL TB1 cap_cmim w=3.30u l=3.30u
+XCT11 RBL TB1 cap_cmim w=3.30u l=3.30u
+XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=3.80u l=0.13u
 XSH1 RBL TRB1 TB1 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI1N TRB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI1P TRB1 TRIM1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT20 RBL TB2 cap_cmim w=3.00u l=3.00u
-XCT21 RBL TB2 cap_cmim w=3.00u l=3.00u
-XCT22 RBL TB2 cap_cmim w=3.00u l=3.00u
-XCT23 RBL TB2 cap_cmim w=3.00u l=3.00u
-XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=6.40u l=0.13u
+XCT20 RBL TB2 cap_cmim w=3.30u l=3.30u
+XCT21 RBL TB2 cap_cmim w=3.30u l=3.30u
+XCT22 RBL TB2 cap_cmim w=3.30u l=3.30u
+XCT23 RBL TB2 cap_cmim w=3.30u l=3.30u
+XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=7.60u l=0.13u
 XSH2 RBL TRB2 TB2 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI2N TRB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI2P TRB2 TRIM2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u

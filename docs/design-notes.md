@@ -91,6 +91,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
   driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
   ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
   back. The replica's copy has the same sizes.
+- **The trim is not re-centred** (design review FC-4, DR-18). Split at SAE at code 0: 286 mV
+  at tt, 235 mV at ss_cold (blk_replica, 2026-12-26 02:51 UTC, schematic), against 363 and
+  311 mV before. Of it, the split gained from RDONE to SAE (the floor, t_det 91 and 138 ps) is
+  150 and 123 mV, and the split already there when RDONE rises (the replica's share, with the
+  detector's own delay) is 136 and 112 mV. Tried: 24 reading cells in place of 8 (each the 0
+  side of a cell: PL, N1, N2, NF, AX; the 32 gates of WL15 kept with 8 dummy gates), steps from
+  25-30 to 20-22 mV with 3u x 3u MIM units and 2.3x switches; a three-stage detector (slower);
+  a wider SAE path (RDONE loaded, no gain). Not fixed: each gate here costs about 30 ps at tt,
+  about 45 mV of split, so the floor and the detector alone exceed 30 mV; only cancelling the
+  floor (replica cells gated ahead of WL15) would bring code 0 near the SA's offset.
 
 ## Integration (katmar, benches/run.py)
 
