@@ -91,16 +91,30 @@ each block's list. Figures name the bench and corner that showed them (schematic
   driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
   ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
   back. The replica's copy has the same sizes.
-- **The trim is not re-centred** (design review FC-4, DR-18). Split at SAE at code 0: 286 mV
-  at tt, 235 mV at ss_cold (blk_replica, 2026-12-26 02:51 UTC, schematic), against 363 and
-  311 mV before. Of it, the split gained from RDONE to SAE (the floor, t_det 91 and 138 ps) is
-  150 and 123 mV, and the split already there when RDONE rises (the replica's share, with the
-  detector's own delay) is 136 and 112 mV. Tried: 24 reading cells in place of 8 (each the 0
-  side of a cell: PL, N1, N2, NF, AX; the 32 gates of WL15 kept with 8 dummy gates), steps from
-  25-30 to 20-22 mV with 3u x 3u MIM units and 2.3x switches; a three-stage detector (slower);
-  a wider SAE path (RDONE loaded, no gain). Not fixed: each gate here costs about 30 ps at tt,
-  about 45 mV of split, so the floor and the detector alone exceed 30 mV; only cancelling the
-  floor (replica cells gated ahead of WL15) would bring code 0 near the SA's offset.
+- **The trim is not re-centred** (design review FC-4, DR-18). Split at SAE at code 0, tt /
+  ss_cold / ff_hot / sf_cold / fs_hot: 285 / 234 / 289 / 216 / 283 mV (blk_replica, 2026-12-26
+  03:06-03:17 UTC, schematic, nominal), against 363 and 311 mV at tt and ss_cold before. Of it,
+  the split gained from RDONE to SAE (the floor; t_det 91 / 138 / 69 / 110 / 120 ps) is
+  150 / 123 / 144 / 112 / 150 mV, and the split already there when RDONE rises (the replica's
+  share, the detector's delay included) 135 / 111 / 145 / 104 / 133 mV. Steps of the split:
+  at least 21.2 / 21.2 / 16.9 / 19.8 / 18.3 mV; code 2: 260 to 334 mV. Tried: 24 reading cells
+  in place of 8 (each the 0 side of a cell: PL, N1, N2, NF, AX; WL15's 32 gates kept with 8
+  dummy gates), 3.3u x 3.3u MIM units with 2.7x switches, a three-stage detector (slower), a
+  wider SAE path (RDONE loaded, no gain). Not fixed: a gate costs about 30 ps at tt, 45 mV of
+  split, so the floor and the detector alone exceed 30 mV; only cancelling the floor (replica
+  cells gated ahead of WL15) would bring code 0 near the SA's offset.
+- **A read still swings its bitline 0.65-0.7 V** (bl_min_v 0.375-0.436 V at ss_cold, -40 C,
+  samples 1 and 2, access bench, 2026-12-26 03:06 UTC, extracted array; 0.444-0.477 V at tt,
+  02:58 UTC; budget VDD - 0.6 V). The wordline now falls 0.247-0.249 ns after SAE (budget
+  0.30 ns; 0.154-0.157 ns at tt) where it stayed on past 1 ns and took a bitline to 0 V; the
+  rest is the split at SAE (about 300 mV at code 2, the trim above) and the decoder's four
+  stages of fall. Not fixed.
+- **Access 1.770-1.772 ns at ss_cold, -40 C** (same run): CLK to WLEN 0.675-0.678, WLEN to
+  WL15 0.402-0.405, WL15 to SAE 0.366-0.379, SAE to Q 0.316-0.320 ns, against 1.764 ns before.
+  WL15 to SAE fell from 0.49 ns, but CLK to WL15 rose from 0.92-0.94 to 1.08 ns: the decoder's
+  wider fall devices load its rise, and START_N drives the WLEN and RWL gates and the cycle latch.
+  Not fixed: a decoder sized for both edges (rise devices tried wider as well) moved the two
+  figures against each other by 30-40 ps.
 
 ## Integration (katmar, benches/run.py)
 
