@@ -86,7 +86,12 @@ each block's list. Figures name the bench and corner that showed them (schematic
   the copy's DQN is low), ACT's hold PMOS is weak and long, and gate capacitors tie ACTB to VDD
   and ACT to VSS. Then SAE still rose to VDD in the ramp: RBL is uncharged until PRE_B falls,
   so RDONE is high. Fix: SAE is gated by RDEN = not WE and (ACT or its delayed copy), low at
-  power-up, set long before RDONE and held until PRE_B falls.
+  power-up, set long before RDONE and held until PRE_B falls; in a hot ramp its delayed copy
+  of ACT lagged, so RDEN also needs the clock copy DQN. After: ACT ends at 0 in all 24 ramps
+  (tt; ss and sf at -40 C; ff and fs at 125 C; ff at -40 C; CE and WE each held low or ramped
+  with VDD), and the highest values during the ramp are WLEN 0.22 V, RWL 0.36 V, SAE 0.07 V and
+  WPULSE 0.17 V (the same control-and-replica deck, which is not one of the project's benches,
+  2026-12-26 03:25 UTC, schematic).
 - **Decoder fall against rise.** Wider fall devices (WLEN PMOS of the predecoder 2u, line
   driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
   ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
