@@ -43,7 +43,7 @@ XSPN3 SPM2 DONE_B VSS VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPP1 STARTP_N DQN VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XSPP2 STARTP_N CE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XSPP3 STARTP_N DONE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u
-* cycle latch: ACTB drives 5
+* cycle latch: ACTB drives 8 gates
 * power-up: ACT wakes low, ACTB high (CLK low, START_N and END_N high)
 XAC1N ACT START_N ACM1 VSS sg13_lv_nmos w=0.80u l=0.13u
 XAC2N ACM1 ACTB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
