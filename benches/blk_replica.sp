@@ -172,6 +172,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c0_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code0_mv = $&dv"
+let dvc0 = dv
 let t_clk = -1
 meas tran t_clk when v(clk)=vh rise=1 td=6.8n
 let t_en = -1
@@ -199,6 +200,19 @@ let c15 = (t_wl - t_clk)*1e9
 echo "clk_wl15_ns = $&c15"
 let rs = (t_sae - t_rd)*1e12
 echo "rdone_sae_ps = $&rs"
+echo "t_det_ps = $&rs"
+* split at RDONE: the replica's share
+let vbr = -1
+meas tran vbr find v(bl) at=t_rd
+let vbbr = -1
+meas tran vbbr find v(blb) at=t_rd
+if (vbr < 0) | (vbbr < 0)
+  let bad = bad + 1
+end
+let dvr = (vbbr - vbr)*1e3
+echo "dv_rdone_c0_mv = $&dvr"
+let fl = dv - dvr
+echo "floor_c0_mv = $&fl"
 * code 1, 13.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=12.8n
@@ -229,6 +243,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c1_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code1_mv = $&dv"
+let dvc1 = dv
 * code 2, 19.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=18.8n
@@ -259,6 +274,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c2_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code2_mv = $&dv"
+let dvc2 = dv
 * code 3, 25.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=24.8n
@@ -289,6 +305,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c3_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code3_mv = $&dv"
+let dvc3 = dv
 * code 4, 31.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=30.8n
@@ -319,6 +336,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c4_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code4_mv = $&dv"
+let dvc4 = dv
 * code 5, 37.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=36.8n
@@ -349,6 +367,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c5_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code5_mv = $&dv"
+let dvc5 = dv
 * code 6, 43.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=42.8n
@@ -379,6 +398,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c6_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code6_mv = $&dv"
+let dvc6 = dv
 * code 7, 49.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=48.8n
@@ -409,6 +429,7 @@ let ws = (t_sae - t_wl)*1e12
 echo "wl15_sae_c7_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code7_mv = $&dv"
+let dvc7 = dv
 let smin = 1e6
 let smax = -1e6
 let st = d1 - d0
@@ -474,6 +495,39 @@ else
   echo "error: the RWL to RDONE delay does not rise from code 0 to code 7"
   let bad = bad + 1
 end
+* split steps between codes
+let vmin = 1e6
+let vst = dvc1 - dvc0
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc2 - dvc1
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc3 - dvc2
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc4 - dvc3
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc5 - dvc4
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc6 - dvc5
+if vst < vmin
+  let vmin = vst
+end
+let vst = dvc7 - dvc6
+if vst < vmin
+  let vmin = vst
+end
+echo "dv_step_min_mv = $&vmin"
+let vmean = (dvc7 - dvc0) / 7
+echo "dv_step_mean_mv = $&vmean"
 * write 1, code 0
 let wd = v(xc15.q) - v(xc15.qb)
 let t_wl = -1
@@ -486,7 +540,9 @@ let t_gf = -1
 meas tran t_gf when v(xwd.gr)=vh fall=1 td=54.8n
 let t_pbf = -1
 meas tran t_pbf when v(pre_b)=vh fall=1 td=54.8n
-if (t_wl < 0) | (t_wlf < 0) | (t_gf < 0) | (t_pbf < 0)
+let t_wp = -1
+meas tran t_wp when v(wpulse)=vh rise=1 td=54.8n
+if (t_wl < 0) | (t_wlf < 0) | (t_gf < 0) | (t_pbf < 0) | (t_wp < 0)
   let bad = bad + 1
 end
 let wok = 0
@@ -508,6 +564,10 @@ echo "write_flip_ps = $&wfl"
 let wmg = wpw - wfl
 echo "write_margin_ps = $&wmg"
 echo "write_ok = $&wok"
+let wwr = wpw / wfl
+echo "write_width_ratio = $&wwr"
+let wpl = (t_wl - t_wp)*1e12
+echo "wpulse_lead_ps = $&wpl"
 let gpb = (t_pbf - t_gf)*1e12
 echo "wgate_off_pre_b_ps = $&gpb"
 * read, CLK held high

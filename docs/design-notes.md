@@ -61,6 +61,66 @@ each block's list. Figures name the bench and corner that showed them (schematic
   got a little faster: the address-to-WLEN margin at tt went from 97.9 to 94.4 ps (blk_decoder,
   schematic).
 
+- **The read wordline outlived SAE** (design review FC-2). Cause: WLEN fell through RDONE,
+  END_N, DONE, DONE_B, START_N, WLEN. Fix: RDONE is an input of the WLEN and RWL gates (one
+  gate), so the wordline falls in parallel with SAE. Kept off the rise: START_N is now a pulse
+  that the DONE latch ends once ACT is set, so the RDONE-gated PMOS sits only in the ACTB hold
+  branch and the START_N PMOS drives WLEN alone.
+- **First cut of that fix: WLEN fell 82 ps after RDONE at tt.** Cause: START_N was still low
+  when RDONE rose (ACTB fell through a 0.6u stack, START_N rose through a 1.2u PMOS), so the
+  kill NMOS fought the START_N PMOS. Fix: ACTB stack 2u, START_N's DONE_B PMOS 4u; START_N
+  ends about 100 ps before RDONE at tt (scratch deck from blk_replica, 2026-12-26 02:20 UTC).
+- **A shared RDONE PMOS in series with WLEN's rise cost 54 ps of CLK to WLEN** (tt, same
+  deck). Replaced by the pulsed START_N above.
+- **A three-stage detector was slower than one** (RDONE 798 against 757 ps after CLK, tt):
+  each stage costs about 30 ps here. Kept one inverter, tripping high.
+- **The wordline rose before WPULSE in a write** (design review FC-3). Fix: WPULSE = WLEN and WE,
+  two gates against the decoder's four; the write ends on WDONE, WPULSE delayed by a cell-like
+  NMOS stack, never on the replica: RWL still rises in a write, but RDONE's kill, END_N and
+  SAE are gated by WE.
+- **The write wordline stayed on 560 ps for a 72 ps flip** (blk_replica, tt, 2026-12-26 02:36 UTC).
+  Cause: after WDONE, ACTB rose through a 1u PMOS into ~25 fF. Fix: 4u.
+- **The control woke active** (ACT 0.33 V, ACTB 0.23 V at VDD 0.6 V, tt, control and replica
+  alone, VDD ramped over 200 ns with CLK low; scratch deck). Cause: START_N lagged VDD, so ACT's
+  set PMOS leaked into the small ACT node. Fix: the DONE latch wakes set (START_N held high until
+  the copy's DQN is low), ACT's hold PMOS is weak and long, and gate capacitors tie ACTB to VDD
+  and ACT to VSS. Then SAE still rose to VDD in the ramp: RBL is uncharged until PRE_B falls,
+  so RDONE is high. Fix: SAE is gated by RDEN = not WE and (ACT or its delayed copy), low at
+  power-up, set long before RDONE and held until PRE_B falls; in a hot ramp its delayed copy
+  of ACT lagged, so RDEN also needs the clock copy DQN. After: ACT ends at 0 in all 24 ramps
+  (tt; ss and sf at -40 C; ff and fs at 125 C; ff at -40 C; CE and WE each held low or ramped
+  with VDD), and the highest values during the ramp are WLEN 0.22 V, RWL 0.36 V, SAE 0.07 V and
+  WPULSE 0.17 V (the same control-and-replica deck, which is not one of the project's benches,
+  2026-12-26 03:25 UTC, schematic).
+- **Decoder fall against rise.** Wider fall devices (WLEN PMOS of the predecoder 2u, line
+  driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
+  ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
+  back. The replica's copy has the same sizes.
+- **The trim is not re-centred** (design review FC-4, DR-18). Split at SAE at code 0, tt /
+  ss_cold / ff_hot / sf_cold / fs_hot: 285 / 234 / 289 / 216 / 283 mV (blk_replica, 2026-12-26
+  03:06-03:17 UTC, schematic, nominal), against 363 and 311 mV at tt and ss_cold before. Of it,
+  the split gained from RDONE to SAE (the floor; t_det 91 / 138 / 69 / 110 / 120 ps) is
+  150 / 123 / 144 / 112 / 150 mV, and the split already there when RDONE rises (the replica's
+  share, the detector's delay included) 135 / 111 / 145 / 104 / 133 mV. Steps of the split:
+  at least 21.2 / 21.2 / 16.9 / 19.8 / 18.3 mV; code 2: 260 to 334 mV. Tried: 24 reading cells
+  in place of 8 (each the 0 side of a cell: PL, N1, N2, NF, AX; WL15's 32 gates kept with 8
+  dummy gates), 3.3u x 3.3u MIM units with 2.7x switches, a three-stage detector (slower), a
+  wider SAE path (RDONE loaded, no gain). Not fixed: a gate costs about 30 ps at tt, 45 mV of
+  split, so the floor and the detector alone exceed 30 mV; only cancelling the floor (replica
+  cells gated ahead of WL15) would bring code 0 near the SA's offset.
+- **A read still swings its bitline 0.65-0.7 V** (bl_min_v 0.375-0.436 V at ss_cold, -40 C,
+  samples 1 and 2, access bench, 2026-12-26 03:06 UTC, extracted array; 0.444-0.477 V at tt,
+  02:58 UTC; budget VDD - 0.6 V). The wordline now falls 0.247-0.249 ns after SAE (budget
+  0.30 ns; 0.154-0.157 ns at tt) where it stayed on past 1 ns and took a bitline to 0 V; the
+  rest is the split at SAE (about 300 mV at code 2, the trim above) and the decoder's four
+  stages of fall. Not fixed.
+- **Access 1.770-1.772 ns at ss_cold, -40 C** (same run): CLK to WLEN 0.675-0.678, WLEN to
+  WL15 0.402-0.405, WL15 to SAE 0.366-0.379, SAE to Q 0.316-0.320 ns, against 1.764 ns before.
+  WL15 to SAE fell from 0.49 ns, but CLK to WL15 rose from 0.92-0.94 to 1.08 ns: the decoder's
+  wider fall devices load its rise, and START_N drives the WLEN and RWL gates and the cycle latch.
+  Not fixed: a decoder sized for both edges (rise devices tried wider as well) moved the two
+  figures against each other by 30-40 ps.
+
 ## Integration (katmar, benches/run.py)
 
 - **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
