@@ -226,6 +226,24 @@ each block's list. Figures name the bench and corner that showed them (schematic
     -40 C and ff, 1.08 V, -40 C; largest enable in the quiet window 0.18 mV (ff_hot). Cost:
     1,836-2,286 time points and 3.3-4.6 minutes a run beside other runs, about 19 core-minutes
     for the five corners against the plan's 10.
+  - After the control's read-end rewrite the ramp stopped again at ss_cold, at 136.6 ns (VDD
+    0.74 V). Cause: the cycle end, END_N, now needs RDONE and WEB, or WDONE, and WEB comes
+    from the WE register, still undecided there (the A0 register: S 0.34 V, SB 0.39 V). The
+    cycle latch (ACT 0.38 V, ACTB 0.37 V), WLEN, WPULSE, WDONE, PRE_B and all wordlines (about
+    0.3 V) sat near half VDD, with the write drivers, precharge and cells half on; with END_N
+    from RDONE alone (before) the latch was idle by 0.62 V. In copies of the deck (design runs
+    of 2026-12-26 03:33-03:41 UTC, extracted array, nominal): an SF gate of 1.0u x 1.0u alone,
+    WEQ = 0 at 0.73 V and the ramp runs; with a 0.5u x 0.5u PMOS gate from SB to VDD as well,
+    WEQ, AQ0 and CEQ = 0 at 0.71-0.73 V and the control idle at 0.71 V (sf_cold: 0.61 V);
+    END_N also pulled low by RDONE while the clock copy's DQ is high (CLK low), not made: the
+    control idle by 0.62 V whatever the registers. Fix: both register gates, and the same SB
+    gate on the control's copy so it keeps the register's clock-to-Q. `signoff sim`,
+    2026-12-26 03:41-03:56 UTC, one run a corner, nominal, extracted array: 0 errors and no
+    register set at ss_cold, sf_cold, tt, ff_hot and fs_hot; 1,810-2,333 time points.
+    Cost, blk_decoder at ss_cold, -40 C (`signoff sim` of 03:52 UTC, schematic, and a copy of
+    its deck without the change, 03:55 UTC): CLK to WLEN 0.6193 against 0.6027 ns, CLK to
+    WL15 1.0228 against 1.0062 ns, address to WLEN 195.6 against 196.3 ps, no wrong or
+    missing wordline. Without the copy's gate, the 16.6 ps would come off the address margin.
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
