@@ -239,11 +239,13 @@ each block's list. Figures name the bench and corner that showed them (schematic
     control idle by 0.62 V whatever the registers. Fix: both register gates, and the same SB
     gate on the control's copy so it keeps the register's clock-to-Q. `signoff sim`,
     2026-12-26 03:41-03:56 UTC, one run a corner, nominal, extracted array: 0 errors and no
-    register set at ss_cold, sf_cold, tt, ff_hot and fs_hot; 1,810-2,333 time points.
+    register set at ss_cold, sf_cold, tt, ff_hot and fs_hot, and (03:56-04:02 UTC) at the
+    crossings ss, 1.32 V, -40 C and ff, 1.08 V, -40 C; 1,810-2,339 time points.
     Cost, blk_decoder at ss_cold, -40 C (`signoff sim` of 03:52 UTC, schematic, and a copy of
-    its deck without the change, 03:55 UTC): CLK to WLEN 0.6193 against 0.6027 ns, CLK to
+    its deck without both gates, 03:55 UTC): CLK to WLEN 0.6193 against 0.6027 ns, CLK to
     WL15 1.0228 against 1.0062 ns, address to WLEN 195.6 against 196.3 ps, no wrong or
-    missing wordline. Without the copy's gate, the 16.6 ps would come off the address margin.
+    missing wordline. The copy's gate keeps the address margin and so carries the 16.6 ps
+    (not run without it).
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
