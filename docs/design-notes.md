@@ -231,12 +231,12 @@ each block's list. Figures name the bench and corner that showed them (schematic
     from the WE register, still undecided there (the A0 register: S 0.34 V, SB 0.39 V). The
     cycle latch (ACT 0.38 V, ACTB 0.37 V), WLEN, WPULSE, WDONE, PRE_B and all wordlines (about
     0.3 V) sat near half VDD, with the write drivers, precharge and cells half on; with END_N
-    from RDONE alone (before) the latch was idle by 0.62 V. In copies of the deck (design runs
+    from RDONE alone (before) the latch was idle by 0.64 V. In copies of the deck (design runs
     of 2026-12-26 03:33-03:41 UTC, extracted array, nominal): an SF gate of 1.0u x 1.0u alone,
     WEQ = 0 at 0.73 V and the ramp runs; with a 0.5u x 0.5u PMOS gate from SB to VDD as well,
-    WEQ, AQ0 and CEQ = 0 at 0.71-0.73 V and the control idle at 0.71 V (sf_cold: 0.61 V);
+    WEQ, AQ0 and CEQ = 0 at 0.71-0.73 V and the control idle at 0.72 V (sf_cold: 0.62 V);
     END_N also pulled low by RDONE while the clock copy's DQ is high (CLK low), not made: the
-    control idle by 0.62 V whatever the registers. Fix: both register gates, and the same SB
+    control idle by 0.64 V whatever the registers. Fix: both register gates, and the same SB
     gate on the control's copy so it keeps the register's clock-to-Q. `signoff sim`,
     2026-12-26 03:41-03:56 UTC, one run a corner, nominal, extracted array: 0 errors and no
     register set at ss_cold, sf_cold, tt, ff_hot and fs_hot, and (03:56-04:02 UTC) at the
