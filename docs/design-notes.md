@@ -236,7 +236,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
     WEQ = 0 at 0.73 V and the ramp runs; with a 0.5u x 0.5u PMOS gate from SB to VDD as well,
     WEQ, AQ0 and CEQ = 0 at 0.71-0.73 V and the control idle at 0.72 V (sf_cold: 0.62 V);
     END_N also pulled low by RDONE while the clock copy's DQ is high (CLK low), not made: the
-    control idle by 0.64 V whatever the registers. Fix: both register gates, and the same SB
+    control idle by 0.64 V whatever the registers, and as END_N = not (RDONE and (WEB or DQ)
+    or WDONE) with the registers of before, the whole bench at ss_cold gave 0 errors (04:03
+    UTC). Fix: both register gates, and the same SB
     gate on the control's copy so it keeps the register's clock-to-Q. `signoff sim`,
     2026-12-26 03:41-03:56 UTC, one run a corner, nominal, extracted array: 0 errors and no
     register set at ss_cold, sf_cold, tt, ff_hot and fs_hot, and (03:56-04:02 UTC) at the
