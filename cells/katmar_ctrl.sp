@@ -30,16 +30,16 @@ XCDQ  DQ VSS cparasitic c=3f
 XIN   DQN DQ VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XIP   DQN DQ VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * START_N: NAND3, ~40 fF; ended by DK
-XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=6.00u l=0.13u
-XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=6.00u l=0.13u
-XSTN3 STM2 DK VSS VSS sg13_lv_nmos w=6.00u l=0.13u
+XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=8.00u l=0.13u
+XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=8.00u l=0.13u
+XSTN3 STM2 DK VSS VSS sg13_lv_nmos w=8.00u l=0.13u
 XSTP1 START_N DQN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP2 START_N CE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP3 START_N DK VDD VDD sg13_lv_pmos w=6.00u l=0.13u
 * DK: DONE inverted for START_N alone; DONE_B, loaded by STARTP_N,
 * ended START_N after RDONE once the wordline was faster
-XDKN DK DONE VSS VSS sg13_lv_nmos w=1.50u l=0.13u
-XDKP DK DONE VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XDKN DK DONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XDKP DK DONE VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 * STARTP_N: PRE_B's copy, ~25 fF
 XSPN1 STARTP_N DQN SPM1 VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPN2 SPM1 CE SPM2 VSS sg13_lv_nmos w=3.20u l=0.13u
@@ -70,7 +70,7 @@ XWEN  WEB WE VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XWEP  WEB WE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 * WLEN: ~40 fF, sets CLK-to-WLEN
 * START_N is a pulse that ends before RDONE can rise; ACTB then holds.
-XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=7.50u l=0.13u
+XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=8.50u l=0.13u
 XWL1N WLEN START_N WLM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XWL2N WLM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 * hold: RDONE cuts it in a read
@@ -81,7 +81,7 @@ XWL3P WLEN ACTB WLH VDD sg13_lv_pmos w=2.00u l=0.13u
 XWL3N WLEN RDONE WLM2 VSS sg13_lv_nmos w=9.00u l=0.13u
 XWL4N WLM2 WEB VSS VSS sg13_lv_nmos w=9.00u l=0.13u
 * RWL: as WLEN, ends on RDONE alone
-XRW1P RWL START_N VDD VDD sg13_lv_pmos w=7.50u l=0.13u
+XRW1P RWL START_N VDD VDD sg13_lv_pmos w=8.50u l=0.13u
 XRW1N RWL START_N RWM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2N RWM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2P RWH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
