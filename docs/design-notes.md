@@ -93,9 +93,27 @@ each block's list. Figures name the bench and corner that showed them (schematic
   WPULSE 0.17 V (the same control-and-replica deck, which is not one of the project's benches,
   2026-12-26 03:25 UTC, schematic).
 - **Decoder fall against rise.** Wider fall devices (WLEN PMOS of the predecoder 2u, line
-  driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) bring SAE to WL15 fall to about 0.24 ns at
-  ss_cold but load the rise: wider rise devices (row NMOS 2.5u, WL driver PMOS 6u) win part of it
-  back. The replica's copy has the same sizes.
+  driver NMOS 2u, row PMOS 2u, WL driver NMOS 5u) brought SAE to WL15 fall to about 0.24 ns at
+  ss_cold but loaded the rise (next notes).
+- **CLK to WL15 1.077-1.084 ns, CLK to WLEN 0.675-0.678 ns at ss_cold, -40 C** (access,
+  2026-12-26 03:06 UTC, extracted array; budgets 0.95 and 0.65 ns). Cause: the decoder's fall
+  devices loaded its rise, and START_N drove the WLEN and RWL gates through a 3u stack. Fix: the
+  decoder skewed for the rise (predecoder NMOS 2u, WLEN PMOS 1.5u; line driver PMOS 4.5u, NMOS
+  1.6u; row NMOS 3.3u, PMOS 1.5u; WL driver PMOS 7u, NMOS 4u; the replica's copy the same);
+  START_N's NMOS 8u, the WLEN and RWL PMOS 8.5u; the fall won back at the read end (WLEN's RDONE
+  stack 9u, RWL's RDONE NMOS 4.5u); figures in the access note below. blk_decoder at ss_cold
+  (2026-12-26 04:00 UTC, schematic): CLK to WLEN 0.553, to WL15 0.859 ns, the last address
+  literal 127.7 ps ahead of WLEN (196.3 ps before), no wrong or missing row. RDONE carries 7.5u
+  more gate: RDONE to SAE went from 142 to 156 ps (scratch copy of the blk_decoder deck with
+  extra measures, ss_cold, -40 C, schematic, 03:31 and 04:00 UTC). Tried: a reset NMOS on each
+  wordline from its row's predecoder line (3-4u): it loaded the predecoders and fought the WL
+  driver's PMOS, 960-975 ps to WL15 and 346-369 ps after SAE (same deck, 03:34 UTC).
+- **START_N outlived RDONE after that fix** (same scratch deck, ss_cold, -40 C: START_N rose
+  137 ps after RDONE, so WLEN's RDONE NMOS fought its START_N PMOS). Cause: the wordline came
+  150 ps earlier, and START_N still ended through ACT, ACTB, DONE and DONE_B; DONE_B, which also
+  drives STARTP_N, turned START_N's stack off slowly. Fix: DK, DONE's own inverter, ends
+  START_N; ACT's set PMOS 2u, ACTB's stack 3u. START_N now ends 136 ps before RDONE at ss_cold,
+  -40 C and 46 ps before at ff_hot, 125 C (same deck, TRIM code 2, 2026-12-26 04:01 UTC).
 - **The trim is not re-centred** (design review FC-4, DR-18). Split at SAE at code 0, tt /
   ss_cold / ff_hot / sf_cold / fs_hot: 285 / 234 / 289 / 216 / 283 mV (blk_replica, 2026-12-26
   03:06-03:17 UTC, schematic, nominal), against 363 and 311 mV at tt and ss_cold before. Of it,
@@ -113,13 +131,17 @@ each block's list. Figures name the bench and corner that showed them (schematic
   02:58 UTC; budget VDD - 0.6 V). The wordline now falls 0.247-0.249 ns after SAE (budget
   0.30 ns; 0.154-0.157 ns at tt) where it stayed on past 1 ns and took a bitline to 0 V; the
   rest is the split at SAE (about 300 mV at code 2, the trim above) and the decoder's four
-  stages of fall. Not fixed.
+  stages of fall. Not fixed. After the decoder's skew: 0.284-0.327 V (access, 04:03 UTC, same
+  corner and samples): WL15 stays on about 40 ps longer (RDONE's added load, the slower fall).
 - **Access 1.770-1.772 ns at ss_cold, -40 C** (same run): CLK to WLEN 0.675-0.678, WLEN to
   WL15 0.402-0.405, WL15 to SAE 0.366-0.379, SAE to Q 0.316-0.320 ns, against 1.764 ns before.
   WL15 to SAE fell from 0.49 ns, but CLK to WL15 rose from 0.92-0.94 to 1.08 ns: the decoder's
   wider fall devices load its rise, and START_N drives the WLEN and RWL gates and the cycle latch.
-  Not fixed: a decoder sized for both edges (rise devices tried wider as well) moved the two
-  figures against each other by 30-40 ps.
+  Fixed by the decoder's skew and the wider START_N and WLEN gates (earlier notes): access
+  1.638-1.641 ns, CLK to WLEN 0.617-0.620, CLK to WL15 0.922-0.931, SAE to WL15 fall
+  0.266-0.275 ns, replica_skew -7.0 and 1.9 ps, WL15 to SAE 0.387-0.399 ns (access, ss_cold,
+  -40 C, samples 1 and 2, 2026-12-26 04:03 UTC, extracted array). Still above the plan's goal
+  of about 0.6 ns to WL15: CLK to the copy's DQN alone is about 0.39 ns of it.
 
 ## Integration (katmar, benches/run.py)
 
