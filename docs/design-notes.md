@@ -103,7 +103,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   START_N's NMOS 8u, the WLEN and RWL PMOS 8.5u; the fall won back at the read end (WLEN's RDONE
   stack 9u, RWL's RDONE NMOS 4.5u); figures in the access note below. blk_decoder at ss_cold
   (2026-12-26 04:00 UTC, schematic): CLK to WLEN 0.553, to WL15 0.859 ns, the last address
-  literal 127.7 ps ahead of WLEN (196.3 ps before), no wrong or missing row. RDONE carries 7.5u
+  literal 127.7 ps ahead of WLEN (196.3 ps before), no wrong or missing row; 87.1 ps at tt and
+  63.1 ps at ff_hot (04:13 and 04:11 UTC), no wrong or missing row. At ff_hot, 125 C: CLK to
+  WL15 0.411-0.419 ns, SAE to WL15 fall 0.122-0.129 ns, replica_skew -5.1 and 1.2 ps, write
+  width 4.3-4.7 flip times, no bit or wordline error (access, samples 1 and 2, 04:06 UTC,
+  extracted array); powerup at tt: 0 errors, nothing stuck high (04:06 UTC). RDONE carries 7.5u
   more gate: RDONE to SAE went from 142 to 156 ps (scratch copy of the blk_decoder deck with
   extra measures, ss_cold, -40 C, schematic, 03:31 and 04:00 UTC). Tried: a reset NMOS on each
   wordline from its row's predecoder line (3-4u): it loaded the predecoders and fought the WL
