@@ -36,12 +36,13 @@ VWE WES 0 PWL(0 0 53.5n 0 53.6n {vdd} 57.0n {vdd} 57.1n 0)
 XBWE WED WES VDD VSS sg13g2_buf_2
 VD0 D0S 0 PWL(0 0 53.5n 0 53.6n {vdd})
 XBD0 D0D D0S VDD VSS sg13g2_buf_2
-* TRIM: changed while idle
-VTR0 TRS0 0 PWL(0 0 12.0n 0 12.1n {vdd} 18.0n {vdd} 18.1n 0 24.0n 0 24.1n {vdd} 30.0n {vdd} 30.1n 0 36.0n 0 36.1n {vdd} 42.0n {vdd} 42.1n 0 48.0n 0 48.1n {vdd} 54.0n {vdd} 54.1n 0)
+* TRIM: changed while idle, 0.4 ns after CLK falls
+* a code change moves RBL by up to 4 units' charge: short 0.1 V after 1 ns at ss_cold
+VTR0 TRS0 0 PWL(0 0 10.5n 0 10.6n {vdd} 16.5n {vdd} 16.6n 0 22.5n 0 22.6n {vdd} 28.5n {vdd} 28.6n 0 34.5n 0 34.6n {vdd} 40.5n {vdd} 40.6n 0 46.5n 0 46.6n {vdd} 52.5n {vdd} 52.6n 0)
 XBTR0 TRIM0 TRS0 VDD VSS sg13g2_buf_2
-VTR1 TRS1 0 PWL(0 0 18.0n 0 18.1n {vdd} 30.0n {vdd} 30.1n 0 42.0n 0 42.1n {vdd} 54.0n {vdd} 54.1n 0)
+VTR1 TRS1 0 PWL(0 0 16.5n 0 16.6n {vdd} 28.5n {vdd} 28.6n 0 40.5n 0 40.6n {vdd} 52.5n {vdd} 52.6n 0)
 XBTR1 TRIM1 TRS1 VDD VSS sg13g2_buf_2
-VTR2 TRS2 0 PWL(0 0 30.0n 0 30.1n {vdd} 54.0n {vdd} 54.1n 0)
+VTR2 TRS2 0 PWL(0 0 28.5n 0 28.6n {vdd} 52.5n {vdd} 52.6n 0)
 XBTR2 TRIM2 TRS2 VDD VSS sg13g2_buf_2
 * registers
 XRA0 A0D CLK A0 VDD VSS katmar_reg

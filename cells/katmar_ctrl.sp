@@ -156,11 +156,14 @@ XREIN RDEN RENN VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XREIP RDEN RENN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * SAE: 115 fF, two gates from RDONE
 XSE1N SAEN RDONE SEM1 VSS sg13_lv_nmos w=6.00u l=0.13u
-XSE2N SEM1 RDEN VSS VSS sg13_lv_nmos w=6.00u l=0.13u
-XSE1P SAEN RDONE VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=4.00u l=0.13u
-XSDP  SAE SAEN VDD VDD sg13_lv_pmos w=18.00u l=0.13u
+* foot 2x: RDEN settles early, so its width costs RDONE nothing
+XSE2N SEM1 RDEN VSS VSS sg13_lv_nmos w=12.00u l=0.13u
+* reset edge only
+XSE1P SAEN RDONE VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* 17u: a wider driver slows SAEN more than it speeds SAE (22u to 34u tried)
+XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XSDP  SAE SAEN VDD VDD sg13_lv_pmos w=17.00u l=0.13u
 XCSAE SAE VSS cparasitic c=8f
 * END_N: RDONE in a read, WDONE in a write
 XEN1N END_N RDONE ENM1 VSS sg13_lv_nmos w=0.80u l=0.13u

@@ -97,8 +97,8 @@ XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * dummy WL wire: WL15 extracted
 XCRWLF RWLF VSS cparasitic c=21.8f
-* 24 reading cells, far end: the 0 side of a cell holding 0
-* access gates with the others: 32, as WL15
+* 32 reading cells, far end: the 0 side of a cell holding 0
+* their access gates: WL15's 32
 XRC0PL RQ0 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
 XRC0N1 RQ0 VDD RVN0 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC0N2 RVN0 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -219,15 +219,46 @@ XRC23N1 RQ23 VDD RVN23 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC23N2 RVN23 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC23NF VDD RQ23 RVN23 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRC23AX RBL RWLF RQ23 VSS sg13_lv_nmos w=0.15u l=0.13u
-* other RWLF access gates
-XGL0 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL1 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL2 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL3 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL4 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL5 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL6 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
-XGL7 VDD RWLF VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC24PL RQ24 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC24N1 RQ24 VDD RVN24 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC24N2 RVN24 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC24NF VDD RQ24 RVN24 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC24AX RBL RWLF RQ24 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC25PL RQ25 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC25N1 RQ25 VDD RVN25 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC25N2 RVN25 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC25NF VDD RQ25 RVN25 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC25AX RBL RWLF RQ25 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC26PL RQ26 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC26N1 RQ26 VDD RVN26 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC26N2 RVN26 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC26NF VDD RQ26 RVN26 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC26AX RBL RWLF RQ26 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC27PL RQ27 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC27N1 RQ27 VDD RVN27 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC27N2 RVN27 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC27NF VDD RQ27 RVN27 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC27AX RBL RWLF RQ27 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC28PL RQ28 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC28N1 RQ28 VDD RVN28 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC28N2 RVN28 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC28NF VDD RQ28 RVN28 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC28AX RBL RWLF RQ28 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC29PL RQ29 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC29N1 RQ29 VDD RVN29 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC29N2 RVN29 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC29NF VDD RQ29 RVN29 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC29AX RBL RWLF RQ29 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC30PL RQ30 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC30N1 RQ30 VDD RVN30 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC30N2 RVN30 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC30NF VDD RQ30 RVN30 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC30AX RBL RWLF RQ30 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC31PL RQ31 VDD VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XRC31N1 RQ31 VDD RVN31 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC31N2 RVN31 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC31NF VDD RQ31 RVN31 VSS sg13_lv_nmos w=0.15u l=0.13u
+XRC31AX RBL RWLF RQ31 VSS sg13_lv_nmos w=0.15u l=0.13u
 * column loads on RBL
 * precharge copy
 XPC1 RBL PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
@@ -253,30 +284,32 @@ XWPXR VDD RBL RWHR VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPER RWHR VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * bitline wire: BL15 extracted
 XCRBL RBL VSS cparasitic c=6.7f
-* trim: 18-25 mV a step at the SA
-* switches: R_on C 10 ps
+* trim: 4u units for >= 15 mV steps with 32 reading cells
+* switches: R_on C 15 ps
 * An unused cap is tied to RBL: floating, it would swing below VSS,
 * turn its switch on and load RBL by its history.
-XCT00 RBL TB0 cap_cmim w=3.30u l=3.30u
+XCT00 RBL TB0 cap_cmim w=4.00u l=4.00u
 XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=1.90u l=0.13u
 XSH0 RBL TRB0 TB0 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI0N TRB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI0P TRB0 TRIM0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT10 RBL TB1 cap_cmim w=3.30u l=3.30u
-XCT11 RBL TB1 cap_cmim w=3.30u l=3.30u
+XCT10 RBL TB1 cap_cmim w=4.00u l=4.00u
+XCT11 RBL TB1 cap_cmim w=4.00u l=4.00u
 XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=3.80u l=0.13u
 XSH1 RBL TRB1 TB1 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI1N TRB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI1P TRB1 TRIM1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT20 RBL TB2 cap_cmim w=3.30u l=3.30u
-XCT21 RBL TB2 cap_cmim w=3.30u l=3.30u
-XCT22 RBL TB2 cap_cmim w=3.30u l=3.30u
-XCT23 RBL TB2 cap_cmim w=3.30u l=3.30u
+XCT20 RBL TB2 cap_cmim w=4.00u l=4.00u
+XCT21 RBL TB2 cap_cmim w=4.00u l=4.00u
+XCT22 RBL TB2 cap_cmim w=4.00u l=4.00u
+XCT23 RBL TB2 cap_cmim w=4.00u l=4.00u
 XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=7.60u l=0.13u
 XSH2 RBL TRB2 TB2 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI2N TRB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI2P TRB2 TRIM2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* detector: trips high, 25 fF
-XDTN RDONE RBL VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XDTP RDONE RBL VDD VDD sg13_lv_pmos w=5.00u l=0.13u
+* detector: trips high, ~35 fF of RDONE
+* 10u: a wider PMOS loads RBL as much as it gains (14u tried)
+* NMOS: reset edge only
+XDTN RDONE RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XDTP RDONE RBL VDD VDD sg13_lv_pmos w=10.00u l=0.13u
 .ends katmar_replica

@@ -171,7 +171,7 @@ def test_budget(tmp_path, capsys):
 
 
 def test_replica_cells(tmp_path):
-    assert mb.replica_cells() == 24
+    assert mb.replica_cells() == 32
     f = tmp_path / "rep.sp"
     f.write_text("XRC0AX RBL RWLF RQ0 VSS sg13_lv_nmos w=0.15u l=0.13u\n"
                  "XDC0AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u\n"
