@@ -264,6 +264,8 @@ XRC31AX RBL RWLF RQ31 VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC1 RBL PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPC2 VDD PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPEQ RBL PRE_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* trim caps' charge: up to ~250 fF at code 7 (the copy alone: > 2.6 ns, ss 125 C)
+XPCT RBL PRE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * SA copy, isolation on
 XSAI RSAI VSS RBL VDD sg13_lv_pmos w=0.50u l=0.13u
 XSNA RSAI VDD RST VSS sg13_lv_nmos w=3.00u l=0.25u
@@ -284,25 +286,25 @@ XWPXR VDD RBL RWHR VDD sg13_lv_pmos w=0.50u l=0.13u
 XWPER RWHR VDD VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * bitline wire: BL15 extracted
 XCRBL RBL VSS cparasitic c=6.7f
-* trim: 4u units for >= 15 mV steps with 32 reading cells
-* switches: R_on C 15 ps
+* trim: 4.2u units: steps >= 15 mV with 32 reading cells (4u: 14.6 mV at ss 125 C)
+* switches: R_on C 16 ps
 * An unused cap is tied to RBL: floating, it would swing below VSS,
 * turn its switch on and load RBL by its history.
-XCT00 RBL TB0 cap_cmim w=4.00u l=4.00u
+XCT00 RBL TB0 cap_cmim w=4.20u l=4.20u
 XST0 TB0 TRIM0 VSS VSS sg13_lv_nmos w=1.90u l=0.13u
 XSH0 RBL TRB0 TB0 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI0N TRB0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI0P TRB0 TRIM0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT10 RBL TB1 cap_cmim w=4.00u l=4.00u
-XCT11 RBL TB1 cap_cmim w=4.00u l=4.00u
+XCT10 RBL TB1 cap_cmim w=4.20u l=4.20u
+XCT11 RBL TB1 cap_cmim w=4.20u l=4.20u
 XST1 TB1 TRIM1 VSS VSS sg13_lv_nmos w=3.80u l=0.13u
 XSH1 RBL TRB1 TB1 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI1N TRB1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XTI1P TRB1 TRIM1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XCT20 RBL TB2 cap_cmim w=4.00u l=4.00u
-XCT21 RBL TB2 cap_cmim w=4.00u l=4.00u
-XCT22 RBL TB2 cap_cmim w=4.00u l=4.00u
-XCT23 RBL TB2 cap_cmim w=4.00u l=4.00u
+XCT20 RBL TB2 cap_cmim w=4.20u l=4.20u
+XCT21 RBL TB2 cap_cmim w=4.20u l=4.20u
+XCT22 RBL TB2 cap_cmim w=4.20u l=4.20u
+XCT23 RBL TB2 cap_cmim w=4.20u l=4.20u
 XST2 TB2 TRIM2 VSS VSS sg13_lv_nmos w=7.60u l=0.13u
 XSH2 RBL TRB2 TB2 VSS sg13_lv_nmos w=0.30u l=0.13u
 XTI2N TRB2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
