@@ -264,7 +264,7 @@ XRC31AX RBL RWLF RQ31 VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC1 RBL PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPC2 VDD PRE_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPEQ RBL PRE_B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* trim caps' charge: up to ~250 fF at code 7 (the copy alone: > 2.6 ns, ss 125 C)
+* trim caps' charge, ~250 fF at code 7: the copy alone left RBL short at ss 125 C
 XPCT RBL PRE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * SA copy, isolation on
 XSAI RSAI VSS RBL VDD sg13_lv_pmos w=0.50u l=0.13u

@@ -109,23 +109,29 @@ each block's list. Figures name the bench and corner that showed them (schematic
   split, so the floor and the detector alone exceed 30 mV; only cancelling the floor (replica
   cells gated ahead of WL15) would bring code 0 near the SA's offset.
 - **Trim re-centred, first step** (design review DR-18): 32 reading cells in place of 24 and 8
-  dummy gates (RWLF keeps WL15's 32 gates), MIM units 3.3u to 4u (steps held at >= 15 mV with
+  dummy gates (RWLF keeps WL15's 32 gates), MIM units 3.3u to 4.2u (steps held at >= 15 mV with
   Nr up by a third), detector PMOS 5u to 10u and NMOS 0.6u to 0.3u, SAE foot 12u, SAEN PMOS
-  0.6u, SAE driver 18u/4u to 17u/1.5u. Split at code 0 / 2 / 7, tt, ss_cold, ff_hot, sf_cold,
-  fs_hot: 234/282/397, 189/243/364, 240/276/363, 175/219/326, 233/277/379 mV (blk_replica,
-  2026-12-26 03:46-03:54 UTC, schematic, nominal). t_det 73 / 107 / 57 / 85 / 97 ps, the
-  floor 123 / 97 / 123 / 88 / 126 mV; steps 16.3 mV (ff_hot) to 27.1 mV.
-  Not met: the split already there at RDONE is still 87-117 mV at code 0 against 30 mV. RBL
+  0.6u, SAE driver 18u/4u to 17u/1.5u, a 3u RBL precharge beside the column's copy. Split at
+  code 0 / 2 / 7, tt, ss_cold, ff_hot, sf_cold, fs_hot: 237/291/418, 193/253/402, 243/284/379,
+  179/228/346, 236/285/401 mV (blk_replica, 2026-12-26 03:58-04:07 UTC, schematic, nominal;
+  ss_cold at 125 C: 189/241/365); t_det 72 / 106 / 56 / 84 / 96 ps, the floor 122 / 97 / 121 /
+  87 / 124 mV; steps 17.9 (ff_hot) to 30.5 mV.
+  Not met: the split already there at RDONE is still 91-122 mV at code 0 against 30 mV. RBL
   falls to the detector's trip within about 35 ps of WL15 at tt, and the detector needs 35-40
   ps more into RDONE's ~35 fF of control gates; a 14u detector PMOS loaded RBL as much as it
   gained (111 mV either way, scratch deck from blk_replica at tt). Only the floor's
   cancellation, reading cells gated ahead of WL15, removes both.
-- **A wider SAE driver was slower.** 22u, 26u and 34u gave t_det 80, 87 and 90 ps at tt; 17u
-  gives 73 ps: SAEN's load, not SAE's, sets the path (same scratch deck).
+- **A wider SAE driver was slower.** 22u, 26u and 34u (with an 8u NAND input) gave t_det 80,
+  87 and 90 ps at tt; 17u gives 73 ps: SAEN's load, not SAE's, sets the path (same scratch
+  deck).
 - **Trim steps of 6 and 45 mV at ss_cold** (blk_replica, 03:42 UTC). Cause: the bench changed
   TRIM 1.1 ns before CLK; with 4u units a code change moves up to four units' charge onto RBL
   through the precharge copy, and RBL started code 4's read at 0.98 V. Fix: the bench changes
   TRIM 0.4 ns after CLK falls (TRIM is static in use). Steps then 20.9-27.1 mV.
+- **Top steps of 14.6 mV (4u units) and 13.6 mV (4.2u) at ss_cold, 125 C** (blk_replica, 03:52
+  and 03:55 UTC). Cause: the column's precharge copy (0.8u) could not restore RBL and up to
+  ~250 fF of trim caps between reads, so the high codes started low. Fix: a 3u RBL precharge PMOS; steps then
+  23.6-26.1 mV there (04:01 UTC).
 - **A read still swings its bitline 0.65-0.7 V** (bl_min_v 0.375-0.436 V at ss_cold, -40 C,
   samples 1 and 2, access bench, 2026-12-26 03:06 UTC, extracted array; 0.444-0.477 V at tt,
   02:58 UTC; budget VDD - 0.6 V). The wordline now falls 0.247-0.249 ns after SAE (budget
