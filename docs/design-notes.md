@@ -124,7 +124,10 @@ each block's list. Figures name the bench and corner that showed them (schematic
   Access bench (2026-12-26 04:07-04:16 UTC, extracted array, periphery schematic): ss_cold,
   -40 C, samples 1 / 2: 1.720 / 1.731 ns, WL15 to SAE 0.310 / 0.325 ns, split 252 / 263 mV;
   tt at -40 and 125 C, two samples: 1.027-1.083 ns, split 266-297 mV; 0 wrong bits and first
-  passing code 0 in all six.
+  passing code 0 in all six. checkerboard_code2 at ss_cold, -40 C (04:16 UTC, same netlists):
+  0 wrong bits at code 2, smallest split 264 mV. Tried for the floor: the reading cells on a
+  line of their own, driven from the row gate by a 1.5u inverter; no lead (119 mV at RDONE,
+  scratch deck, tt, 04:18 UTC). A lead of about t_det needs a tap two or three stages back.
 - **A wider SAE driver was slower.** 22u, 26u and 34u (with an 8u NAND input) gave t_det 80,
   87 and 90 ps at tt; 17u gives 73 ps: SAEN's load, not SAE's, sets the path (same scratch
   deck).
