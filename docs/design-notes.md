@@ -114,7 +114,7 @@ each block's list. Figures name the bench and corner that showed them (schematic
   0.6u, SAE driver 18u/4u to 17u/1.5u, a 3u RBL precharge beside the column's copy. Split at
   code 0 / 2 / 7, tt, ss_cold, ff_hot, sf_cold, fs_hot: 237/291/418, 193/253/402, 243/284/379,
   179/228/346, 236/285/401 mV (blk_replica, 2026-12-26 03:58-04:07 UTC, schematic, nominal;
-  ss_cold at 125 C: 189/241/365); t_det 72 / 106 / 56 / 84 / 96 ps, the floor 122 / 97 / 121 /
+  ss_cold at 125 C: 189/241/365, ff_hot at -40 C: 269/319/440); t_det 72 / 106 / 56 / 84 / 96 ps, the floor 122 / 97 / 121 /
   87 / 124 mV; steps 17.9 (ff_hot) to 30.5 mV.
   Not met: the split already there at RDONE is still 91-122 mV at code 0 against 30 mV. RBL
   falls to the detector's trip within about 35 ps of WL15 at tt, and the detector needs 35-40
@@ -122,7 +122,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
   gained (111 mV either way, scratch deck from blk_replica at tt). Only the floor's
   cancellation, reading cells gated ahead of WL15, removes both.
   Access bench (2026-12-26 04:07-04:16 UTC, extracted array, periphery schematic): ss_cold,
-  -40 C, samples 1 / 2: 1.720 / 1.731 ns, WL15 to SAE 0.310 / 0.325 ns, split 252 / 263 mV;
+  -40 C, samples 1 / 2: 1.720 / 1.731 ns, WL15 to SAE 0.310 / 0.325 ns (budget 0.30 ns: not met), split
+  252 / 263 mV;
   tt at -40 and 125 C, two samples: 1.027-1.083 ns, split 266-297 mV; 0 wrong bits and first
   passing code 0 in all six. checkerboard_code2 at ss_cold, -40 C (04:16 UTC, same netlists):
   0 wrong bits at code 2, smallest split 264 mV. Tried for the floor: the reading cells on a
@@ -137,8 +138,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
   TRIM 0.4 ns after CLK falls (TRIM is static in use). Steps then 20.9-27.1 mV.
 - **Top steps of 14.6 mV (4u units) and 13.6 mV (4.2u) at ss_cold, 125 C** (blk_replica, 03:52
   and 03:55 UTC). Cause: the column's precharge copy (0.8u) could not restore RBL and up to
-  ~250 fF of trim caps between reads, so the high codes started low. Fix: a 3u RBL precharge PMOS; steps then
-  23.6-26.1 mV there (04:01 UTC).
+  ~250 fF of trim caps between reads, so the high codes started low. Fix: a 3u RBL precharge
+  PMOS; steps then 23.6-26.1 mV there (04:01 UTC).
 - **A read still swings its bitline 0.65-0.7 V** (bl_min_v 0.375-0.436 V at ss_cold, -40 C,
   samples 1 and 2, access bench, 2026-12-26 03:06 UTC, extracted array; 0.444-0.477 V at tt,
   02:58 UTC; budget VDD - 0.6 V). The wordline now falls 0.247-0.249 ns after SAE (budget
