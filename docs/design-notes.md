@@ -109,25 +109,24 @@ each block's list. Figures name the bench and corner that showed them (schematic
   split, so the floor and the detector alone exceed 30 mV; only cancelling the floor (replica
   cells gated ahead of WL15) would bring code 0 near the SA's offset.
 - **Trim re-centred, first step** (design review DR-18): 32 reading cells in place of 24 and 8
-  dummy gates (RWLF keeps WL15's 32 gates), MIM units 3.3u to 4.2u (steps held at >= 15 mV with
-  Nr up by a third), detector PMOS 5u to 10u and NMOS 0.6u to 0.3u, SAE foot 12u, SAEN PMOS
-  0.6u, SAE driver 18u/4u to 17u/1.5u, a 3u RBL precharge beside the column's copy. Split at
-  code 0 / 2 / 7, tt, ss_cold, ff_hot, sf_cold, fs_hot: 237/291/418, 193/253/402, 243/284/379,
-  179/228/346, 236/285/401 mV (blk_replica, 2026-12-26 03:58-04:07 UTC, schematic, nominal;
-  ss_cold at 125 C: 189/241/365, ff_hot at -40 C: 269/319/440); t_det 72 / 106 / 56 / 84 / 96 ps, the floor 122 / 97 / 121 /
-  87 / 124 mV; steps 17.9 (ff_hot) to 30.5 mV.
-  Not met: the split already there at RDONE is still 91-122 mV at code 0 against 30 mV. RBL
-  falls to the detector's trip within about 35 ps of WL15 at tt, and the detector needs 35-40
-  ps more into RDONE's ~35 fF of control gates; a 14u detector PMOS loaded RBL as much as it
-  gained (111 mV either way, scratch deck from blk_replica at tt). Only the floor's
-  cancellation, reading cells gated ahead of WL15, removes both.
-  Access bench (2026-12-26 04:07-04:16 UTC, extracted array, periphery schematic): ss_cold,
-  -40 C, samples 1 / 2: 1.720 / 1.731 ns, WL15 to SAE 0.310 / 0.325 ns (budget 0.30 ns: not met), split
-  252 / 263 mV;
-  tt at -40 and 125 C, two samples: 1.027-1.083 ns, split 266-297 mV; 0 wrong bits and first
-  passing code 0 in all six. checkerboard_code2 at ss_cold, -40 C (04:16 UTC, same netlists):
-  0 wrong bits at code 2, smallest split 264 mV. Tried for the floor: the reading cells on a
-  line of their own, driven from the row gate by a 1.5u inverter; no lead (119 mV at RDONE,
+  dummy gates (RWLF keeps WL15's 32 gates), MIM units 3.3u to 4.2u (steps held at >= 15 mV with Nr
+  up by a third), detector PMOS 5u to 10u and NMOS 0.6u to 0.3u, SAE foot 12u, SAEN PMOS 0.6u, SAE
+  driver 18u/4u to 17u/1.5u, a 3u RBL precharge beside the column's copy. Split at code 0 / 2 / 7,
+  tt, ss_cold, ff_hot, sf_cold, fs_hot: 237/291/418, 193/253/402, 243/284/379, 179/228/346,
+  236/285/401 mV (blk_replica, 2026-12-26 03:58-04:07 UTC, schematic, nominal; ss_cold at 125 C:
+  189/241/365, ff_hot at -40 C: 269/319/440); t_det 72 / 106 / 56 / 84 / 96 ps, the floor 122 / 97 /
+  121 / 87 / 124 mV; steps 17.9 (ff_hot) to 30.5 mV.
+  Not met: the split already there at RDONE is still 91-122 mV at code 0 against 30 mV. RBL falls
+  to the detector's trip within about 35 ps of WL15 at tt, and the detector needs 35-40 ps more
+  into RDONE's ~35 fF of control gates; a 14u detector PMOS loaded RBL as much as it gained (111
+  mV either way, scratch deck from blk_replica at tt). Only the floor's cancellation, reading
+  cells gated ahead of WL15, removes both.
+  Access bench (2026-12-26 04:07-04:16 UTC, extracted array, periphery schematic): ss_cold, -40 C,
+  samples 1 / 2: 1.720 / 1.731 ns, WL15 to SAE 0.310 / 0.325 ns (budget 0.30 ns: not met), split
+  252 / 263 mV; tt at -40 and 125 C, two samples: 1.027-1.083 ns, split 266-297 mV; 0 wrong bits
+  and first passing code 0 in all six. checkerboard_code2 at ss_cold, -40 C (04:16 UTC, same
+  netlists): 0 wrong bits at code 2, smallest split 264 mV. Tried for the floor: the reading cells
+  on a line of their own, driven from the row gate by a 1.5u inverter; no lead (119 mV at RDONE,
   scratch deck, tt, 04:18 UTC). A lead of about t_det needs a tap two or three stages back.
 - **A wider SAE driver was slower.** 22u, 26u and 34u (with an 8u NAND input) gave t_det 80,
   87 and 90 ps at tt; 17u gives 73 ps: SAEN's load, not SAE's, sets the path (same scratch
