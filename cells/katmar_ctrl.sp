@@ -16,8 +16,6 @@ XT3P  MB CLKB S VDD sg13_lv_pmos w=0.60u l=0.13u
 XSRP  S CLKI VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XSIN  SB S VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XSIP  SB S VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-* SB load: the register's power-up gate
-XPUB  VDD SB VDD VDD sg13_lv_pmos w=0.50u l=0.50u
 XSFN  SF SB VSS VSS sg13_lv_nmos w=0.15u l=0.26u
 XSFP  SF SB VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 XT4N  SF VSS S VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -172,11 +170,15 @@ XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XSDP  SAE SAEN VDD VDD sg13_lv_pmos w=17.00u l=0.13u
 XCSAE SAE VSS cparasitic c=8f
-* END_N: RDONE in a read, WDONE in a write
+* END_N: RDONE in a read or while CLK is low (DQ high), WDONE in a write
+* DQ: at power-up RDONE is high (RBL uncharged), so the cycle ends
+* whatever the WE register wakes in.
 XEN1N END_N RDONE ENM1 VSS sg13_lv_nmos w=0.80u l=0.13u
 XEN2N ENM1 WEB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XEN4N ENM1 DQ VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XEN3N END_N WDONE VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XEN1P ENM RDONE VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-XEN2P ENM WEB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XEN2P ENM WEB ENM2 VDD sg13_lv_pmos w=0.80u l=0.13u
+XEN4P ENM2 DQ VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 XEN3P END_N WDONE ENM VDD sg13_lv_pmos w=0.80u l=0.13u
 .ends katmar_ctrl
