@@ -29,17 +29,13 @@ XCDQ  DQ VSS cparasitic c=3f
 * complement inverter copy, 2x
 XIN   DQN DQ VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XIP   DQN DQ VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-* START_N: NAND3, ~40 fF; ended by DK
-XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=8.00u l=0.13u
-XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=8.00u l=0.13u
-XSTN3 STM2 DK VSS VSS sg13_lv_nmos w=8.00u l=0.13u
+* START_N: NAND3, ~35 fF; its end is timed by DONE_B
+XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=3.00u l=0.13u
+XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=3.00u l=0.13u
+XSTN3 STM2 DONE_B VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 XSTP1 START_N DQN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP2 START_N CE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XSTP3 START_N DK VDD VDD sg13_lv_pmos w=6.00u l=0.13u
-* DK: DONE inverted for START_N alone; DONE_B, loaded by STARTP_N,
-* ended START_N after RDONE once the wordline was faster
-XDKN DK DONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XDKP DK DONE VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XSTP3 START_N DONE_B VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 * STARTP_N: PRE_B's copy, ~25 fF
 XSPN1 STARTP_N DQN SPM1 VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPN2 SPM1 CE SPM2 VSS sg13_lv_nmos w=3.20u l=0.13u
@@ -51,13 +47,12 @@ XSPP3 STARTP_N DONE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * power-up: ACT wakes low, ACTB high (CLK low, START_N and END_N high)
 XAC1N ACT START_N ACM1 VSS sg13_lv_nmos w=0.80u l=0.13u
 XAC2N ACM1 ACTB VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-* sets ACT at START; 2u: START_N is short
-XAC1P ACT START_N VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+* sets ACT at START
+XAC1P ACT START_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 * hold only: weak, so ACT wakes low
 XAC2P ACT ACTB VDD VDD sg13_lv_pmos w=0.15u l=0.50u
-* 3u: ACTB falls before START_N ends
-XAB1N ACTB ACT ABM1 VSS sg13_lv_nmos w=3.00u l=0.13u
-XAB2N ABM1 END_N VSS VSS sg13_lv_nmos w=3.00u l=0.13u
+XAB1N ACTB ACT ABM1 VSS sg13_lv_nmos w=2.00u l=0.13u
+XAB2N ABM1 END_N VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 * strong: ACTB wakes high
 XAB1P ACTB ACT VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * ends the cycle: ACTB drives ~25 fF
@@ -68,25 +63,25 @@ XCA   VSS ACT VSS VSS sg13_lv_nmos w=1.00u l=0.50u
 * WEB: WE settles long before START_N
 XWEN  WEB WE VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XWEP  WEB WE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-* WLEN: ~40 fF, sets CLK-to-WLEN
+* WLEN: 35 fF, sets CLK-to-WLEN
 * START_N is a pulse that ends before RDONE can rise; ACTB then holds.
-XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=8.50u l=0.13u
+XWL1P WLEN START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
 XWL1N WLEN START_N WLM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XWL2N WLM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 * hold: RDONE cuts it in a read
 XWL2P WLH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XWL4P WLH WEB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XWL3P WLEN ACTB WLH VDD sg13_lv_pmos w=2.00u l=0.13u
-* read end: one gate from RDONE, 9u into WLEN's 40 fF
-XWL3N WLEN RDONE WLM2 VSS sg13_lv_nmos w=9.00u l=0.13u
-XWL4N WLM2 WEB VSS VSS sg13_lv_nmos w=9.00u l=0.13u
+* read end: one gate from RDONE
+XWL3N WLEN RDONE WLM2 VSS sg13_lv_nmos w=4.00u l=0.13u
+XWL4N WLM2 WEB VSS VSS sg13_lv_nmos w=4.00u l=0.13u
 * RWL: as WLEN, ends on RDONE alone
-XRW1P RWL START_N VDD VDD sg13_lv_pmos w=8.50u l=0.13u
+XRW1P RWL START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
 XRW1N RWL START_N RWM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2N RWM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2P RWH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XRW3P RWL ACTB RWH VDD sg13_lv_pmos w=2.00u l=0.13u
-XRW3N RWL RDONE VSS VSS sg13_lv_nmos w=4.50u l=0.13u
+XRW3N RWL RDONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 * done latch: set once ACT is, ends START_N
 * power-up: DONE wakes high, DONE_B low, so START_N stays high until
 * the copy's DQN is low and then the latch clears to idle.

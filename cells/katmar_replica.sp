@@ -4,97 +4,97 @@
 * RWL wire: centres the skew on the extracted WL15
 XCRWL RWL VSS cparasitic c=3f
 * predecoder A: literals on
-XPA0N1 NA0 RWL NA0M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA0N2 NA0M1 VDD NA0M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA0N3 NA0M2 VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA0P1 NA0 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPA0N1 NA0 RWL NA0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA0N2 NA0M1 VDD NA0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA0N3 NA0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA0P1 NA0 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA0P2 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA0P3 NA0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * predecoder A: idle loads
-XPA1N1 NA1 RWL NA1M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA1N2 NA1M1 VDD NA1M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA1N3 NA1M2 VSS VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA1P1 NA1 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPA1N1 NA1 RWL NA1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA1N2 NA1M1 VDD NA1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA1N3 NA1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA1P1 NA1 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA1P2 NA1 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA1P3 NA1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPA2N1 NA2 RWL NA2M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA2N2 NA2M1 VSS NA2M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA2N3 NA2M2 VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA2P1 NA2 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPA2N1 NA2 RWL NA2M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA2N2 NA2M1 VSS NA2M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA2N3 NA2M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA2P1 NA2 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA2P2 NA2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA2P3 NA2 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPA3N1 NA3 RWL NA3M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA3N2 NA3M1 VSS NA3M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA3N3 NA3M2 VSS VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPA3P1 NA3 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPA3N1 NA3 RWL NA3M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA3N2 NA3M1 VSS NA3M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA3N3 NA3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPA3P1 NA3 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPA3P2 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3P3 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * line driver A
-XDAN PA NA0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u
-XDAP PA NA0 VDD VDD sg13_lv_pmos w=4.50u l=0.13u
+XDAN PA NA0 VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XDAP PA NA0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCA PA VSS cparasitic c=6f
 * predecoder B: literals on
-XPB0N1 NB0 RWL NB0M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB0N2 NB0M1 VDD NB0M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB0N3 NB0M2 VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB0P1 NB0 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPB0N1 NB0 RWL NB0M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB0N2 NB0M1 VDD NB0M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB0N3 NB0M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB0P1 NB0 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB0P2 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB0P3 NB0 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * predecoder B: idle loads
-XPB1N1 NB1 RWL NB1M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB1N2 NB1M1 VDD NB1M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB1N3 NB1M2 VSS VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB1P1 NB1 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPB1N1 NB1 RWL NB1M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB1N2 NB1M1 VDD NB1M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB1N3 NB1M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB1P1 NB1 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB1P2 NB1 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB1P3 NB1 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPB2N1 NB2 RWL NB2M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB2N2 NB2M1 VSS NB2M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB2N3 NB2M2 VDD VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB2P1 NB2 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPB2N1 NB2 RWL NB2M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB2N2 NB2M1 VSS NB2M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB2N3 NB2M2 VDD VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB2P1 NB2 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB2P2 NB2 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB2P3 NB2 VDD VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPB3N1 NB3 RWL NB3M1 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB3N2 NB3M1 VSS NB3M2 VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB3N3 NB3M2 VSS VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPB3P1 NB3 RWL VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XPB3N1 NB3 RWL NB3M1 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB3N2 NB3M1 VSS NB3M2 VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB3N3 NB3M2 VSS VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XPB3P1 NB3 RWL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XPB3P2 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPB3P3 NB3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * line driver B
-XDBN PB NB0 VSS VSS sg13_lv_nmos w=1.60u l=0.13u
-XDBP PB NB0 VDD VDD sg13_lv_pmos w=4.50u l=0.13u
+XDBN PB NB0 VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XDBP PB NB0 VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XCB PB VSS cparasitic c=6f
 * row gate, WL driver
-XRN1 WB PA WBM VSS sg13_lv_nmos w=3.30u l=0.13u
-XRN2 WBM PB VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XRP1 WB PA VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XRP2 WB PB VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XWN RWLF WB VSS VSS sg13_lv_nmos w=4.00u l=0.13u
-XWP RWLF WB VDD VDD sg13_lv_pmos w=7.00u l=0.13u
+XRN1 WB PA WBM VSS sg13_lv_nmos w=2.50u l=0.13u
+XRN2 WBM PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XRP1 WB PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XRP2 WB PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XWN RWLF WB VSS VSS sg13_lv_nmos w=5.00u l=0.13u
+XWP RWLF WB VDD VDD sg13_lv_pmos w=6.00u l=0.13u
 * idle row gates: load
-XLA0N1 WA0 PA WA0M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA0N2 WA0M VSS VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA0P1 WA0 PA VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLA0P2 WA0 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB0N1 WC0 VSS WC0M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB0N2 WC0M PB VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB0P1 WC0 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB0P2 WC0 PB VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLA1N1 WA1 PA WA1M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA1N2 WA1M VSS VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA1P1 WA1 PA VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLA1P2 WA1 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB1N1 WC1 VSS WC1M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB1N2 WC1M PB VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB1P1 WC1 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB1P2 WC1 PB VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLA2N1 WA2 PA WA2M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA2N2 WA2M VSS VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLA2P1 WA2 PA VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLA2P2 WA2 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB2N1 WC2 VSS WC2M VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB2N2 WC2M PB VSS VSS sg13_lv_nmos w=3.30u l=0.13u
-XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=1.50u l=0.13u
-XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=1.50u l=0.13u
+XLA0N1 WA0 PA WA0M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA0N2 WA0M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA0P1 WA0 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA0P2 WA0 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB0N1 WC0 VSS WC0M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB0N2 WC0M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB0P1 WC0 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB0P2 WC0 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA1N1 WA1 PA WA1M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA1N2 WA1M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA1P1 WA1 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA1P2 WA1 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB1N1 WC1 VSS WC1M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB1N2 WC1M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB1P1 WC1 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB1P2 WC1 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA2N1 WA2 PA WA2M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA2N2 WA2M VSS VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLA2P1 WA2 PA VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLA2P2 WA2 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB2N1 WC2 VSS WC2M VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB2N2 WC2M PB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
+XLB2P1 WC2 VSS VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XLB2P2 WC2 PB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * dummy WL wire: WL15 extracted
 XCRWLF RWLF VSS cparasitic c=21.8f
 * 32 reading cells, far end: the 0 side of a cell holding 0

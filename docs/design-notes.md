@@ -177,6 +177,32 @@ each block's list. Figures name the bench and corner that showed them (schematic
   0.266-0.275 ns, replica_skew -7.0 and 1.9 ps, WL15 to SAE 0.387-0.399 ns (access, ss_cold,
   -40 C, samples 1 and 2, 2026-12-26 04:03 UTC, extracted array). Still above the plan's goal
   of about 0.6 ns to WL15: CLK to the copy's DQN alone is about 0.39 ns of it.
+  The decoder's skew and the wider START_N, WLEN and RWL gates, with DK, were taken out again
+  the same day: with them the supply row was missed (note "Supply over the locked 0.3 mA row").
+
+- **Supply over the locked 0.3 mA row with the decoder's skew and the wider START_N and WLEN
+  gates** (supply bench at tt, 2026-12-26, extracted array, reads toggling every Q): 0.3162 mA
+  with every change of the day merged (04:20 UTC), 0.3104 mA with only the decoder's skew and
+  wider gates on the read-end control (04:40 UTC), 0.2978 mA with only the trim's first step
+  (04:40 UTC), 0.2915 mA for the read-end control alone (03:26 UTC), 0.2615 mA before it (02:14
+  UTC). Split of the 0.2915 mA by block (a copy of the supply deck with a zero-volt source in
+  each block's supply, 03:33 UTC): control 86.3, registers 50.4, replica 37.2, array 37.2, decoder
+  25.1, SAs 23.4, write drivers 17.3, output latches 14.6 uA; before the read end (same split,
+  0.2615 mA): control 68.7, registers 48.9, array 42.8, sense amplifiers 24.8, replica 22.4, write
+  drivers 22.0, decoder 17.2, output latches 15.0 uA. Copies of the merged tree (04:45 UTC): the
+  decoder's skew taken out but the wider control gates kept, 0.3105 mA; both taken out,
+  0.2977 mA. Fix: both taken out (the decoder, its replica copy and the control's START_N, WLEN
+  and RWL sizes as before them). Cost, access at ss_cold, -40 C, samples 1 and 2 (04:45 UTC):
+  1.734-1.737 ns, CLK to WLEN 0.672-0.682 ns and CLK to WL15 1.081-1.082 ns (budgets 0.65 and
+  0.95 ns: missed), SAE to WL15 fall 0.267-0.271 ns. Not fixed: the energy of the read-end
+  control itself (signoff/pending, supply_budget).
+- **The control stayed mid-cycle through a cold ramp after the read-end rewrite** (the power-up
+  note under Integration, its last part). Fix kept: END_N also falls on RDONE while CLK is low (the
+  clock copy's DQ high), so the cycle latch goes idle as soon as RDONE is high, whatever the WE
+  register wakes in; the registers keep the one 0.5u x 0.5u SF gate (the larger SF gate and the
+  SB gate, which cost 16.6 ps of CLK to WLEN in the control's copy, were taken out). powerup,
+  2026-12-26 04:20-04:27 UTC, nominal, extracted array: 0 errors and no register set at tt,
+  ss_cold, sf_cold, ff_hot and fs_hot.
 
 ## Integration (katmar, benches/run.py)
 
@@ -273,8 +299,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
     VDD 0.81 V there, and the ramp runs (1.0u: by 0.78 V). It sits off the clock-to-Q path:
     blk_decoder at ss_cold, -40 C, CLK to WLEN 0.5466 ns, CLK to WL15 0.8647 ns, address to
     WLEN 140.3 ps, no wrong or missing wordline (0.5466, 0.8647 and 139.8 without it). The
-    control's latches needed nothing: while CLK is low its copy register is preset, and RDONE
-    holds ACTB and DONE until the replica bitline is precharged. The ff, 1.08 V, -40 C crossing
+    control's latches needed nothing then: while CLK is low its copy register is preset, and
+    RDONE held ACTB and DONE until the replica bitline was precharged (no longer so after the
+    read-end rewrite: next item). The ff, 1.08 V, -40 C crossing
     ran with part 1 alone (0 errors).
   - The quiet window now also checks WLEN, RWL and PRE_B (PRE_B low there means the cycle latch
     is idle) and prints how many register outputs are high. Committed bench, `signoff sim` of
@@ -305,6 +332,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
     WL15 1.0228 against 1.0062 ns, address to WLEN 195.6 against 196.3 ps, no wrong or
     missing wordline. The copy's gate keeps the address margin and so carries the 16.6 ps
     (not run without it).
+    Replaced the same day by the cycle end on RDONE while CLK is low (section Timing, "The control
+    stayed mid-cycle"), which keeps CLK to WLEN.
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
