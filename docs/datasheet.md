@@ -15,12 +15,15 @@ cell reads with its bitlines precharged to VDD like a 6T cell.
 
 A cycle times itself from CLK's rising edge. The control block raises PRE_B (precharge off),
 then WLEN and the replica wordline together. On a read the addressed cells split their bitlines
-while eight always-reading replica cells pull the replica bitline down into a load that TRIM2..0
-add to in steps of one MIM unit; a detector fires RDONE when the replica bitline crosses its trip
-point, the control raises SAE, the 16 latch sense amplifiers resolve and the output latches
-update Q. RDONE also ends the cycle: the wordline falls, and only then PRE_B falls and the
-precharge restores the bitlines. A write drives BL or BLB low through WPULSE while the wordline
-is open, and ends on the same RDONE.
+while 32 always-reading replica cells pull the replica bitline down into a load that TRIM2..0
+add to in steps of one MIM unit; a detector fires RDONE when the replica bitline crosses its
+trip point. RDONE ends the read in two directions at once: one gate lowers WLEN and the replica
+wordline, and two gates raise SAE, so the wordline falls about a quarter of a nanosecond after
+SAE and the bitlines swing about twice their split, not to 0 V. The 16 latch sense amplifiers
+resolve and the output latches update Q; SAE holds until the precharge has begun. PRE_B falls
+only once the wordline is low. A write starts WPULSE from the cycle's start, two gates against
+the decoder's four, so the driver pulls BL or BLB low before the wordline opens the cell, and
+ends on its own delay (a copy of a cell's pull-down stack), whatever the trim code.
 
 The trim code sets how long the bitlines split before SAE. A part's code is found once, in
 production test, by the built-in March C- self-test, and then programmed on the TRIM pins.

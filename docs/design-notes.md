@@ -197,12 +197,15 @@ each block's list. Figures name the bench and corner that showed them (schematic
   0.95 ns: missed), SAE to WL15 fall 0.267-0.271 ns. Not fixed: the energy of the read-end
   control itself (signoff/pending, supply_budget).
 - **The control stayed mid-cycle through a cold ramp after the read-end rewrite** (the power-up
-  note under Integration, its last part). Fix kept: END_N also falls on RDONE while CLK is low (the
+  note under Integration, its last part). Fix: END_N also falls on RDONE while CLK is low (the
   clock copy's DQ high), so the cycle latch goes idle as soon as RDONE is high, whatever the WE
-  register wakes in; the registers keep the one 0.5u x 0.5u SF gate (the larger SF gate and the
-  SB gate, which cost 16.6 ps of CLK to WLEN in the control's copy, were taken out). powerup,
-  2026-12-26 04:20-04:27 UTC, nominal, extracted array: 0 errors and no register set at tt,
-  ss_cold, sf_cold, ff_hot and fs_hot.
+  register wakes in. With it and the registers' one 0.5u x 0.5u SF gate, power-up ran at all five
+  corners with the decoder's skew in (04:20-04:27 UTC) but stopped at sf_cold without it, in the
+  trial `.ci/run` of 04:50 UTC (128 ns, VDD 0.69 V, the A0 register's slave undecided). Fix: the
+  registers' 1.0u x 1.0u SF gate and 0.5u x 0.5u SB gate back, and the copy's SB gate, which
+  keeps the copy's clock-to-Q with the registers'. powerup, 2026-12-26 05:34-05:39 UTC, nominal,
+  extracted array: 0 errors and no register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at
+  the crossings ss, 1.32 V, -40 C and ff, 1.08 V, -40 C; 1,794-2,292 time points.
 
 ## Integration (katmar, benches/run.py)
 
@@ -332,8 +335,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
     WL15 1.0228 against 1.0062 ns, address to WLEN 195.6 against 196.3 ps, no wrong or
     missing wordline. The copy's gate keeps the address margin and so carries the 16.6 ps
     (not run without it).
-    Replaced the same day by the cycle end on RDONE while CLK is low (section Timing, "The control
-    stayed mid-cycle"), which keeps CLK to WLEN.
+    Joined the same day by the cycle end on RDONE while CLK is low (section Timing, "The control
+    stayed mid-cycle").
 
 - **Operating point with the cells held took most of each macro deck** (above). Fix: start
   guesses. Each macro deck and the standby deck first run an operating point with no start
