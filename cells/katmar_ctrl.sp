@@ -16,8 +16,6 @@ XT3P  MB CLKB S VDD sg13_lv_pmos w=0.60u l=0.13u
 XSRP  S CLKI VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XSIN  SB S VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XSIP  SB S VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-* SB load: the register's power-up gate
-XPUB  VDD SB VDD VDD sg13_lv_pmos w=0.50u l=0.50u
 XSFN  SF SB VSS VSS sg13_lv_nmos w=0.15u l=0.26u
 XSFP  SF SB VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 XT4N  SF VSS S VSS sg13_lv_nmos w=0.15u l=0.13u

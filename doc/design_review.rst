@@ -145,3 +145,43 @@ shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (REA
     1e-28 and 1e-114, and moving the first pass to code 5 at tt takes an SA offset mean of
     374 mV or a cell current 0.039 times its own. Run D: first passing code 0 in the model and on the column bench in all ten model runs; the array fail probability at code 0 from 1e-28 (ss_cold, sample 2) to 1e-83 (ff_hot). Re-centring the trim range stays
     later work.
+
+11. The read wordline outlives SAE, and a write reads its cell first (FC-2, FC-3, FC-9)
+    -----------------------------------------------------------------------------------
+    *Case.* The wordline fell more than 1 ns after SAE and took one bitline of every column to
+    0 V; in a write the wordline opened the cell before the driver pulled its bitline.
+
+    *Held for the first cut:* yes, on the schematic and on the extracted array.
+
+    *Now.* RDONE lowers WLEN and RWL through one gate; WPULSE is WLEN and WE, and the write
+    ends on its own delay. In run F0 (README, Results) the wordline fell 0.114-0.271 ns after
+    SAE, WPULSE led WL15 by 82-214 ps, and the project's row write_width held the write
+    wordline at 3.9-5.0 times the far cell's flip time. The lowest bitline of a read is still
+    under the plan's VDD - 0.6 V in 16 of 20 runs (signoff/pending).
+
+12. The re-centred trim cannot reach its budget (DR-18, FC-4)
+    ---------------------------------------------------------
+    *Case.* The split that builds between RDONE and SAE alone exceeds what a marginal part's
+    SA needs, so every part passes at code 0.
+
+    *Held:* yes. 32 reading cells, larger MIM steps and a faster SAE path brought the split at
+    code 0 from 212-341 mV to 178.7-243.6 mV (blk_replica, run F0), still far above 6 sigma of
+    offset; the floor's cancellation is not built, and the datasheet says the trim cannot read
+    a marginal part.
+
+13. Power-up stops at 27 C and -40 C (FC-8)
+    ---------------------------------------
+    *Case.* ngspice stopped in the supply ramp in every cold or room-temperature run.
+
+    *Held:* yes; not the latches but the 256 cells flipping together under ngspice's default
+    charge tolerance. The deck sets chgtol 1e-17 and the control ends a cycle on RDONE while
+    CLK is low; run F0 met the row at four corners, and sf_cold still stops in the ramp as the
+    registers' slaves decide (signoff/pending, with four recorded attempts).
+
+14. Retention, the spare row and CI's budget (DR-17, DR-20, DR-21)
+    ---------------------------------------------------------------
+    *Case.* A wake from retention could hang or write a word; a spare-row compare in series with
+    every access; new benches with no named cut.
+
+    *Held:* DR-17 and DR-20 concern parts not built yet (retention, the spare row). DR-21: run
+    F0 took 229.7 CPU-minutes against 220, with no cut named yet (signoff/pending, ci_budget).

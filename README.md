@@ -27,88 +27,63 @@ WE = 0 reads word A to Q, which holds until the next read.
 
 ## Results
 
-Every figure below is from one run, **run D**: `.ci/run` on a clean clone of commit 29f65c5,
-started 2026-12-25 22:03 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8
-cores. The macro benches simulate the extracted array (katmar_array from the drawn layout,
-wiring capacitance only) with the periphery as schematic; the bit cell's rows (read_snm,
-write_margin) are the schematic cell; model_access sets the model (model/katmar_model.py, its
-inputs from block decks of the same run) against the transistors of the replica-and-one-column
-bench; the logic rows are Icarus and OpenROAD runs of the self-test controller. "Worst" is the
-value the row is judged on, "where" its corner, temperature and mismatch sample. The verdicts
-of run D: katmar_array SIGNOFF PASS; katmar SIGNOFF OPEN (all that failed is in
-signoff/pending).
+Every figure below is from **run F0**: `.ci/run` on a clean clone of commit 15b7dc0, started
+2026-12-26 04:50 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8 cores (exit 2:
+the one failure was startup at sf_cold, below). The handed-in commit has the same netlists and
+benches; only the docs and the pending list changed, and **run F**, its own `.ci/run`, is named
+below. The macro benches simulate the extracted array
+(katmar_array from the drawn layout, wiring capacitance only) with the periphery as schematic;
+read_snm and write_margin are the schematic cell; model_access sets the model against the
+transistors of the replica-and-one-column bench; the logic rows are Icarus and OpenROAD runs.
+"Worst" is the value the row is judged on, "where" its corner, temperature and sample. Verdicts
+of run F0: katmar_array SIGNOFF PASS; katmar SIGNOFF FAIL, its one failure startup at sf_cold,
+which is now in signoff/pending.
 
 | row (locked unless marked) | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
 | first_trim_code | <= 5 | 0 | every run (20) | 0 | met, extracted array |
-| access_time | <= 5 ns | 1.764 ns | ss_cold, -40 C, sample 2 | 0.684-1.764 ns | met, extracted array |
-| access_time_stretch | <= 3 ns | 1.764 ns | ss_cold, -40 C, sample 2 | | met (stretch), extracted array |
-| bitline_differential | >= 100 mV | 289.4 mV | sf_cold, 125 C, sample 2 | 289-433 mV | met, extracted array |
+| access_time | <= 5 ns | 1.737 ns | ss_cold, -40 C, sample 1 | 0.698-1.737 ns | met, extracted array |
+| access_time_stretch | <= 3 ns | 1.737 ns | ss_cold, -40 C, sample 1 | | met (stretch), extracted array |
+| bitline_differential | >= 100 mV | 200.7 mV | sf_cold, 125 C, sample 2 | 200.7-302.7 mV | met, extracted array |
 | read_snm (mean - 3 sigma, 50 samples) | >= 100 mV | 208.4 mV | fs_hot | 208-378 mV | met, schematic cell |
 | write_margin (mean - 3 sigma, 50 samples) | >= 150 mV | 260.9 mV | sf_cold | 261-741 mV | met, schematic cell |
-| standby_current | <= 15 uA | 7.94 uA | ff_hot (array 2.07, periphery 5.87 uA) | | met, extracted array |
-| standby_current_stretch | <= 3 uA | 7.94 uA | ff_hot | | missed (stretch; pending) |
-| supply_current | <= 0.3 mA | 0.249 mA | tt | | met, extracted array |
-| startup | 0 errors | 0 at ff_hot, fs_hot; none at tt, ss_cold, sf_cold | | | pending: ngspice stops in the supply ramp |
-| model_access | <= 10 % | 0.537 % | ss_cold, sample 1 (model 1.661 ns, transistors 1.670 ns) | 0.012-0.537 % | met, model against the column bench (extracted bitline and wordline loads) |
+| standby_current | <= 15 uA | 8.97 uA | ff_hot (array 2.07, periphery 6.90 uA) | | met, extracted array |
+| standby_current_stretch | <= 3 uA | 8.97 uA | ff_hot | | missed (stretch; pending) |
+| supply_current | <= 0.3 mA | 0.2977 mA | tt, every read toggling all 16 Q bits | | met, extracted array |
+| startup | 0 errors | 0 at tt, ss_cold, ff_hot, fs_hot | sf_cold: ngspice stops in the ramp at VDD 0.69 V | | pending, after four recorded attempts (design notes) |
+| model_access | <= 10 % | 1.044 % | ss_cold, sample 2 | 0.128-1.044 % | met, model against the column bench |
 | function_typical | 0 wrong bits | 0 | tt, 16 words, 32 reads | | met, extracted array |
 | function_corners | 0 wrong bits | 0 | every corner, 2 samples | | met, extracted array |
 | bist_bench | 0 failures | 0 | 17 cases, Icarus | | met |
-| bist_reset | 0 unknown outputs | 0 | 432 samples after reset, Icarus | | met |
-| flow_violations | 0 | 0 | routed, KLayout DRC of the kit's deck (density rules left to the chip) | | met |
-| flow_setup_slack | >= 0 ns | 4.040 ns | slow corner (1.08 V, 125 C), 5% derate | | met |
-| flow_hold_slack | >= 0 ns | 0.111 ns | fast corner (1.32 V, -40 C), 5% derate | | met |
-| array_read_split (katmar_array) | >= 100 mV | 197.9 mV | ss_cold, 125 C | 197.9-633.5 mV | met, extracted array |
-| checkerboard_wordlines (project) | 0 wrong-wordline cycles | 0 | tt | | met, extracted array |
+| bist_reset | 0 unknown outputs | 0 | Icarus | | met |
+| flow_violations | 0 | 0 | routed, KLayout DRC of the kit's deck | | met |
+| flow_setup_slack | >= 0 ns | 4.040 ns | slow corner, 5% derate | | met |
+| flow_hold_slack | >= 0 ns | 0.111 ns | fast corner, 5% derate | | met |
+| array_read_split (katmar_array) | >= 100 mV | 197.9 mV | ss_cold, 125 C | | met, extracted array |
+| checkerboard_wordlines (project) | 0 | 0 | tt | | met, extracted array |
 | edges_wordlines (project) | 0 | 0 | every corner, 2 samples | | met, extracted array |
 | function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | | met, extracted array |
-| replica_skew (project) | within 20 ps | 12.48 ps | ss_cold, 125 C, sample 1 | 1.7 to 12.5 ps | met, extracted array |
-| trim_step_low (project) | share >= 0.5 | 0.925 | sf_cold | 0.925-0.957 | met, schematic column, extracted bitline load |
-| trim_step_high (project) | share <= 1.5 | 1.064 | sf_cold | 1.024-1.064 | met, schematic column, extracted bitline load |
+| replica_skew (project) | within 20 ps | -5.76 ps | ss_cold, -40 C, sample 2 | -5.76 to -1.04 ps | met, extracted array |
+| write_width (project, new) | >= 1.5 | 3.906 | sf_cold, 125 C, sample 1 | 3.91-5.02 | met, extracted array |
+| trim_step_low (project) | share >= 0.5 | 0.928 | ff_hot | 0.928-0.954 | met, schematic column, extracted bitline load |
+| trim_step_high (project) | share <= 1.5 | 1.063 | sf_cold | 1.054-1.063 | met, schematic column, extracted bitline load |
 
-Faults in run D, each caught: fault_circuit by read_snm (22.1 mV at ff_hot), fault_model by its
-command (the SA-offset deck at tt over the 12 mV sigma budget), fault_logic by bist_bench
-(4 failures), fault_layout by LVS of katmar_array. katmar_array: DRC clean (the array, the cell
-and the precharge), LVS matched, area 2,768.5 um2. The project's own rule figures on the same
-GDS (`make rules`): LU.b, the farthest N+ outside NWell lies 2.445 um from a substrate tie (20
-um allowed); wide-line spacing, no line on Metal1 to TopMetal2 is wide enough for the rule
-with a neighbour in reach.
+The worst access (ss_cold, -40 C, sample 1, 1.737 ns) in its parts: CLK to WLEN 0.682 ns, WLEN to
+WL15 0.400 ns, WL15 to SAE 0.325 ns, SAE to Q 0.331 ns (CLK to WL15 1.082 ns). The plan's
+1.6 ns budget at ss_cold is missed by its first two parts (signoff/pending, access_budget). The
+read now ends on RDONE: the wordline falls 0.114-0.271 ns after SAE (budget 0.30 ns; 1.09-1.13
+ns before, when a bitline went to 0 V), and the lowest bitline in a timed read is 0.31-0.66 V
+(under VDD - 0.6 V in 16 of 20 runs: pending). A write starts WPULSE 82-214 ps before WL15 and
+holds the wordline 3.9-5.0 times the far cell's flip time. Split at SAE on the replica bench
+(blk_replica, nominal, run F0) at codes 0 / 2 / 7: tt 237.6 / 290.7 / 418.5, ss_cold 193.2 /
+253.0 / 402.0, ff_hot 243.6 / 283.7 / 378.6, sf_cold 178.7 / 227.7 / 346.0, fs_hot 236.0 /
+285.2 / 401.4 mV; every part still passes at code 0 (trim_budget). Supply with every read
+toggling Q: 0.2977 mA (3.57 pJ a cycle) against the plan's 0.2 mA. Faults in run F0, each
+caught: fault_circuit, fault_model, fault_layout (katmar_array LVS) and fault_logic.
 
-The model in run D (every corner, two samples): first passing code 0 in the model and on the
-column bench in all ten runs; SA offset sigma 7.7-9.9 mV; the array's fail probability at
-code 0 from 1e-28 (ss_cold, sample 2) to 1e-83 (ff_hot); the model's split at the programmed
-code 316-391 mV against the column bench's 268-346 mV (the model's is high: design notes,
-Model).
-
-Budgets of the plan (architecture, "Budgets"), run D: CLK to WLEN 0.250-0.621 ns (0.65 ns),
-CLK to WL15 0.385-0.939 ns (0.95 ns), WL15 to SAE 0.179-0.492 ns (1.0 ns), all met; bit-line
-split at the first passing code 212-341 mV on the column bench; supply 0.249 mA (0.2 mA:
-missed, pending); supply peak at the end of a write 1.24 mA (tt); time points a macro cycle
-113-127 in the access runs, 108-116 in the edges runs and 107-119 in the code-2 runs (120:
-missed in 7 of 20 access runs, pending); CI CPU time 332.9 CPU-minutes (220: missed on that
-machine; 197.4 in run E, below; pending); the model bench 2,876 s for its ten runs (plan 25
-core-minutes: missed; 1,503 s in run E; in the CI budget's row).
-
-Run times (run D, wall, from each run folder's file times, 8 runs at a time on 8 cores):
-access 158-261 s a run (20), checkerboard 1755 s (one run, 64 cycles), checkerboard_edges
-292-347 s (10), checkerboard_code2 252-308 s (10), model 253-338 s (10), supply 296 s, standby
-108 s, powerup 87-152 s (5), blk_replica 175-315 s (5), flow 132 s, bist 1 s; the faults 242
-s. The whole of `.ci/run`: 52.4 minutes wall and 332.9 CPU-minutes (19,845 s user plus 126 s
-system). Each macro deck now first runs an operating point with no start state and gives its
-node voltages to the held operating point as start guesses (design notes, Integration): 1,870
-s of free operating points over 43 decks, where run C (17:53 UTC, before them) spent 2 to 6
-minutes a deck in gmin stepping; access took 223-619 s a run there.
-
-**Run E**, the check of the handed-in commit: `.ci/run` on a clean clone of commit 7964a1c (run
-D's code; since then only the docs, the plots and tools/plots.py, which CI does not run),
-started 2026-12-25 23:56 UTC the same way on a new machine of the same kind (8 cores): exit 0,
-183 unit tests passed, katmar_array SIGNOFF PASS, katmar SIGNOFF OPEN (only startup failed,
-as in run D), the faults caught as in run D (fault_model: SA offset sigma 26.77 and 31.62 mV),
-and every row's worst figure, where and range the same as in the table above. It took 33.4
-minutes wall and 197.4 CPU-minutes (11,733 s user plus 110 s system): access 91-143 s a run,
-checkerboard 1,186 s, checkerboard_edges 183-219 s, checkerboard_code2 156-181 s, model
-142-167 s (1,503 s for ten), blk_replica 126-239 s, powerup 58-85 s, supply 184 s, standby
-46 s, flow 80 s, the faults 170 s. The same code took 1.7 times as long on run D's machine.
+Run F0 took 229.7 CPU-minutes (13,670 s user plus 111 s system) and 40.8 minutes wall on 8
+cores, against the plan's 220 CPU-minutes and about 30 minutes (pending, ci_budget). Earlier
+runs: run E (2026-12-25 23:56 UTC, the previous code) 197.4 CPU-minutes and 33.4 minutes wall.
 
 ## Set-up and use
 
@@ -177,10 +152,10 @@ signoff/pending, which CI prints; while it has rows, nothing is released.
 
 ## What is not done yet
 
-signoff/pending lists, a row each with its reason and measured figure: the startup row on the
-extracted array (ngspice stops in the supply ramp at three corners), the stretch standby row,
-the plan's budgets that run D missed (supply energy, time points a cycle, and CI's CPU time,
-the model bench's included), and the block benches' in-deck measures, which have no tests of
-their own. `make test` prints that list before the sign-off verdict. Every part of the
+signoff/pending lists, a row each with its reason and measured figure: the stretch standby
+row, the plan's budgets that are missed (the trim's replica term and t_det, access and its
+parts at ss_cold, the bitline swing, supply energy, time points a cycle, the power-up bench's
+cost and CI's CPU time), the corner crossings not rerun, the sense amplifier not yet drawn, and
+the block benches' in-deck measures, which have no tests of their own. `make test` prints that list before the sign-off verdict. Every part of the
 specification is built: the macro and its drawn core, the model, the self-test controller with
 its benches and flow, and the four planted faults.

@@ -2,9 +2,10 @@
 
 16-word x 16-bit single-port synchronous SRAM macro, IHP SG13G2, sg13_lv devices and cap_cmim,
 for automotive controllers: supply 1.08 to 1.32 V, -40 to 125 C. Every figure names its run and
-says whether it comes from the model, the schematic or the extracted layout. "Run D" is `.ci/run`
-on a clean clone of commit 29f65c5, started 2026-12-25 22:03 UTC on 8 cores; its macro benches
-simulate the drawn core extracted (wiring capacitance) with the periphery as schematic.
+says whether it comes from the model, the schematic or the extracted layout. "Run F0" is
+`.ci/run` on a clean clone of commit 15b7dc0, started 2026-12-26 04:50 UTC on 8 cores (README,
+Results); its macro benches simulate the drawn core extracted (wiring capacitance) with the
+periphery as schematic. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC, before the read end.
 
 ## The design in short
 
@@ -51,10 +52,19 @@ done and code[2:0], the first passing code.
 |---|---|---|
 | clock period | 10 ns (100 MHz), the rate of the supply row and of the controller's flow | |
 | A, D, WE, CE setup / hold to CLK rise | 200 ps / 100 ps (budget) | architecture; blk_decoder checks each address set at the setup budget and changed at the hold budget |
-| CLK to Q (access), far row and column, programmed code | 1.029-1.076 ns at tt (-40 and 125 C); 0.684-1.764 ns over every corner, worst ss_cold (1.08 V), -40 C, sample 2 | run D, access bench, extracted array |
-| CLK to WLEN / to WL15 | 0.250-0.621 ns / 0.385-0.939 ns over every corner (worst ss_cold, -40 C) | run D, access bench, extracted array |
-| WL15 to SAE at the programmed code | 0.179-0.492 ns (worst ss_cold, -40 C) | run D, access bench, extracted array |
-| access time, model against transistors | within 0.012-0.537 % at every corner, two samples (worst ss_cold, sample 1: model 1.661 ns, transistors 1.670 ns) | run D, model bench (model; transistors on the replica-and-one-column bench) |
+| CLK to Q (access), far row and column, programmed code | 0.698-1.737 ns over every corner, worst ss_cold (1.08 V), -40 C, sample 1: CLK to WLEN 0.682, WLEN to WL15 0.400, WL15 to SAE 0.325, SAE to Q 0.331 ns | run F0, access bench, extracted array |
+| CLK to WLEN / to WL15 | up to 0.682 ns / 1.082 ns (ss_cold, -40 C) | run F0, access bench, extracted array |
+| SAE to WL15 fall, read | 0.114-0.271 ns | run F0, access bench, extracted array |
+| WPULSE rise before WL15, write; write wordline over the far cell's flip time | 82-214 ps; 3.9-5.0 | run F0, access bench, extracted array |
+| access time, model against transistors | within 0.128-1.044 % at every corner, two samples (worst ss_cold, sample 2) | run F0, model bench (model; transistors on the replica-and-one-column bench) |
+
+![timed read and write at ss_cold, -40 C, before and after the read end](read_write_cycle.png)
+
+read_write_cycle.png: the access bench's timed read of word 15 and the write of its inverse at
+ss_cold, 1.08 V, -40 C, sample 2, extracted array: before (design run of 2026-12-26 02:36 UTC on
+commit 16c78e4: the wordline falls 1.1 ns after SAE and BLB15 goes to 0 V; in the write WL15
+rises before WPULSE) and after (design run of 04:45 UTC on the cells of commit 15b7dc0: the
+wordline falls 0.27 ns after SAE; WPULSE leads WL15 and the write ends on its own delay).
 
 Bench loads: each Q drives a kit standard-cell input and 10 fF; inputs come from kit
 standard-cell buffers with 100 ps edges.
@@ -80,26 +90,31 @@ dV(c) = V_sw (C_RBL + c C0) / (Nr C_BL) + I_cell t_det / C_BL (Model, below). Th
 12 to 18 SA offset sigmas at every corner, so a part whose SA offset lies 6 sigma out still
 reads right at code 0: every part passes at code 0, and its first passing code says nothing of
 its margin. Against the plan's budget (architecture, "Budgets": replica term at code 0 <= 30
-mV, step >= 15 mV, t_det <= 0.07 ns at tt) the step is met, the other two are not. Model bench, two mismatch samples a corner,
-`signoff sim signoff/katmar.toml model --corner C --samples 2`, 2026-12-26 02:08-02:32 UTC, on
-the cells of commit 16c78e4 (provisional: the replica and control cells are being re-centred):
+mV, step >= 15 mV, t_det <= 0.07 ns at tt) the step is met, the replica term is not, and t_det
+is met in the model's deck (0.061-0.063 ns at tt) but not on the replica bench (72 ps). Model
+bench, run F0, two mismatch samples a corner, on the re-centred replica (32 reading cells) and the
+read-end control:
 
-| corner | floor (mV) | replica term, code 0 (mV) | step (mV) | t_det (ns) | SA offset sigma (mV) | share of parts first passing above code 0 |
+| corner | floor (mV) | replica term, code 0 (mV) | step (mV) | t_det (ns) | SA offset sigma (mV) | access error (%) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 141.4-142.8 | 195.4-204.9 | 21.5-22.6 | 0.094-0.096 | 8.1-9.7 | 1.5e-55 or less |
-| ss_cold, 1.08 V, -40 C | 127.0-127.5 | 190.7-201.5 | 24.1-25.6 | 0.155-0.156 | 8.2-9.6 | 1.1e-28 or less |
-| ff_hot, 1.32 V, 125 C | 132.1-134.4 | 174.3-183.8 | 18.1-18.8 | 0.068-0.070 | 7.7-9.4 | 9.2e-62 or less |
-| sf_cold, 1.08 V, -40 C | 115.6-116.3 | 162.1-173.6 | 19.2-20.4 | 0.124-0.125 | 7.9-9.6 | 2.4e-31 or less |
-| fs_hot, 1.08 V, 125 C | 138.0-139.3 | 186.4-195.9 | 20.5-21.3 | 0.121-0.123 | 8.1-9.9 | 3.0e-47 or less |
+| tt, 1.2 V, 27 C | 92.6-97.9 | 123.1-123.5 | 26.6-26.9 | 0.061-0.063 | 8.1-9.7 | 0.30-0.79 |
+| ss_cold, 1.08 V, -40 C | 79.6-83.2 | 115.8-116.0 | 29.2-30.0 | 0.098-0.101 | 8.2-9.6 | 0.55-1.04 |
+| ff_hot, 1.32 V, 125 C | 87.9-94.2 | 110.6-112.3 | 22.0-22.3 | 0.043-0.046 | 7.7-9.4 | 0.46-0.83 |
+| sf_cold, 1.08 V, -40 C | 71.8-76.5 | 101.8-102.0 | 23.5-24.3 | 0.077-0.080 | 7.9-9.6 | 0.13-0.51 |
+| fs_hot, 1.08 V, 125 C | 90.5-96.1 | 117.4-119.0 | 25.0-25.6 | 0.078-0.081 | 8.1-9.9 | 0.70-0.90 |
 
-The share above code 0 is P_array(0). The column bench's first passing code was 0 in all ten
-runs (split at code 0: 229-307 mV). first_code_share.png (Plots, below) draws each code's share.
+In every run the model's P(first <= 0) is 1 to its printed precision: the share of parts whose
+first passing code is above 0 is under 1e-16. On the replica bench (blk_replica, run F0,
+nominal) the split at SAE at codes 0 / 2 / 7 is: tt 237.6 / 290.7 / 418.5, ss_cold 193.2 /
+253.0 / 402.0, ff_hot 243.6 / 283.7 / 378.6, sf_cold 178.7 / 227.7 / 346.0, fs_hot 236.0 /
+285.2 / 401.4 mV. first_code_share.png (Plots, below) draws each code's share from the model
+bench runs of 2026-12-26 02:08-02:32 UTC, on the cells before the re-centring.
 
 What the procedure finds:
 
 - On transistors: the same procedure runs on the replica-and-one-column bench (writes and reads
   of 0 and 1 in the far cell at each code, from code 0) at every corner, both temperature ends
-  and two mismatch samples. In run D the first passing code was 0 in all 20 access runs and all 10 model runs, so every part was programmed to code 2; the split at code 0 on the column bench was 212-341 mV against an SA offset sigma of 7.7-9.9 mV, and every macro read at code 2 was right (run D: access, checkerboard, checkerboard_edges, and checkerboard_code2 at fixed code 2 at every corner and both temperature ends).
+  and two mismatch samples. In run F0 the first passing code was 0 in all 20 access runs and all 10 model runs, so every part was programmed to code 2; the split at code 0 on the column bench was 129.0-206.9 mV (212-341 mV in run D) against an SA offset sigma of 7.7-9.9 mV, and every macro read at code 2 was right (run F0: access, checkerboard, checkerboard_edges, and checkerboard_code2 at fixed code 2 at every corner and both temperature ends).
 - The model: first passing code 0 at every corner and sample of run D (array fail probability under 1e-6 from code 0 on). Code 0 is far from failing: the array's fail probability at code
   0 is 1e-28 at ss_cold, sample 2, the worst, and 1e-83 at ff_hot (run D, model bench), and moving the first pass to code 5 at tt takes an SA offset mean of 374 mV
   or the cells' read current scaled to 0.039 (the self-test bench's tables, below).
@@ -110,20 +125,19 @@ What the procedure finds:
 
 ## Characteristics
 
-Run D; the README's table gives every row with its limit and the corner of its worst value.
+Run F0; the README's table gives every row with its limit and the corner of its worst value.
 
 | quantity | tt (1.2 V) | worst over the corners | where | source |
 |---|---|---|---|---|
-| access time, CLK to Q, far row and column | 1.029-1.076 ns | 1.764 ns | ss_cold (1.08 V), -40 C | extracted array |
-| bit-line split at SAE, programmed code | 368-411 mV | 289.4 mV | sf_cold (1.08 V), 125 C | extracted array |
+| access time, CLK to Q, far row and column | | 1.737 ns | ss_cold (1.08 V), -40 C | extracted array |
+| bit-line split at SAE, programmed code | | 200.7 mV | sf_cold (1.08 V), 125 C | extracted array |
 | first passing trim code / programmed code | 0 / 2 | 0 / 2 | every corner | extracted array, model |
-| access time, model against transistors | 0.13-0.43 % | 0.54 % | ss_cold, sample 1 | model, column bench |
-| array fail probability at code 0 | 1e-73, 1e-55 | 1e-28 | ss_cold, sample 2 | model |
+| access time, model against transistors | 0.30-0.79 % | 1.04 % | ss_cold, sample 2 | model, column bench |
 | read SNM, mean - 3 sigma (50 samples) | - | 208.4 mV | fs_hot | schematic cell |
 | write trip, mean - 3 sigma (50 samples) | - | 260.9 mV | sf_cold | schematic cell |
-| supply current, 100 MHz, alternating read and write | 0.249 mA | | tt only | extracted array |
-| standby current, clock stopped | | 7.94 uA (array 2.07, periphery 5.87) | ff_hot (1.32 V, 125 C) | extracted array |
-| power-up: stuck enables, wrong wordlines, wrong bits | no figure | 0 | ff_hot and fs_hot; ngspice stops in the ramp at tt, ss_cold, sf_cold (pending) | extracted array |
+| supply current, 100 MHz, alternating read and write, every read toggling all Q bits | 0.2977 mA (3.57 pJ a cycle) | | tt only | extracted array |
+| standby current, clock stopped | | 8.97 uA (array 2.07, periphery 6.90) | ff_hot (1.32 V, 125 C) | extracted array |
+| power-up: stuck enables, wrong wordlines, wrong bits | 0 | 0 | tt, ss_cold, ff_hot, fs_hot; ngspice stops in the ramp at sf_cold (pending) | extracted array |
 | core (16 x 16 cells and the precharge row), drawn | 78.4 x 34.95 um, 2,768.5 um2 | | | layout |
 
 ## Self-test controller

@@ -201,11 +201,19 @@ each block's list. Figures name the bench and corner that showed them (schematic
   clock copy's DQ high), so the cycle latch goes idle as soon as RDONE is high, whatever the WE
   register wakes in. With it and the registers' one 0.5u x 0.5u SF gate, power-up ran at all five
   corners with the decoder's skew in (04:20-04:27 UTC) but stopped at sf_cold without it, in the
-  trial `.ci/run` of 04:50 UTC (128 ns, VDD 0.69 V, the A0 register's slave undecided). Fix: the
-  registers' 1.0u x 1.0u SF gate and 0.5u x 0.5u SB gate back, and the copy's SB gate, which
-  keeps the copy's clock-to-Q with the registers'. powerup, 2026-12-26 05:34-05:39 UTC, nominal,
-  extracted array: 0 errors and no register set at tt, ss_cold, sf_cold, ff_hot and fs_hot, and at
-  the crossings ss, 1.32 V, -40 C and ff, 1.08 V, -40 C; 1,794-2,292 time points.
+  trial `.ci/run` of 04:50 UTC (128 ns, VDD 0.69 V, the A0 register's slave undecided). The
+  registers' 1.0u x 1.0u SF gate and 0.5u x 0.5u SB gate (with the copy's SB gate) ran at every
+  corner and both crossings (05:34-05:39 UTC) but cost 8 uA of supply (0.3058 mA at tt, 05:40
+  UTC, over the locked 0.3 mA row): S, SB and SF toggle with the data. The SF gate alone: 0.3036
+  mA, and sf_cold stopped at 128.5 ns (05:44 UTC). The skew by sizes, which the data does not
+  pay for (the slave's feedback inverter with a 0.30u NMOS and a 0.15u x 0.50u PMOS, beside the
+  one 0.5u x 0.5u SF gate): supply 0.2988 mA, power-up met at tt, sf_cold, ff_hot, fs_hot and the
+  ss, 1.32 V, -40 C crossing, but ss_cold stopped at 163.4 ns, VDD 0.88 V (05:48-05:53 UTC).
+  Not fixed: the registers keep the one 0.5u x 0.5u SF gate, power-up is met at four corners
+  and stops at sf_cold (run F0), and startup stays in signoff/pending. Each cure moved the stop
+  to another corner or voltage: the stops come from many identical latches (cells, then
+  registers) deciding in the same few nanoseconds of the ramp, and only the cure that costs
+  8 uA of supply (both register gates) removed them at every corner tried.
 
 ## Integration (katmar, benches/run.py)
 
