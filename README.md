@@ -81,9 +81,14 @@ holds the wordline 3.9-5.0 times the far cell's flip time. Split at SAE on the r
 toggling Q: 0.2977 mA (3.57 pJ a cycle) against the plan's 0.2 mA. Faults in run F0, each
 caught: fault_circuit, fault_model, fault_layout (katmar_array LVS) and fault_logic.
 
-Run F0 took 229.7 CPU-minutes (13,670 s user plus 111 s system) and 40.8 minutes wall on 8
-cores, against the plan's 220 CPU-minutes and about 30 minutes (pending, ci_budget). Earlier
-runs: run E (2026-12-25 23:56 UTC, the previous code) 197.4 CPU-minutes and 33.4 minutes wall.
+**Run F**, the check of the handed-in code: `.ci/run` on a clean clone of commit 9de0760 (run
+F0's netlists and benches; startup at sf_cold now in signoff/pending), 2026-12-26 05:53:56 to
+06:31:02 UTC, the same way: exit 0, 225 unit tests passed, katmar_array SIGNOFF PASS, katmar
+SIGNOFF OPEN (only startup at sf_cold failed), every other figure as in run F0 above. It took
+220.4 CPU-minutes (13,121 s user plus 104 s system) and 37.1 minutes wall on 8 cores (the
+corner crossings ran beside its last minutes), against the plan's 220 CPU-minutes and about 30
+minutes (pending, ci_budget); run F0 took 229.7 and 40.8, run E (the previous code) 197.4 and
+33.4. The corner crossings were rerun on the same netlists (docs/crossings.md): every row met.
 
 ## Set-up and use
 

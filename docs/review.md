@@ -49,8 +49,8 @@ commit 15b7dc0 (README, Results).
 | DR-18 | the re-centred trim could not reach its budget | blk_replica prints dV at all eight codes, t_det and the split at RDONE; the model bench prints the floor at each corner and the share of parts by first passing code | open, as the finding said: floor 72-98 mV and replica term 102-124 mV at code 0 (model bench, run F0, every corner, 2 samples), split at code 0 178.7-243.6 mV (blk_replica, run F0); pending, trim_budget |
 | DR-19 | the new timing budgets did not add up | the access bench prints clk_wlen_ns, wlen_wl15_ns, wl15_sae_ns, sae_q_ns, sae_wl15_fall_ns and bl_min_v | run F0, worst access 1.737 ns at ss_cold, -40 C: 0.682 + 0.400 + 0.325 + 0.331 ns; SAE to WL15 fall 0.271 ns (met); the 1.6 ns, 0.65 ns, 0.95 ns and 0.30 ns budgets missed at ss_cold (pending, access_budget) |
 | DR-20 | a compare for the spare row in series with every access | blk_decoder with REN low and high | not built: the spare row is later work |
-| DR-21 | new benches would overrun the CI budget | the run folders' times summed | run F0: 229.7 CPU-minutes and 40.8 minutes wall against 220 and about 30 (pending, ci_budget): the powerup bench's charge floor added about 13 core-minutes |
+| DR-21 | new benches would overrun the CI budget | the run folders' times summed | run F (the handed-in code): 220.4 CPU-minutes and 37.1 minutes wall against 220 and about 30; run F0, the same netlists: 229.7 and 40.8 (pending, ci_budget): the powerup bench's charge floor added about 13 core-minutes, and no cut is named yet |
 | FC-6 | the supply bench's reads never toggle Q | bench_supply reads two words of complementary data, prints `q_toggles_min` and fails when a read toggles fewer than 16 bits (tests/test_runner.py) | closed: 16 of 16 bits toggle in each of the 4 reads; 0.2615 mA with toggling reads on the cells before the read end (design run of 2026-12-26 02:14 UTC), 0.2977 mA in run F0 (row 0.3 mA met; plan 0.2 mA missed) |
-| FC-7 | the crossings table predates the extracted array | `make crossings` | open: not rerun (pending, crossings); the power-up crossings ss, 1.32 V, -40 C and ff, 1.08 V, -40 C were run on today's netlists (design notes, Integration) |
+| FC-7 | the crossings table predates the extracted array | `make crossings` | closed: rerun on the handed-in netlists, 2026-12-26 06:23-06:33 UTC (docs/crossings.md): every row met at ss_hot_lv, ff_hot_lv, ss_bcs and ff_wcs, powerup 0 errors at all four; the review's power-up crossings (ss, 1.32 V and ff, 1.08 V, both -40 C) ran with 0 errors only on registers with both power-up gates (pending, crossings) |
 | FC-8 | power-up fails by temperature, not by corner | powerup bench at every corner, quiet window on every wordline, WPULSE, SAE, WLEN, RWL and PRE_B; tests/test_powerup.py | cause: the 256 cells flip together near VDD 0.65 V, under ngspice's default charge tolerance; fixed by chgtol 1e-17 in the deck and the cycle end on RDONE while CLK is low; run F0: 0 errors at tt, ss_cold, ff_hot and fs_hot, sf_cold stops in the ramp (the registers' slaves; pending after four recorded attempts, design notes) |
 | FC-9 | FC-2 and FC-3 hold on the extracted array | as FC-2 and FC-3 | closed with them (run F0, extracted array) |
