@@ -51,7 +51,8 @@ XRA2 A2D CLK A2 VDD VSS katmar_reg
 XRA3 A3D CLK A3 VDD VSS katmar_reg
 XRCE CED CLK CE VDD VSS katmar_reg
 XRWE WED CLK WE VDD VSS katmar_reg
-XRD0 D0D CLK D0 VDD VSS katmar_reg
+XWEL WED CLK WEL VDD VSS katmar_wel
+XRD0 D0D CLK WEL D0 VDD VSS katmar_regw
 * timing path
 XCTRL CLK CE WE RDONE PRE_B WLEN RWL SAE WPULSE VDD VSS katmar_ctrl
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS katmar_decoder

@@ -124,7 +124,7 @@ def trim_lines(code):
     return out
 
 
-REG_STATE = {"s": 0, "sb": 1}          # katmar_reg slave latch holding Q = 0
+REG_STATE = {"s": 0, "sb": 1}          # katmar_reg, katmar_regw: slave latch holding Q = 0
 CTRL_STATE = {"act": 0, "actb": 1}     # katmar_ctrl cycle latch idle
 
 
@@ -564,7 +564,8 @@ def column_body(code, wires):
     b = []
     for i in range(4):
         b.append(f"xra{i} A{i} CLK aq{i} vdd 0 katmar_reg")
-    b += ["xrd0 D0 CLK dq0 vdd 0 katmar_reg",
+    b += ["xwel WE CLK wel vdd 0 katmar_wel",
+          "xrd0 D0 CLK wel dq0 vdd 0 katmar_regw",
           "xrwe WE CLK weq vdd 0 katmar_reg",
           "xrce CE CLK ceq vdd 0 katmar_reg",
           "xctrl CLK ceq weq rdone pre_b wlen rwl sae wpulse vdd 0 katmar_ctrl",
@@ -837,6 +838,24 @@ def average_current(t, i, start, stop):
     return float(np.trapezoid(ys, xs) / (stop - start))
 
 
+def cycle_energies(t, idd, edges, ops, vdd, first, last):
+    """Mean supply energy (J) of a read cycle and of a write cycle, each cycle k from clock
+    edge k to edge k + 1, over cycles first..last - 1."""
+    if len(edges) <= last or first >= last:
+        raise BenchError(f"cycles {first}..{last} need {last + 1} clock edges, "
+                         f"the record has {len(edges)}")
+    per = {"r": [], "w": []}
+    for k in range(first, last):
+        kind = ops[k].kind
+        if kind in per:
+            dt = edges[k + 1] - edges[k]
+            per[kind].append(average_current(t, idd, edges[k], edges[k + 1]) * dt * vdd)
+    missing = [name for kind, name in (("r", "read"), ("w", "write")) if not per[kind]]
+    if missing:
+        raise BenchError(f"no {' or '.join(missing)} cycle in cycles {first}..{last - 1}")
+    return float(np.mean(per["r"])), float(np.mean(per["w"]))
+
+
 SUPPLY_READS = (0, 1)    # checker(0) and checker(1): complementary, so every Q bit toggles
 SUPPLY_Q_SAMPLE = 0.3e-9  # Q sampled this long before a clock edge
 
@@ -893,6 +912,9 @@ def bench_supply(vdd):
     avg = average_current(t, idd, edges[2], edges[len(ops) - 1])
     report("idd_ma", avg * 1e3)
     report("energy_cycle_pj", avg * vdd * PERIOD * 1e12)
+    e_read, e_write = cycle_energies(t, idd, edges, ops, vdd, 2, len(ops) - 1)
+    report("energy_read_pj", e_read * 1e12)
+    report("energy_write_pj", e_write * 1e12)
     # peak current at the end of each write: from the wordline's fall to 1 ns after PRE_B fell
     peak = 0.0
     for k, op in enumerate(ops):
@@ -957,7 +979,7 @@ PU_WORD = 5
 PU_OPS = [Op("w", PU_WORD, PATTERN), Op("r", PU_WORD), Op("n")]
 # low while quiet: PRE_B low also means the cycle latch is idle
 PU_QUIET = [f"wl{r}" for r in range(ROWS)] + ["wlen", "rwl", "wpulse", "sae", "pre_b"]
-# register outputs: Q = 0 from power-up (cells/katmar_reg.sp); printed, not in the row
+# register outputs: Q = 0 from power-up (katmar_reg, katmar_regw); printed, not in the row
 PU_REGS = [f"aq{i}" for i in range(4)] + [f"dq{c}" for c in range(COLS)] + ["weq", "ceq"]
 # charge floor of the step control: the default, 1e-14 C, is ten times a cell node's charge
 # (about 1.5 fF at 0.65 V), and with it the cells' flip in the ramp stopped ngspice

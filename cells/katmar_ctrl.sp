@@ -16,6 +16,8 @@ XT3P  MB CLKB S VDD sg13_lv_pmos w=0.60u l=0.13u
 XSRP  S CLKI VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XSIN  SB S VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XSIP  SB S VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+* the registers' SB gate: same clock-to-Q
+XPSB  VDD SB VDD VDD sg13_lv_pmos w=0.50u l=0.50u
 XSFN  SF SB VSS VSS sg13_lv_nmos w=0.15u l=0.26u
 XSFP  SF SB VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 XT4N  SF VSS S VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -158,11 +160,12 @@ XREIP RDEN RENN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XSE1N SAEN RDONE SEM1 VSS sg13_lv_nmos w=6.00u l=0.13u
 * foot 2x: RDEN settles early, so its width costs RDONE nothing
 XSE2N SEM1 RDEN VSS VSS sg13_lv_nmos w=12.00u l=0.13u
-* reset edge only
+* reset edge: RDEN ends SAE, so its PMOS, not RDONE's, takes the width
 XSE1P SAEN RDONE VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XSE2P SAEN RDEN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * 17u: a wider driver slows SAEN more than it speeds SAE (22u to 34u tried)
-XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+* NMOS 3u: reset edge into ~190 fF, 90-10 % in 0.3 ns at ss_cold (was 0.63)
+XSDN  SAE SAEN VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 XSDP  SAE SAEN VDD VDD sg13_lv_pmos w=17.00u l=0.13u
 XCSAE SAE VSS cparasitic c=8f
 * END_N: RDONE in a read or while CLK is low (DQ high), WDONE in a write

@@ -34,8 +34,10 @@ XSFP  SF SB VDD VDD sg13_lv_pmos w=0.15u l=0.26u
 * TG4: slave feedback
 XT4N  SF CLKB S VSS sg13_lv_nmos w=0.15u l=0.13u
 XT4P  SF CLKI S VDD sg13_lv_pmos w=0.15u l=0.13u
-* power-up: ~2 fF holds SF, and S through TG4, low, Q = 0; off the CLK-to-Q path
-XPUS  VSS SF VSS VSS sg13_lv_nmos w=0.50u l=0.50u
+* power-up state, Q = 0, off the CLK-to-Q path: ~9 fF holds SF, and S through TG4,
+* low, ~2 fF lifts SB with VDD (22 alike decided together in a cold ramp)
+XPUS  VSS SF VSS VSS sg13_lv_nmos w=1.00u l=1.00u
+XPSB  VDD SB VDD VDD sg13_lv_pmos w=0.50u l=0.50u
 * output: 11 fF, fan-out 4
 XQN   Q SB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XQP   Q SB VDD VDD sg13_lv_pmos w=2.00u l=0.13u

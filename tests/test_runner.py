@@ -130,6 +130,38 @@ def test_average_current_known_answer():
         run.average_current(t, i, 5e-9, 20e-9)
 
 
+def energy_case(ops, i_of):
+    """Edges every 10 ns; cycle k draws i_of(kind) between its edges."""
+    edges = [2e-9 + k * 10e-9 for k in range(len(ops) + 1)]
+    t = np.linspace(0, edges[-1], 20001)
+    i = np.zeros_like(t)
+    for k, op in enumerate(ops):
+        i[(t >= edges[k]) & (t < edges[k + 1])] = i_of(op.kind)
+    return t, i, edges
+
+
+@pytest.mark.parametrize("first", ["w", "r"])
+def test_cycle_energies_known_answer_both_orders(first):
+    other = "r" if first == "w" else "w"
+    ops = [run.Op(first), run.Op(other)] * 3 + [run.Op("n")]
+    # write 0.4 mA, read 0.2 mA at 1.2 V for 10 ns: 4.8 pJ and 2.4 pJ
+    t, i, edges = energy_case(ops, {"w": 0.4e-3, "r": 0.2e-3, "n": 0.0}.get)
+    e_read, e_write = run.cycle_energies(t, i, edges, ops, 1.2, 0, 6)
+    assert e_read == pytest.approx(2.4e-12, rel=0.01)
+    assert e_write == pytest.approx(4.8e-12, rel=0.01)
+
+
+def test_cycle_energies_missing_input_fails():
+    ops = [run.Op("w"), run.Op("r"), run.Op("w"), run.Op("n")]
+    t, i, edges = energy_case(ops, {"w": 0.4e-3, "r": 0.2e-3, "n": 0.0}.get)
+    with pytest.raises(run.BenchError, match="read"):
+        run.cycle_energies(t, i, edges, ops, 1.2, 0, 1)      # writes only
+    with pytest.raises(run.BenchError, match="edges"):
+        run.cycle_energies(t, i, edges[:3], ops, 1.2, 0, 3)  # an edge short
+    with pytest.raises(wave.WaveError):
+        run.cycle_energies(t[:5000], i[:5000], edges, ops, 1.2, 0, 3)   # record cut short
+
+
 def test_programmed_code_saturates():
     assert [run.programmed(f) for f in (0, 3, 5, 6, 8)] == [2, 5, 7, 7, 7]
 

@@ -39,9 +39,11 @@ def macro_netlist():
            "* input registers\n"]
     for i in range(4):
         out.append(f"xra{i} A{i} CLK AQ{i} VDD VSS katmar_reg\n")
-    for c in range(COLS):
-        out.append(f"xrd{c} D{c} CLK DQ{c} VDD VSS katmar_reg\n")
     out.append("xrwe WE CLK WEQ VDD VSS katmar_reg\n")
+    out.append("* data registers: clocked only in a write\n")
+    out.append("xwel WE CLK WEL VDD VSS katmar_wel\n")
+    for c in range(COLS):
+        out.append(f"xrd{c} D{c} CLK WEL DQ{c} VDD VSS katmar_regw\n")
     out.append("xrce CE CLK CEQ VDD VSS katmar_reg\n")
     out.append("* self-timed control, replica timing path and row decoder\n")
     out.append("xctrl CLK CEQ WEQ RDONE PRE_B WLEN RWL SAE WPULSE VDD VSS katmar_ctrl\n")

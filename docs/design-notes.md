@@ -215,6 +215,86 @@ each block's list. Figures name the bench and corner that showed them (schematic
   registers) deciding in the same few nanoseconds of the ramp, and only the cure that costs
   8 uA of supply (both register gates) removed them at every corner tried.
 
+## Energy (katmar_ctrl, katmar_reg, katmar_regw, katmar_wel; supply, blk_reg)
+
+- **Block split of the supply at tt, reads toggling every Q** (design runs: the supply bench's
+  deck from its run folder, each block's VDD through a 1 ohm sense resistor, its current the
+  drop across it, averaged over cycles 2-7 and apart over the read and the write cycles, each
+  from its clock edge to the next; extracted array, periphery schematic, 2026-12-26). The first
+  copy had a zero-volt source in each block's supply, as the split of 03:33 UTC; it stopped
+  with "timestep too small" at the first time point (node v.xmac.vb_do#branch), or crawled,
+  with the sources inside the control as well. The resistors drop under 2 mV at the 1.4 mA
+  peak. uA, all / read / write cycles:
+
+  | block | before (08:32 UTC) | after (08:38 UTC) |
+  |---|---|---|
+  | whole (i(vdd), source-edge windows) | 298.9 / 310.7 / 287.1 | 298.9 / 299.8 / 297.9 |
+  | control | 87.6 / 99.6 / 75.7 | 88.4 / 101.3 / 75.5 |
+  | data registers (16; after: with the WE latch) | 33.5 / 26.0 / 41.1 | 30.9 / 14.9 / 46.9 |
+  | address, WE and CE registers (6) | 17.4 / 13.5 / 21.3 | 20.0 / 13.4 / 26.5 |
+  | replica | 41.9 / 42.6 / 41.2 | 42.0 / 42.7 / 41.3 |
+  | array | 36.9 / 39.3 / 34.5 | 36.6 / 38.8 / 34.5 |
+  | decoder | 25.3 / 26.9 / 23.8 | 25.3 / 26.8 / 23.8 |
+  | SAs | 24.3 / 33.7 / 14.9 | 23.8 / 32.9 / 14.7 |
+  | write drivers | 17.4 / 0.1 / 34.7 | 17.4 / 0.0 / 34.7 |
+  | output latches | 14.6 / 29.1 / 0.0 | 14.5 / 29.0 / 0.0 |
+
+  "After" is the data registers clocked in writes, the SAE reset and every register's two
+  power-up gates (the supply bench's 0.2980 mA below). Inside the control (before, all cycles):
+  SAE driver 10.8, PRE_B 9.7, cycle latch 8.1, WLEN 7.4, RWL 7.1, START_N 6.4, STARTP_N 6.3,
+  delay chain 4.9, clock-to-Q copy 4.4, DONE latch 4.1, WPULSE 3.9, SAEN 3.9, RDEN 2.6, DQN
+  2.2, END_N 1.9, the rest under 1.2 each. Read by cycle (split after, 08:42 UTC, charge a cycle
+  in windows of 0.2-0.5 ns): SAE takes 218 fC a read (about 190 fF: the 16 SAs' gates, the
+  17u driver's drain, wire), SAEN 81, PRE_B 81-99, the cycle latch 71-73, WLEN 69-75, RWL 67-70
+  fC a cycle, each in the window of its own edge; no group draws charge in a window where its
+  node holds. The read end's kill (WLEN falls 60 ps after RDONE; START_N has ended 41 ps before
+  RDONE at tt) shows 1.7 fC in WLEN's group, and WLEN draws 7.25 uA in reads against 7.55 in
+  writes, which have no kill. At tt the control is its nodes' C V f, not fights.
+- **Levers, priced from the split before they were built, then measured** (supply bench at tt,
+  `signoff sim signoff/katmar.toml supply --corner tt`, extracted array; before: 0.2977 mA, run
+  of 08:08 UTC):
+
+  | lever | priced | built: supply after (saved) | read / write energy, pJ |
+  |---|---|---|---|
+  | data registers clocked only in a write (NAND2 of CLK and the latched WE in place of the first clock inverter), output stage 1u/2u to 0.4u/0.8u | the 16 registers' read share, 13.0 uA of 26.0 in reads, less the WE latch's line (~3 uA) | 0.2901 mA (7.6 uA), 08:20 UTC | 3.579 / 3.384 |
+  | SAE's reset edge: driver NMOS 1.5u to 3u, RDEN's SAEN PMOS 0.6u to 2u (FC-13) | at most the SAEN group's excess over its C V f in reads, about 4 uA | 0.2901 mA (0), 08:25 UTC | 3.584 / 3.378 |
+  | no gate of the control fighting another | under 1 uA at tt (previous note) | not built | |
+  | every register's power-up gates: SF 1.0u x 1.0u to VSS, SB 0.5u x 0.5u to VDD (the copy's SB too) | 8 uA (0.3058 against 0.2977 mA before) | 0.2980 mA (7.9 uA spent), 08:37 UTC | 3.586 / 3.566 |
+  | the same on the 6 clocked registers, the data registers with SF 0.5u x 0.5u and SB 0.5u x 0.5u | about half of the 4.6 uA that the gates add to the data registers | 0.2943 mA (3.7 uA back), 08:46 UTC | 3.586 / 3.478 |
+
+  The gates still cost what they did: clocking the data registers only in writes leaves their
+  data nodes as they were, since a read never changed them (D holds the last write's data), and
+  the bench's writes alternate P and ~P, so S, SB and SF toggle in every write.
+  Not met: supply <= 0.25 mA at tt (architecture, "Budgets"). The registers and the control
+  left in reach hold about 5 uA more (the delay chain's loads, the cycle latch's ramp gates, the
+  copy's DQ load), each on a timed or power-up path; the rest is the replica running in writes
+  (41.3 uA in writes), the array, the decoder and the column periphery.
+
+- **Data registers clocked only in a write** (design review DR-26). katmar_regw: the
+  register's first clock inverter is a NAND2 of CLK (on top, it comes last) and WEL, so CLKB
+  stays high and the slave holds through a read, with no stage ahead of the clock pins;
+  katmar_wel latches the WE pin while CLK is low (input inverter, a transmission gate open while
+  CLK is low, a 1.5u/3u driver into the 16 clock gates and a 78 um line, a weak hold while CLK
+  is high), so WEL moves only while CLK is low and the gate cannot glitch. The output stage is
+  0.4u/0.8u (one write driver). The address, CE and WE registers keep katmar_reg. blk_reg (the
+  data register with its clock gate, the WE latch, the other 14 clock gates as loads and an
+  idle write driver on Q; CLK, WE and D through sg13g2_buf_2; D's edge moved by bisection to
+  4-5 ps, a rising and a falling D; `signoff sim`, 09:14-09:16 UTC, schematic, nominal): setup
+  66.3 / 67.2 ps at ss_cold, -40 / 125 C, 27.6 / 28.7 ps at ff_hot, -40 / 125 C; hold -3.8 /
+  -15.2 ps and -4.6 / -10.6 ps (budgets 200 and 100 ps); about 30 s a run. blk_replica at tt
+  with the new data register (09:03 UTC, schematic): write WL pulse 452 ps for a 72 ps flip,
+  no read error, no restart.
+- **SAE's reset edge** (design review FC-13): after the change SAE falls from 90 % to 10 % in
+  0.294-0.297 ns at ss_cold, -40 C, sample 1 (access, both falls of the run, 09:07 UTC,
+  extracted array), against 0.63 ns. Cost: WL15 to SAE 0.338-0.341 ns against 0.324-0.328 ns in
+  run F0 (the 3u NMOS's gate on SAEN); the supply is unchanged at tt.
+- **Access at ss_cold, -40 C, two samples, after the levers and the power-up gates** (access,
+  `--samples 2 --at temp=-40`, 09:07-09:13 UTC, extracted array): 1.747-1.749 ns (run F0:
+  1.723-1.737 ns), every read right, first passing code 0, split 266.8-292.3 mV; CLK to WLEN
+  0.678-0.681 ns and CLK to WL15 1.083-1.084 ns against the landed 0.667-0.682 and 1.074-1.082
+  ns; WL15 to SAE 0.338-0.341, SAE to Q 0.323-0.327, SAE to WL15 fall 0.261-0.265 ns; lowest
+  bitline 0.382-0.390 V; replica skew -0.2 and 9.5 ps; write width 4.15-4.45 flip times.
+
 ## Integration (katmar, benches/run.py)
 
 - **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
@@ -364,6 +444,22 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **blk_replica: 8,656 time points for 82 ns.** Cause: `tran 10p`. Fix: `tran 100p`, 3,978
   points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
   RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.
+
+- **Power-up met at every corner and both cold crossings with every register's gates back**
+  (the stop at sf_cold of run F0, pending as startup). The supply they cost is paid out of the
+  data registers' clock gating (section Energy). `signoff sim ... powerup`, one run a corner,
+  nominal, extracted array, every register with SF 1.0u x 1.0u to VSS and SB 0.5u x 0.5u to VDD
+  and the copy's SB gate: 0 errors, no register set, no enable stuck at sf_cold (08:37 UTC),
+  tt, ss_cold (08:42), ff_hot, fs_hot (08:47), and at the crossings ss, 1.32 V, -40 C and ff,
+  1.08 V, -40 C (now ss_cold_hv and ff_cold_lv in signoff/katmar_crossings.toml, 08:51-08:58 UTC);
+  1,782-2,331 time points. Then the data registers' SF gate back to 0.5u x 0.5u, their SB gate
+  kept (3.7 uA less supply), the 6 clocked registers unchanged: 0 errors, no register set,
+  no enable stuck at all five corners and both crossings (08:51-09:20 UTC, the same runs;
+  1,784-2,331 time points). Kept.
+  Cost on the decoder, blk_decoder at ss_cold, -40 C, schematic (09:00 and 09:03 UTC, the
+  landed netlists in a copy of the tree against these): CLK to WLEN 0.6295 against 0.6129 ns,
+  CLK to WL15 1.0330 against 1.0163 ns, the last address literal 205.8 against 206.5 ps ahead of
+  WLEN, no wrong or missing wordline in either.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
