@@ -226,24 +226,24 @@ each block's list. Figures name the bench and corner that showed them (schematic
   with the sources inside the control as well. The resistors drop under 2 mV at the 1.4 mA
   peak. uA, all / read / write cycles:
 
-  | block | before (08:32 UTC) | after (08:38 UTC) |
+  | block | before (08:32 UTC) | after (09:17 UTC) |
   |---|---|---|
-  | whole (i(vdd), source-edge windows) | 298.9 / 310.7 / 287.1 | 298.9 / 299.8 / 297.9 |
+  | whole (i(vdd), source-edge windows) | 298.9 / 310.7 / 287.1 | 295.4 / 299.8 / 290.9 |
   | control | 87.6 / 99.6 / 75.7 | 88.4 / 101.3 / 75.5 |
-  | data registers (16; after: with the WE latch) | 33.5 / 26.0 / 41.1 | 30.9 / 14.9 / 46.9 |
+  | data registers (16; after: with the WE latch) | 33.5 / 26.0 / 41.1 | 27.4 / 14.9 / 39.8 |
   | address, WE and CE registers (6) | 17.4 / 13.5 / 21.3 | 20.0 / 13.4 / 26.5 |
-  | replica | 41.9 / 42.6 / 41.2 | 42.0 / 42.7 / 41.3 |
-  | array | 36.9 / 39.3 / 34.5 | 36.6 / 38.8 / 34.5 |
+  | replica | 41.9 / 42.6 / 41.2 | 42.0 / 42.7 / 41.4 |
+  | array | 36.9 / 39.3 / 34.5 | 36.7 / 38.8 / 34.6 |
   | decoder | 25.3 / 26.9 / 23.8 | 25.3 / 26.8 / 23.8 |
   | SAs | 24.3 / 33.7 / 14.9 | 23.8 / 32.9 / 14.7 |
   | write drivers | 17.4 / 0.1 / 34.7 | 17.4 / 0.0 / 34.7 |
   | output latches | 14.6 / 29.1 / 0.0 | 14.5 / 29.0 / 0.0 |
 
-  "After" is the data registers clocked in writes, the SAE reset and every register's two
-  power-up gates (the supply bench's 0.2980 mA below). Inside the control (before, all cycles):
+  "After" is the design as kept: the data registers clocked in writes, the SAE reset and every
+  register's power-up gates, the data registers' smaller (the supply bench's 0.2943 mA below). Inside the control (before, all cycles):
   SAE driver 10.8, PRE_B 9.7, cycle latch 8.1, WLEN 7.4, RWL 7.1, START_N 6.4, STARTP_N 6.3,
   delay chain 4.9, clock-to-Q copy 4.4, DONE latch 4.1, WPULSE 3.9, SAEN 3.9, RDEN 2.6, DQN
-  2.2, END_N 1.9, the rest under 1.2 each. Read by cycle (split after, 08:42 UTC, charge a cycle
+  2.2, END_N 1.9, the rest under 1.2 each. Read by cycle (split of 08:42 UTC, charge a cycle
   in windows of 0.2-0.5 ns): SAE takes 218 fC a read (about 190 fF: the 16 SAs' gates, the
   17u driver's drain, wire), SAEN 81, PRE_B 81-99, the cycle latch 71-73, WLEN 69-75, RWL 67-70
   fC a cycle, each in the window of its own edge; no group draws charge in a window where its
@@ -256,7 +256,7 @@ each block's list. Figures name the bench and corner that showed them (schematic
 
   | lever | priced | built: supply after (saved) | read / write energy, pJ |
   |---|---|---|---|
-  | data registers clocked only in a write (NAND2 of CLK and the latched WE in place of the first clock inverter), output stage 1u/2u to 0.4u/0.8u | the 16 registers' read share, 13.0 uA of 26.0 in reads, less the WE latch's line (~3 uA) | 0.2901 mA (7.6 uA), 08:20 UTC | 3.579 / 3.384 |
+  | data registers clocked only in a write (NAND2 of CLK and the latched WE in place of the first clock inverter), output stage 1u/2u to 0.4u/0.8u | at most their read cycles' current (26.0 uA there, 13.0 uA over all cycles), less the WE latch's line (~3 uA) and D's input stages, which still move: about 8-10 uA | 0.2901 mA (7.6 uA), 08:20 UTC | 3.579 / 3.384 |
   | SAE's reset edge: driver NMOS 1.5u to 3u, RDEN's SAEN PMOS 0.6u to 2u (FC-13) | at most the SAEN group's excess over its C V f in reads, about 4 uA | 0.2901 mA (0), 08:25 UTC | 3.584 / 3.378 |
   | no gate of the control fighting another | under 1 uA at tt (previous note) | not built | |
   | every register's power-up gates: SF 1.0u x 1.0u to VSS, SB 0.5u x 0.5u to VDD (the copy's SB too) | 8 uA (0.3058 against 0.2977 mA before) | 0.2980 mA (7.9 uA spent), 08:37 UTC | 3.586 / 3.566 |
@@ -265,7 +265,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   The gates still cost what they did: clocking the data registers only in writes leaves their
   data nodes as they were, since a read never changed them (D holds the last write's data), and
   the bench's writes alternate P and ~P, so S, SB and SF toggle in every write.
-  Not met: supply <= 0.25 mA at tt (architecture, "Budgets"). The registers and the control
+  The tree as kept, supply at tt (09:21 UTC): 0.2943 mA, 3.532 pJ a cycle, read 3.586 pJ and
+  write 3.478 pJ; standby at ff_hot (09:21 UTC): 8.744 uA, array 2.07, periphery 6.67 uA (run
+  F0: 8.97, 6.90).
+  Not met: supply <= 0.25 mA at tt (architecture, "Budgets"), after three recorded attempts
+  (the data registers' clock gating, the SAE reset, the data registers' smaller gates). The registers and the control
   left in reach hold about 5 uA more (the delay chain's loads, the cycle latch's ramp gates, the
   copy's DQ load), each on a timed or power-up path; the rest is the replica running in writes
   (41.3 uA in writes), the array, the decoder and the column periphery.
@@ -287,7 +291,7 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **SAE's reset edge** (design review FC-13): after the change SAE falls from 90 % to 10 % in
   0.294-0.297 ns at ss_cold, -40 C, sample 1 (access, both falls of the run, 09:07 UTC,
   extracted array), against 0.63 ns. Cost: WL15 to SAE 0.338-0.341 ns against 0.324-0.328 ns in
-  run F0 (the 3u NMOS's gate on SAEN); the supply is unchanged at tt.
+  run F0 (the wider NMOS's gate and PMOS's drain on SAEN); the supply is unchanged at tt.
 - **Access at ss_cold, -40 C, two samples, after the levers and the power-up gates** (access,
   `--samples 2 --at temp=-40`, 09:07-09:13 UTC, extracted array): 1.747-1.749 ns (run F0:
   1.723-1.737 ns), every read right, first passing code 0, split 266.8-292.3 mV; CLK to WLEN
