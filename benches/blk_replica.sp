@@ -138,7 +138,7 @@ XLSEN VSS SAE VSS VSS sg13_lv_nmos w=48.0u l=0.13u
 
 .control
 set num_threads=1
-save vdd clk wlen rwl wl15 xrep.rwlf rdone sae pre_b bl blb wpulse q xrep.rbl xc15.q xc15.qb xwd.gr
+save vdd clk wlen rwl wl15 xrep.rwlf xrep.rcwl xctrl.start_n rdone sae pre_b bl blb wpulse q xrep.rbl xc15.q xc15.qb xwd.gr
 tran 100p 82.0n
 let vh = 0.5*v(vdd)[0]
 let bad = 0
@@ -202,6 +202,18 @@ echo "clk_wl15_ns = $&c15"
 let rs = (t_sae - t_rd)*1e12
 echo "rdone_sae_ps = $&rs"
 echo "t_det_ps = $&rs"
+* the lead: reading cells' gate ahead of WL15; START_N's end ahead of RDONE
+let t_rc = -1
+meas tran t_rc when v(xrep.rcwl)=vh rise=1 td=6.8n
+let t_sn = -1
+meas tran t_sn when v(xctrl.start_n)=vh rise=1 td=6.8n
+if (t_rc < 0) | (t_sn < 0)
+  let bad = bad + 1
+end
+let ld = (t_wl - t_rc)*1e12
+echo "lead_ps = $&ld"
+let snl = (t_rd - t_sn)*1e12
+echo "start_n_lead_ps = $&snl"
 * split at RDONE: the replica's share
 let vbr = -1
 meas tran vbr find v(bl) at=t_rd
@@ -276,6 +288,15 @@ echo "wl15_sae_c2_ps = $&ws"
 let dv = (vblb - vbl)*1e3
 echo "dv_code2_mv = $&dv"
 let dvc2 = dv
+* lowest bitline at code 2 (the programmed code when code 0 passes)
+let blm = -1
+meas tran blm min v(bl) from=19.0n to=22.0n
+if blm < 0
+  let bad = bad + 1
+end
+echo "bl_min_c2_v = $&blm"
+let blmg = (blm - (v(vdd)[0] - 0.6))*1e3
+echo "bl_min_c2_margin_mv = $&blmg"
 * code 3, 25.1 ns
 let t_rwl = -1
 meas tran t_rwl when v(rwl)=vh rise=1 td=24.8n
@@ -527,6 +548,13 @@ if vst < vmin
   let vmin = vst
 end
 echo "dv_step_min_mv = $&vmin"
+* codes 0 to 2
+let vlow = dvc1 - dvc0
+let vst = dvc2 - dvc1
+if vst < vlow
+  let vlow = vst
+end
+echo "dv_step_low_mv = $&vlow"
 let vmean = (dvc7 - dvc0) / 7
 echo "dv_step_mean_mv = $&vmean"
 * write 1, code 0

@@ -29,13 +29,22 @@ XCDQ  DQ VSS cparasitic c=3f
 * complement inverter copy, 2x
 XIN   DQN DQ VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XIP   DQN DQ VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-* START_N: NAND3, ~35 fF; its end is timed by DONE_B
-XSTN1 START_N DQN STM1 VSS sg13_lv_nmos w=3.00u l=0.13u
-XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=3.00u l=0.13u
-XSTN3 STM2 DONE_B VSS VSS sg13_lv_nmos w=3.00u l=0.13u
+* START_N: NAND4, ~35 fF; ends as soon as ACTB has fallen, ahead of RDONE
+* (the lead), so it never fights the read end; DONE_B stops a restart.
+* ACTB second: its end does not recharge the lower nodes; 5u: the 4-stack
+* at 3u cost 29 ps of CLK to WLEN
+XSTN1 START_N DQN STM0 VSS sg13_lv_nmos w=5.00u l=0.13u
+XSTN4 STM0 ACTB STM1 VSS sg13_lv_nmos w=5.00u l=0.13u
+XSTN2 STM1 CE STM2 VSS sg13_lv_nmos w=5.00u l=0.13u
+XSTN3 STM2 DONE_B VSS VSS sg13_lv_nmos w=5.00u l=0.13u
 XSTP1 START_N DQN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP2 START_N CE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP3 START_N DONE_B VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+* the end: 4u; 2u left START_N's end at RDONE
+XSTP4 START_N ACTB VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+* START_N's end: ACT set in the pulse, so ACTB falls ahead of RDONE
+* (ACT's 1u set PMOS took 175 ps at tt)
+XAC3P ACT START_N VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 * STARTP_N: PRE_B's copy, ~25 fF
 XSPN1 STARTP_N DQN SPM1 VSS sg13_lv_nmos w=3.20u l=0.13u
 XSPN2 SPM1 CE SPM2 VSS sg13_lv_nmos w=3.20u l=0.13u
@@ -75,13 +84,17 @@ XWL3P WLEN ACTB WLH VDD sg13_lv_pmos w=2.00u l=0.13u
 * read end: one gate from RDONE
 XWL3N WLEN RDONE WLM2 VSS sg13_lv_nmos w=4.00u l=0.13u
 XWL4N WLM2 WEB VSS VSS sg13_lv_nmos w=4.00u l=0.13u
-* RWL: as WLEN, ends on RDONE alone
-XRW1P RWL START_N VDD VDD sg13_lv_pmos w=5.00u l=0.13u
+* RWL: as WLEN in a read, ends on RDONE alone; idle in a write
+* pull-ups through RWV: 8u and 24u in series keep RWL's rise as with 5u
+XRW4P RWV WE VDD VDD sg13_lv_pmos w=24.00u l=0.13u
+XRW1P RWL START_N RWV VDD sg13_lv_pmos w=8.00u l=0.13u
 XRW1N RWL START_N RWM1 VSS sg13_lv_nmos w=2.00u l=0.13u
 XRW2N RWM1 ACTB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XRW2P RWH RDONE VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XRW2P RWH RDONE RWV VDD sg13_lv_pmos w=2.00u l=0.13u
 XRW3P RWL ACTB RWH VDD sg13_lv_pmos w=2.00u l=0.13u
 XRW3N RWL RDONE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+* holds RWL low in a write
+XRW4N RWL WE VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 * done latch: set once ACT is, ends START_N
 * power-up: DONE wakes high, DONE_B low, so START_N stays high until
 * the copy's DQN is low and then the latch clears to idle.
@@ -150,8 +163,12 @@ XRE1N RENN WEB REM1 VSS sg13_lv_nmos w=1.50u l=0.13u
 XRE2N REM1 ACTX REM2 VSS sg13_lv_nmos w=1.50u l=0.13u
 XRE3N REM2 DQN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XRE1P RENN WEB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XRE2P RENN ACTX VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XRE2P RENN ACTX RENP VDD sg13_lv_pmos w=0.60u l=0.13u
 XRE3P RENN DQN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* RDEN set by WLEN too: with the lead RDONE comes before ACTX
+* (ACTX 295 ps after RWL at tt, RDONE 210 ps)
+XRE4N REM1 WLEN REM2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XRE4P RENP WLEN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XREIN RDEN RENN VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XREIP RDEN RENN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * SAE: 115 fF, two gates from RDONE

@@ -215,6 +215,56 @@ each block's list. Figures name the bench and corner that showed them (schematic
   registers) deciding in the same few nanoseconds of the ramp, and only the cure that costs
   8 uA of supply (both register gates) removed them at every corner tried.
 
+- **The lead** (architecture, "Trim and the test procedure"; design review DR-18, FC-12). The
+  32 reading cells sit on RCWL, driven by a private copy of the replica's predecoder gate on RWL
+  (0.8x) and a 0.8u/3.2u inverter; RWLF keeps WL15's 32 access gates (16 on a 0 side, 16 on a 1
+  side) and its wire. Scratch decks from blk_replica (2026-12-26 08:10-09:00 UTC, schematic
+  column, extracted bit-line load, nominal) on the way:
+  - An inverter on NA0 (three gates ahead of RWLF): 0.5u/2u gave a lead of 99 / 131 / 202 ps at
+    ff_hot / tt / ss_cold, but with an RCWL wire of 8 fF (the replica column's rows, in place of
+    3 fF) the split at code 0 rose to 48 mV at tt, and wider inverters (1u/4u, 1.2u/4.8u) loaded
+    NA0 and moved RWLF as much as RCWL (skew +4 to +19 ps, same split). A private copy of the
+    predecoder gate removes that load; its size sets the lead (1x: 10 mV at code 0, 0.7x: 26 mV,
+    tt). A private inverter on RWL (two stages in all) led by 192-201 ps at tt: SAE before WL15.
+  - **RDONE came before RDEN**: with the lead RDONE rose 207 ps after RWL at tt, but RDEN, set
+    through START_N, ACT, ACTB, ACTX and RENN, rose 295 ps after it; t_det grew to 135-170 ps
+    and the split at code 0 stayed at 200-215 mV. Fix: WLEN sets RDEN too (an NMOS beside
+    ACTX's, a PMOS in series with ACTX's PMOS); t_det back to 73 ps at tt.
+  - **START_N outlived RDONE by 118-165 ps** at code 0 (tt, ss_cold, ff_hot). Cause: it ends
+    through ACT, ACTB, DONE and DONE_B, and ACT rose through its 1u set PMOS in about 175 ps.
+    START_N cannot end before ACTB has fallen: START_N high with ACTB high pulls ACT low, and
+    WLEN's hold needs ACTB low. Fix: START_N is a NAND4 with ACTB (its end 4u PMOS), and a 3u
+    PMOS from START_N sets ACT in the pulse. The 4-stack at 3u cost 29 ps of CLK to WLEN at tt
+    (391 to 420 ps); at 5u with ACTB second from the top (so its end does not recharge the
+    lower nodes) about 1 ps, and the whole change 12 ps (403 ps), 10 of them RWL's write gate
+    below.
+  - **Steps of 30 mV at ff_hot** with the 4.2u units (19-33 mV over codes 0-7 at ff_hot, 28-48
+    at ss_cold). A detector with a 2u or 4u NMOS (trip nearer VDD/2) raised the first step at
+    ff_hot by 1-12 mV and every step at ss_cold too: the spread did not close, and it was not
+    kept. Units of 5.5u gave 120 mV at code 2 at ff_hot, 6u 129.9 mV, 6.3u put WL15 to SAE at
+    code 2 at ss_cold at 0.223 ns (budget 0.22): 6.15u, switches and the trim precharge scaled
+    with the area. Steps then exceed 40 mV at codes 0-2 at every corner and fall to 35 mV above
+    at ff_hot (DR-22's second way); over the corners the smallest step spreads 1.66x (34.6 mV at ff_hot, 57.5 at ss_cold),
+    the smallest of codes 0-2 1.27x (50.6 at sf_cold, 64.2 at tt).
+  - **RWL rose in every write.** Fix: RWL's pull-ups go through a 24u PMOS on WE and an NMOS on
+    WE holds it low; 8u and 24u in series keep RWL's rise (7u and 10u: RWLF 22 ps later at ss_cold).
+    In the bench's write RWL stays under 0.08 V and RBL at 1.19 V (tt).
+  Result (blk_replica, nominal, 2026-12-26 09:12-09:35 UTC, schematic column,
+  extracted bit-line load; split at codes 0 / 1 / 2 / 7 in mV, t_det, lead and START_N's end
+  ahead of RDONE at code 0 in ps): tt 19.8 / 101.0 / 165.1 / 415.4, 73.6, 150.4, 35.7;
+  ss_cold 29.4 / 115.8 / 176.7 / 477.4, 107.5, 225.6, 84.8; ff_hot 16.4 / 76.6 / 136.6 / 332.2,
+  57.2, 116.5, 14.8; sf_cold 25.2 / 97.6 / 148.2 / 380.4, 85.8, 181.0, 51.2; fs_hot 17.5 / 89.5 /
+  153.0 / 382.9, 97.9, 198.3, 44.7. Other temperature ends, code 0 / 2: tt -40 C 18.5 / 170.2,
+  tt 125 C 17.9 / 148.2, ss_cold 125 C 24.7 / 158.2, ff_hot -40 C 19.1 / 162.2, fs_hot -40 C
+  16.2 / 174.5, sf_cold 125 C SF125. WL15 to SAE at code 2 at ss_cold 0.212 ns (budget 0.22);
+  lowest bit line at code 2 above VDD - 0.6 V everywhere but ff_hot, -40 C (22 mV under);
+  replica skew -6.2 to -13.3 ps (-5.3 ps at tt before); CLK to WLEN 403 ps at tt (391 before).
+  Supply at tt (supply bench, extracted array): 0.2977 mA before (08:09 UTC, programmed code 2),
+  0.2929 mA after (09:26 UTC, first code 1, programmed code 3; a copy of the runner that records
+  a wrong read in the procedure, next note). The larger trim caps at code 3 take back most of
+  what the idle write saves: RBL still swings to 0 V in every read, because RCWL falls only
+  three gates after RDONE.
+
 ## Integration (katmar, benches/run.py)
 
 - **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
@@ -364,6 +414,17 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **blk_replica: 8,656 time points for 82 ns.** Cause: `tran 10p`. Fix: `tran 100p`, 3,978
   points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
   RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.
+
+- **The procedure stopped at the first wrong read** (supply bench at tt, 2026-12-26 09:19 UTC,
+  extracted array, with the lead): "no rise through 0.6" from the column bench's timed read of 1
+  at code 0, whose Q did not toggle. Cause: benches/run.py times a procedure read before it
+  counts it wrong, so a failing code stops the run instead of moving the procedure to the next
+  code; until the lead no code 0 failed. At code 0 the column bench's split was 2.6 mV, and
+  the SA's outputs both stayed low for 0.4 ns before resolving the wrong way (SO and SOB at
+  0 V, Q0 at 0.37 V). Not fixed here: a copy of the runner that skips the timing of a wrong
+  read (design runs only) gave first code 1 and 52.8 mV there. The column bench's split at
+  code 0 sits about 17 mV under blk_replica's (19.8 mV); its other columns' wordline load is
+  15 fF ("30 access gates, about 0.5 fF each") where blk_replica carries the 30 gates.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
