@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -780,6 +781,20 @@ def bench_access(vdd):
     report("seconds_per_cycle", res["seconds_per_cycle"], "{:.1f}")
 
 
+def checkerboard_ops(words):
+    """Writes of the checkerboard to `words` and their reads, then the same with its inverse."""
+    ops = []
+    for flip in (0, 0xFFFF):
+        ops += [Op("w", r, checker(r) ^ flip) for r in words]
+        ops += [Op("r", r) for r in words]
+    return ops
+
+
+def checkerboard_start():
+    """Every word holds the opposite of its first write."""
+    return {r: checker(r) ^ 0xFFFF for r in range(ROWS)}
+
+
 def bench_checkerboard(vdd, words, code=None):
     """Checkerboard then its inverse in `words`; every word starts with the opposite data.
     With no code given, the procedure picks it; else the code is fixed (the lowest code a
@@ -788,12 +803,80 @@ def bench_checkerboard(vdd, words, code=None):
         code = procedure(vdd)
     else:
         report("programmed_code", code, "{:d}")
-    ops = []
-    mem = {r: checker(r) ^ 0xFFFF for r in range(ROWS)}
-    for flip in (0, 0xFFFF):
-        ops += [Op("w", r, checker(r) ^ flip) for r in words]
-        ops += [Op("r", r) for r in words]
-    tab, res = macro_run(ops, mem, 0, code, vdd, "checkerboard")
+    ops = checkerboard_ops(words)
+    tab, res = macro_run(ops, checkerboard_start(), 0, code, vdd, "checkerboard")
+    checkerboard_figures(res)
+
+
+# The whole array in two decks side by side, one ngspice process each: each writes and reads
+# its half's words, the other half held by .ic, every wordline checked in every cycle.
+CHECKERBOARD_HALVES = (list(range(0, ROWS // 2)), list(range(ROWS // 2, ROWS)))
+
+
+def side_by_side(jobs):
+    """Runs each callable of `jobs` in a thread of its own and returns their results in order;
+    when any raised, raises the first one's error once all have ended."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        wait(futures)
+    errors = [f.exception() for f in futures if f.exception() is not None]
+    if errors:
+        raise errors[0]
+    return [f.result() for f in futures]
+
+
+def merge_checkerboard(parts):
+    """One result from the halves' results: errors and reads summed, splits and wrong cycles
+    joined (each labelled by its half), the cost a cycle over all of them."""
+    if not parts:
+        raise BenchError("no checkerboard deck ran")
+    out = {"bit_errors": 0, "wl_errors": 0, "reads": 0, "wrong": [], "splits": [],
+           "points": 0.0, "seconds": 0.0, "cycles": 0}
+    for name, ncycles, res in parts:
+        for key in ("bit_errors", "wl_errors", "reads", "points_per_cycle", "seconds_per_cycle",
+                    "splits", "wrong"):
+            if key not in res:
+                raise BenchError(f"checkerboard {name}: no {key}")
+        if ncycles <= 0:
+            raise BenchError(f"checkerboard {name}: no cycles")
+        out["bit_errors"] += res["bit_errors"]
+        out["wl_errors"] += res["wl_errors"]
+        out["reads"] += res["reads"]
+        out["splits"] += res["splits"]
+        out["wrong"] += [f"{name}: {line}" for line in res["wrong"]]
+        out["points"] += res["points_per_cycle"] * ncycles
+        out["seconds"] += res["seconds_per_cycle"] * ncycles
+        out["cycles"] += ncycles
+    return {"bit_errors": out["bit_errors"], "wl_errors": out["wl_errors"],
+            "reads": out["reads"], "wrong": out["wrong"], "splits": out["splits"],
+            "points_per_cycle": out["points"] / out["cycles"],
+            "seconds_per_cycle": out["seconds"] / out["cycles"]}
+
+
+def bench_checkerboard_halves(vdd, halves=CHECKERBOARD_HALVES):
+    """The whole-array checkerboard at the programmed code as two decks run side by side;
+    fails when either fails."""
+    code = procedure(vdd)
+    start = checkerboard_start()
+    jobs = []
+    for k, words in enumerate(halves):
+        ops = checkerboard_ops(words)
+
+        def job(ops=ops, tag=f"checkerboard_{k}"):
+            return macro_run(ops, start, 0, code, vdd, tag)[1]
+        jobs.append(job)
+    results = side_by_side(jobs)
+    parts = []
+    for k, (words, res) in enumerate(zip(halves, results)):
+        name = f"words {words[0]}-{words[-1]}"
+        print(f"# checkerboard_{k} ({name}): {res['bit_errors']} wrong bits, "
+              f"{res['wl_errors']} wrong wordline cycles, {res['reads']} reads, "
+              f"{SECONDS[f'checkerboard_{k}']:.0f} s")
+        parts.append((name, len(checkerboard_ops(words)), res))
+    checkerboard_figures(merge_checkerboard(parts))
+
+
+def checkerboard_figures(res):
     for line in res["wrong"]:
         print(f"# {line}")
     report("bit_errors", res["bit_errors"], "{:d}")
@@ -1084,7 +1167,7 @@ BENCHES = {
     "demo": bench_demo,
     "trial": bench_trial,
     "access": bench_access,
-    "checkerboard": lambda vdd: bench_checkerboard(vdd, list(range(ROWS))),
+    "checkerboard": bench_checkerboard_halves,
     "checkerboard_edges": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW]),
     "checkerboard_code2": lambda vdd: bench_checkerboard(vdd, [0, FAR_ROW], code=2),
     "supply": bench_supply,

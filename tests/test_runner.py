@@ -415,3 +415,109 @@ def test_access_parts_sum_to_access():
         run.access_parts(tab, 0.1e-9, 2.9e-9, VDD, "v(q)", "rise", "v(wlen)", "v(wl)", "v(sae)")
     with pytest.raises(run.BenchError):
         run.access_parts(tab, 0.1e-9, 2.9e-9, VDD, "v(q0)", "fall", "v(wlen)", "v(wl)", "v(sae)")
+
+
+# ---- the whole-array checkerboard as two decks side by side ------------------------------
+
+def test_checkerboard_halves_write_and_read_every_word_both_ways():
+    halves = run.CHECKERBOARD_HALVES
+    assert sorted(w for h in halves for w in h) == list(range(run.ROWS))
+    seen = {}
+    for words in halves:
+        ops = run.checkerboard_ops(words)
+        assert len(ops) == 4 * len(words) == 32
+        mem = dict(run.checkerboard_start())
+        for op in ops:
+            assert op.kind in "wr" and op.addr in words
+            if op.kind == "w":
+                assert mem[op.addr] == op.data ^ 0xFFFF    # each write flips every bit
+                mem[op.addr] = op.data
+            else:
+                seen.setdefault(op.addr, []).append(mem[op.addr])
+    for r in range(run.ROWS):
+        assert seen[r] == [run.checker(r), run.checker(r) ^ 0xFFFF]
+
+
+def test_side_by_side_runs_together_and_keeps_order():
+    import threading
+    both = threading.Barrier(2, timeout=10)
+
+    def job(value):
+        both.wait()          # returns only when the other job runs too
+        return value
+    assert run.side_by_side([lambda: job("a"), lambda: job("b")]) == ["a", "b"]
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_side_by_side_fails_when_either_fails(bad):
+    done = []
+
+    def ok():
+        done.append(1)
+        return 1
+
+    def broken():
+        raise run.BenchError("deck failed")
+    jobs = [ok, ok]
+    jobs[bad] = broken
+    with pytest.raises(run.BenchError, match="deck failed"):
+        run.side_by_side(jobs)
+    assert done == [1]       # the other deck still ran to its end
+
+
+def half_result(bits, wls, splits, points, seconds, reads=16):
+    return {"bit_errors": bits, "wl_errors": wls, "reads": reads, "splits": splits,
+            "wrong": [f"cycle {k}: wrong" for k in range(bits + wls)],
+            "points_per_cycle": points, "seconds_per_cycle": seconds}
+
+
+def test_merge_checkerboard_sums_errors_and_weighs_cost():
+    a = half_result(0, 1, [0.2, 0.25], 100, 10.0)
+    b = half_result(2, 0, [0.15, 0.3], 140, 20.0)
+    for parts in ([("a", 32, a), ("b", 32, b)], [("b", 32, b), ("a", 32, a)]):
+        m = run.merge_checkerboard(parts)
+        assert (m["bit_errors"], m["wl_errors"], m["reads"]) == (2, 1, 32)
+        assert min(m["splits"]) == 0.15
+        assert m["points_per_cycle"] == pytest.approx(120)
+        assert m["seconds_per_cycle"] == pytest.approx(15.0)
+        assert sum(line.startswith("a: ") for line in m["wrong"]) == 1
+        assert sum(line.startswith("b: ") for line in m["wrong"]) == 2
+    # unequal lengths: 10 and 30 cycles
+    m = run.merge_checkerboard([("a", 10, a), ("b", 30, b)])
+    assert m["points_per_cycle"] == pytest.approx(130)
+
+
+def test_merge_checkerboard_missing_or_empty_fails():
+    a = half_result(0, 0, [0.2], 100, 10.0)
+    del a["wl_errors"]
+    with pytest.raises(run.BenchError, match="wl_errors"):
+        run.merge_checkerboard([("a", 32, a)])
+    with pytest.raises(run.BenchError):
+        run.merge_checkerboard([])
+    with pytest.raises(run.BenchError):
+        run.merge_checkerboard([("a", 0, half_result(0, 0, [0.2], 100, 10.0))])
+
+
+@pytest.mark.parametrize("bad", [None, 0, 1])
+def test_checkerboard_halves_bench(monkeypatch, capsys, bad):
+    calls = []
+    monkeypatch.setattr(run, "procedure", lambda vdd: 2)
+
+    def fake_run(ops, start, start_q, code, vdd, tag):
+        calls.append((tag, code, [op.addr for op in ops]))
+        run.SECONDS[tag] = 1.0
+        if bad is not None and tag == f"checkerboard_{bad}":
+            raise run.SpiceRunError(f"{tag}: ngspice stopped")
+        wrong = 1 if tag == "checkerboard_1" else 0
+        return None, half_result(wrong, 0, [0.2 + 0.01 * len(calls)], 120, 5.0)
+    monkeypatch.setattr(run, "macro_run", fake_run)
+    if bad is not None:
+        with pytest.raises(run.SpiceRunError, match=f"checkerboard_{bad}"):
+            run.bench_checkerboard_halves(VDD)
+        return
+    run.bench_checkerboard_halves(VDD)
+    assert sorted(c[0] for c in calls) == ["checkerboard_0", "checkerboard_1"]
+    assert all(c[1] == 2 for c in calls)
+    assert sorted({a for c in calls for a in c[2]}) == list(range(16))
+    out = capsys.readouterr().out
+    assert "bit_errors = 1" in out and "wl_errors = 0" in out and "reads = 32" in out
