@@ -29,13 +29,34 @@ CELLS = 30                  # bit cells of the margin deck
 SAS = 30                    # sense amplifiers of the offset deck (benches/blk_sa_offset.sp)
 
 
-def replica_cells(path=ROOT / "cells" / "katmar_replica.sp"):
-    """Nr: the replica's reading cells, access devices from RBL gated by the replica WL."""
-    n = sum(1 for ln in Path(path).read_text().splitlines()
-            if ln[:1].lower() == "x" and [w.lower() for w in ln.split()[1:3]] == ["rbl", "rwlf"])
-    if n == 0:
+REPLICA = ROOT / "cells" / "katmar_replica.sp"
+
+
+def reading_gates(path=REPLICA):
+    """The gate net of each of the replica's reading cells: access devices from RBL."""
+    gates = []
+    for ln in Path(path).read_text().splitlines():
+        words = [w.lower() for w in ln.split()]
+        if ln[:1].lower() == "x" and len(words) > 3 and words[1] == "rbl" \
+                and words[2] in ("rwlf", "rcwl"):
+            gates.append(words[2])
+    if not gates:
         raise BenchError(f"{path}: no reading cell on RBL")
-    return n
+    return gates
+
+
+def replica_cells(path=REPLICA):
+    """Nr: the replica's reading cells."""
+    return len(reading_gates(path))
+
+
+def replica_gate(path=REPLICA):
+    """The reading cells' gate: RCWL, their own net led from ahead of RWLF's far end, or
+    RWLF itself in a replica without a lead. Mixed gates fail."""
+    gates = set(reading_gates(path))
+    if len(gates) != 1:
+        raise BenchError(f"{path}: reading cells on {' and '.join(sorted(gates))}")
+    return gates.pop()
 
 
 # ---------------------------------------------------------------------------------------
@@ -57,7 +78,7 @@ def plain_deck(title, body, control, options=run.SPICE_OPTIONS):
 # ---- SA offset: blk_sa_offset.sp's instances, a staircase fine near zero --------------
 
 SA_PERIOD = 2e-9            # SAE source period (blk_sa_offset.sp)
-SA_CYCLES = 26
+SA_CYCLES = 18             # ~4 mV steps near zero
 SA_SPAN = 0.12              # V, each side
 SA_BEND = 3.0               # steps ~3 mV near zero, ~30 mV at the ends
 SA_DELAY = 0.6e-9           # sample after the SAE source's mid-edge (benches/sa_offset_post.py)
@@ -224,13 +245,102 @@ def cells(vdd):
     return {"i_read": i_read, "wm": wm, "snm": np.array(snm)}
 
 
+# ---- the read current against the wordline's voltage ---------------------------------
+
+WL_POINTS = 48
+
+
+def wl_current_deck(vdd):
+    """30 cells holding Q = 1, each read on its BLB side through an ammeter, as the wordline
+    sweeps from 0 to vdd."""
+    body = [".param qstart = {vdd}",
+            "vdd vdd 0 {vdd}", "vbl bla 0 {vdd}", "vblb blba 0 {vdd}",
+            "* DC: the access gates draw no current, so the wordline's source has no impedance",
+            "vwl wl 0 {vdd}"]
+    for i in range(1, CELLS + 1):
+        body += [f"vam{i} blba blb{i} 0",
+                 f"xc{i} bla blb{i} wl vdd 0 katmar_bitcell",
+                 f".nodeset v(xc{i}.q)={{qstart}} v(xc{i}.qb)={{vdd-qstart}} "
+                 f"v(xc{i}.vnl)={{0.6*qstart}} v(xc{i}.vnr)={{0.6*(vdd-qstart)}}"]
+    amps = " ".join(f"i(vam{i})" for i in range(1, CELLS + 1))
+    qs = " ".join(f"v(xc{i}.q)" for i in range(1, CELLS + 1))
+    ctl = ["option reltol=1e-5 abstol=1e-14",
+           f"dc vwl {vdd:.4f} 0 {-vdd / WL_POINTS:.5e}",
+           f"wrdata wl_iv.dat {amps} {qs}",
+           "* the read side's bitline falling, wordline full",
+           f"dc vblb {vdd:.4f} {vdd - DROOP_SPAN:.4f} {-DROOP_SPAN / 8:.5e}",
+           f"wrdata bl_iv.dat {amps} {qs}"]
+    return plain_deck("Katmar model: read current against the wordline and the bitline, 30 cells",
+                      body, ctl, ".option klu")
+
+
+DROOP_SPAN = 0.4      # V: the bitline's fall up to code 7 at tt
+
+
+def wl_current(vdd):
+    run.run_ngspice(wl_current_deck(vdd), "model_wl_current")
+    amps = [f"i(vam{i})" for i in range(1, CELLS + 1)]
+    qs = [f"v(xc{i}.q)" for i in range(1, CELLS + 1)]
+    work = Path(os.environ["SIGNOFF_DIR"])
+    out = wl_current_figures(read_table(work / "wl_iv.dat", amps + qs), vdd)
+    out["droop"] = droop_figure(read_table(work / "bl_iv.dat", amps + qs), vdd)
+    return out
+
+
+def droop_figure(tab, vdd):
+    """The mean read current's fall per volt of the bitline's fall, a straight line through
+    the sweep, as a share of its value at vdd (1/V); every cell must hold its 1."""
+    sweep = list(tab.values())[0]
+    amps = [k for k in tab if k.startswith("i(vam")]
+    if len(amps) != CELLS:
+        raise BenchError(f"bitline sweep: {len(amps)} currents, expected {CELLS}")
+    for k in tab:
+        if k.startswith("v(xc") and np.min(tab[k]) < vdd / 2:
+            raise BenchError(f"bitline sweep: {k} lost its 1")
+    i_mean = np.mean([tab[k] for k in amps], axis=0)
+    fall = vdd - np.asarray(sweep, float)
+    if np.ptp(fall) <= 0 or np.min(np.abs(fall)) > 1e-6 or np.any(i_mean <= 0):
+        raise BenchError("bitline sweep: it does not start at vdd or has no read current")
+    slope, top = np.polyfit(fall, i_mean, 1)
+    return float(max(-slope / top, 0.0))
+
+
+def wl_current_figures(tab, vdd):
+    """The power law of the mean read current against the wordline (km.fit_cell_current);
+    every cell must hold its 1 through the sweep."""
+    sweep = list(tab.values())[0]
+    order = np.argsort(sweep)
+    amps = [k for k in tab if k.startswith("i(vam")]
+    qs = [k for k in tab if k.startswith("v(xc")]
+    if len(amps) != CELLS or len(qs) != CELLS:
+        raise BenchError(f"wordline sweep: {len(amps)} currents and {len(qs)} cells, "
+                         f"expected {CELLS}")
+    for k in qs:
+        if np.min(tab[k]) < vdd / 2:
+            raise BenchError(f"wordline sweep: {k} lost its 1")
+    i_mean = np.mean([tab[k] for k in amps], axis=0)[order]
+    v_on, alpha, resid = km.fit_cell_current(sweep[order], i_mean, vdd)
+    return {"v_wl_on": v_on, "alpha_wl": alpha, "fit_resid": resid,
+            "i_top": float(i_mean[-1])}
+
+
 # ---- replica, control and decoder, with their loads: every code -----------------------
 
 SA_SPLITS = (0.12, 0.36)     # V: SAE-to-output at two splits gives the latch's time constant
 TIMING_CODES = [0] + list(range(km.CODES))   # the first cycle settles the start state
 TIMING_PINS = ["CE", "WE", "A0", "A1", "A2", "A3"]
-# SAE: 4 SAs here, the other 12 columns' gates as the column bench's share
-SAE_OTHER = f"{45 * 12 / 15:.0f}f"
+# two columns read WL15's cell at every code: one holds 0, the other 1
+READ_COLS = (0, 1)
+OTHER = run.COLS - len(READ_COLS)
+
+
+def share(per15, cols):
+    """`cols` columns' share of the column bench's load of 15 (run.OTHER_COLS_*)."""
+    return f"{float(per15.rstrip('f')) * cols / 15:.4g}f"
+
+
+# SAE: 4 timing SAs and the 2 columns' SAs here, the other 10 columns' gates as a share
+SAE_OTHER = share(run.OTHER_COLS_SAE, run.COLS - 4 - len(READ_COLS))
 
 
 def sa_reads(k):
@@ -260,18 +370,25 @@ def timing_deck(vdd, wires):
           "xrep rwl TRIM0 TRIM1 TRIM2 pre_b rdone vdd 0 katmar_replica",
           "xdec aq0 aq1 aq2 aq3 wlen " + " ".join(f"wl{r}" for r in range(run.ROWS))
           + " vdd 0 katmar_decoder",
-          "* wordline loads: a cell on held bitlines, 15 columns' gates, the extracted wire",
-          "vblh blh 0 {vdd}", "vblbh blbh 0 {vdd}"]
+          "* two far columns: 16 cells, precharge, write driver (idle), SA, output latch",
+          "* the other columns' gates on the wordlines and control nets"]
+    for j in READ_COLS:
+        for r in range(run.ROWS):
+            b.append(f"xc{j}_{r} cbl{j} cblb{j} wl{r} vdd 0 katmar_bitcell")
+        b += [f"xpre{j} cbl{j} cblb{j} pre_b vdd katmar_precharge",
+              f"xcbl{j} cbl{j} 0 cparasitic c={wires[f'BL{run.FAR_COL}']:.4g}",
+              f"xcblb{j} cblb{j} 0 cparasitic c={wires[f'BLB{run.FAR_COL}']:.4g}",
+              f"xwd{j} 0 wpulse cbl{j} cblb{j} vdd 0 katmar_wdrv",
+              f"xcsa{j} cbl{j} cblb{j} sae cso{j} csob{j} vdd 0 katmar_sa",
+              f"xcdo{j} cso{j} csob{j} sae cq{j} vdd 0 katmar_dout",
+              f"xlcq{j} cqload{j} cq{j} vddb 0 sg13g2_inv_1",
+              f"xccq{j} cq{j} 0 cparasitic c={run.Q_WIRE}"]
     for r in range(run.ROWS):
-        b += [f"xcol{r} blh blbh wl{r} vdd 0 katmar_bitcell",
-              f"xcwl{r} wl{r} 0 cparasitic c={run.OTHER_COLS_WL}",
+        b += [f"xcwl{r} wl{r} 0 cparasitic c={share(run.OTHER_COLS_WL, OTHER)}",
               f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}"]
-    b += ["* column loads on the control nets",
-          "xpre blh blbh pre_b vdd katmar_precharge",
-          "xwd 0 wpulse blh blbh vdd 0 katmar_wdrv",
-          f"xcsae sae 0 cparasitic c={SAE_OTHER}",
-          f"xcpre pre_b 0 cparasitic c={run.OTHER_COLS_PRE_B}",
-          f"xcwp wpulse 0 cparasitic c={run.OTHER_COLS_WPULSE}",
+    b += [f"xcsae sae 0 cparasitic c={SAE_OTHER}",
+          f"xcpre pre_b 0 cparasitic c={share(run.OTHER_COLS_PRE_B, OTHER)}",
+          f"xcwp wpulse 0 cparasitic c={share(run.OTHER_COLS_WPULSE, OTHER)}",
           "* four SAs with their output latches: two splits, both read values"]
     reads = [sa_reads(k) for k in range(ncycles)]
     for j in range(4):
@@ -290,33 +407,59 @@ def timing_deck(vdd, wires):
               f"xbtrim{i} TRIM{i} trim{i}_src vddb 0 sg13g2_buf_1"]
     b += run.driver_lines(lv, ncycles, vdd, TIMING_PINS)
     ic = []
-    for r in range(run.ROWS):
-        ic += run.cell_ic(f"xcol{r}", 1)
+    for j in READ_COLS:
+        # column j's far cell holds j, every other cell the opposite
+        for r in range(run.ROWS):
+            ic += run.cell_ic(f"xc{j}_{r}", j if r == run.FAR_ROW else 1 - j)
+        ic += run.dout_ic(f"xcdo{j}", 1 - j)
     for j in range(4):
         ic += run.dout_ic(f"xdo{j}", 1 - reads[0][j][1])
     ic += run.periphery_ic("", [f"xra{i}" for i in range(4)] + ["xrwe", "xrce"])
     saves = (["v(clk)", f"v(wl{run.FAR_ROW})", "v(xrep.rwlf)", "v(rdone)", "v(xrep.rbl)",
-              "v(sae)"] + [f"v({n}{j})" for j in range(4) for n in ("so", "sob", "q")])
+              "v(sae)"] + [f"v({n}{j})" for j in range(4) for n in ("so", "sob", "q")]
+             + [f"v({n}{j})" for j in READ_COLS for n in ("cbl", "cblb", "cq")])
+    if replica_gate() != "rwlf":
+        saves.append(gate_vector())
     tstop = run.T0 + ncycles * run.PERIOD
-    deck = run.deck_text("Katmar model: registers, control, replica and decoder, every code",
+    deck = run.deck_text("Katmar model: registers, control, replica, decoder and two columns, "
+                         "every code",
                          b, ic, saves, tstop, "model_timing.txt")
     return deck, saves, ncycles, reads
+
+
+def gate_vector():
+    """The reading cells' gate in the timing deck. A replica without RCWL gates its reading
+    cells by RWLF itself: the bench then takes RWLF for both ends of the lead, t_lead = 0."""
+    return f"v(xrep.{replica_gate()})"
 
 
 def timing(vdd):
     deck, saves, ncycles, reads = timing_deck(vdd, run.column_wiring())
     run.run_ngspice(deck, "model_timing")
     tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "model_timing.txt", saves)
-    return timing_figures(tab, ncycles, reads, vdd)
+    return timing_figures(tab, ncycles, reads, vdd, gate_vector())
 
 
-def timing_figures(tab, ncycles, reads, vdd):
-    """Per-code and mean delays of the timing deck's record (cycle 0 is left out)."""
+def wl_rise(tab, tr, stop, vdd, name=f"v(wl{run.FAR_ROW})"):
+    """One cycle's wordline from the clock edge to its top, before it falls: (time from its 50%
+    point, volts)."""
+    t, v = tab["time"], tab[name]
+    t50 = wave.crossing(t, v, vdd / 2, "rise", after=tr, before=stop)
+    t_fall = wave.crossing(t, v, vdd / 2, "fall", after=t50, before=stop)
+    inside = (t >= tr) & (t <= t_fall)
+    top = int(np.argmax(v[inside]))
+    return t[inside][:top + 1] - t50, v[inside][:top + 1]
+
+
+def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
+    """Per-code and mean delays of the timing deck's record (cycle 0 is left out); the
+    replica's delay runs from its reading cells' gate `gate` to RDONE."""
     t = tab["time"]
     half = vdd / 2
     edges = run.clock_edges(tab, ncycles, vdd)
     out = {"t_clk_wl": [], "t_bl": {}, "t_det": [], "v_trip": [], "t_sa": {s: [] for s in SA_SPLITS},
-           "t_out": {0: [], 1: []}}
+           "t_out": {0: [], 1: []}, "t_lead": [], "t_skew": [], "split": {}, "window": {},
+           "column_errors": 0}
     for k in range(1, ncycles):
         tr, stop = edges[k], edges[k] + run.PERIOD
 
@@ -325,10 +468,22 @@ def timing_figures(tab, ncycles, reads, vdd):
 
         t_wl = rise(f"v(wl{run.FAR_ROW})")
         t_rwl = rise("v(xrep.rwlf)")
+        t_gate = rise(gate)
         t_rd = rise("v(rdone)")
         t_sae = rise("v(sae)")
         out["t_clk_wl"].append(t_wl - tr)
-        out["t_bl"][TIMING_CODES[k]] = t_rd - t_rwl
+        out["t_skew"].append(t_rwl - t_wl)
+        out["t_lead"].append(t_rwl - t_gate)
+        out["t_bl"][TIMING_CODES[k]] = t_rd - t_gate
+        out["window"][TIMING_CODES[k]] = t_sae - t_wl
+        # the columns' split at SAE, signed: positive when the cell's side is the lower
+        got = []
+        for j in READ_COLS:
+            low, high = (f"v(cbl{j})", f"v(cblb{j})") if j == 0 else (f"v(cblb{j})", f"v(cbl{j})")
+            got.append(wave.sample(t, tab[high], t_sae) - wave.sample(t, tab[low], t_sae))
+            q = wave.sample(t, tab[f"v(cq{j})"], stop - 0.3e-9)
+            out["column_errors"] += (q > half) != bool(j)
+        out["split"][TIMING_CODES[k]] = got
         out["t_det"].append(t_sae - t_rd)
         out["v_trip"].append(wave.sample(t, tab["v(xrep.rbl)"], t_rd))
         for j, (split, value) in enumerate(reads[k]):
@@ -350,9 +505,18 @@ def timing_figures(tab, ncycles, reads, vdd):
     tau = (t_lo - t_hi) / math.log(hi / lo)
     if tau < 0:
         raise BenchError("timing deck: the SA resolves the larger split more slowly")
+    # the wordline's shape from the longest read (code 7), where it tops out before falling
+    last = max(range(1, ncycles), key=lambda k: TIMING_CODES[k])
     return {"t_clk_wl": float(np.mean(out["t_clk_wl"])),
+            "t_skew": float(np.mean(out["t_skew"])),
+            "t_lead": float(np.mean(out["t_lead"])),
+            "wl": wl_rise(tab, edges[last], edges[last] + run.PERIOD, vdd),
             "t_bl": [out["t_bl"][c] for c in range(km.CODES)],
+            "split": {c: out["split"][c] for c in range(km.CODES)},
+            "window": {c: out["window"][c] for c in range(km.CODES)},
+            "column_errors": int(out["column_errors"]),
             "t_det": float(np.mean(out["t_det"])),
+            "t_det_code": [out["t_det"][TIMING_CODES.index(c, 1) - 1] for c in range(km.CODES)],
             "v_rbl_rdone": float(np.mean(out["v_trip"])),
             "t_sa": float(t_hi), "dv_sa": hi, "tau_sa": float(tau),
             "t_out": float(max(np.mean(out["t_out"][0]), np.mean(out["t_out"][1]))),
@@ -384,13 +548,27 @@ def detector(vdd):
 
 # ---- the far column's bitline: its capacitance from one cell's charge -----------------
 
-def bitline_deck(wires):
+BL_WL_AT = 0.65e-9         # the wordline source's mid-edge
+BL_SAE_LAG = 36e-12        # the WL buffer's delay less the SAE buffer's, at tt
+BL_WINDOW_TOL = 5e-12
+# SAE's edge as in the timing deck (10-50 % 24 ps, 50-90 % 35 ps at tt; buf_2 into 60f gave
+# 83 and 140 ps, and a split 28 mV above the timing deck's at the same charge)
+SAE_DRIVE = "sg13g2_buf_8"
+SAE_LOAD = "45f"
+
+
+def bitline_deck(wires, window, tag, lag=BL_SAE_LAG):
+    """The far column read by one cell through an ammeter, SAE rising about `window` after
+    WL15's 50% point (its source `lag` later than the wordline's by the buffers' delays)."""
+    t_sae = BL_WL_AT + window + lag
     b = ["vpre pre_i 0 pwl(0 0 0.2n 0 0.3n {vdd})",
-         "vwl wl_i 0 pwl(0 0 0.6n 0 0.7n {vdd})",
+         f"vwl wl_i 0 pwl(0 0 {BL_WL_AT - 0.05e-9:.4e} 0 {BL_WL_AT + 0.05e-9:.4e} {{vdd}})",
+         f"vsae sae_i 0 pwl(0 0 {t_sae - 0.05e-9:.4e} 0 {t_sae + 0.05e-9:.4e} {{vdd}})",
          "xbpre pre_b pre_i vdd 0 sg13g2_buf_4",
          f"xbwl wl{run.FAR_ROW} wl_i vdd 0 sg13g2_buf_2",
          "xbwlo wlo 0 vdd 0 sg13g2_buf_2",
-         "xbsae sae 0 vdd 0 sg13g2_buf_2",
+         f"xbsae sae sae_i vdd 0 {SAE_DRIVE}",
+         f"xcsae sae 0 cparasitic c={SAE_LOAD}",
          "xbwp wpulse 0 vdd 0 sg13g2_buf_2",
          "* the read cell through an ammeter",
          f"vam bl blc{run.FAR_ROW} 0",
@@ -409,35 +587,48 @@ def bitline_deck(wires):
     for r in range(run.ROWS - 1):
         ic += run.cell_ic(f"xcol{r}", 1)
     ic += run.dout_ic("xdo", 1)
-    saves = ["v(bl)", "v(blb)", f"v(wl{run.FAR_ROW})", "i(vam)"]
-    return run.deck_text("Katmar model: the far column's bitline read by one cell", b, ic, saves,
-                         1.6e-9, "model_bitline.txt"), saves
+    saves = ["v(bl)", "v(blb)", f"v(wl{run.FAR_ROW})", "v(sae)", "i(vam)"]
+    tstop = BL_WL_AT + window + 0.3e-9
+    return run.deck_text("Katmar model: the far column's bitline read by one cell, SAE "
+                         f"{window * 1e12:.0f} ps after WL15", b, ic, saves, tstop,
+                         f"{tag}.txt"), saves
 
 
-def bitline(vdd, window):
-    deck, saves = bitline_deck(run.column_wiring())
-    run.run_ngspice(deck, "model_bitline")
-    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "model_bitline.txt", saves)
-    return bitline_figures(tab, vdd, window)
+def bitline(vdd, windows):
+    """The split at SAE against the cell's charge, one deck a window: C_BL and dv_sae."""
+    reads, lag = [], BL_SAE_LAG
+    for k, window in enumerate(windows):
+        tag = f"model_bitline{k}"
+        for attempt in range(2):
+            deck, saves = bitline_deck(run.column_wiring(), window, tag, lag)
+            run.run_ngspice(deck, tag)
+            tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{tag}.txt", saves)
+            read = bitline_figures(tab, vdd)
+            miss = read["window"] - window
+            lag -= miss                       # the buffers' delays at this corner
+            if abs(miss) <= BL_WINDOW_TOL:
+                break
+        reads.append(read)
+    c_bl, dv_sae, resid = km.fit_bitline([r["charge"] for r in reads],
+                                         [r["split"] for r in reads])
+    return {"c_bl": c_bl, "dv_sae": dv_sae, "resid": resid, "reads": reads,
+            "c_bl_node": float(np.mean([r["c_bl_node"] for r in reads]))}
 
 
-def bitline_figures(tab, vdd, window):
-    """C_BL = charge the cell drew / rise of the split V(BLB) - V(BL), over `window` from
-    WL15's 50% point: BLB sags as BL falls, so this is the capacitance the split sees.
-    Also the BL node's own."""
+def bitline_figures(tab, vdd):
+    """One read: the charge the cell drew up to SAE's 50% point and the split V(BLB) - V(BL)
+    there; BL's own drop over that charge (C of the BL node); WL15 50% to SAE 50%."""
     t = tab["time"]
-    t1 = wave.crossing(t, tab[f"v(wl{run.FAR_ROW})"], vdd / 2, "rise")
-    t2 = t1 + window
-    charge = run.average_current(t, tab["i(vam)"], t1, t2) * window
-
-    def split(at):
-        return wave.sample(t, tab["v(blb)"], at) - wave.sample(t, tab["v(bl)"], at)
-
-    rise = split(t2) - split(t1)
-    drop = wave.sample(t, tab["v(bl)"], t1) - wave.sample(t, tab["v(bl)"], t2)
-    if charge <= 0 or rise <= 0 or drop <= 0:
+    t_wl = wave.crossing(t, tab[f"v(wl{run.FAR_ROW})"], vdd / 2, "rise")
+    t_sae = wave.crossing(t, tab["v(sae)"], vdd / 2, "rise", after=t_wl)
+    start = t_wl - 0.2e-9
+    charge = run.average_current(t, tab["i(vam)"], start, t_sae) * (t_sae - start)
+    split = wave.sample(t, tab["v(blb)"], t_sae) - wave.sample(t, tab["v(bl)"], t_sae)
+    drop = wave.sample(t, tab["v(bl)"], start) - wave.sample(t, tab["v(bl)"], t_sae)
+    if charge <= 0 or split <= 0 or drop <= 0:
         raise BenchError("bitline deck: the cell does not discharge BL")
-    return {"c_bl": charge / rise, "c_bl_node": charge / drop, "i_mean": charge / window}
+    return {"charge": charge, "split": split, "c_bl_node": charge / drop,
+            "window": t_sae - t_wl}
 
 
 # ---------------------------------------------------------------------------------------
@@ -445,18 +636,31 @@ def bitline_figures(tab, vdd, window):
 # ---------------------------------------------------------------------------------------
 
 
-def model_params(vdd, sa, cell, tim, bl, v_trip):
-    base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0, c_bl=bl["c_bl"],
+def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
+    t_rise, _ = km.ramp_from_wave(*tim["wl"], vdd, wlc["v_wl_on"], wlc["alpha_wl"])
+    base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0,
+                     c_bl=bl["c_bl"], dv_sae=bl["dv_sae"], c_bl_node=bl["c_bl_node"],
+                     droop=wlc["droop"],
                      i_cell=float(np.mean(cell["i_read"])),
                      i_cell_sigma=float(np.std(cell["i_read"], ddof=1)),
-                     t_clk_wl=tim["t_clk_wl"], t_det=tim["t_det"], t_sa=tim["t_sa"],
+                     t_clk_wl=tim["t_clk_wl"], t_skew=tim["t_skew"], t_lead=tim["t_lead"],
+                     t_wl_rise=t_rise, v_wl_on=wlc["v_wl_on"], alpha_wl=wlc["alpha_wl"],
+                     t_det=tim["t_det"], t_sa=tim["t_sa"],
                      dv_sa=tim["dv_sa"], tau_sa=tim["tau_sa"], t_out=tim["t_out"],
                      offset_mean=sa["mean"], offset_sigma=sa["sigma"],
                      snm_mean=float(np.mean(cell["snm"])),
                      snm_sigma=float(np.std(cell["snm"], ddof=1)),
                      wm_mean=float(np.mean(cell["wm"])), wm_sigma=float(np.std(cell["wm"], ddof=1)))
-    c_rbl, c0, resid = km.fit_replica(base, tim["t_bl"])
+    # RBL's slope at the detector lengthens t_det with the code: the fit carries it
+    c_rbl, c0, resid = km.fit_replica(base, replica_delays(tim))
     return km.with_inputs(base, c_rbl=c_rbl, c0=c0), resid
+
+
+def replica_delays(tim):
+    """Each code's RWL-to-RDONE delay plus its t_det's excess over their mean, so that the
+    model's t_bl(c) + t_det follows each code's RDONE-to-SAE too."""
+    t_det = np.asarray(tim["t_det_code"], float)
+    return list(np.asarray(tim["t_bl"], float) + t_det - t_det.mean())
 
 
 SHARE_TABLE = "first_code_share.csv"
@@ -499,18 +703,90 @@ def read_share_table(path):
     return shares[:-1], float(shares[-1])
 
 
-def transistor_access(code, vdd):
-    """CLK to Q of the far cell on the column bench at `code`: the slower of reading 0 and 1."""
+def column_read(code, value, vdd, tag, timed):
+    """run.column_case's deck (write `value` into the far cell, every other cell and Q holding
+    the opposite, then read it) with the read timed or not: a read that fails has no Q edge
+    to time, so the procedure's reads are untimed; each read's split at SAE is kept."""
+    ops = [run.Op("w", run.FAR_ROW, value), run.Op("r", run.FAR_ROW, value, timed=timed)]
+    lv, ncycles = run.input_levels(ops, ndata=1)
+    body = (run.column_body(code, run.column_wiring())
+            + run.driver_lines(lv, ncycles, vdd, run.COLUMN_PINS))
+    ic = []
+    for r in range(run.ROWS):
+        ic += run.cell_ic(f"xcol{r}", 1 - value)
+    ic += run.dout_ic("xdo", 1 - value)
+    ic += run.periphery_ic("", ["xra0", "xra1", "xra2", "xra3", "xrd0", "xrwe", "xrce"])
+    saves = (["v(clk)", "v(Q0)", "v(bl)", "v(blb)", "v(sae)"]
+             + [f"v(wl{r})" for r in range(run.ROWS)])
+    table = f"{tag}.txt"
+    deck = run.deck_text(f"Katmar replica-and-one-column bench, code {code}, write and read "
+                         f"{value}", body, ic, saves, run.T0 + ncycles * run.PERIOD, table)
+    run.run_ngspice(deck, tag)
+    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
+    res = run.analyse(tab, ops, {r: 1 - value for r in range(run.ROWS)}, 1 - value, vdd,
+                      cols=[0], far_col=0, wl_prefix="v(wl", q_prefix="v(q", bl="v(bl)",
+                      blb="v(blb)", sae="v(sae)")
+    if len(res["splits"]) != 1:
+        raise BenchError(f"{tag}: no split at SAE")
+    return res
+
+
+def procedure(vdd, read=column_read):
+    """The procedure (run.first_passing_code): codes from 0 upward, stopping at the first
+    that reads both values right. Returns the first passing code (8 if none), the split
+    it is known by (the smaller at the first pass, else the best smaller split seen), and
+    {code: [split reading 0, split reading 1]} of every code run."""
+    splits, best = {}, None
+    for code in range(km.CODES):
+        ok = True
+        splits[code] = []
+        for value in (0, 1):
+            res = read(code, value, vdd, f"column_code{code}_v{value}", False)
+            splits[code].append(res["splits"][0])
+            ok = ok and not (res["bit_errors"] or res["wl_errors"])
+        smaller = min(splits[code])
+        print(f"# column bench code {code}: {'pass' if ok else 'fail'}, smaller split "
+              f"{smaller * 1e3:.1f} mV")
+        best = smaller if best is None else max(best, smaller)
+        if ok:
+            return code, smaller, splits
+    return km.CODES, best, splits
+
+
+def transistor_access(code, vdd, read=column_read):
+    """CLK to Q of the far cell on the column bench at `code`, the slower of reading 0 and 1,
+    and the split at SAE reading 0 and reading 1."""
     times, splits = [], []
     for value in (0, 1):
-        res = run.column_case(code, value, vdd, f"column_prog{code}_v{value}")
+        res = read(code, value, vdd, f"column_prog{code}_v{value}", True)
         if res["bit_errors"] or res["wl_errors"]:
             raise BenchError(f"column bench: reading {value} fails at the programmed code {code}")
         times += [tm["t_access"] for tm in res["timed"]]
         splits += [tm["bl_split"] for tm in res["timed"]]
     if len(times) != 2:
         raise BenchError("column bench: a timed read is missing")
-    return max(times), min(splits)
+    return max(times), splits
+
+
+SPLIT_CODES = (0, 1, 2)
+BITLINE_CODES = (0, 2, 7)
+
+
+def split_error(model, transistors, codes=SPLIT_CODES):
+    """Largest |model - transistors| split over `codes` (V) and its code; `model` {code:
+    split}, `transistors` {code: [split reading 0, split reading 1]}, whose mean the model
+    is held to: the model describes the mean cell, and each read is one half-cell's draw."""
+    worst = None
+    for c in codes:
+        if c not in model or len(transistors.get(c, ())) != 2:
+            raise BenchError(f"no model and two transistor splits at code {c}")
+        values = [model[c]] + list(transistors[c])
+        if not all(math.isfinite(v) for v in values):
+            raise BenchError(f"a split at code {c} is not a number")
+        err = abs(model[c] - float(np.mean(transistors[c])))
+        if worst is None or err > worst[0]:
+            worst = (err, c)
+    return worst
 
 
 def run_folder():
@@ -522,13 +798,16 @@ def bench(vdd):
     print(f"# run: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED', '?')}, {vdd:g} V, "
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C; {run_folder()}")
+    print(f"# replica: reading cells gated by {replica_gate().upper()}"
+          + ("" if replica_gate() == "rcwl" else "; no lead node, so t_lead = 0"))
     sa = sa_offset(vdd)
     cell = cells(vdd)
+    wlc = wl_current(vdd)
     tim = timing(vdd)
-    # the split's window: WL to SAE at code 2, the code a first pass at 0 programs
-    bl = bitline(vdd, tim["t_bl"][2] + tim["t_det"])
+    # the bitline's reads end where SAE rises at codes 0, 2 and 7
+    bl = bitline(vdd, [tim["window"][c] for c in BITLINE_CODES])
     v_trip = detector(vdd)
-    p, resid = model_params(vdd, sa, cell, tim, bl, v_trip)
+    p, resid = model_params(vdd, sa, cell, tim, bl, v_trip, wlc)
     print("# model inputs")
     for line in km.input_lines(p):
         print(line)
@@ -540,13 +819,19 @@ def bench(vdd):
     report("t_out_rise_ns", tim["t_out_rise"] * 1e9)
     report("t_out_fall_ns", tim["t_out_fall"] * 1e9)
     report("sa_offset_maxabs_mv", sa["maxabs"] * 1e3)
-    report("i_cell_column_ua", bl["i_mean"] * 1e6)
-    report("c_bl_node_ff", bl["c_bl_node"] * 1e15)
+    for c, r in zip(BITLINE_CODES, bl["reads"]):
+        report(f"bitline_window_code{c}_ps", r["window"] * 1e12)
+        report(f"bitline_split_code{c}_mv", r["split"] * 1e3)
+        report(f"bitline_charge_code{c}_fc", r["charge"] * 1e15)
+    report("bitline_fit_resid_mv", bl["resid"] * 1e3)
     report("snm_min_mv", float(np.min(cell["snm"])) * 1e3)
     report("wm_min_mv", float(np.min(cell["wm"])) * 1e3)
+    report("wl_current_fit_resid_pct", wlc["fit_resid"] * 100)
+    report("wl_loss_ps", km.wl_loss(p) * 1e12)
     print("# model against code")
     for c in range(km.CODES):
         report(f"t_access_model_code{c}_ns", km.t_access(p, c) * 1e9)
+        report(f"window_model_code{c}_ns", km.window(p, c) * 1e9)
         report(f"dv_model_code{c}_mv", km.dv(p, c) * 1e3)
         report(f"p_fail_bit_code{c}", km.p_bit(p, c), "{:.4g}")
         report(f"p_fail_array_code{c}", km.p_array(p, c), "{:.4g}")
@@ -558,19 +843,32 @@ def bench(vdd):
     report("floor_mv", km.floor(p) * 1e3)
     print("# share of parts by first passing code (model)")
     share_lines(p, Path(os.environ["SIGNOFF_DIR"]) / SHARE_TABLE)
+    report("first_code0_share_pct", (1 - km.p_array(p, 0)) * 100)
     print("# transistors: the procedure on the replica-and-one-column bench")
-    first, split = run.first_passing_code(vdd)
+    first, split, splits = procedure(vdd)
     code = run.programmed(first)
     report("first_code", first, "{:d}")
     report("first_code_split_mv", split * 1e3)
     report("programmed_code", code, "{:d}")
-    t_tr, split_tr = transistor_access(code, vdd)
+    t_tr, prog_splits = transistor_access(code, vdd)
     t_mo = km.t_access(p, code)
     report("t_access_transistor_ns", t_tr * 1e9)
     report("t_access_model_ns", t_mo * 1e9)
-    report("bl_split_transistor_mv", split_tr * 1e3)
+    report("bl_split_transistor_mv", min(prog_splits) * 1e3)
     report("bl_split_model_mv", km.dv(p, code) * 1e3)
     report("access_error_pct", abs(t_mo - t_tr) / t_tr * 100)
+    print("# the split at SAE: model against the timing deck's two columns (mean of their "
+          "reads of 0 and 1)")
+    splits = tim["split"]
+    report("column_read_errors", tim["column_errors"], "{:d}")
+    for c in range(km.CODES):
+        for v in READ_COLS:
+            report(f"split_transistor_code{c}_read{v}_mv", splits[c][v] * 1e3)
+        report(f"split_transistor_code{c}_mv", float(np.mean(splits[c])) * 1e3)
+        report(f"split_model_code{c}_mv", km.dv(p, c) * 1e3)
+    err, worst = split_error({c: km.dv(p, c) for c in SPLIT_CODES}, splits)
+    report("split_error_code", worst, "{:d}")
+    report("split_error_max_mv", err * 1e3)
     for name, sec in run.SECONDS.items():
         print(f"# {name}: {sec:.0f} s")
 

@@ -40,12 +40,18 @@ class Draw:
         self.z_wm = rng.standard_normal((WORDS, COLS))
 
 
+def splits(p, draw, code, scale=1.0):
+    """Each bit's split at SAE and read current, [word, column]. `scale` multiplies the
+    array cells' current and with it the whole split, SAE's part too, which the SA draws
+    from the cell's split (the replica's delay stays)."""
+    current = p.i_cell + p.i_cell_sigma * draw.z_current               # per cell
+    return scale * km.dv(p, code, i_cell=current), scale * current
+
+
 def fails(p, draw, code, scale=1.0):
-    """(fail holding 0, fail holding 1), each [word, column] bool, at one code. `scale`
-    multiplies the array cells' current (the replica's stays)."""
+    """(fail holding 0, fail holding 1), each [word, column] bool, at one code."""
     offset = p.offset_mean + p.offset_sigma * draw.z_offset            # per column
-    current = scale * (p.i_cell + p.i_cell_sigma * draw.z_current)     # per cell
-    split = km.dv(p, code, i_cell=current)
+    split, current = splits(p, draw, code, scale)
     broken = ((p.snm_mean + p.snm_sigma * draw.z_snm < 0)
               | (p.wm_mean + p.wm_sigma * draw.z_wm < 0) | (current <= 0))
     return (offset[None, :] > split) | broken, (-offset[None, :] > split) | broken
@@ -54,7 +60,7 @@ def fails(p, draw, code, scale=1.0):
 def worst(p, draw, code, scale=1.0):
     """Largest (offset in the read's direction minus the bit's split) over the array, V."""
     offset = p.offset_mean + p.offset_sigma * draw.z_offset
-    split = km.dv(p, code, i_cell=scale * (p.i_cell + p.i_cell_sigma * draw.z_current))
+    split, _ = splits(p, draw, code, scale)
     return float(np.max(np.abs(offset)[None, :] - split))
 
 
@@ -158,7 +164,8 @@ def make(source, outdir=OUTDIR, seed=SEED):
                      f"(read: {p.offset_mean * 1e3:.4f})")
         elif what == "scale":
             scale = moved_scale(p, draw, target)
-            moved = f"array cell current scale = {scale:.6f} (read: 1; the replica's unchanged)"
+            moved = (f"array cell current and split scale = {scale:.6f} "
+                     "(read: 1; the replica's unchanged)")
         got = first_pass(q, draw, scale)
         if got != target:
             raise km.ModelError(f"{name}: first pass {got}, intended {target}")

@@ -24,7 +24,8 @@ SUPPLIES = "1.08,1.2,1.32"
 PER_RUN = ["vdd_v", "first_code", "programmed_code", "first_code_model",
            "t_access_transistor_ns", "t_access_model_ns", "access_error_pct",
            "bl_split_transistor_mv", "bl_split_model_mv", "sa_offset_sigma_mv", "i_cell_ua",
-           "v_trip_v", "t_det_ns"]
+           "v_trip_v", "t_det_ns", "t_lead_ns", "split_error_max_mv", "first_code0_share_pct"]
+SPLIT_CODES = (0, 1, 2)
 PER_CODE = ["t_access_model_code{c}_ns", "dv_model_code{c}_mv", "p_fail_bit_code{c}",
             "p_fail_array_code{c}", "t_bl_sim_code{c}_ns"]
 
@@ -48,6 +49,9 @@ def read_run(log):
         return head, {}, f"garbled output: {exc}"
     missing = [n for n in PER_RUN if n not in figs]
     missing += [n.format(c=c) for c in range(km.CODES) for n in PER_CODE
+                if n.format(c=c) not in figs]
+    missing += [n.format(c=c) for c in SPLIT_CODES
+                for n in ("split_transistor_code{c}_mv", "split_model_code{c}_mv")
                 if n.format(c=c) not in figs]
     if missing:
         last = [ln for ln in text.splitlines() if ln.strip()][-1:] or ["(empty log)"]
@@ -76,21 +80,34 @@ def write_table(runs, out, command):
              "",
              "| run | vdd (V) | first code (bench / model) | programmed | access, transistors (ns) "
              "| access, model (ns) | error (%) | split at programmed, transistors / model (mV) "
-             "| SA offset sigma (mV) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| SA offset sigma (mV) | lead (ns) | P(first <= 0), model (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
     for log, head, figs, fail in runs:
         name = describe(log.parent)
         if fail:
             failed.append((name, head, fail))
-            lines.append(f"| {name} | {fmt(figs.get('vdd_v'))} | FAILED: {fail} | | | | | | |")
+            lines.append(f"| {name} | {fmt(figs.get('vdd_v'))} | FAILED: {fail} | | | | | | | | |")
             continue
         lines.append(
             f"| {name} | {figs['vdd_v']:g} | {figs['first_code']:.0f} / "
             f"{figs['first_code_model']:.0f} | {figs['programmed_code']:.0f} | "
             f"{figs['t_access_transistor_ns']:.4g} | {figs['t_access_model_ns']:.4g} | "
             f"{figs['access_error_pct']:.3g} | {figs['bl_split_transistor_mv']:.4g} / "
-            f"{figs['bl_split_model_mv']:.4g} | {figs['sa_offset_sigma_mv']:.3g} |")
+            f"{figs['bl_split_model_mv']:.4g} | {figs['sa_offset_sigma_mv']:.3g} | "
+            f"{figs['t_lead_ns']:.4g} | {figs['first_code0_share_pct']:.4g} |")
+    lines += ["", "## Split at SAE, codes 0-2: model against the column bench", "",
+              "The column bench's split is the mean of its reads of 0 and 1 at each code.", "",
+              "| run | vdd (V) | code 0, transistors / model (mV) | code 1 | code 2 "
+              "| largest error (mV) |",
+              "|---|---|---|---|---|---|"]
+    for log, head, figs, fail in runs:
+        if fail:
+            continue
+        cells = " | ".join(f"{figs[f'split_transistor_code{c}_mv']:.4g} / "
+                           f"{figs[f'split_model_code{c}_mv']:.4g}" for c in SPLIT_CODES)
+        lines.append(f"| {describe(log.parent)} | {figs['vdd_v']:g} | {cells} | "
+                     f"{figs['split_error_max_mv']:.3g} |")
     lines += ["", "## Model against code (each run)", "",
               "| run | vdd (V) | code | access (ns) | split (mV) | bit fail | array fail |",
               "|---|---|---|---|---|---|---|"]

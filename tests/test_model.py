@@ -13,11 +13,17 @@ from model import make_bist_tables as mbt
 CASES = Path(__file__).resolve().parent / "cases"
 TYPED = CASES / "model_inputs_typed.txt"
 
-# known answers: V_sw = 1.2 - 0.75 = 0.45 V (not V/2, not V_trip)
-P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, i_cell=30e-6,
-              i_cell_sigma=1e-12, t_clk_wl=0.5e-9, t_det=0.1e-9, t_sa=0.1e-9, dv_sa=0.12,
+# known answers: V_sw = 1.2 - 0.75 = 0.45 V (not V/2, not V_trip); the wordline a 100 ps ramp,
+# the cell current linear above 0.36 V (x_on = 0.3): the ramp gives 100 x 0.7 / 2 = 35 ps of
+# full current where a step gives 50, so a read loses 15 ps
+P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, dv_sae=0.0,
+              c_bl_node=20e-15, droop=0.0,
+              i_cell=30e-6,
+              i_cell_sigma=1e-12, t_clk_wl=0.5e-9, t_skew=0.0, t_lead=0.0, t_wl_rise=100e-12,
+              v_wl_on=0.36, alpha_wl=1.0, t_det=0.1e-9, t_sa=0.1e-9, dv_sa=0.12,
               tau_sa=0.03e-9, t_out=0.1e-9, offset_mean=0.0, offset_sigma=0.01,
               snm_mean=0.25, snm_sigma=0.01, wm_mean=0.35, wm_sigma=0.01)
+STEP = replace(P, t_wl_rise=1e-18)    # a wordline that rises at once: 300 mV at code 0
 
 
 def test_replica_delay():
@@ -26,11 +32,59 @@ def test_replica_delay():
     assert km.t_bl(P, 2) == pytest.approx(187.5e-12, rel=1e-9)
 
 
+def test_window_takes_the_lead_off_and_the_skew_on():
+    assert km.window(P, 0) == pytest.approx(250e-12, rel=1e-9)
+    q = replace(P, t_lead=40e-12, t_skew=5e-12)
+    assert km.window(q, 0) == pytest.approx(215e-12, rel=1e-9)
+    assert km.window(q, 2) == pytest.approx(252.5e-12, rel=1e-9)
+
+
 def test_split():
-    # 30 uA x (150 + 100) ps / 25 fF = 300 mV; code 2: 30 uA x 287.5 ps / 25 fF = 345 mV
-    assert km.dv(P, 0) == pytest.approx(0.300, rel=1e-9)
-    assert km.dv(P, 2) == pytest.approx(0.345, rel=1e-9)
-    assert km.dv(P, 0, i_cell=15e-6) == pytest.approx(0.150, rel=1e-9)
+    # 30 uA x (250 - 15) ps / 25 fF = 282 mV; code 2: 30 uA x 272.5 ps / 25 fF = 327 mV
+    assert km.wl_loss(P) == pytest.approx(15e-12, rel=1e-9)
+    assert km.dv(P, 0) == pytest.approx(0.282, rel=1e-9)
+    assert km.dv(P, 2) == pytest.approx(0.327, rel=1e-9)
+    assert km.dv(P, 0, i_cell=15e-6) == pytest.approx(0.141, rel=1e-9)
+    # a 40 ps lead, 5 ps skew: 30 uA x (215 - 15) ps / 25 fF = 240 mV
+    assert km.dv(replace(P, t_lead=40e-12, t_skew=5e-12), 0) == pytest.approx(0.240, rel=1e-9)
+
+
+def test_split_adds_sae_own_part():
+    q = replace(P, dv_sae=0.012)
+    assert km.dv(q, 0) == pytest.approx(0.294, rel=1e-9)
+    assert km.dv_cell(q, 0) == pytest.approx(0.282, rel=1e-9)
+    assert km.dv(q, 0, i_cell=15e-6) == pytest.approx(0.153, rel=1e-9)
+    assert km.floor(q) == pytest.approx(0.114, rel=1e-9)
+
+
+def test_split_with_the_read_current_drooping():
+    # 0.1 / V over 20 fF: q = (C / droop) (1 - exp(-droop q0 / C)), q0 = 30 uA x 235 ps
+    q = replace(P, droop=0.1)
+    q0 = 30e-6 * 235e-12
+    want = 20e-15 / 0.1 * (1 - math.exp(-0.1 * q0 / 20e-15))
+    assert km.charge(q, 0) == pytest.approx(want, rel=1e-9)
+    assert km.charge(q, 0) == pytest.approx(q0 * (1 - 0.1 * q0 / 20e-15 / 2), rel=1e-3)
+    assert km.dv(q, 0) == pytest.approx(want / 25e-15, rel=1e-9)
+    assert km.dv(q, 0) < km.dv(P, 0)
+
+
+def test_split_while_the_wordline_rises():
+    # SAE at WL's 50% point: ((0.5 - 0.3) / 0.7)^2 x 35 ps = 2.857 ps of full current
+    assert km.t_on(P, 0.0) == pytest.approx(35e-12 * (0.2 / 0.7) ** 2, rel=1e-9)
+    assert km.t_on(P, -30e-12) == 0.0        # WL at 0.2 x VDD: below the cell's turn-on
+    assert km.t_on(P, 50e-12) == pytest.approx(35e-12, rel=1e-9)
+    assert km.t_on(P, 80e-12) == pytest.approx(65e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("alpha, v_on", [(1.0, 0.36), (1.4, 0.42), (2.0, 0.2)])
+def test_full_current_time_against_a_direct_integral(alpha, v_on):
+    q = replace(P, alpha_wl=alpha, v_wl_on=v_on, t_wl_rise=80e-12)
+    for end in (-10e-12, 10e-12, 35e-12, 100e-12):
+        t = np.linspace(-60e-12, end, 100001)
+        wl = np.clip(t / 80e-12 + 0.5, 0, 1) * 1.2
+        f = np.clip((wl - v_on) / (1.2 - v_on), 0, None) ** alpha
+        assert km.t_on(q, end) == pytest.approx(np.trapezoid(f, t), rel=1e-5, abs=1e-18)
+    assert 100e-12 - km.t_on(q, 100e-12) == pytest.approx(km.wl_loss(q), rel=1e-9)
 
 
 def test_sense_amplifier_time():
@@ -42,15 +96,19 @@ def test_sense_amplifier_time():
 
 
 def test_access_time():
-    # 0.5 + 0.15 + 0.1 + (0.1 + 0.03 ln(0.12 / 0.3)) + 0.1 ns
-    want = (0.5 + 0.15 + 0.1 + 0.1 + 0.03 * math.log(0.12 / 0.3) + 0.1) * 1e-9
+    # 0.5 + 0.25 + (0.1 + 0.03 ln(0.12 / 0.282)) + 0.1 ns
+    want = (0.5 + 0.25 + 0.1 + 0.03 * math.log(0.12 / 0.282) + 0.1) * 1e-9
     assert km.t_access(P, 0) == pytest.approx(want, rel=1e-9)
     assert km.t_access(P, 3) > km.t_access(P, 2)
+    # a 40 ps lead and 5 ps skew: 35 ps earlier, and the smaller split regenerates longer
+    q = replace(P, t_lead=40e-12, t_skew=5e-12)
+    want = (0.5 + 0.215 + 0.1 + 0.03 * math.log(0.12 / 0.240) + 0.1) * 1e-9
+    assert km.t_access(q, 0) == pytest.approx(want, rel=1e-9)
 
 
 def test_bit_fail_offset_term():
     # dv = 0.3 V against a 0.1 V offset sigma: 3 sigma, either way
-    q = replace(P, offset_sigma=0.1, snm_mean=10.0, wm_mean=10.0)
+    q = replace(STEP, offset_sigma=0.1, snm_mean=10.0, wm_mean=10.0)
     assert km.p_bit(q, 0) == pytest.approx(2 * norm.sf(3.0), rel=1e-6)
     # a mean of +50 mV: 2.5 sigma one way, 3.5 the other; the sign does not matter
     for mean in (0.05, -0.05):
@@ -60,23 +118,84 @@ def test_bit_fail_offset_term():
 
 def test_bit_fail_cell_current_spread():
     # the split spreads with the current: sigma_dv = 0.3 V x 10 % = 30 mV
-    q = replace(P, offset_sigma=0.04, i_cell_sigma=3e-6, snm_mean=10.0, wm_mean=10.0)
+    q = replace(STEP, offset_sigma=0.04, i_cell_sigma=3e-6, snm_mean=10.0, wm_mean=10.0)
     assert km.p_bit(q, 0) == pytest.approx(2 * norm.sf(0.3 / 0.05), rel=1e-6)
 
 
 def test_bit_fail_margins():
-    q = replace(P, snm_mean=0.0)
+    q = replace(STEP, snm_mean=0.0)
     assert km.p_bit(q, 0) == pytest.approx(0.5, rel=1e-9)
-    q = replace(P, wm_mean=-0.01, wm_sigma=0.01)
+    q = replace(STEP, wm_mean=-0.01, wm_sigma=0.01)
     assert km.p_bit(q, 0) == pytest.approx(norm.cdf(1.0), rel=1e-9)
 
 
-def test_array_fail():
-    q = replace(P, offset_sigma=0.3 / norm.isf(0.5e-3), snm_mean=10.0, wm_mean=10.0)
-    assert km.p_bit(q, 0) == pytest.approx(1e-3, rel=1e-6)
-    assert km.p_array(q, 0) == pytest.approx(1 - 0.999 ** 256, rel=1e-6)
-    # far tail: n p
-    assert km.log_p_array(P, 0) == pytest.approx(km.log_p_bit(P, 0) + math.log(256))
+# ---- the array's fail probability: 16 SAs, each shared by its column's 16 cells ---------
+
+def at_split(split, sigma_mv=8.06, current=0.048, mean_mv=0.0):
+    """P with dV(0) = split (the lead set so), the plan's tt offset and current spread."""
+    q = replace(STEP, i_cell_sigma=current * P.i_cell, offset_sigma=sigma_mv * 1e-3,
+                offset_mean=mean_mv * 1e-3, snm_mean=10.0, wm_mean=10.0)
+    return replace(q, t_lead=(km.dv(q, 0) - split) * q.c_bl / q.i_cell)
+
+
+@pytest.mark.parametrize("split_mv, share", [(15, 0.23), (25, 0.93), (30, 0.99)])
+def test_share_at_code0_known_answer(split_mv, share):
+    # architecture, "Trim and the test procedure" (DR-24): about 23 % pass at 15 mV, 93 % at
+    # 25 mV, 99 % at 30 mV; 256 independent bits would give 5e-8 at 15 mV
+    q = at_split(split_mv * 1e-3)
+    assert km.dv(q, 0) == pytest.approx(split_mv * 1e-3, rel=1e-9)
+    assert 1 - km.p_array(q, 0) == pytest.approx(share, abs=0.01)
+
+
+def monte_carlo_pass(q, parts=20000, seed=3):
+    """Share of parts passing code 0: each column's offset against the weaker split of its
+    16 cells read as 0 and of its 16 read as 1."""
+    rng = np.random.default_rng(seed)
+    d = km.dv(q, 0)
+    s = q.i_cell_sigma / q.i_cell
+    o = q.offset_mean + q.offset_sigma * rng.standard_normal((parts, 16))
+    m0 = d * (1 + s * rng.standard_normal((parts, 16, 16))).min(axis=2)
+    m1 = d * (1 + s * rng.standard_normal((parts, 16, 16))).min(axis=2)
+    return float(np.mean(np.all((o < m0) & (-o < m1), axis=1)))
+
+
+@pytest.mark.parametrize("mean_mv", [4.0, -4.0])
+def test_array_fail_against_monte_carlo(mean_mv):
+    q = at_split(0.026, mean_mv=mean_mv, current=0.15)
+    got = 1 - km.p_array(q, 0)
+    mc = monte_carlo_pass(q)
+    assert 0.2 < mc < 0.8
+    assert got == pytest.approx(mc, abs=4 * math.sqrt(mc * (1 - mc) / 20000))
+
+
+def test_array_fail_offset_mean_either_sign():
+    # reading 0 and reading 1 mirror each other: the sign of the mean does not matter
+    a, b = at_split(0.02, mean_mv=5.0), at_split(0.02, mean_mv=-5.0)
+    assert km.p_array(a, 0) == pytest.approx(km.p_array(b, 0), rel=1e-9)
+    assert km.p_array(a, 0) > km.p_array(at_split(0.02), 0)
+
+
+def test_array_fail_counts_columns_and_margins():
+    # one column at 1 % with no spread of the split: 1 - 0.99^16
+    q = replace(at_split(0.02, current=1e-9), offset_sigma=0.02 / norm.isf(0.005))
+    assert math.exp(km.log_p_column(q, 0)) == pytest.approx(0.01, rel=1e-4)
+    assert km.p_array(q, 0) == pytest.approx(1 - 0.99 ** 16, rel=1e-4)
+    # a cell's own margin, 256 cells: SNM 1e-4 below zero
+    r = replace(P, snm_mean=norm.isf(1e-4) * 0.01)
+    assert km.p_array(r, 0) == pytest.approx(1 - (1 - 1e-4) ** 256, rel=1e-3)
+
+
+def test_array_fail_far_tail():
+    # 282 mV against 10 mV: 16 columns x 2 directions x sf(28.2)
+    want = math.log(32) + norm.logsf(28.2)
+    assert km.log_p_array(replace(P, snm_mean=10.0, wm_mean=10.0), 0) == pytest.approx(
+        want, abs=0.05)
+    # SNM at 25 sigma: 256 cells x cdf(-25) dominates
+    assert km.log_p_array(P, 0) == pytest.approx(math.log(256) + norm.logcdf(-25.0), abs=0.05)
+    assert km.log_fail_any([(16, math.log(1e-40)), (256, math.log(1e-45))]) == pytest.approx(
+        math.log(16e-40 + 256e-45), rel=1e-9)
+    assert km.log_fail_any([(16, math.log(0.01))]) == pytest.approx(
+        math.log(1 - 0.99 ** 16), rel=1e-12)
 
 
 def test_first_code_picks_lowest_under_target():
@@ -167,7 +286,7 @@ def test_tables_first_pass_where_intended(tmp_path):
 
 
 def test_bit_fails_when_its_offset_beats_its_split():
-    p = replace(P, i_cell_sigma=1e-9)
+    p = replace(STEP, i_cell_sigma=1e-9)
     draw = mbt.Draw()
     draw.z_offset = np.zeros(16)
     draw.z_current = np.zeros((16, 16))
@@ -204,7 +323,7 @@ RUN_LOG = CASES / "model_command_tt.log"
 def test_params_from_a_bench_run():
     p = km.params_from_text(RUN_LOG.read_text())
     figs = km.read_figures(RUN_LOG.read_text())
-    assert p.nr == 8 and p.vdd == pytest.approx(1.2)
+    assert p.nr == 32 and p.vdd == pytest.approx(1.2)
     # the bench printed the model's access at its programmed code from these inputs
     code = int(figs["programmed_code"])
     assert km.t_access(p, code) * 1e9 == pytest.approx(figs["t_access_model_ns"], rel=1e-3)
@@ -253,10 +372,11 @@ def test_committed_tables_are_the_generators():
 
 def test_split_parts_known_answer():
     # V_sw 0.45 V, Nr C_BL = 8 x 25 fF: replica 0.45 x 80 / 200 = 180 mV, step 22.5 mV;
-    # floor 30 uA x 0.1 ns / 25 fF = 120 mV
+    # floor 30 uA x (100 - 15) ps / 25 fF = 102 mV; with a 40 ps lead 54 mV
     assert km.replica_term(P, 0) == pytest.approx(0.180, rel=1e-9)
     assert km.trim_step(P) == pytest.approx(0.0225, rel=1e-9)
-    assert km.floor(P) == pytest.approx(0.120, rel=1e-9)
+    assert km.floor(P) == pytest.approx(0.102, rel=1e-9)
+    assert km.floor(replace(P, t_lead=40e-12)) == pytest.approx(0.054, rel=1e-9)
     for c in range(km.CODES):
         assert km.replica_term(P, c) + km.floor(P) == pytest.approx(km.dv(P, c), rel=1e-12)
     assert km.replica_term(P, 3) - km.replica_term(P, 2) == pytest.approx(km.trim_step(P))
@@ -306,3 +426,83 @@ def test_first_code_share_monotone_in_code():
 def test_first_code_share_fails_on_garbled_input(bad):
     with pytest.raises(km.ModelError):
         km.first_code_share(bad)
+
+
+# ---- the wordline's rise: fits ----------------------------------------------------------
+
+@pytest.mark.parametrize("v_on, alpha", [(0.4, 1.4), (0.3, 1.1)])
+def test_fit_cell_current_known_answer(v_on, alpha):
+    v = np.linspace(0, 1.2, 49)
+    # a subthreshold tail under the fitted floor (2 % of the top)
+    i = 40e-6 * (km.cell_current_shape(v, v_on, alpha, 1.2)
+                 + 0.005 * np.exp(np.minimum(v - v_on, 0) / 0.05))
+    got_on, got_alpha, resid = km.fit_cell_current(v, i, 1.2)
+    assert got_on == pytest.approx(v_on, abs=0.01)
+    assert got_alpha == pytest.approx(alpha, abs=0.03)
+    assert resid < 0.01
+
+
+@pytest.mark.parametrize("edit", ["short", "backwards", "nan", "end", "falls", "negative"])
+def test_fit_cell_current_garbled_fails(edit):
+    v = np.linspace(0, 1.2, 49)
+    i = 40e-6 * km.cell_current_shape(v, 0.4, 1.4, 1.2)
+    if edit == "short":
+        v, i = v[-4:], i[-4:]
+    elif edit == "backwards":
+        v = v[::-1]
+    elif edit == "nan":
+        i[30] = float("nan")
+    elif edit == "end":
+        v = v * 0.9
+    elif edit == "falls":
+        i = i[::-1].copy()
+    elif edit == "negative":
+        i = -i
+    with pytest.raises(km.ModelError):
+        km.fit_cell_current(v, i, 1.2)
+
+
+@pytest.mark.parametrize("alpha, v_on", [(1.0, 0.36), (1.5, 0.42)])
+def test_ramp_from_wave_known_answer(alpha, v_on):
+    t = np.linspace(-80e-12, 150e-12, 2301)
+    wl = np.clip(t / 90e-12 + 0.5, 0, 1) * 1.2
+    rise, lost = km.ramp_from_wave(t, wl, 1.2, v_on, alpha)
+    assert rise == pytest.approx(90e-12, rel=1e-3)
+    assert lost == pytest.approx(km.wl_loss(replace(P, t_wl_rise=90e-12, alpha_wl=alpha,
+                                                    v_wl_on=v_on)), rel=1e-3)
+    # a slow top costs more: the same ramp to 80 %, then half as steep
+    slow = np.where(wl < 0.96, wl, 0.96 + 0.5 * (np.clip(t / 90e-12 + 0.5, 0, 2) * 1.2 - 0.96))
+    slow = np.minimum(slow, 1.2)
+    assert km.ramp_from_wave(t, slow, 1.2, v_on, alpha)[0] > rise
+
+
+def test_ramp_from_wave_garbled_fails():
+    t = np.linspace(-80e-12, 150e-12, 2301)
+    wl = np.clip(t / 90e-12 + 0.5, 0, 1) * 1.2
+    for tt, vv in [(t[:2], wl[:2]), (t[::-1], wl), (t[1200:], wl[1200:]),
+                   (t, wl * 0.7), (t[:1000], wl[:1000])]:
+        with pytest.raises(km.ModelError):
+            km.ramp_from_wave(tt, vv, 1.2, 0.36, 1.0)
+
+
+def test_fit_bitline_known_answer():
+    # 22 fF and 7 mV: three reads, either order
+    q = np.array([3.0, 5.5, 9.0]) * 1e-15
+    v = q / 22e-15 + 0.007
+    for order in (1, -1):
+        c_bl, dv_sae, resid = km.fit_bitline(q[::order], v[::order])
+        assert c_bl == pytest.approx(22e-15, rel=1e-9)
+        assert dv_sae == pytest.approx(0.007, abs=1e-12)
+        assert resid < 1e-12
+    # a 2 mV miss in the middle read shows in the residual
+    _, _, resid = km.fit_bitline(q, v + np.array([0, 0.002, 0]))
+    assert resid == pytest.approx(0.002 * 2 / 3, rel=0.05)
+
+
+@pytest.mark.parametrize("q, v", [([3e-15], [0.1]), ([3e-15, 3.1e-15], [0.1, 0.2]),
+                                  ([3e-15, 9e-15], [0.3, 0.1]), ([3e-15, 9e-15], [0.1, "x"]),
+                                  ([3e-15, 9e-15], [0.1, float("nan")]),
+                                  ([3e-15, 9e-15, 5e-15], [0.1, 0.2])])
+def test_fit_bitline_garbled_fails(q, v):
+    with pytest.raises((km.ModelError, ValueError)):
+        km.fit_bitline(q, v)

@@ -6,6 +6,8 @@ import pytest
 
 import model_bench as mb
 import run
+from measure import wave
+from model import katmar_model as km
 
 VDD = 1.2
 DT = 1e-12
@@ -26,6 +28,8 @@ def pulses(t, starts, width, vdd=VDD):
 
 
 T_WL = 0.5e-9        # CLK to WL15
+T_SKEW = 4e-12       # RWLF after WL15
+T_LEAD = 60e-12      # RCWL ahead of RWLF
 T_DET = 0.1e-9
 T_SA = dict(zip(mb.SA_SPLITS, (0.12e-9, 0.10e-9)))
 
@@ -35,7 +39,9 @@ def t_bl(code):
 
 
 def timing_record(t_out_rise, t_out_fall, wrong=None):
-    """A timing deck record: 9 cycles, codes 0, 0..7, four SAs alternating their reads."""
+    """A timing deck record: 9 cycles, codes 0, 0..7, four SAs alternating their reads; the
+    reading cells' gate RCWL T_LEAD ahead of RWLF, RWLF T_SKEW after WL15, the replica's
+    delay from RCWL."""
     n = len(mb.TIMING_CODES)
     t = np.arange(0.0, run.T0 + n * run.PERIOD, DT)
     edges = [run.T0 + k * run.PERIOD for k in range(n)]
@@ -43,14 +49,26 @@ def timing_record(t_out_rise, t_out_fall, wrong=None):
     wl, rd, sae = [], [], []
     for k, tr in enumerate(edges):
         wl.append(tr + T_WL)
-        rd.append(tr + T_WL + t_bl(mb.TIMING_CODES[k]))
+        rd.append(tr + T_WL + T_SKEW - T_LEAD + t_bl(mb.TIMING_CODES[k]))
         sae.append(rd[-1] + T_DET)
     tab[f"v(wl{run.FAR_ROW})"] = pulses(t, wl, 1.5e-9)
-    tab["v(xrep.rwlf)"] = pulses(t, wl, 1.5e-9)
+    tab["v(xrep.rwlf)"] = pulses(t, [w + T_SKEW for w in wl], 1.5e-9)
+    tab["v(xrep.rcwl)"] = pulses(t, [w + T_SKEW - T_LEAD for w in wl], 1.5e-9)
     tab["v(rdone)"] = pulses(t, rd, 1.0e-9)
     tab["v(sae)"] = pulses(t, sae, 1.0e-9)
     # RBL: 0.4 V at each RDONE 50% point
     tab["v(xrep.rbl)"] = np.full_like(t, 0.4)
+    # the two columns: the cell's side falls 1 mV/ps from WL15's 50% point, 2 mV/ps in the
+    # column holding 1, until 1 ns after; Q at the value read (or not, in cycle `wrong`)
+    for j in mb.READ_COLS:
+        fall = np.zeros_like(t)
+        for w in wl:
+            fall = np.maximum(fall, np.clip(t - w, 0, 1e-9) * (j + 1) * 1e9 * (t < w + 2e-9))
+        low, high = ("v(cbl0)", "v(cblb0)") if j == 0 else ("v(cblb1)", "v(cbl1)")
+        tab[low], tab[high] = VDD - fall, np.full_like(t, VDD)
+        tab[f"v(cq{j})"] = np.full_like(t, VDD * j)
+    if wrong == "column":
+        tab["v(cq1)"] = np.zeros_like(t)
     reads = [mb.sa_reads(k) for k in range(n)]
     for j in range(4):
         so = np.full_like(t, VDD)
@@ -77,9 +95,21 @@ def timing_record(t_out_rise, t_out_fall, wrong=None):
 @pytest.mark.parametrize("rise, fall", [(70e-12, 90e-12), (90e-12, 70e-12)])
 def test_timing_figures(rise, fall):
     tab, n, reads = timing_record(rise, fall)
-    f = mb.timing_figures(tab, n, reads, VDD)
+    f = mb.timing_figures(tab, n, reads, VDD, "v(xrep.rcwl)")
     assert f["t_clk_wl"] == pytest.approx(T_WL, abs=2e-12)
+    assert f["t_skew"] == pytest.approx(T_SKEW, abs=2e-12)
+    assert f["t_lead"] == pytest.approx(T_LEAD, abs=2e-12)
     assert f["t_bl"] == pytest.approx([t_bl(c) for c in range(8)], abs=2e-12)
+    # the wordline's record: from the clock edge, through 50% at 0, to its top
+    wt, wv = f["wl"]
+    assert wt[0] < -0.4e-9 and wv[0] == 0.0
+    assert wt[-1] == pytest.approx(EDGE / 2, abs=2 * DT) and wv[-1] == pytest.approx(VDD)
+    assert wave.crossing(wt, wv, VDD / 2, "rise") == pytest.approx(0.0, abs=DT)
+    # each column's split at SAE: 1 and 2 mV a ps of WL15 50% to SAE
+    for c in range(8):
+        win = T_SKEW - T_LEAD + t_bl(c) + T_DET
+        assert f["split"][c] == pytest.approx([win * 1e9, 2 * win * 1e9], abs=3e-3)
+    assert f["column_errors"] == 0
     assert f["t_det"] == pytest.approx(T_DET, abs=2e-12)
     assert f["v_rbl_rdone"] == pytest.approx(0.4)
     assert f["dv_sa"] == mb.SA_SPLITS[1]
@@ -89,6 +119,23 @@ def test_timing_figures(rise, fall):
     # the slower polarity, whichever it is
     assert f["t_out"] == pytest.approx(90e-12, abs=2e-12)
     assert f["t_out_rise"] == pytest.approx(rise, abs=2e-12)
+
+
+def test_timing_figures_without_a_lead_node():
+    # no RCWL: the reading cells' gate is RWLF, so t_lead = 0 and the delay runs from RWLF
+    tab, n, reads = timing_record(70e-12, 90e-12)
+    f = mb.timing_figures(tab, n, reads, VDD, "v(xrep.rwlf)")
+    assert f["t_lead"] == pytest.approx(0.0, abs=1e-15)
+    assert f["t_bl"] == pytest.approx([t_bl(c) - T_LEAD for c in range(8)], abs=2e-12)
+    del tab["v(xrep.rcwl)"]
+    with pytest.raises(KeyError):
+        mb.timing_figures(tab, n, reads, VDD, "v(xrep.rcwl)")
+
+
+def test_timing_figures_count_a_wrong_column_read():
+    tab, n, reads = timing_record(70e-12, 90e-12, wrong="column")
+    f = mb.timing_figures(tab, n, reads, VDD, "v(xrep.rcwl)")
+    assert f["column_errors"] == n - 1
 
 
 def test_timing_figures_fail_on_a_wrong_read():
@@ -104,25 +151,43 @@ def test_timing_figures_fail_without_a_sense_enable():
         mb.timing_figures(tab, n, reads, VDD)
 
 
-def test_bitline_capacitance():
-    # 30 uA into 20 fF: 1.5 V/ns after WL15's 50% point at 0.55 ns
+def bitline_record(sag=0.0, sae_at=0.85e-9):
+    """30 uA into 20 fF from WL15's 50% point at 0.55 ns; BLB sags `sag` of BL's drop;
+    SAE's 50% point at `sae_at`."""
     t = np.arange(0.0, 1.6e-9, DT)
     wl = np.clip((t - 0.5e-9) / 0.1e-9, 0, 1) * VDD
-    i = np.where(t > 0.5e-9, 30e-6, 0.0)
-    bl = VDD - 30e-6 / 20e-15 * np.clip(t - 0.5e-9, 0, None)
-    tab = {"time": t, f"v(wl{run.FAR_ROW})": wl, "i(vam)": i, "v(bl)": bl, "v(blb)": bl * 0 + VDD}
-    f = mb.bitline_figures(tab, VDD, 0.3e-9)
-    assert f["c_bl"] == pytest.approx(20e-15, rel=1e-3)
+    i = np.where(t > 0.55e-9, 30e-6, 0.0)
+    bl = VDD - 30e-6 / 20e-15 * np.clip(t - 0.55e-9, 0, None)
+    sae = np.clip((t - sae_at) / 0.05e-9 + 0.5, 0, 1) * VDD
+    return {"time": t, f"v(wl{run.FAR_ROW})": wl, "i(vam)": i, "v(bl)": bl,
+            "v(blb)": VDD - sag * (VDD - bl), "v(sae)": sae}
+
+
+def test_bitline_read_known_answer():
+    # 0.3 ns at 30 uA: 9 fC; BL falls 450 mV; with a 25 % sag the split is 337.5 mV
+    f = mb.bitline_figures(bitline_record(), VDD)
+    assert f["charge"] == pytest.approx(9e-15, rel=1e-3)
+    assert f["split"] == pytest.approx(0.450, rel=1e-3)
     assert f["c_bl_node"] == pytest.approx(20e-15, rel=1e-3)
-    assert f["i_mean"] == pytest.approx(30e-6, rel=1e-3)
-    # BLB sags a quarter as fast as BL falls: the split sees 20 / 0.75 fF
-    tab["v(blb)"] = VDD - 0.25 * (VDD - bl)
-    f = mb.bitline_figures(tab, VDD, 0.3e-9)
-    assert f["c_bl"] == pytest.approx(20e-15 / 0.75, rel=1e-3)
+    assert f["window"] == pytest.approx(0.3e-9, abs=2 * DT)
+    f = mb.bitline_figures(bitline_record(sag=0.25), VDD)
+    assert f["split"] == pytest.approx(0.3375, rel=1e-3)
     assert f["c_bl_node"] == pytest.approx(20e-15, rel=1e-3)
-    tab["i(vam)"] = -i
+    # two reads give the capacitance the split sees, 20 / 0.75 fF, and no offset
+    g = mb.bitline_figures(bitline_record(sag=0.25, sae_at=0.7e-9), VDD)
+    c_bl, dv_sae, _ = km.fit_bitline([g["charge"], f["charge"]], [g["split"], f["split"]])
+    assert c_bl == pytest.approx(20e-15 / 0.75, rel=1e-3) and dv_sae == pytest.approx(0, abs=1e-3)
+
+
+def test_bitline_read_fails_without_discharge_or_sae():
+    tab = bitline_record()
+    tab["i(vam)"] = -tab["i(vam)"]
     with pytest.raises(run.BenchError):
-        mb.bitline_figures(tab, VDD, 0.3e-9)
+        mb.bitline_figures(tab, VDD)
+    tab = bitline_record()
+    tab["v(sae)"] = np.zeros_like(tab["time"])
+    with pytest.raises(wave.WaveError):
+        mb.bitline_figures(tab, VDD)
 
 
 def test_write_trip():
@@ -172,14 +237,107 @@ def test_budget(tmp_path, capsys):
 
 def test_replica_cells(tmp_path):
     assert mb.replica_cells() == 32
+    assert mb.replica_gate() in ("rwlf", "rcwl")
     f = tmp_path / "rep.sp"
     f.write_text("XRC0AX RBL RWLF RQ0 VSS sg13_lv_nmos w=0.15u l=0.13u\n"
                  "XDC0AX RBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u\n"
                  "XRC1AX RBL RWLF RQ1 VSS sg13_lv_nmos w=0.15u l=0.13u\n")
     assert mb.replica_cells(f) == 2
+    assert mb.replica_gate(f) == "rwlf"
+    f.write_text("XRC0AX RBL RCWL RQ0 VSS sg13_lv_nmos w=0.15u l=0.13u\n"
+                 "XRC1AX RBL RCWL RQ1 VSS sg13_lv_nmos w=0.15u l=0.13u\n"
+                 "XRC2AX RBL RCWL RQ2 VSS sg13_lv_nmos w=0.15u l=0.13u\n")
+    assert mb.replica_cells(f) == 3
+    assert mb.replica_gate(f) == "rcwl"
+    f.write_text("XRC0AX RBL RCWL RQ0 VSS sg13_lv_nmos w=0.15u l=0.13u\n"
+                 "XRC1AX RBL RWLF RQ1 VSS sg13_lv_nmos w=0.15u l=0.13u\n")
+    with pytest.raises(run.BenchError, match="RCWL and RWLF|rcwl and rwlf"):
+        mb.replica_gate(f)
     f.write_text("* nothing\n")
     with pytest.raises(run.BenchError):
         mb.replica_cells(f)
+
+
+def iv_table(vdd=VDD, lost=None):
+    v = np.linspace(vdd, 0, mb.WL_POINTS + 1)
+    tab = {"v-sweep": v}
+    for i in range(1, mb.CELLS + 1):
+        scale = 1 + 0.05 * math.sin(i)
+        tab[f"i(vam{i})"] = 35e-6 * scale * np.clip((v - 0.4) / (vdd - 0.4), 0, None) ** 1.3
+    for i in range(1, mb.CELLS + 1):
+        tab[f"v(xc{i}.q)"] = np.full_like(v, vdd)
+    if lost:
+        tab[f"v(xc{lost}.q)"][3] = 0.2
+    return tab
+
+
+def test_wl_current_figures():
+    f = mb.wl_current_figures(iv_table(), VDD)
+    assert f["v_wl_on"] == pytest.approx(0.4, abs=2e-3)
+    assert f["alpha_wl"] == pytest.approx(1.3, abs=5e-3)
+    assert f["i_top"] == pytest.approx(35e-6, rel=0.02)
+    with pytest.raises(run.BenchError, match="xc7"):
+        mb.wl_current_figures(iv_table(lost=7), VDD)
+    tab = iv_table()
+    del tab["i(vam3)"]
+    with pytest.raises(run.BenchError):
+        mb.wl_current_figures(tab, VDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_error_worst_code_both_orders(order):
+    model = {0: 0.020, 1: 0.060, 2: 0.100}
+    tr = {0: [0.018, 0.014], 1: [0.050, 0.054], 2: [0.110, 0.096]}
+    # errors 4, 8 and 3 mV: the worst is code 1; the mean of the reads, not the smaller
+    items = list(tr.items())[::order]
+    err, code = mb.split_error(model, dict(items))
+    assert code == 1 and err == pytest.approx(0.008, abs=1e-12)
+    # a model below the transistors counts the same
+    err, code = mb.split_error({0: 0.012, 1: 0.052, 2: 0.103}, tr)
+    assert code == 0 and err == pytest.approx(0.004, abs=1e-12)
+
+
+def test_split_error_missing_or_garbled_fails():
+    model = {0: 0.02, 1: 0.06, 2: 0.1}
+    tr = {0: [0.018, 0.014], 1: [0.05, 0.054], 2: [0.11, 0.096]}
+    for bad_tr in ({0: tr[0], 1: tr[1]}, {**tr, 1: [0.05]}, {**tr, 2: [0.11, float("nan")]}):
+        with pytest.raises(run.BenchError):
+            mb.split_error(model, bad_tr)
+    with pytest.raises(run.BenchError):
+        mb.split_error({0: 0.02, 2: 0.1}, tr)
+
+
+def fake_reader(passing_from, log):
+    """A column bench whose reads fail below code `passing_from`; split 20 mV + 30 mV a code,
+    reading 1 5 mV under reading 0."""
+    def read(code, value, vdd, tag, timed):
+        log.append((code, value, tag, timed))
+        ok = code >= passing_from
+        split = 0.020 + 0.030 * code - 0.005 * value
+        timed_reads = [{"t_access": 1e-9 + 0.01e-9 * value, "bl_split": split}] if timed else []
+        return {"bit_errors": 0 if ok else 1, "wl_errors": 0, "splits": [split],
+                "timed": timed_reads}
+    return read
+
+
+def test_procedure_stops_at_the_first_pass_and_keeps_each_split(capsys):
+    log = []
+    first, split, splits = mb.procedure(VDD, read=fake_reader(2, log))
+    assert first == 2 and split == pytest.approx(0.075)
+    assert sorted(splits) == [0, 1, 2]
+    assert splits[1] == pytest.approx([0.050, 0.045])
+    assert [(c, v) for c, v, _, _ in log] == [(c, v) for c in range(3) for v in (0, 1)]
+    assert not any(timed for *_, timed in log)          # a failing read has no edge to time
+    assert "column bench code 1: fail" in capsys.readouterr().out
+    first, split, splits = mb.procedure(VDD, read=fake_reader(99, []))
+    assert first == 8 and split == pytest.approx(0.020 + 0.030 * 7 - 0.005)
+
+
+def test_transistor_access_slower_read_and_failure():
+    t, splits = mb.transistor_access(2, VDD, read=fake_reader(0, []))
+    assert t == pytest.approx(1.01e-9) and splits == pytest.approx([0.080, 0.075])
+    with pytest.raises(run.BenchError, match="fails at the programmed code"):
+        mb.transistor_access(1, VDD, read=fake_reader(2, []))
 
 
 def test_share_table_round_trip(tmp_path, capsys):
@@ -226,3 +384,40 @@ def test_share_table_garbled_fails(tmp_path, edit):
         path.write_text("\n".join(rows) + "\n")
     with pytest.raises(mb.BenchError):
         mb.read_share_table(path)
+
+
+def test_replica_delays_carry_the_detectors_slope():
+    # t_det 60 ps at code 0 rising 1 ps a code: mean 63.5 ps
+    tim = {"t_bl": [t_bl(c) for c in range(8)], "t_det_code": [60e-12 + 1e-12 * c for c in range(8)]}
+    got = mb.replica_delays(tim)
+    for c in range(8):
+        assert got[c] + 63.5e-12 == pytest.approx(t_bl(c) + 60e-12 + 1e-12 * c, abs=1e-18)
+    with pytest.raises(KeyError):
+        mb.replica_delays({"t_bl": tim["t_bl"]})
+
+
+def droop_table(per_v=0.09, lost=None, vdd=VDD):
+    fall = np.linspace(0, 0.4, 9)
+    tab = {"v-sweep": vdd - fall}
+    for i in range(1, mb.CELLS + 1):
+        tab[f"i(vam{i})"] = 34e-6 * (1 + 0.03 * math.cos(i)) * (1 - per_v * fall)
+    for i in range(1, mb.CELLS + 1):
+        tab[f"v(xc{i}.q)"] = np.full_like(fall, vdd)
+    if lost:
+        tab[f"v(xc{lost}.q)"][5] = 0.1
+    return tab
+
+
+def test_droop_known_answer_and_failures():
+    assert mb.droop_figure(droop_table(0.09), VDD) == pytest.approx(0.09, rel=1e-6)
+    assert mb.droop_figure(droop_table(0.0), VDD) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(run.BenchError, match="xc4"):
+        mb.droop_figure(droop_table(lost=4), VDD)
+    tab = droop_table()
+    tab["v-sweep"] = tab["v-sweep"] - 0.1          # not from vdd
+    with pytest.raises(run.BenchError):
+        mb.droop_figure(tab, VDD)
+    tab = droop_table()
+    del tab["i(vam9)"]
+    with pytest.raises(run.BenchError):
+        mb.droop_figure(tab, VDD)

@@ -129,7 +129,8 @@ def fail_codes(rows, table, out):
                 ms=3, label=f"{vdd:g} V")
     ax.axhline(-6, color="k", lw=0.8, ls=":", label="1e-6")
     finish(fig, ax, "log10 array fail probability",
-           "Array (256 bits) fail probability against code, tt (model)", table, out)
+           "Array fail probability against code, tt (model: 16 SA offsets,\n"
+           "each shared by its column's 16 cells read as 0 and as 1)", table, out)
 
 
 SHARE_FLOOR = 1e-40     # shares under it are zero for any test
