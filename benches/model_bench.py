@@ -331,6 +331,33 @@ TIMING_CODES = [0] + list(range(km.CODES))   # the first cycle settles the start
 TIMING_PINS = ["CE", "WE", "A0", "A1", "A2", "A3"]
 # two columns read WL15's cell at every code: one holds 0, the other 1
 READ_COLS = (0, 1)
+NOMINAL_CELL = "katmar_bitcell_nominal"
+
+
+def nominal_cell(path=ROOT / "cells" / "katmar_bitcell.sp"):
+    """katmar_bitcell as NOMINAL_CELL with no mismatch (mm_ok=0 on every device): the model
+    describes the mean cell, and one cell's own draw (8 % sigma of read current at ss_cold)
+    would be judged as the model's error."""
+    out, inside, devices = [], False, 0
+    for ln in Path(path).read_text().splitlines():
+        words = ln.split()
+        if not words or ln.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == "katmar_bitcell":
+            inside = True
+            out.append(" ".join([words[0], NOMINAL_CELL] + words[2:]))
+        elif inside and words[0].lower().startswith(".ends"):
+            out.append(f".ends {NOMINAL_CELL}")
+            inside = False
+        elif inside:
+            if words[0][:1].lower() == "x" \
+                    and any(w.lower() in ("sg13_lv_nmos", "sg13_lv_pmos") for w in words):
+                ln += " mm_ok=0"
+                devices += 1
+            out.append(ln)
+    if devices == 0 or inside or not out:
+        raise BenchError(f"{path}: no katmar_bitcell subcircuit with devices to copy")
+    return out
 OTHER = run.COLS - len(READ_COLS)
 
 
@@ -370,11 +397,14 @@ def timing_deck(vdd, wires):
           "xrep rwl TRIM0 TRIM1 TRIM2 pre_b rdone vdd 0 katmar_replica",
           "xdec aq0 aq1 aq2 aq3 wlen " + " ".join(f"wl{r}" for r in range(run.ROWS))
           + " vdd 0 katmar_decoder",
-          "* two far columns: 16 cells, precharge, write driver (idle), SA, output latch",
+          "* two far columns: 16 cells (the read one nominal), precharge, write driver (idle),",
+          "* SA, output latch",
           "* the other columns' gates on the wordlines and control nets"]
+    b += nominal_cell()
     for j in READ_COLS:
         for r in range(run.ROWS):
-            b.append(f"xc{j}_{r} cbl{j} cblb{j} wl{r} vdd 0 katmar_bitcell")
+            cell = NOMINAL_CELL if r == run.FAR_ROW else "katmar_bitcell"
+            b.append(f"xc{j}_{r} cbl{j} cblb{j} wl{r} vdd 0 {cell}")
         b += [f"xpre{j} cbl{j} cblb{j} pre_b vdd katmar_precharge",
               f"xcbl{j} cbl{j} 0 cparasitic c={wires[f'BL{run.FAR_COL}']:.4g}",
               f"xcblb{j} cblb{j} 0 cparasitic c={wires[f'BLB{run.FAR_COL}']:.4g}",
@@ -441,14 +471,14 @@ def timing(vdd):
 
 
 def wl_rise(tab, tr, stop, vdd, name=f"v(wl{run.FAR_ROW})"):
-    """One cycle's wordline from the clock edge to its top, before it falls: (time from its 50%
-    point, volts)."""
+    """One cycle's wordline from the clock edge to SAE's 50% point, the end of what a read's
+    split sees (past it the read end kicks WL): (time from its 50% point, volts)."""
     t, v = tab["time"], tab[name]
     t50 = wave.crossing(t, v, vdd / 2, "rise", after=tr, before=stop)
-    t_fall = wave.crossing(t, v, vdd / 2, "fall", after=t50, before=stop)
-    inside = (t >= tr) & (t <= t_fall)
-    top = int(np.argmax(v[inside]))
-    return t[inside][:top + 1] - t50, v[inside][:top + 1]
+    t_sae = wave.crossing(t, tab["v(sae)"], vdd / 2, "rise", after=t50, before=stop)
+    inside = (t >= tr) & (t < t_sae)
+    return (np.append(t[inside], t_sae) - t50,
+            np.append(v[inside], wave.sample(t, v, t_sae)))
 
 
 def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
@@ -505,7 +535,7 @@ def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
     tau = (t_lo - t_hi) / math.log(hi / lo)
     if tau < 0:
         raise BenchError("timing deck: the SA resolves the larger split more slowly")
-    # the wordline's shape from the longest read (code 7), where it tops out before falling
+    # the wordline's shape from the longest read (code 7)
     last = max(range(1, ncycles), key=lambda k: TIMING_CODES[k])
     return {"t_clk_wl": float(np.mean(out["t_clk_wl"])),
             "t_skew": float(np.mean(out["t_skew"])),

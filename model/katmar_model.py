@@ -418,8 +418,10 @@ def ramp_from_wave(t, v, vdd, v_on, alpha):
         raise ModelError("the wordline record is not a rising time series")
     if not (t[0] < 0 < t[-1]) or v[0] > vdd / 2 or v[-1] < 0.9 * vdd:
         raise ModelError("the wordline record does not run from low through 50% to its top")
-    f = cell_current_shape(v, v_on, alpha, vdd)
-    lost = float(np.trapezoid(np.where(t > 0, 1.0, 0.0) - f, t))
+    # the record's own points are tens of ps apart on the edge: V linear between them
+    tf = np.union1d(np.linspace(t[0], t[-1], 4001), [0.0])
+    f = cell_current_shape(np.interp(tf, t, v), v_on, alpha, vdd)
+    lost = float(np.trapezoid(np.where(tf > 0, 1.0, 0.0) - f, tf))
     per = 0.5 - (1 - v_on / vdd) / (alpha + 1)
     if per <= 0 or lost <= 0:
         raise ModelError("no ramp matches the wordline's rise")

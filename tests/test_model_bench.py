@@ -100,10 +100,11 @@ def test_timing_figures(rise, fall):
     assert f["t_skew"] == pytest.approx(T_SKEW, abs=2e-12)
     assert f["t_lead"] == pytest.approx(T_LEAD, abs=2e-12)
     assert f["t_bl"] == pytest.approx([t_bl(c) for c in range(8)], abs=2e-12)
-    # the wordline's record: from the clock edge, through 50% at 0, to its top
+    # the wordline's record: from the clock edge, through 50% at 0, to SAE's 50% at code 7
     wt, wv = f["wl"]
     assert wt[0] < -0.4e-9 and wv[0] == 0.0
-    assert wt[-1] == pytest.approx(EDGE / 2, abs=2 * DT) and wv[-1] == pytest.approx(VDD)
+    assert wt[-1] == pytest.approx(T_SKEW - T_LEAD + t_bl(7) + T_DET, abs=2 * DT)
+    assert wv[-1] == pytest.approx(VDD)
     assert wave.crossing(wt, wv, VDD / 2, "rise") == pytest.approx(0.0, abs=DT)
     # each column's split at SAE: 1 and 2 mV a ps of WL15 50% to SAE
     for c in range(8):
@@ -421,3 +422,19 @@ def test_droop_known_answer_and_failures():
     del tab["i(vam9)"]
     with pytest.raises(run.BenchError):
         mb.droop_figure(tab, VDD)
+
+
+def test_nominal_cell_copies_every_device_without_mismatch(tmp_path):
+    lines = mb.nominal_cell()
+    assert lines[0].split()[:2] == [".subckt", mb.NOMINAL_CELL]
+    assert lines[0].split()[2:] == ["BL", "BLB", "WL", "VDD", "VSS"]
+    assert lines[-1] == f".ends {mb.NOMINAL_CELL}"
+    devices = [ln for ln in lines[1:-1] if ln[:1].lower() == "x"]
+    assert len(devices) == 10 and all(ln.endswith(" mm_ok=0") for ln in devices)
+    f = tmp_path / "cell.sp"
+    f.write_text(".subckt other A B\nXN A B 0 0 sg13_lv_nmos w=1u l=1u\n.ends other\n")
+    with pytest.raises(run.BenchError):
+        mb.nominal_cell(f)
+    f.write_text(".subckt katmar_bitcell BL BLB WL VDD VSS\nXN BL WL Q VSS sg13_lv_nmos w=1u l=1u\n")
+    with pytest.raises(run.BenchError):
+        mb.nominal_cell(f)
