@@ -600,9 +600,9 @@ def bitline_deck(wires, window, tag, lag=BL_SAE_LAG):
          f"xbsae sae sae_i vdd 0 {SAE_DRIVE}",
          f"xcsae sae 0 cparasitic c={SAE_LOAD}",
          "xbwp wpulse 0 vdd 0 sg13g2_buf_2",
-         "* the read cell through an ammeter",
+         "* the read cell, nominal, through an ammeter"] + nominal_cell() + [
          f"vam bl blc{run.FAR_ROW} 0",
-         f"xcol{run.FAR_ROW} blc{run.FAR_ROW} blb wl{run.FAR_ROW} vdd 0 katmar_bitcell",
+         f"xcol{run.FAR_ROW} blc{run.FAR_ROW} blb wl{run.FAR_ROW} vdd 0 {NOMINAL_CELL}",
          f"xcwl wl{run.FAR_ROW} 0 cparasitic c={run.OTHER_COLS_WL}",
          f"xcww wl{run.FAR_ROW} 0 cparasitic c={wires[f'WL{run.FAR_ROW}']:.4g}"]
     for r in range(run.ROWS - 1):
@@ -625,7 +625,7 @@ def bitline_deck(wires, window, tag, lag=BL_SAE_LAG):
 
 
 def bitline(vdd, windows):
-    """The split at SAE against the cell's charge, one deck a window: C_BL and dv_sae."""
+    """The split at SAE against the cell's charge, one deck a window."""
     reads, lag = [], BL_SAE_LAG
     for k, window in enumerate(windows):
         tag = f"model_bitline{k}"
@@ -639,10 +639,7 @@ def bitline(vdd, windows):
             if abs(miss) <= BL_WINDOW_TOL:
                 break
         reads.append(read)
-    c_bl, dv_sae, resid = km.fit_bitline([r["charge"] for r in reads],
-                                         [r["split"] for r in reads])
-    return {"c_bl": c_bl, "dv_sae": dv_sae, "resid": resid, "reads": reads,
-            "c_bl_node": float(np.mean([r["c_bl_node"] for r in reads]))}
+    return {"reads": reads, "c_bl_node": float(np.mean([r["c_bl_node"] for r in reads]))}
 
 
 def bitline_figures(tab, vdd):
@@ -657,8 +654,12 @@ def bitline_figures(tab, vdd):
     drop = wave.sample(t, tab["v(bl)"], start) - wave.sample(t, tab["v(bl)"], t_sae)
     if charge <= 0 or split <= 0 or drop <= 0:
         raise BenchError("bitline deck: the cell does not discharge BL")
+    inside = (t >= start) & (t < t_sae)
+    wl = (np.append(t[inside], t_sae) - t_wl,
+          np.append(tab[f"v(wl{run.FAR_ROW})"][inside],
+                    wave.sample(t, tab[f"v(wl{run.FAR_ROW})"], t_sae)))
     return {"charge": charge, "split": split, "c_bl_node": charge / drop,
-            "window": t_sae - t_wl}
+            "window": t_sae - t_wl, "wl": wl}
 
 
 # ---------------------------------------------------------------------------------------
@@ -669,7 +670,7 @@ def bitline_figures(tab, vdd):
 def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
     t_rise, _ = km.ramp_from_wave(*tim["wl"], vdd, wlc["v_wl_on"], wlc["alpha_wl"])
     base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0,
-                     c_bl=bl["c_bl"], dv_sae=bl["dv_sae"], c_bl_node=bl["c_bl_node"],
+                     c_bl=1.0, dv_sae=0.0, c_bl_node=bl["c_bl_node"],
                      droop=wlc["droop"],
                      i_cell=float(np.mean(cell["i_read"])),
                      i_cell_sigma=float(np.std(cell["i_read"], ddof=1)),
@@ -683,7 +684,21 @@ def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
                      wm_mean=float(np.mean(cell["wm"])), wm_sigma=float(np.std(cell["wm"], ddof=1)))
     # RBL's slope at the detector lengthens t_det with the code: the fit carries it
     c_rbl, c0, resid = km.fit_replica(base, replica_delays(tim))
-    return km.with_inputs(base, c_rbl=c_rbl, c0=c0), resid
+    c_bl, dv_sae, bl["resid"] = km.fit_bitline(model_charges(base, bl["reads"]),
+                                               [r["split"] for r in bl["reads"]])
+    return km.with_inputs(base, c_rbl=c_rbl, c0=c0, c_bl=c_bl, dv_sae=dv_sae), resid
+
+
+def model_charges(p, reads):
+    """Each bitline read's charge as the model reckons it: the mean cell's current over that
+    deck's own wordline (its ramp of the same charge) up to its SAE, with the droop. The read
+    cell is nominal, so what the model leaves out of the charge (the cell's inner node
+    charging as WL rises, the power law's misfit) goes into C_BL and dv_sae."""
+    out = []
+    for r in reads:
+        rise, _ = km.ramp_from_wave(*r["wl"], p.vdd, p.v_wl_on, p.alpha_wl)
+        out.append(float(km.charge_at(km.with_inputs(p, t_wl_rise=rise), r["window"])))
+    return out
 
 
 def replica_delays(tim):

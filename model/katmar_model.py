@@ -169,15 +169,21 @@ def wl_loss(p):
     return p.t_wl_rise * (0.5 - (1 - x_on(p)) / (p.alpha_wl + 1))
 
 
-def charge(p, c, i_cell=None):
-    """The cell's charge from the wordline's start to SAE: its current grows as WL15 rises
-    and falls by `droop` a volt as BL falls, C_bl_node dV/dt = I(t) (1 - droop V)."""
+def charge_at(p, t, i_cell=None):
+    """The cell's charge from the wordline's start to t after its 50% point: its current
+    grows as WL rises and falls by `droop` a volt as BL falls, C_bl_node dV/dt = I(t) (1 -
+    droop V)."""
     i = p.i_cell if i_cell is None else i_cell
-    q0 = i * t_on(p, window(p, c))
+    q0 = i * t_on(p, t)
     if p.droop == 0:
         return q0
     k = p.droop / p.c_bl_node
     return -np.expm1(-k * q0) / k
+
+
+def charge(p, c, i_cell=None):
+    """The cell's charge from the wordline's start to SAE at code c."""
+    return charge_at(p, window(p, c), i_cell)
 
 
 def dv_cell(p, c, i_cell=None):
@@ -430,7 +436,8 @@ def ramp_from_wave(t, v, vdd, v_on, alpha):
 
 def fit_bitline(charges, splits):
     """C_BL and dv_sae of split = charge / C_BL + dv_sae, by a straight line through reads
-    that end at SAE's 50% point at different times. Returns (c_bl, dv_sae, worst residual)."""
+    that end at SAE's 50% point at different times, each read's charge as the model reckons
+    it. Returns (c_bl, dv_sae, worst residual)."""
     q = np.asarray(charges, float)
     v = np.asarray(splits, float)
     if q.shape != v.shape or q.ndim != 1 or q.size < 2 or not np.all(np.isfinite(q)) \

@@ -438,3 +438,19 @@ def test_nominal_cell_copies_every_device_without_mismatch(tmp_path):
     f.write_text(".subckt katmar_bitcell BL BLB WL VDD VSS\nXN BL WL Q VSS sg13_lv_nmos w=1u l=1u\n")
     with pytest.raises(run.BenchError):
         mb.nominal_cell(f)
+
+
+def test_model_charges_use_each_reads_own_wordline():
+    from test_model import P
+    p = km.with_inputs(P, droop=0.0)
+    t = np.linspace(-0.2e-9, 0.3e-9, 5001)
+    reads = []
+    for rise in (60e-12, 140e-12):
+        wl = np.clip(t / rise + 0.5, 0, 1) * VDD
+        reads.append({"wl": (t, wl), "window": 0.3e-9})
+    got = mb.model_charges(p, reads)
+    # 30 uA over 300 ps less each ramp's loss: rise x (0.5 - 0.7 / 2) = 0.15 rise
+    assert got == pytest.approx([30e-6 * (0.3e-9 - 0.15 * r) for r in (60e-12, 140e-12)],
+                                rel=1e-3)
+    with pytest.raises(km.ModelError):
+        mb.model_charges(p, [{"wl": (t[:10], t[:10] * 0), "window": 0.3e-9}])
