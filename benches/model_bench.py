@@ -78,7 +78,7 @@ def plain_deck(title, body, control, options=run.SPICE_OPTIONS):
 # ---- SA offset: blk_sa_offset.sp's instances, a staircase fine near zero --------------
 
 SA_PERIOD = 2e-9            # SAE source period (blk_sa_offset.sp)
-SA_CYCLES = 18             # ~4 mV steps near zero
+SA_CYCLES = 16             # ~5 mV steps near zero
 SA_SPAN = 0.12              # V, each side
 SA_BEND = 3.0               # steps ~3 mV near zero, ~30 mV at the ends
 SA_DELAY = 0.6e-9           # sample after the SAE source's mid-edge (benches/sa_offset_post.py)
@@ -136,8 +136,8 @@ def sa_offset(vdd):
 
 # ---- bit cells: read current, read SNM, write margin ----------------------------------
 
-SNM_POINTS = 120
-WM_POINTS = 150
+SNM_POINTS = 100
+WM_POINTS = 120
 
 
 def cell_deck(vdd):

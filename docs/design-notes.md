@@ -365,6 +365,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
   points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
   RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.
 
+- **One run set CI's wall time** (FC-14): the whole-array checkerboard, one deck of 64 macro
+  cycles, took 20.7 minutes. Fix: two decks side by side, one ngspice process each, words 0-7
+  and words 8-15, each writing the checkerboard and its inverse in its eight words and reading
+  each back (32 cycles), the other half held by .ic and every wordline checked in every cycle;
+  the command fails when either deck fails, and bit and wordline errors are summed. At tt
+  (`signoff sim ... checkerboard --corner tt -j 2`, 08:13:54-08:25:30 UTC, extracted array,
+  with three to five other ngspice runs on the 8 cores): 11.6 minutes wall in all (the decks
+  649 and 646 s, the procedure and the array's extraction before them), 22.2 CPU-minutes; 0
+  wrong bits, 0 wrong wordline cycles, 32 reads, 124 points and 20.2 s a cycle.
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
@@ -419,6 +429,69 @@ each block's list. Figures name the bench and corner that showed them (schematic
   at code 0 (model bench runs of 2026-12-26 02:08-02:32 UTC, two samples a corner). Not fixed
   here: the plan's budget needs a replica term at code 0 <= 30 mV and t_det <= 0.07 ns at tt
   (0.094-0.096 ns); the datasheet says so under "Test procedure".
+
+- **The model's split sat 35-64 mV above the transistors'** (docs/model_sweep_tt.md; DR-24).
+  Cause: the full DC read current from WL15's 50% point while the wordline still rises, and a
+  C_BL taken with SAE held low. Fix (model bench; schematic columns with the extracted bitline
+  load): the read current against the wordline's voltage (a power law fitted on a DC sweep of
+  30 cells: on at 0.49 V and exponent 1.0 at tt, 3.4-3.6 % worst residual) integrated over
+  WL15 as a linear ramp of the same charge as its simulated rise up to SAE at code 7 (100-148
+  ps at tt and ss_cold), the current's droop as BL falls (0.105-0.120 a volt, a DC sweep), and
+  the split at SAE's 50% point against that charge from three reads of the far column by a
+  nominal cell, each ending on a real SAE edge at the window of code 0, 2 or 7 (split = charge
+  / C_BL + dv_sae, about 23.6 fF and 48 mV at tt, fit residual 1.2-1.6 mV). BLB sags 10-17 %
+  of BL's fall while SAE is low and recovers as SAE rises (tt, nominal: at SAE's 50% point the
+  split equals BL's fall at code 0, 0.89 of it at code 7), which a capacitance with SAE held
+  low cannot show. Attempts, each a model bench run at tt (two samples) unless named:
+  1. SAE in the bitline deck from buf_2 into 60 fF (10-90 % in 223 ps against 60 ps in the
+     timing deck): the model 43-46 mV high (08:31 UTC). Now buf_8 into 45 fF (24 / 35 ps for
+     10-50 / 50-90 %, the timing deck's 21 / 39 ps): 7-9 mV high (08:40 UTC).
+  2. The replica's fit now carries each code's t_det (59.8-67.0 ps from code 0 to 7 at tt:
+     RBL's slope at the detector), which had put the model's window at code 0 4.6 ps long,
+     and the droop: 1.5 and 4.3 mV (08:43 UTC).
+  3. The wordline's ramp fitted up to its top moved by up to 40 ps between two samples of a
+     corner (the read end's kick on WL near its fall): now up to SAE at code 7. With the read
+     cells nominal (next note): tt 1.0 and 2.4, ss_cold 5.1 and 6.7, ff_hot 8.0 and 9.6,
+     sf_cold 3.8 and 5.1 mV (09:05-09:20 UTC): the model's charge, from DC currents, left out
+     what the read draws as the cell's inner node charges (ff_hot: the bitline deck's cell
+     drew 30 % more than the power law predicts 25 ps after WL's 50% point).
+  4. The bitline deck's read cell nominal, and its fit taken on the charge the model reckons
+     over that deck's own wordline (not the ammeter's), so the fit carries what the model
+     leaves out: tt 1.7 and 1.0, ff_hot 4.0 and 3.9 mV (09:20 UTC).
+- **A model fed by one deck's mismatch draw cannot be held to 10 mV of another deck's split**
+  (design runs of 08:17-08:26 UTC, tt). RWLF minus WL15 was +1.0 and -10.5 ps in the timing
+  deck's two samples and -9.8 ps in the column bench's sample 1 (-10.9 and -11.1 ps in both at
+  nominal): mismatch in the replica's copy of the decoder chain moves the window 10-12 ps
+  between decks, 16-19 mV at 1.6 mV a ps. The model against the column bench's procedure runs
+  gave 4.3 and 18.1 mV. Fix: the timing deck holds two real far columns (16 cells each, the
+  far cell holding 0 in one and 1 in the other, precharge, idle write driver, SA, output
+  latch) read at every code, and the row holds the model to the mean of their splits: the
+  window is then the same draw, and what the row judges is the split's physics. The column
+  bench still sets the programmed code and judges model_access. Then ss_cold, sample 2 missed
+  by 26.4 mV (08:50 UTC; 2.6 mV in sample 1, 0.9 and 3.2 mV at ff_hot): the two read cells'
+  own draws, at 8 % sigma of read current at ss_cold, 5.7 % for their mean, 12 mV at code 2,
+  which a model of the mean cell cannot know. Fix: the read cell of each of the two columns
+  is a copy of katmar_bitcell with mm_ok=0 on every device (nominal); its column, the SAs, the
+  replica, control and decoder keep the run's draw.
+- **The model bench's cost with the new decks.** The two columns lengthen the timing deck by
+  about half (42 to 59-62 s) and the wordline sweeps and two more bitline reads add about 4 s;
+  the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
+  8 mV sigma) to pay for them: 185 s a run at tt before (08:09 UTC), 207 s at 09:05 UTC on a
+  machine about 6 % busier (the unchanged column decks: 53 against 50 s), about 195 s at the
+  earlier load.
+- **The array's fail probability counted 256 independent bits** (DR-24). Fix: 16 columns, each
+  failing when its SA's offset beats the weaker split of its 16 cells read as 0 or of its 16
+  read as 1, the split spread by each cell's read current; the cells' own margins (SNM, WM)
+  count 256 times. Checked against the plan's figures (23, 93 and 99 % of parts passing code 0
+  at 15, 25 and 30 mV at tt) and a Monte Carlo of 20,000 parts (tests/test_model.py).
+- **The self-test tables' current scale could no longer reach code 5**: the split's SAE part
+  (42-45 mV at tt) stayed whatever the current. Fix: the scale multiplies the whole split, as
+  the SA draws that part from the cell's split.
+- **The procedure would stop on the first failing code** (found in the code; no run has met it
+  yet, as every part passed code 0): run.column_case times each read, and a wrong read leaves
+  Q without the edge it times (WaveError). The model bench runs the same deck with the
+  procedure's reads untimed and times only the programmed code's reads; the macro benches'
+  procedure (benches/run.py, run.first_passing_code) still times every read.
 
 ## Self-test controller (katmar_bist; benches bist and flow)
 
