@@ -217,6 +217,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
 
 ## Integration (katmar, benches/run.py)
 
+- **One run set CI's wall time** (FC-14): the whole-array checkerboard, one deck of 64 macro
+  cycles, took 20.7 minutes. Fix: two decks side by side, one ngspice process each, words 0-7
+  and words 8-15, each writing the checkerboard and its inverse in its eight words and reading
+  each back (32 cycles), the other half held by .ic and every wordline checked in every cycle;
+  the command fails when either deck fails, and bit and wordline errors are summed. At tt
+  (`signoff sim ... checkerboard --corner tt -j 2`, 08:13:54-08:25:30 UTC, extracted array,
+  with three to five other ngspice runs on the 8 cores): 11.6 minutes wall in all (the decks
+  649 and 646 s, the procedure and the array's extraction before them), 22.2 CPU-minutes; 0
+  wrong bits, 0 wrong wordline cycles, 32 reads, 124 points and 20.2 s a cycle.
+
 - **About 1000 time points a cycle.** Cause: `tran 10p` caps ngspice's largest step at 10 ps.
   Fix: the runner's decks use `tran 1n` with the time step left to the truncation-error control:
   79 points a cycle at tt (access bench).
@@ -364,16 +374,6 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **blk_replica: 8,656 time points for 82 ns.** Cause: `tran 10p`. Fix: `tran 100p`, 3,978
   points, 198 against 245 s (design run of 20:35 UTC at tt, nominal); each code's
   RWL-to-RDONE delay moved by 0.6 ps at most, the smallest step share from 0.941 to 0.936.
-
-- **One run set CI's wall time** (FC-14): the whole-array checkerboard, one deck of 64 macro
-  cycles, took 20.7 minutes. Fix: two decks side by side, one ngspice process each, words 0-7
-  and words 8-15, each writing the checkerboard and its inverse in its eight words and reading
-  each back (32 cycles), the other half held by .ic and every wordline checked in every cycle;
-  the command fails when either deck fails, and bit and wordline errors are summed. At tt
-  (`signoff sim ... checkerboard --corner tt -j 2`, 08:13:54-08:25:30 UTC, extracted array,
-  with three to five other ngspice runs on the 8 cores): 11.6 minutes wall in all (the decks
-  649 and 646 s, the procedure and the array's extraction before them), 22.2 CPU-minutes; 0
-  wrong bits, 0 wrong wordline cycles, 32 reads, 124 points and 20.2 s a cycle.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
