@@ -466,6 +466,9 @@ def analyse(tab, ops, start_mem, start_q, vdd, cols, far_col, rows=ROWS, wl_pref
             bit = (q >> far_col) & 1
             if bit == (prev_q >> far_col) & 1:
                 raise BenchError(f"cycle {k}: the timed read does not toggle Q{far_col}")
+            # a wrong far bit is a failed read (counted above), not a time
+            if got[list(cols).index(far_col)] != bit:
+                continue
             edge = "rise" if bit else "fall"
             tq = wave.crossing(t, tab[f"{q_prefix}{far_col})"], vdd / 2, edge, after=tr,
                                before=tr + PERIOD)
@@ -627,7 +630,7 @@ def first_passing_code(vdd, log=print):
         splits = []
         for value in (0, 1):
             res = column_case(code, value, vdd, f"column_code{code}_v{value}")
-            splits += [tm["bl_split"] for tm in res["timed"]]
+            splits += res["splits"]   # the one read, timed or wrong
             if res["bit_errors"] or res["wl_errors"]:
                 ok = False
         split = min(splits)

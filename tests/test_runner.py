@@ -102,10 +102,20 @@ def test_timed_read_without_toggle_fails():
         run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
 
 
-def test_missing_q_edge_fails():
+def test_timed_read_of_a_wrong_bit_is_an_error_not_a_time():
     ops = [run.Op("w", 15, 0x8000), run.Op("r", 15, timed=True)]
     tab, _ = synth(ops, q_delay=1.0e-9)
     tab["v(q15)"] = np.zeros_like(tab["time"])   # Q15 never rises
+    res = run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
+    assert res["bit_errors"] == 1 and res["timed"] == []
+    assert res["splits"][0] == pytest.approx(0.15, abs=3e-3)
+
+
+def test_missing_q_edge_fails():
+    ops = [run.Op("w", 15, 0x8000), run.Op("r", 15, timed=True)]
+    tab, _ = synth(ops, q_delay=1.0e-9)
+    t = tab["time"]
+    tab["v(q15)"] = np.where(t > run.T0 + 0.5 * run.PERIOD, VDD, 0.0)   # Q15 early, no edge
     with pytest.raises(wave.WaveError):
         run.analyse(tab, ops, {15: 0}, 0, VDD, cols=range(16), far_col=15)
 
