@@ -749,28 +749,9 @@ def read_share_table(path):
 
 
 def column_read(code, value, vdd, tag, timed):
-    """run.column_case's deck (write `value` into the far cell, every other cell and Q holding
-    the opposite, then read it) with the read timed or not: a read that fails has no Q edge
-    to time, so the procedure's reads are untimed; each read's split at SAE is kept."""
-    ops = [run.Op("w", run.FAR_ROW, value), run.Op("r", run.FAR_ROW, value, timed=timed)]
-    lv, ncycles = run.input_levels(ops, ndata=1)
-    body = (run.column_body(code, run.column_wiring())
-            + run.driver_lines(lv, ncycles, vdd, run.COLUMN_PINS))
-    ic = []
-    for r in range(run.ROWS):
-        ic += run.cell_ic(f"xcol{r}", 1 - value)
-    ic += run.dout_ic("xdo", 1 - value)
-    ic += run.periphery_ic("", ["xra0", "xra1", "xra2", "xra3", "xrd0", "xrwe", "xrce"])
-    saves = (["v(clk)", "v(Q0)", "v(bl)", "v(blb)", "v(sae)"]
-             + [f"v(wl{r})" for r in range(run.ROWS)])
-    table = f"{tag}.txt"
-    deck = run.deck_text(f"Katmar replica-and-one-column bench, code {code}, write and read "
-                         f"{value}", body, ic, saves, run.T0 + ncycles * run.PERIOD, table)
-    run.run_ngspice(deck, tag)
-    tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / table, saves)
-    res = run.analyse(tab, ops, {r: 1 - value for r in range(run.ROWS)}, 1 - value, vdd,
-                      cols=[0], far_col=0, wl_prefix="v(wl", q_prefix="v(q", bl="v(bl)",
-                      blb="v(blb)", sae="v(sae)")
+    """run.column_case (write `value` into the far cell, every other cell and Q holding the
+    opposite, then read it), its read timed or not; each read's split at SAE is kept."""
+    res = run.column_case(code, value, vdd, tag, timed)
     if len(res["splits"]) != 1:
         raise BenchError(f"{tag}: no split at SAE")
     return res

@@ -578,8 +578,12 @@ def column_body(code, wires):
           + " vdd 0 katmar_decoder"]
     for r in range(ROWS):
         b.append(f"xcol{r} bl blb wl{r} vdd 0 katmar_bitcell")
-        b.append(f"xcwl{r} wl{r} 0 cparasitic c={OTHER_COLS_WL}")
+        if r != FAR_ROW:
+            b.append(f"xcwl{r} wl{r} 0 cparasitic c={OTHER_COLS_WL}")
         b.append(f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}")
+    # the far row's other 15 cells as transistors: their access gates set the read's
+    # wordline rise, as on blk_replica (15 fF of estimate read 3-8 mV at code 0 against 20)
+    b += [f"xw{FAR_ROW}c{c} vdd vdd wl{FAR_ROW} vdd 0 katmar_bitcell" for c in range(COLS - 1)]
     b += ["xpre bl blb pre_b vdd katmar_precharge",
           "* far column's bitline wiring, extracted",
           f"xcbl bl 0 cparasitic c={wires[f'BL{FAR_COL}']:.4g}",
@@ -596,15 +600,24 @@ def column_body(code, wires):
     return b
 
 
-def column_case(code, value, vdd, tag):
+def column_load_ic():
+    """Start states of the far row's load cells (column_body): alternate data."""
+    ic = []
+    for c in range(COLS - 1):
+        ic += cell_ic(f"xw{FAR_ROW}c{c}", c & 1)
+    return ic
+
+
+def column_case(code, value, vdd, tag, timed=True):
     """Write `value` into the far cell (every other cell holds the opposite, the far cell too
     at the start), then read it back; Q starts at the opposite value."""
-    ops = [Op("w", FAR_ROW, value), Op("r", FAR_ROW, value, timed=True)]
+    ops = [Op("w", FAR_ROW, value), Op("r", FAR_ROW, value, timed=timed)]
     lv, ncycles = input_levels(ops, ndata=1)
     body = column_body(code, column_wiring()) + driver_lines(lv, ncycles, vdd, COLUMN_PINS)
     ic = []
     for r in range(ROWS):
         ic += cell_ic(f"xcol{r}", 1 - value)
+    ic += column_load_ic()
     ic += dout_ic("xdo", 1 - value)
     ic += periphery_ic("", ["xra0", "xra1", "xra2", "xra3", "xrd0", "xrwe", "xrce"])
     saves = (["v(clk)", "v(Q0)", "v(bl)", "v(blb)", "v(sae)"]
