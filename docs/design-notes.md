@@ -265,9 +265,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
   The gates still cost what they did: clocking the data registers only in writes leaves their
   data nodes as they were, since a read never changed them (D holds the last write's data), and
   the bench's writes alternate P and ~P, so S, SB and SF toggle in every write.
-  The tree as kept, supply at tt (09:21 UTC): 0.2943 mA, 3.532 pJ a cycle, read 3.586 pJ and
-  write 3.478 pJ; standby at ff_hot (09:21 UTC): 8.744 uA, array 2.07, periphery 6.67 uA (run
-  F0: 8.97, 6.90).
+  The WE latch's faster driver (next notes) then added 0.6 uA. The tree as kept, supply at tt
+  (09:33 UTC): 0.2949 mA, 3.538 pJ a cycle, read 3.588 pJ and write 3.489 pJ; standby at ff_hot
+  (09:21 UTC, first WE latch): 8.744 uA, array 2.07, periphery 6.67 uA (run F0: 8.97, 6.90).
   Not met: supply <= 0.25 mA at tt (architecture, "Budgets"), after three recorded attempts
   (the data registers' clock gating, the SAE reset, the data registers' smaller gates). The registers and the control
   left in reach hold about 5 uA more (the delay chain's loads, the cycle latch's ramp gates, the
@@ -277,27 +277,36 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **Data registers clocked only in a write** (design review DR-26). katmar_regw: the
   register's first clock inverter is a NAND2 of CLK (on top, it comes last) and WEL, so CLKB
   stays high and the slave holds through a read, with no stage ahead of the clock pins;
-  katmar_wel latches the WE pin while CLK is low (input inverter, a transmission gate open while
-  CLK is low, a 1.5u/3u driver into the 16 clock gates and a 78 um line, a weak hold while CLK
+  katmar_wel latches the WE pin while CLK is low (a transmission gate open while CLK is low,
+  an inverter, a 2u/4u driver into the 16 clock gates and a 78 um line, a weak hold while CLK
   is high), so WEL moves only while CLK is low and the gate cannot glitch. The output stage is
   0.4u/0.8u (one write driver). The address, CE and WE registers keep katmar_reg. blk_reg (the
   data register with its clock gate, the WE latch, the other 14 clock gates as loads and an
   idle write driver on Q; CLK, WE and D through sg13g2_buf_2; D's edge moved by bisection to
-  4-5 ps, a rising and a falling D; `signoff sim`, 09:14-09:16 UTC, schematic, nominal): setup
-  66.3 / 67.2 ps at ss_cold, -40 / 125 C, 27.6 / 28.7 ps at ff_hot, -40 / 125 C; hold -3.8 /
-  -15.2 ps and -4.6 / -10.6 ps (budgets 200 and 100 ps); about 30 s a run. blk_replica at tt
-  with the new data register (09:03 UTC, schematic): write WL pulse 452 ps for a 72 ps flip,
-  no read error, no restart.
+  4-5 ps, a rising and a falling D, then WE's rise with D held only from 200 ps before CLK to
+  100 ps after at the pins; `signoff sim`, 09:31-09:34 UTC, schematic, nominal), ss_cold at
+  -40 / 125 C and ff_hot at -40 / 125 C: D's setup 63.6 / 68.4 and 24.3 / 29.3 ps, D's hold
+  -5.0 / -16.4 and -5.2 / -11.2 ps, WE's setup 153.4 / 141.1 and 51.0 / 55.2 ps (budgets 200,
+  100 and 200 ps); 40-70 s a run on the busy machine. The rows run at the corners' own
+  temperatures only (CI's budget). blk_replica at tt with the new data register (09:46 UTC,
+  schematic): write WL pulse 452 ps for a 72 ps flip, no read error, no restart.
+- **WE's setup 358 ps at ss_cold, -40 C with the first WE latch** (blk_reg, 09:27 UTC; 283 ps
+  once D's window was set at the pins, not at the sources, since CLK's buffer carries more load
+  than D's). Cause: the pin went through an input inverter (0.3u/0.6u) and a 0.3u transmission
+  gate into the 1.5u/3u driver's gate, then into WEL: WE to WEL 346 ps (scratch copy of the
+  deck, WE 383 ps ahead of CLK, WEL 37 ps ahead). Fix: the pin drives a 0.6u transmission gate,
+  then a 0.6u/1.2u inverter and a 2u/4u driver: 153 ps.
 - **SAE's reset edge** (design review FC-13): after the change SAE falls from 90 % to 10 % in
   0.294-0.297 ns at ss_cold, -40 C, sample 1 (access, both falls of the run, 09:07 UTC,
   extracted array), against 0.63 ns. Cost: WL15 to SAE 0.338-0.341 ns against 0.324-0.328 ns in
   run F0 (the wider NMOS's gate and PMOS's drain on SAEN); the supply is unchanged at tt.
-- **Access at ss_cold, -40 C, two samples, after the levers and the power-up gates** (access,
-  `--samples 2 --at temp=-40`, 09:07-09:13 UTC, extracted array): 1.747-1.749 ns (run F0:
-  1.723-1.737 ns), every read right, first passing code 0, split 266.8-292.3 mV; CLK to WLEN
-  0.678-0.681 ns and CLK to WL15 1.083-1.084 ns against the landed 0.667-0.682 and 1.074-1.082
-  ns; WL15 to SAE 0.338-0.341, SAE to Q 0.323-0.327, SAE to WL15 fall 0.261-0.265 ns; lowest
-  bitline 0.382-0.390 V; replica skew -0.2 and 9.5 ps; write width 4.15-4.45 flip times.
+- **Access at ss_cold, -40 C, two samples, the tree as kept** (access, `--samples 2 --at
+  temp=-40`, 09:37-09:45 UTC, extracted array): 1.748-1.753 ns (run F0: 1.723-1.737 ns), every
+  read right, first passing code 0, split 267.8-292.4 mV; CLK to WLEN 0.678-0.694 ns and CLK to
+  WL15 1.083-1.099 ns against the landed 0.667-0.682 and 1.074-1.082 ns (the copy's SB gate;
+  sample 1 moved 16 ps from the run with the first WE latch, 09:07 UTC, sample 2 not at all);
+  WL15 to SAE 0.338-0.341, SAE to Q 0.313-0.327, SAE to WL15 fall 0.261-0.265 ns; lowest
+  bitline 0.380-0.389 V; replica skew 0.3 and 10.9 ps; write width 4.15-4.44 flip times.
 
 ## Integration (katmar, benches/run.py)
 
@@ -459,7 +468,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
   1,782-2,331 time points. Then the data registers' SF gate back to 0.5u x 0.5u, their SB gate
   kept (3.7 uA less supply), the 6 clocked registers unchanged: 0 errors, no register set,
   no enable stuck at all five corners and both crossings (08:51-09:20 UTC, the same runs;
-  1,784-2,331 time points). Kept.
+  1,784-2,331 time points). Kept. With the faster WE latch (section Energy), the tree as kept
+  (09:35-09:53 UTC): the same, 0 errors, no register set, no enable stuck, at all five corners
+  and both crossings, 1,784-2,337 time points.
   Cost on the decoder, blk_decoder at ss_cold, -40 C, schematic (09:00 and 09:03 UTC, the
   landed netlists in a copy of the tree against these): CLK to WLEN 0.6295 against 0.6129 ns,
   CLK to WL15 1.0330 against 1.0163 ns, the last address literal 205.8 against 206.5 ps ahead of
