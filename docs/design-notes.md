@@ -267,7 +267,7 @@ each block's list. Figures name the bench and corner that showed them (schematic
   the bench's writes alternate P and ~P, so S, SB and SF toggle in every write.
   The WE latch's faster driver (next notes) then added 0.6 uA. The tree as kept, supply at tt
   (09:33 UTC): 0.2949 mA, 3.538 pJ a cycle, read 3.588 pJ and write 3.489 pJ; standby at ff_hot
-  (09:21 UTC, first WE latch): 8.744 uA, array 2.07, periphery 6.67 uA (run F0: 8.97, 6.90).
+  (09:55 UTC): 8.749 uA, array 2.07, periphery 6.68 uA (run F0: 8.97, 6.90).
   Not met: supply <= 0.25 mA at tt (architecture, "Budgets"), after three recorded attempts
   (the data registers' clock gating, the SAE reset, the data registers' smaller gates). The registers and the control
   left in reach hold about 5 uA more (the delay chain's loads, the cycle latch's ramp gates, the
