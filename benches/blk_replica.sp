@@ -715,6 +715,21 @@ meas tran t_en when v(wlen)=vh rise=1 from=77.8n to=81.0n
 if t_en < 0
   let bad = bad + 1
 end
+* code 0, reading 1: the split on the other side
+let t_sae = -1
+meas tran t_sae when v(sae)=vh rise=1 from=77.8n to=81.0n
+if t_sae < 0
+  let bad = bad + 1
+end
+let vbl = -1
+meas tran vbl find v(bl) at=t_sae
+let vblb = -1
+meas tran vblb find v(blb) at=t_sae
+if (vbl < 0) | (vblb < 0)
+  let bad = bad + 1
+end
+let dv = (vbl - vblb)*1e3
+echo "dv_code0_read1_mv = $&dv"
 echo "read_errors = $&rerr"
 if bad > 0
   echo "error: $&bad measures failed"
