@@ -40,7 +40,7 @@ XSTN3 STM2 DONE_B VSS VSS sg13_lv_nmos w=5.00u l=0.13u
 XSTP1 START_N DQN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP2 START_N CE VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XSTP3 START_N DONE_B VDD VDD sg13_lv_pmos w=4.00u l=0.13u
-* the end: 4u; 2u left START_N's end at RDONE
+* the end: 4u (2u: 3 ps ahead of RDONE at tt)
 XSTP4 START_N ACTB VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 * START_N's end: ACT set in the pulse, so ACTB falls ahead of RDONE
 * (ACT's 1u set PMOS took 175 ps at tt)

@@ -256,14 +256,29 @@ each block's list. Figures name the bench and corner that showed them (schematic
   57.2, 116.5, 14.8; sf_cold 25.2 / 97.6 / 148.2 / 380.4, 85.8, 181.0, 51.2; fs_hot 17.5 / 89.5 /
   153.0 / 382.9, 97.9, 198.3, 44.7. Other temperature ends, code 0 / 2: tt -40 C 18.5 / 170.2,
   tt 125 C 17.9 / 148.2, ss_cold 125 C 24.7 / 158.2, ff_hot -40 C 19.1 / 162.2, fs_hot -40 C
-  16.2 / 174.5, sf_cold 125 C SF125. WL15 to SAE at code 2 at ss_cold 0.212 ns (budget 0.22);
+  16.2 / 174.5, sf_cold 125 C 20.8 / 128.6. WL15 to SAE at code 2 at ss_cold 0.212 ns (budget 0.22);
   lowest bit line at code 2 above VDD - 0.6 V everywhere but ff_hot, -40 C (22 mV under);
+  steps at codes 0-2 at least 45.3 mV at every corner and temperature end;
   replica skew -6.2 to -13.3 ps (-5.3 ps at tt before); CLK to WLEN 403 ps at tt (391 before).
-  Supply at tt (supply bench, extracted array): 0.2977 mA before (08:09 UTC, programmed code 2),
-  0.2929 mA after (09:26 UTC, first code 1, programmed code 3; a copy of the runner that records
-  a wrong read in the procedure, next note). The larger trim caps at code 3 take back most of
-  what the idle write saves: RBL still swings to 0 V in every read, because RCWL falls only
-  three gates after RDONE.
+  sf_cold at 125 C gives 128.6 mV at code 2 (1.4 mV short of 130; 6.3u units would meet it but
+  miss the WL15-to-SAE budget at ss_cold, as above). Reading 1 at code 0: 19.4 mV at tt, 16.5 at
+  ff_hot, as reading 0.
+  Supply at tt (supply bench, extracted array, reads toggling every Q): 0.2977 mA before (08:09
+  UTC, programmed code 2); with the lead, 0.2929 mA (09:26 UTC, first code 1, programmed code 3)
+  and 0.3179 mA with RWL rising in writes as before (09:38 UTC, programmed code 2): the idle
+  write saves about 25 uA, and the 2.1x trim units at a higher code take most of it back. Both
+  through a copy of the runner that records a wrong read in the procedure (Integration). RBL
+  still swings to 0 V in every read, because RCWL falls three gates after RDONE.
+  Access (same copy of the runner, extracted array): tt, first code 1, programmed code 3: 1.023 ns,
+  split 219.1 mV (blk_replica at code 3: 218.5), WL15 to SAE 0.134 ns, replica skew -5.75 ps,
+  lowest bit line 0.559 V, 0 wrong bits (09:32-09:38 UTC); ss_cold, -40 C, samples 1 and 2: first
+  code 1 (68.8-69.4 mV), programmed code 3, 1.714-1.734 ns, split 228-256 mV, WL15 to SAE
+  0.300-0.309 ns (over the 0.22 ns budget at code 3), replica skew 0.9 and 5.7 ps, lowest bit line
+  0.419-0.505 V, CLK to WLEN 0.677-0.691 ns, 0 wrong bits (09:29-09:39 UTC). With the column
+  bench's other-column wordline load at 8 fF in place of 15 fF (a copy, tt): first code 0,
+  programmed code 2, 0.994 ns, split 167.4 mV (blk_replica: 165.1), lowest bit line 0.629 V.
+  Power-up at tt (powerup bench, 09:39-09:46 UTC, extracted array): 0 errors with the 3u ACT set
+  PMOS.
 
 ## Integration (katmar, benches/run.py)
 
