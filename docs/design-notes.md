@@ -261,8 +261,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
   steps at codes 0-2 at least 45.3 mV at every corner and temperature end;
   replica skew -6.2 to -13.3 ps (-5.3 ps at tt before); CLK to WLEN 403 ps at tt (391 before).
   sf_cold at 125 C gives 128.6 mV at code 2 (1.4 mV short of 130; 6.3u units would meet it but
-  miss the WL15-to-SAE budget at ss_cold, as above). Reading 1 at code 0: 19.4 mV at tt, 16.5 at
-  ff_hot, as reading 0.
+  miss the WL15-to-SAE budget at ss_cold, as above). Reading 1 at code 0 (09:43-09:53 UTC): 19.4 / 29.4 /
+  16.5 / 24.9 / 17.0 mV at tt / ss_cold / ff_hot / sf_cold / fs_hot, as reading 0.
   Supply at tt (supply bench, extracted array, reads toggling every Q): 0.2977 mA before (08:09
   UTC, programmed code 2); with the lead, 0.2929 mA (09:26 UTC, first code 1, programmed code 3)
   and 0.3179 mA with RWL rising in writes as before (09:38 UTC, programmed code 2): the idle
