@@ -875,7 +875,10 @@ def bench(vdd):
     report("wl_loss_ps", km.wl_loss(p) * 1e12)
     print("# model against code")
     for c in range(km.CODES):
-        report(f"t_access_model_code{c}_ns", km.t_access(p, c) * 1e9)
+        if km.dv(p, c) > 0:
+            report(f"t_access_model_code{c}_ns", km.t_access(p, c) * 1e9)
+        else:
+            print(f"# code {c}: no split at SAE, so no access time")
         report(f"window_model_code{c}_ns", km.window(p, c) * 1e9)
         report(f"dv_model_code{c}_mv", km.dv(p, c) * 1e3)
         report(f"p_fail_bit_code{c}", km.p_bit(p, c), "{:.4g}")

@@ -79,7 +79,7 @@ def write_table(runs, out, command):
              "model from the block decks of the same run.",
              "",
              "| run | vdd (V) | first code (bench / model) | programmed | access, transistors (ns) "
-             "| access, model (ns) | error (%) | split at programmed, transistors / model (mV) "
+             "| access, model (ns) | error (%) | split at programmed, column bench (smaller read) / model (mV) "
              "| SA offset sigma (mV) | lead (ns) | P(first <= 0), model (%) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
@@ -96,8 +96,9 @@ def write_table(runs, out, command):
             f"{figs['access_error_pct']:.3g} | {figs['bl_split_transistor_mv']:.4g} / "
             f"{figs['bl_split_model_mv']:.4g} | {figs['sa_offset_sigma_mv']:.3g} | "
             f"{figs['t_lead_ns']:.4g} | {figs['first_code0_share_pct']:.4g} |")
-    lines += ["", "## Split at SAE, codes 0-2: model against the column bench", "",
-              "The column bench's split is the mean of its reads of 0 and 1 at each code.", "",
+    lines += ["", "## Split at SAE, codes 0-2: model against transistors (the model_split row)", "",
+              "Transistors: the mean of two far columns, their read cells nominal, reading 0 and 1 "
+              "in the model's replica-plus-column deck, whose timing the model takes.", "",
               "| run | vdd (V) | code 0, transistors / model (mV) | code 1 | code 2 "
               "| largest error (mV) |",
               "|---|---|---|---|---|---|"]
