@@ -639,27 +639,36 @@ def bitline(vdd, windows):
             if abs(miss) <= BL_WINDOW_TOL:
                 break
         reads.append(read)
-    return {"reads": reads, "c_bl_node": float(np.mean([r["c_bl_node"] for r in reads]))}
+    return {"reads": reads, "c_bl_node": bl_node(reads)}
+
+
+def bl_node(reads):
+    """BL's own capacitance, charge / BL's fall, from the longest read."""
+    last = max(reads, key=lambda r: r["window"])
+    if last["charge"] <= 0 or last["drop"] <= 0:
+        raise BenchError("bitline deck: the cell does not discharge BL")
+    return last["charge"] / last["drop"]
 
 
 def bitline_figures(tab, vdd):
     """One read: the charge the cell drew up to SAE's 50% point and the split V(BLB) - V(BL)
-    there; BL's own drop over that charge (C of the BL node); WL15 50% to SAE 50%."""
+    there; BL's own fall over that time; WL15 50% to SAE 50%, and the wordline up to SAE."""
     t = tab["time"]
     t_wl = wave.crossing(t, tab[f"v(wl{run.FAR_ROW})"], vdd / 2, "rise")
-    t_sae = wave.crossing(t, tab["v(sae)"], vdd / 2, "rise", after=t_wl)
+    t_sae = wave.crossing(t, tab["v(sae)"], vdd / 2, "rise")
     start = t_wl - 0.2e-9
+    if t_sae <= start:
+        raise BenchError("bitline deck: SAE rose before the wordline")
     charge = run.average_current(t, tab["i(vam)"], start, t_sae) * (t_sae - start)
     split = wave.sample(t, tab["v(blb)"], t_sae) - wave.sample(t, tab["v(bl)"], t_sae)
     drop = wave.sample(t, tab["v(bl)"], start) - wave.sample(t, tab["v(bl)"], t_sae)
-    if charge <= 0 or split <= 0 or drop <= 0:
-        raise BenchError("bitline deck: the cell does not discharge BL")
-    inside = (t >= start) & (t < t_sae)
-    wl = (np.append(t[inside], t_sae) - t_wl,
+    # a read that ends as WL15 crosses 50% has barely begun: WL's kick may still lift BL
+    end = max(t_sae, t_wl + 1e-12)
+    inside = (t >= start) & (t < end)
+    wl = (np.append(t[inside], end) - t_wl,
           np.append(tab[f"v(wl{run.FAR_ROW})"][inside],
-                    wave.sample(t, tab[f"v(wl{run.FAR_ROW})"], t_sae)))
-    return {"charge": charge, "split": split, "c_bl_node": charge / drop,
-            "window": t_sae - t_wl, "wl": wl}
+                    wave.sample(t, tab[f"v(wl{run.FAR_ROW})"], end)))
+    return {"charge": charge, "split": split, "drop": drop, "window": t_sae - t_wl, "wl": wl}
 
 
 # ---------------------------------------------------------------------------------------
@@ -670,7 +679,7 @@ def bitline_figures(tab, vdd):
 def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
     t_rise, _ = km.ramp_from_wave(*tim["wl"], vdd, wlc["v_wl_on"], wlc["alpha_wl"])
     base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0,
-                     c_bl=1.0, dv_sae=0.0, c_bl_node=bl["c_bl_node"],
+                     c_bl=1.0, dv_sae=0.0, bl_curve=0.0, c_bl_node=bl["c_bl_node"],
                      droop=wlc["droop"],
                      i_cell=float(np.mean(cell["i_read"])),
                      i_cell_sigma=float(np.std(cell["i_read"], ddof=1)),
@@ -684,9 +693,10 @@ def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
                      wm_mean=float(np.mean(cell["wm"])), wm_sigma=float(np.std(cell["wm"], ddof=1)))
     # RBL's slope at the detector lengthens t_det with the code: the fit carries it
     c_rbl, c0, resid = km.fit_replica(base, replica_delays(tim))
-    c_bl, dv_sae, bl["resid"] = km.fit_bitline(model_charges(base, bl["reads"]),
-                                               [r["split"] for r in bl["reads"]])
-    return km.with_inputs(base, c_rbl=c_rbl, c0=c0, c_bl=c_bl, dv_sae=dv_sae), resid
+    c_bl, dv_sae, curve, bl["resid"] = km.fit_bitline(model_charges(base, bl["reads"]),
+                                                      [r["split"] for r in bl["reads"]])
+    return km.with_inputs(base, c_rbl=c_rbl, c0=c0, c_bl=c_bl, dv_sae=dv_sae,
+                          bl_curve=curve), resid
 
 
 def model_charges(p, reads):
@@ -694,11 +704,11 @@ def model_charges(p, reads):
     deck's own wordline (its ramp of the same charge) up to its SAE, with the droop. The read
     cell is nominal, so what the model leaves out of the charge (the cell's inner node
     charging as WL rises, the power law's misfit) goes into C_BL and dv_sae."""
-    out = []
-    for r in reads:
-        rise, _ = km.ramp_from_wave(*r["wl"], p.vdd, p.v_wl_on, p.alpha_wl)
-        out.append(float(km.charge_at(km.with_inputs(p, t_wl_rise=rise), r["window"])))
-    return out
+    # one wordline in every read: its ramp from the longest, which sees it to its top
+    longest = max(reads, key=lambda r: r["window"])
+    rise, _ = km.ramp_from_wave(*longest["wl"], p.vdd, p.v_wl_on, p.alpha_wl)
+    q = km.with_inputs(p, t_wl_rise=rise)
+    return [float(km.charge_at(q, r["window"])) for r in reads]
 
 
 def replica_delays(tim):
@@ -814,7 +824,7 @@ def transistor_access(code, vdd, read=column_read):
 
 
 SPLIT_CODES = (0, 1, 2)
-BITLINE_CODES = (0, 2, 7)
+BITLINE_CODES = (0, 1, 2, 7)
 
 
 def split_error(model, transistors, codes=SPLIT_CODES):

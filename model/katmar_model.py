@@ -28,6 +28,7 @@ class Params:
     c0: float            # trim step (effective)
     c_bl: float          # column bitline: charge the cell draws / split at SAE 50%
     dv_sae: float        # split at SAE 50% that no charge accounts for (SAE's own edge)
+    bl_curve: float      # split's bend with the charge: + bl_curve charge^2
     c_bl_node: float     # BL's own: charge / BL's fall
     droop: float         # read current's fall per volt of BL's fall, 1/V
     i_cell: float        # read current, mean
@@ -55,7 +56,8 @@ class Params:
 INPUTS = [
     ("vdd_v", "vdd", 1.0), ("v_trip_v", "v_trip", 1.0), ("nr", "nr", 1.0),
     ("c_rbl_ff", "c_rbl", 1e-15), ("c0_ff", "c0", 1e-15), ("c_bl_ff", "c_bl", 1e-15),
-    ("dv_sae_mv", "dv_sae", 1e-3), ("c_bl_node_ff", "c_bl_node", 1e-15),
+    ("dv_sae_mv", "dv_sae", 1e-3), ("bl_curve_mv_per_fc2", "bl_curve", 1e27),
+    ("c_bl_node_ff", "c_bl_node", 1e-15),
     ("droop_per_v", "droop", 1.0),
     ("i_cell_ua", "i_cell", 1e-6), ("i_cell_sigma_ua", "i_cell_sigma", 1e-6),
     ("t_clk_wl_ns", "t_clk_wl", 1e-9), ("t_skew_ns", "t_skew", 1e-9),
@@ -187,8 +189,10 @@ def charge(p, c, i_cell=None):
 
 
 def dv_cell(p, c, i_cell=None):
-    """The cell's part of the split at SAE: its charge into C_BL."""
-    return charge(p, c, i_cell) / p.c_bl
+    """The cell's part of the split at SAE: its charge into C_BL, bent as BLB's sag and SAE's
+    edge make it."""
+    q = charge(p, c, i_cell)
+    return q / p.c_bl + p.bl_curve * q * q
 
 
 def dv(p, c, i_cell=None):
@@ -435,18 +439,21 @@ def ramp_from_wave(t, v, vdd, v_on, alpha):
 
 
 def fit_bitline(charges, splits):
-    """C_BL and dv_sae of split = charge / C_BL + dv_sae, by a straight line through reads
-    that end at SAE's 50% point at different times, each read's charge as the model reckons
-    it. Returns (c_bl, dv_sae, worst residual)."""
+    """C_BL, dv_sae and bl_curve of split = dv_sae + charge / C_BL + bl_curve charge^2, by
+    least squares through four or more reads that end at SAE's 50% point at different times,
+    each read's charge as the model reckons it. Returns (c_bl, dv_sae, bl_curve, worst
+    residual)."""
     q = np.asarray(charges, float)
     v = np.asarray(splits, float)
-    if q.shape != v.shape or q.ndim != 1 or q.size < 2 or not np.all(np.isfinite(q)) \
+    if q.shape != v.shape or q.ndim != 1 or q.size < 4 or not np.all(np.isfinite(q)) \
             or not np.all(np.isfinite(v)):
-        raise ModelError("need two or more reads, each a finite charge and split")
+        raise ModelError("need four or more reads, each a finite charge and split")
     if np.ptp(q) <= 0.2 * np.max(np.abs(q)):
         raise ModelError("the reads' charges are too close to fit a capacitance")
-    slope, icept = np.polyfit(q, v, 1)
-    if slope <= 0:
+    scale = np.max(np.abs(q))
+    k2, k1, k0 = np.polyfit(q / scale, v, 2)
+    slope = k1 / scale
+    if slope <= 0 or np.any(np.polyval([2 * k2, k1], q / scale) <= 0):
         raise ModelError("the split does not grow with the cell's charge")
-    resid = v - (icept + slope * q)
-    return 1 / slope, float(icept), float(np.max(np.abs(resid)))
+    resid = v - np.polyval([k2, k1, k0], q / scale)
+    return 1 / slope, float(k0), float(k2 / scale ** 2), float(np.max(np.abs(resid)))

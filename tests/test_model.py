@@ -16,7 +16,7 @@ TYPED = CASES / "model_inputs_typed.txt"
 # known answers: V_sw = 1.2 - 0.75 = 0.45 V (not V/2, not V_trip); the wordline a 100 ps ramp,
 # the cell current linear above 0.36 V (x_on = 0.3): the ramp gives 100 x 0.7 / 2 = 35 ps of
 # full current where a step gives 50, so a read loses 15 ps
-P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, dv_sae=0.0,
+P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, dv_sae=0.0, bl_curve=0.0,
               c_bl_node=20e-15, droop=0.0,
               i_cell=30e-6,
               i_cell_sigma=1e-12, t_clk_wl=0.5e-9, t_skew=0.0, t_lead=0.0, t_wl_rise=100e-12,
@@ -486,23 +486,32 @@ def test_ramp_from_wave_garbled_fails():
 
 
 def test_fit_bitline_known_answer():
-    # 22 fF and 7 mV: three reads, either order
-    q = np.array([3.0, 5.5, 9.0]) * 1e-15
-    v = q / 22e-15 + 0.007
+    # 22 fF, 7 mV and a bend of -2 mV/fC^2: four reads, either order
+    q = np.array([0.3, 3.0, 5.5, 9.0]) * 1e-15
+    v = q / 22e-15 + 0.007 - 2e27 * q * q
     for order in (1, -1):
-        c_bl, dv_sae, resid = km.fit_bitline(q[::order], v[::order])
-        assert c_bl == pytest.approx(22e-15, rel=1e-9)
-        assert dv_sae == pytest.approx(0.007, abs=1e-12)
-        assert resid < 1e-12
-    # a 2 mV miss in the middle read shows in the residual
-    _, _, resid = km.fit_bitline(q, v + np.array([0, 0.002, 0]))
-    assert resid == pytest.approx(0.002 * 2 / 3, rel=0.05)
+        c_bl, dv_sae, curve, resid = km.fit_bitline(q[::order], v[::order])
+        assert c_bl == pytest.approx(22e-15, rel=1e-6)
+        assert dv_sae == pytest.approx(0.007, abs=1e-9)
+        assert curve == pytest.approx(-2e27, rel=1e-6)
+        assert resid < 1e-9
+    # a 2 mV miss in one read shows in the residual
+    _, _, _, resid = km.fit_bitline(q, v + np.array([0, 0.002, 0, 0]))
+    assert 0.0005 < resid < 0.002
 
 
-@pytest.mark.parametrize("q, v", [([3e-15], [0.1]), ([3e-15, 3.1e-15], [0.1, 0.2]),
-                                  ([3e-15, 9e-15], [0.3, 0.1]), ([3e-15, 9e-15], [0.1, "x"]),
-                                  ([3e-15, 9e-15], [0.1, float("nan")]),
-                                  ([3e-15, 9e-15, 5e-15], [0.1, 0.2])])
+def test_split_bends_with_the_charge():
+    q = replace(P, bl_curve=-1e27)
+    # 7.05 fC: 282 mV less 1 mV/fC^2 x 7.05^2 = 49.7 mV
+    assert km.dv(q, 0) == pytest.approx(0.282 - 0.0497025, rel=1e-6)
+
+
+@pytest.mark.parametrize("q, v", [([3e-15] * 3, [0.1] * 3),
+                                  ([3e-15, 3.1e-15, 3.05e-15, 3.02e-15], [0.1, 0.2, 0.15, 0.12]),
+                                  ([1e-15, 3e-15, 6e-15, 9e-15], [0.4, 0.3, 0.2, 0.1]),
+                                  ([1e-15, 3e-15, 6e-15, 9e-15], [0.1, 0.2, 0.3, "x"]),
+                                  ([1e-15, 3e-15, 6e-15, 9e-15], [0.1, 0.2, 0.3, float("nan")]),
+                                  ([1e-15, 3e-15, 6e-15, 9e-15], [0.1, 0.2, 0.3])])
 def test_fit_bitline_garbled_fails(q, v):
     with pytest.raises((km.ModelError, ValueError)):
         km.fit_bitline(q, v)

@@ -169,22 +169,29 @@ def test_bitline_read_known_answer():
     f = mb.bitline_figures(bitline_record(), VDD)
     assert f["charge"] == pytest.approx(9e-15, rel=1e-3)
     assert f["split"] == pytest.approx(0.450, rel=1e-3)
-    assert f["c_bl_node"] == pytest.approx(20e-15, rel=1e-3)
+    assert f["drop"] == pytest.approx(0.450, rel=1e-3)
     assert f["window"] == pytest.approx(0.3e-9, abs=2 * DT)
     f = mb.bitline_figures(bitline_record(sag=0.25), VDD)
     assert f["split"] == pytest.approx(0.3375, rel=1e-3)
-    assert f["c_bl_node"] == pytest.approx(20e-15, rel=1e-3)
-    # two reads give the capacitance the split sees, 20 / 0.75 fF, and no offset
-    g = mb.bitline_figures(bitline_record(sag=0.25, sae_at=0.7e-9), VDD)
-    c_bl, dv_sae, _ = km.fit_bitline([g["charge"], f["charge"]], [g["split"], f["split"]])
+    # four reads give the capacitance the split sees, 20 / 0.75 fF, no offset and no bend
+    reads = [mb.bitline_figures(bitline_record(sag=0.25, sae_at=a), VDD)
+             for a in (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9)]
+    assert mb.bl_node(reads) == pytest.approx(20e-15, rel=1e-3)
+    c_bl, dv_sae, curve, _ = km.fit_bitline([r["charge"] for r in reads],
+                                            [r["split"] for r in reads])
     assert c_bl == pytest.approx(20e-15 / 0.75, rel=1e-3) and dv_sae == pytest.approx(0, abs=1e-3)
+    assert abs(curve) * (9e-15) ** 2 < 1e-3
+    # a read that ends before WL's 50% point is still a read; SAE before WL starts is not
+    assert mb.bitline_figures(bitline_record(sae_at=0.54e-9), VDD)["window"] < 0
+    with pytest.raises(run.BenchError):
+        mb.bitline_figures(bitline_record(sae_at=0.3e-9), VDD)
 
 
 def test_bitline_read_fails_without_discharge_or_sae():
     tab = bitline_record()
     tab["i(vam)"] = -tab["i(vam)"]
     with pytest.raises(run.BenchError):
-        mb.bitline_figures(tab, VDD)
+        mb.bl_node([mb.bitline_figures(tab, VDD)])
     tab = bitline_record()
     tab["v(sae)"] = np.zeros_like(tab["time"])
     with pytest.raises(wave.WaveError):
@@ -448,9 +455,13 @@ def test_model_charges_use_each_reads_own_wordline():
     for rise in (60e-12, 140e-12):
         wl = np.clip(t / rise + 0.5, 0, 1) * VDD
         reads.append({"wl": (t, wl), "window": 0.3e-9})
-    got = mb.model_charges(p, reads)
-    # 30 uA over 300 ps less each ramp's loss: rise x (0.5 - 0.7 / 2) = 0.15 rise
-    assert got == pytest.approx([30e-6 * (0.3e-9 - 0.15 * r) for r in (60e-12, 140e-12)],
-                                rel=1e-3)
+    # one wordline for every read, its ramp from the longest read (140 ps)
+    short = {"wl": (t[:2100], reads[1]["wl"][1][:2100]), "window": 0.01e-9}
+    got = mb.model_charges(p, [reads[1], short])
+    # 30 uA over 300 ps less the ramp's loss, 140 ps x (0.5 - 0.7 / 2) = 21 ps
+    assert got[0] == pytest.approx(30e-6 * (0.3e-9 - 21e-12), rel=1e-3)
+    # 10 ps after WL's 50% point: 140 x 0.35 x ((0.5714 - 0.3) / 0.7)^2 ps
+    assert got[1] == pytest.approx(30e-6 * 140e-12 * 0.35 * ((0.5 + 10 / 140 - 0.3) / 0.7) ** 2,
+                                   rel=1e-3)
     with pytest.raises(km.ModelError):
         mb.model_charges(p, [{"wl": (t[:10], t[:10] * 0), "window": 0.3e-9}])
