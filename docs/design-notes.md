@@ -533,7 +533,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
      drew 30 % more than the power law predicts 25 ps after WL's 50% point).
   4. The bitline deck's read cell nominal, and its fit taken on the charge the model reckons
      over that deck's own wordline (not the ammeter's), so the fit carries what the model
-     leaves out: tt 1.7 and 1.0, ff_hot 4.0 and 3.9 mV (09:20 UTC).
+     leaves out: tt 1.7 and 1.0, ff_hot 4.0 and 3.9 mV (09:20 UTC); ss_cold 2.4 and 2.8,
+     sf_cold 2.0 and 2.9, fs_hot 5.1 and 3.3 mV (09:28-09:42 UTC), replica without the lead.
+  5. With the lead (replica with RCWL merged, 09:49 UTC) SAE fires 11 ps before to 39 ps after
+     WL15's 50% point at code 0 (tt, ss_cold), the split there is 0.3-18 mV, and the first
+     read of the bitline deck, timed for a replica without the lead, put SAE before WL and
+     stopped the bench ("the cell does not discharge BL"). Now a read may end before WL's 50%
+     point, BL's own capacitance comes from the longest read, and a fourth read (code 1) lets
+     the fit bend: split = dv_sae + charge / C_BL + bl_curve charge^2 (tt: 0.5 and 4.2 mV
+     residual; ss_cold: up to 8.9 mV, at code 7). Largest error at codes 0-2: tt 4.9 and 5.4,
+     ss_cold 7.0 and 7.7 mV (09:55-10:04 UTC).
 - **A model fed by one deck's mismatch draw cannot be held to 10 mV of another deck's split**
   (design runs of 08:17-08:26 UTC, tt). RWLF minus WL15 was +1.0 and -10.5 ps in the timing
   deck's two samples and -9.8 ps in the column bench's sample 1 (-10.9 and -11.1 ps in both at
@@ -549,6 +558,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   which a model of the mean cell cannot know. Fix: the read cell of each of the two columns
   is a copy of katmar_bitcell with mm_ok=0 on every device (nominal); its column, the SAs, the
   replica, control and decoder keep the run's draw.
+- **The share of parts whose first passing code is 0 misses its 5-95 % window at tt with the
+  lead**: 4.5e-12 and 2.3 % (model bench at tt, 09:55 UTC, samples 1 and 2): the model's split
+  at code 0 is 1.6 and 13.1 mV (its two columns 0.3 and 8.8 mV) against an SA offset sigma of
+  8.4-9.7 mV, and the column bench fails codes 0 and 1 (first code 2, programmed 4). The lead
+  is the replica's to set (design notes, Timing); the model only reports it.
 - **The model bench's cost with the new decks.** The two columns lengthen the timing deck by
   about half (42 to 59-62 s) and the wordline sweeps and two more bitline reads add about 4 s;
   the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
