@@ -563,6 +563,14 @@ each block's list. Figures name the bench and corner that showed them (schematic
   at code 0 is 1.6 and 13.1 mV (its two columns 0.3 and 8.8 mV) against an SA offset sigma of
   8.4-9.7 mV, and the column bench fails codes 0 and 1 (first code 2, programmed 4). The lead
   is the replica's to set (design notes, Timing); the model only reports it.
+- **model_access missed at ff_hot, sample 2, with the lead: 12.2 %** (model bench, 10:04 UTC:
+  transistors 0.8125 ns, model 0.7132 ns at the programmed code 4). The column bench's read of
+  0 takes 226 ps from SAE to Q (its read of 1 125 ps; at code 2, 360 ps): a copy of its deck
+  with SO, SOB and the output latch saved (design run of 10:10 UTC) shows SO falling 60-90 ps
+  after SAE and SOB falling with it to 0.04 V, then recovering 100-150 ps later, while WL15
+  stays high 140 ps after SAE and BL falls to 0.71 V; Q follows SOB's recovery. The model's SA
+  deck, its inputs held by sources, resolves in 132 ps (SAE to SO and SO to Q). Not a model
+  fault: the SA and the control's read end with the lead (Timing). Not fixed here.
 - **The model bench's cost with the new decks.** The two columns lengthen the timing deck by
   about half (42 to 59-62 s) and the wordline sweeps and two more bitline reads add about 4 s;
   the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
