@@ -542,7 +542,13 @@ each block's list. Figures name the bench and corner that showed them (schematic
      point, BL's own capacitance comes from the longest read, and a fourth read (code 1) lets
      the fit bend: split = dv_sae + charge / C_BL + bl_curve charge^2 (tt: 0.5 and 4.2 mV
      residual; ss_cold: up to 8.9 mV, at code 7). Largest error at codes 0-2: tt 4.9 and 5.4,
-     ss_cold 7.0 and 7.7 mV (09:55-10:04 UTC).
+     ss_cold 7.0 and 7.7, sf_cold 8.0 and 6.2 mV, but ff_hot 13.6 and 11.6 mV (09:55-10:14 UTC),
+     the model low at code 1 or 2 (42.2 against 53.9 mV, sample 2). At ff_hot SAE fires 2 ps
+     before to 21 ps after WL15's 50% point at codes 0 and 1, inside the wordline's 78 ps rise:
+     there the split follows the shape of the rise, and the model's linear ramp (fitted to the
+     charge of the whole rise) and the bitline deck's buffer-driven wordline differ most. Left
+     as the best figure after five recorded attempts; the next step is the timing deck's own
+     WL15 record in place of the ramp for windows inside the rise.
 - **A model fed by one deck's mismatch draw cannot be held to 10 mV of another deck's split**
   (design runs of 08:17-08:26 UTC, tt). RWLF minus WL15 was +1.0 and -10.5 ps in the timing
   deck's two samples and -9.8 ps in the column bench's sample 1 (-10.9 and -11.1 ps in both at
