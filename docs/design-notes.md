@@ -542,7 +542,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
      point, BL's own capacitance comes from the longest read, and a fourth read (code 1) lets
      the fit bend: split = dv_sae + charge / C_BL + bl_curve charge^2 (tt: 0.5 and 4.2 mV
      residual; ss_cold: up to 8.9 mV, at code 7). Largest error at codes 0-2: tt 4.9 and 5.4,
-     ss_cold 7.0 and 7.7, sf_cold 8.0 and 6.2 mV, but ff_hot 13.6 and 11.6 mV (09:55-10:14 UTC),
+     ss_cold 7.0 and 7.7, sf_cold 8.0 and 6.2, fs_hot 8.9 and 9.4 mV, but ff_hot 13.6 and 11.6 mV
+     (09:55-10:19 UTC),
      the model low at code 1 or 2 (42.2 against 53.9 mV, sample 2). At ff_hot SAE fires 2 ps
      before to 21 ps after WL15's 50% point at codes 0 and 1, inside the wordline's 78 ps rise:
      there the split follows the shape of the rise, and the model's linear ramp (fitted to the
@@ -582,7 +583,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
   8 mV sigma) to pay for them: 185 s a run at tt before (08:09 UTC), 207 s at 09:05 UTC on a
   machine about 6 % busier (the unchanged column decks: 53 against 50 s), about 195 s at the
-  earlier load.
+  earlier load. With the lead the procedure climbs to code 1 or 2 (two or four more column
+  runs): the five corners with two samples took 41.2 CPU-minutes (09:55-10:19 UTC), the
+  model's own decks about 150 s a run against 135 s before. A further cut, not made: the
+  timing deck at codes 0, 1, 2 and 7 only, its four SAs replaced by the columns' (about 30 s
+  a run).
 - **The array's fail probability counted 256 independent bits** (DR-24). Fix: 16 columns, each
   failing when its SA's offset beats the weaker split of its 16 cells read as 0 or of its 16
   read as 1, the split spread by each cell's read current; the cells' own margins (SNM, WM)
