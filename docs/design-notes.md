@@ -644,7 +644,23 @@ each block's list. Figures name the bench and corner that showed them (schematic
      drew 30 % more than the power law predicts 25 ps after WL's 50% point).
   4. The bitline deck's read cell nominal, and its fit taken on the charge the model reckons
      over that deck's own wordline (not the ammeter's), so the fit carries what the model
-     leaves out: tt 1.7 and 1.0, ff_hot 4.0 and 3.9 mV (09:20 UTC).
+     leaves out: tt 1.7 and 1.0, ff_hot 4.0 and 3.9 mV (09:20 UTC); ss_cold 2.4 and 2.8,
+     sf_cold 2.0 and 2.9, fs_hot 5.1 and 3.3 mV (09:28-09:42 UTC), replica without the lead.
+  5. With the lead (replica with RCWL merged, 09:49 UTC) SAE fires 11 ps before to 39 ps after
+     WL15's 50% point at code 0 (tt, ss_cold), the split there is 0.3-18 mV, and the first
+     read of the bitline deck, timed for a replica without the lead, put SAE before WL and
+     stopped the bench ("the cell does not discharge BL"). Now a read may end before WL's 50%
+     point, BL's own capacitance comes from the longest read, and a fourth read (code 1) lets
+     the fit bend: split = dv_sae + charge / C_BL + bl_curve charge^2 (tt: 0.5 and 4.2 mV
+     residual; ss_cold: up to 8.9 mV, at code 7). Largest error at codes 0-2: tt 4.9 and 5.4,
+     ss_cold 7.0 and 7.7, sf_cold 8.0 and 6.2, fs_hot 8.9 and 9.4 mV, but ff_hot 13.6 and 11.6 mV
+     (09:55-10:19 UTC),
+     the model low at code 1 or 2 (42.2 against 53.9 mV, sample 2). At ff_hot SAE fires 2 ps
+     before to 21 ps after WL15's 50% point at codes 0 and 1, inside the wordline's 78 ps rise:
+     there the split follows the shape of the rise, and the model's linear ramp (fitted to the
+     charge of the whole rise) and the bitline deck's buffer-driven wordline differ most. Left
+     as the best figure after five recorded attempts; the next step is the timing deck's own
+     WL15 record in place of the ramp for windows inside the rise.
 - **A model fed by one deck's mismatch draw cannot be held to 10 mV of another deck's split**
   (design runs of 08:17-08:26 UTC, tt). RWLF minus WL15 was +1.0 and -10.5 ps in the timing
   deck's two samples and -9.8 ps in the column bench's sample 1 (-10.9 and -11.1 ps in both at
@@ -660,12 +676,29 @@ each block's list. Figures name the bench and corner that showed them (schematic
   which a model of the mean cell cannot know. Fix: the read cell of each of the two columns
   is a copy of katmar_bitcell with mm_ok=0 on every device (nominal); its column, the SAs, the
   replica, control and decoder keep the run's draw.
+- **The share of parts whose first passing code is 0 misses its 5-95 % window at tt with the
+  lead**: 4.5e-12 and 2.3 % (model bench at tt, 09:55 UTC, samples 1 and 2): the model's split
+  at code 0 is 1.6 and 13.1 mV (its two columns 0.3 and 8.8 mV) against an SA offset sigma of
+  8.4-9.7 mV, and the column bench fails codes 0 and 1 (first code 2, programmed 4). The lead
+  is the replica's to set (design notes, Timing); the model only reports it.
+- **model_access missed at ff_hot, sample 2, with the lead: 12.2 %** (model bench, 10:04 UTC:
+  transistors 0.8125 ns, model 0.7132 ns at the programmed code 4). The column bench's read of
+  0 takes 226 ps from SAE to Q (its read of 1 125 ps; at code 2, 360 ps): a copy of its deck
+  with SO, SOB and the output latch saved (design run of 10:10 UTC) shows SO falling 60-90 ps
+  after SAE and SOB falling with it to 0.04 V, then recovering 100-150 ps later, while WL15
+  stays high 140 ps after SAE and BL falls to 0.71 V; Q follows SOB's recovery. The model's SA
+  deck, its inputs held by sources, resolves in 132 ps (SAE to SO and SO to Q). Not a model
+  fault: the SA and the control's read end with the lead (Timing). Not fixed here.
 - **The model bench's cost with the new decks.** The two columns lengthen the timing deck by
   about half (42 to 59-62 s) and the wordline sweeps and two more bitline reads add about 4 s;
   the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
   8 mV sigma) to pay for them: 185 s a run at tt before (08:09 UTC), 207 s at 09:05 UTC on a
   machine about 6 % busier (the unchanged column decks: 53 against 50 s), about 195 s at the
-  earlier load.
+  earlier load. With the lead the procedure climbs to code 1 or 2 (two or four more column
+  runs): the five corners with two samples took 41.2 CPU-minutes (09:55-10:19 UTC), the
+  model's own decks about 150 s a run against 135 s before. A further cut, not made: the
+  timing deck at codes 0, 1, 2 and 7 only, its four SAs replaced by the columns' (about 30 s
+  a run).
 - **The array's fail probability counted 256 independent bits** (DR-24). Fix: 16 columns, each
   failing when its SA's offset beats the weaker split of its 16 cells read as 0 or of its 16
   read as 1, the split spread by each cell's read current; the cells' own margins (SNM, WM)
