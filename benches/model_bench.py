@@ -414,8 +414,12 @@ def timing_deck(vdd, wires):
               f"xlcq{j} cqload{j} cq{j} vddb 0 sg13g2_inv_1",
               f"xccq{j} cq{j} 0 cparasitic c={run.Q_WIRE}"]
     for r in range(run.ROWS):
-        b += [f"xcwl{r} wl{r} 0 cparasitic c={share(run.OTHER_COLS_WL, OTHER)}",
-              f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}"]
+        if r != run.FAR_ROW:
+            b.append(f"xcwl{r} wl{r} 0 cparasitic c={share(run.OTHER_COLS_WL, OTHER)}")
+        b.append(f"xcww{r} wl{r} 0 cparasitic c={wires[f'WL{r}']:.4g}")
+    # the far row's other cells as transistors, as on the column bench
+    b += [f"xw{run.FAR_ROW}c{c} vdd vdd wl{run.FAR_ROW} vdd 0 katmar_bitcell"
+          for c in range(OTHER)]
     b += [f"xcsae sae 0 cparasitic c={SAE_OTHER}",
           f"xcpre pre_b 0 cparasitic c={share(run.OTHER_COLS_PRE_B, OTHER)}",
           f"xcwp wpulse 0 cparasitic c={share(run.OTHER_COLS_WPULSE, OTHER)}",
@@ -444,6 +448,8 @@ def timing_deck(vdd, wires):
         ic += run.dout_ic(f"xcdo{j}", 1 - j)
     for j in range(4):
         ic += run.dout_ic(f"xdo{j}", 1 - reads[0][j][1])
+    for c in range(OTHER):
+        ic += run.cell_ic(f"xw{run.FAR_ROW}c{c}", c & 1)
     ic += run.periphery_ic("", [f"xra{i}" for i in range(4)] + ["xrwe", "xrce"])
     saves = (["v(clk)", f"v(wl{run.FAR_ROW})", "v(xrep.rwlf)", "v(rdone)", "v(xrep.rbl)",
               "v(sae)"] + [f"v({n}{j})" for j in range(4) for n in ("so", "sob", "q")]
