@@ -6,15 +6,16 @@ XISR  AB  SAE BLB VDD sg13_lv_pmos w=0.50u l=0.13u
 * input pair: 6.4 mV sigma
 XNA   A   AB  T   VSS sg13_lv_nmos w=3.00u l=0.25u
 XNAB  AB  A   T   VSS sg13_lv_nmos w=3.00u l=0.25u
-* latch PMOS: act late
-XPA   A   AB  VDD VDD sg13_lv_pmos w=0.80u l=0.30u
-XPAB  AB  A   VDD VDD sg13_lv_pmos w=0.80u l=0.30u
+* latch PMOS: 1.6u restores the losing side; 0.8u let it sag to 0.56 V and
+* both outputs fire (ff_hot, split 160 mV)
+XPA   A   AB  VDD VDD sg13_lv_pmos w=1.60u l=0.30u
+XPAB  AB  A   VDD VDD sg13_lv_pmos w=1.60u l=0.30u
 * tail: on with SAE
 XNT   T   SAE VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-* output inverters: high trip
-XIAN  AN  A   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* output inverters: trip above mid, under the losing side's sag
+XIAN  AN  A   VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XIAP  AN  A   VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-XIBN  ABN AB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XIBN  ABN AB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XIBP  ABN AB  VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 * SO NAND: SAE at VSS
 XSON1 SO  AN  SM  VSS sg13_lv_nmos w=0.60u l=0.13u
