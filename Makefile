@@ -54,6 +54,7 @@ crossings: cells
 	  echo "access $${c%%:*} --samples 2 --at temp=$${c##*:}"; done > build/crossings/jobs
 	@for b in blk_replica powerup; do for c in ss_hot_lv ff_hot_lv ss_bcs ff_wcs; do \
 	  echo "$$b $$c"; done; done >> build/crossings/jobs
+	@for c in ss_cold_hv ff_cold_lv; do echo "powerup $$c"; done >> build/crossings/jobs
 	@for b in snm write_margin; do for c in ss_hot_lv ff_hot_lv ss_bcs ff_wcs; do \
 	  echo "$$b $$c --samples 50"; done; done >> build/crossings/jobs
 	@xargs -P 3 -L 1 sh -c '\
