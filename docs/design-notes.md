@@ -34,6 +34,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **Bench counts were silently wrong.** Cause: `<` in a `let` line of .control is taken as input
   redirection. Fix: every comparison uses lt, gt and le.
 
+- **Both SA outputs low for about 100 ps at ff_hot with the lead's smaller split** (column
+  bench at the programmed code, 2026-12-26 10:25 UTC). Cause: the losing latch node sagged
+  under its output inverter's high trip and its 0.8u PMOS was slow to restore it. Fix: latch
+  PMOS 1.6u x 0.3u, output-inverter NMOS 0.6u (Model, "model_access missed at ff_hot").
+
 ## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
 
 - **RBL delay depended on the cycles before.** Cause: with its switch off, an unused trim cap's
@@ -215,6 +220,71 @@ each block's list. Figures name the bench and corner that showed them (schematic
   registers) deciding in the same few nanoseconds of the ramp, and only the cure that costs
   8 uA of supply (both register gates) removed them at every corner tried.
 
+- **The lead** (architecture, "Trim and the test procedure"; design review DR-18, FC-12). The
+  32 reading cells sit on RCWL, driven by a private copy of the replica's predecoder gate on RWL
+  (0.8x) and a 0.8u/3.2u inverter; RWLF keeps WL15's 32 access gates (16 on a 0 side, 16 on a 1
+  side) and its wire. Scratch decks from blk_replica (2026-12-26 08:10-09:00 UTC, schematic
+  column, extracted bit-line load, nominal) on the way:
+  - An inverter on NA0 (three gates ahead of RWLF): 0.5u/2u gave a lead of 99 / 131 / 202 ps at
+    ff_hot / tt / ss_cold, but with an RCWL wire of 8 fF (the replica column's rows, in place of
+    3 fF) the split at code 0 rose to 48 mV at tt, and wider inverters (1u/4u, 1.2u/4.8u) loaded
+    NA0 and moved RWLF as much as RCWL (skew +4 to +19 ps, same split). A private copy of the
+    predecoder gate removes that load; its size sets the lead (1x: 10 mV at code 0, 0.7x: 26 mV,
+    tt). A private inverter on RWL (two stages in all) led by 192-201 ps at tt: SAE before WL15.
+  - **RDONE came before RDEN**: with the lead RDONE rose 207 ps after RWL at tt, but RDEN, set
+    through START_N, ACT, ACTB, ACTX and RENN, rose 295 ps after it; t_det grew to 135-170 ps
+    and the split at code 0 stayed at 200-215 mV. Fix: WLEN sets RDEN too (an NMOS beside
+    ACTX's, a PMOS in series with ACTX's PMOS); t_det back to 73 ps at tt.
+  - **START_N outlived RDONE by 118-165 ps** at code 0 (tt, ss_cold, ff_hot). Cause: it ends
+    through ACT, ACTB, DONE and DONE_B, and ACT rose through its 1u set PMOS in about 175 ps.
+    START_N cannot end before ACTB has fallen: START_N high with ACTB high pulls ACT low, and
+    WLEN's hold needs ACTB low. Fix: START_N is a NAND4 with ACTB (its end 4u PMOS), and a 3u
+    PMOS from START_N sets ACT in the pulse. The 4-stack at 3u cost 29 ps of CLK to WLEN at tt
+    (391 to 420 ps); at 5u with ACTB second from the top (so its end does not recharge the
+    lower nodes) about 1 ps, and the whole change 12 ps (403 ps), 10 of them RWL's write gate
+    below.
+  - **Steps of 30 mV at ff_hot** with the 4.2u units (19-33 mV over codes 0-7 at ff_hot, 28-48
+    at ss_cold). A detector with a 2u or 4u NMOS (trip nearer VDD/2) raised the first step at
+    ff_hot by 1-12 mV and every step at ss_cold too: the spread did not close, and it was not
+    kept. Units of 5.5u gave 120 mV at code 2 at ff_hot, 6u 129.9 mV, 6.3u put WL15 to SAE at
+    code 2 at ss_cold at 0.223 ns (budget 0.22): 6.15u, switches and the trim precharge scaled
+    with the area. Steps then exceed 40 mV at codes 0-2 at every corner and fall to 35 mV above
+    at ff_hot (DR-22's second way); over the corners the smallest step spreads 1.66x (34.6 mV at ff_hot, 57.5 at ss_cold),
+    the smallest of codes 0-2 1.27x (50.6 at sf_cold, 64.2 at tt).
+  - **RWL rose in every write.** Fix: RWL's pull-ups go through a 24u PMOS on WE and an NMOS on
+    WE holds it low; 8u and 24u in series keep RWL's rise (7u and 10u: RWLF 22 ps later at ss_cold).
+    In the bench's write RWL stays under 0.08 V and RBL at 1.19 V (tt).
+  Result (blk_replica, nominal, 2026-12-26 09:12-09:35 UTC, schematic column,
+  extracted bit-line load; split at codes 0 / 1 / 2 / 7 in mV, t_det, lead and START_N's end
+  ahead of RDONE at code 0 in ps): tt 19.8 / 101.0 / 165.1 / 415.4, 73.6, 150.4, 35.7;
+  ss_cold 29.4 / 115.8 / 176.7 / 477.4, 107.5, 225.6, 84.8; ff_hot 16.4 / 76.6 / 136.6 / 332.2,
+  57.2, 116.5, 14.8; sf_cold 25.2 / 97.6 / 148.2 / 380.4, 85.8, 181.0, 51.2; fs_hot 17.5 / 89.5 /
+  153.0 / 382.9, 97.9, 198.3, 44.7. Other temperature ends, code 0 / 2: tt -40 C 18.5 / 170.2,
+  tt 125 C 17.9 / 148.2, ss_cold 125 C 24.7 / 158.2, ff_hot -40 C 19.1 / 162.2, fs_hot -40 C
+  16.2 / 174.5, sf_cold 125 C 20.8 / 128.6. WL15 to SAE at code 2 at ss_cold 0.212 ns (budget 0.22);
+  lowest bit line at code 2 above VDD - 0.6 V everywhere but ff_hot, -40 C (22 mV under);
+  steps at codes 0-2 at least 45.3 mV at every corner and temperature end;
+  replica skew -6.2 to -13.3 ps (-5.3 ps at tt before); CLK to WLEN 403 ps at tt (391 before).
+  sf_cold at 125 C gives 128.6 mV at code 2 (1.4 mV short of 130; 6.3u units would meet it but
+  miss the WL15-to-SAE budget at ss_cold, as above). Reading 1 at code 0 (09:43-09:53 UTC): 19.4 / 29.4 /
+  16.5 / 24.9 / 17.0 mV at tt / ss_cold / ff_hot / sf_cold / fs_hot, as reading 0.
+  Supply at tt (supply bench, extracted array, reads toggling every Q): 0.2977 mA before (08:09
+  UTC, programmed code 2); with the lead, 0.2929 mA (09:26 UTC, first code 1, programmed code 3)
+  and 0.3179 mA with RWL rising in writes as before (09:38 UTC, programmed code 2): the idle
+  write saves about 25 uA, and the 2.1x trim units at a higher code take most of it back. Both
+  through a copy of the runner that records a wrong read in the procedure (Integration). RBL
+  still swings to 0 V in every read, because RCWL falls three gates after RDONE.
+  Access (same copy of the runner, extracted array): tt, first code 1, programmed code 3: 1.023 ns,
+  split 219.1 mV (blk_replica at code 3: 218.5), WL15 to SAE 0.134 ns, replica skew -5.75 ps,
+  lowest bit line 0.559 V, 0 wrong bits (09:32-09:38 UTC); ss_cold, -40 C, samples 1 and 2: first
+  code 1 (68.8-69.4 mV), programmed code 3, 1.714-1.734 ns, split 228-256 mV, WL15 to SAE
+  0.300-0.309 ns (over the 0.22 ns budget at code 3), replica skew 0.9 and 5.7 ps, lowest bit line
+  0.419-0.505 V, CLK to WLEN 0.677-0.691 ns, 0 wrong bits (09:29-09:39 UTC). With the column
+  bench's other-column wordline load at 8 fF in place of 15 fF (a copy, tt): first code 0,
+  programmed code 2, 0.994 ns, split 167.4 mV (blk_replica: 165.1), lowest bit line 0.629 V.
+  Power-up at tt (powerup bench, 09:39-09:46 UTC, extracted array): 0 errors with the 3u ACT set
+  PMOS.
+
 ## Energy (katmar_ctrl, katmar_reg, katmar_regw, katmar_wel; supply, blk_reg)
 
 - **Block split of the supply at tt, reads toggling every Q** (design runs: the supply bench's
@@ -307,71 +377,6 @@ each block's list. Figures name the bench and corner that showed them (schematic
   sample 1 moved 16 ps from the run with the first WE latch, 09:07 UTC, sample 2 not at all);
   WL15 to SAE 0.338-0.341, SAE to Q 0.313-0.327, SAE to WL15 fall 0.261-0.265 ns; lowest
   bitline 0.380-0.389 V; replica skew 0.3 and 10.9 ps; write width 4.15-4.44 flip times.
-
-- **The lead** (architecture, "Trim and the test procedure"; design review DR-18, FC-12). The
-  32 reading cells sit on RCWL, driven by a private copy of the replica's predecoder gate on RWL
-  (0.8x) and a 0.8u/3.2u inverter; RWLF keeps WL15's 32 access gates (16 on a 0 side, 16 on a 1
-  side) and its wire. Scratch decks from blk_replica (2026-12-26 08:10-09:00 UTC, schematic
-  column, extracted bit-line load, nominal) on the way:
-  - An inverter on NA0 (three gates ahead of RWLF): 0.5u/2u gave a lead of 99 / 131 / 202 ps at
-    ff_hot / tt / ss_cold, but with an RCWL wire of 8 fF (the replica column's rows, in place of
-    3 fF) the split at code 0 rose to 48 mV at tt, and wider inverters (1u/4u, 1.2u/4.8u) loaded
-    NA0 and moved RWLF as much as RCWL (skew +4 to +19 ps, same split). A private copy of the
-    predecoder gate removes that load; its size sets the lead (1x: 10 mV at code 0, 0.7x: 26 mV,
-    tt). A private inverter on RWL (two stages in all) led by 192-201 ps at tt: SAE before WL15.
-  - **RDONE came before RDEN**: with the lead RDONE rose 207 ps after RWL at tt, but RDEN, set
-    through START_N, ACT, ACTB, ACTX and RENN, rose 295 ps after it; t_det grew to 135-170 ps
-    and the split at code 0 stayed at 200-215 mV. Fix: WLEN sets RDEN too (an NMOS beside
-    ACTX's, a PMOS in series with ACTX's PMOS); t_det back to 73 ps at tt.
-  - **START_N outlived RDONE by 118-165 ps** at code 0 (tt, ss_cold, ff_hot). Cause: it ends
-    through ACT, ACTB, DONE and DONE_B, and ACT rose through its 1u set PMOS in about 175 ps.
-    START_N cannot end before ACTB has fallen: START_N high with ACTB high pulls ACT low, and
-    WLEN's hold needs ACTB low. Fix: START_N is a NAND4 with ACTB (its end 4u PMOS), and a 3u
-    PMOS from START_N sets ACT in the pulse. The 4-stack at 3u cost 29 ps of CLK to WLEN at tt
-    (391 to 420 ps); at 5u with ACTB second from the top (so its end does not recharge the
-    lower nodes) about 1 ps, and the whole change 12 ps (403 ps), 10 of them RWL's write gate
-    below.
-  - **Steps of 30 mV at ff_hot** with the 4.2u units (19-33 mV over codes 0-7 at ff_hot, 28-48
-    at ss_cold). A detector with a 2u or 4u NMOS (trip nearer VDD/2) raised the first step at
-    ff_hot by 1-12 mV and every step at ss_cold too: the spread did not close, and it was not
-    kept. Units of 5.5u gave 120 mV at code 2 at ff_hot, 6u 129.9 mV, 6.3u put WL15 to SAE at
-    code 2 at ss_cold at 0.223 ns (budget 0.22): 6.15u, switches and the trim precharge scaled
-    with the area. Steps then exceed 40 mV at codes 0-2 at every corner and fall to 35 mV above
-    at ff_hot (DR-22's second way); over the corners the smallest step spreads 1.66x (34.6 mV at ff_hot, 57.5 at ss_cold),
-    the smallest of codes 0-2 1.27x (50.6 at sf_cold, 64.2 at tt).
-  - **RWL rose in every write.** Fix: RWL's pull-ups go through a 24u PMOS on WE and an NMOS on
-    WE holds it low; 8u and 24u in series keep RWL's rise (7u and 10u: RWLF 22 ps later at ss_cold).
-    In the bench's write RWL stays under 0.08 V and RBL at 1.19 V (tt).
-  Result (blk_replica, nominal, 2026-12-26 09:12-09:35 UTC, schematic column,
-  extracted bit-line load; split at codes 0 / 1 / 2 / 7 in mV, t_det, lead and START_N's end
-  ahead of RDONE at code 0 in ps): tt 19.8 / 101.0 / 165.1 / 415.4, 73.6, 150.4, 35.7;
-  ss_cold 29.4 / 115.8 / 176.7 / 477.4, 107.5, 225.6, 84.8; ff_hot 16.4 / 76.6 / 136.6 / 332.2,
-  57.2, 116.5, 14.8; sf_cold 25.2 / 97.6 / 148.2 / 380.4, 85.8, 181.0, 51.2; fs_hot 17.5 / 89.5 /
-  153.0 / 382.9, 97.9, 198.3, 44.7. Other temperature ends, code 0 / 2: tt -40 C 18.5 / 170.2,
-  tt 125 C 17.9 / 148.2, ss_cold 125 C 24.7 / 158.2, ff_hot -40 C 19.1 / 162.2, fs_hot -40 C
-  16.2 / 174.5, sf_cold 125 C 20.8 / 128.6. WL15 to SAE at code 2 at ss_cold 0.212 ns (budget 0.22);
-  lowest bit line at code 2 above VDD - 0.6 V everywhere but ff_hot, -40 C (22 mV under);
-  steps at codes 0-2 at least 45.3 mV at every corner and temperature end;
-  replica skew -6.2 to -13.3 ps (-5.3 ps at tt before); CLK to WLEN 403 ps at tt (391 before).
-  sf_cold at 125 C gives 128.6 mV at code 2 (1.4 mV short of 130; 6.3u units would meet it but
-  miss the WL15-to-SAE budget at ss_cold, as above). Reading 1 at code 0 (09:43-09:53 UTC): 19.4 / 29.4 /
-  16.5 / 24.9 / 17.0 mV at tt / ss_cold / ff_hot / sf_cold / fs_hot, as reading 0.
-  Supply at tt (supply bench, extracted array, reads toggling every Q): 0.2977 mA before (08:09
-  UTC, programmed code 2); with the lead, 0.2929 mA (09:26 UTC, first code 1, programmed code 3)
-  and 0.3179 mA with RWL rising in writes as before (09:38 UTC, programmed code 2): the idle
-  write saves about 25 uA, and the 2.1x trim units at a higher code take most of it back. Both
-  through a copy of the runner that records a wrong read in the procedure (Integration). RBL
-  still swings to 0 V in every read, because RCWL falls three gates after RDONE.
-  Access (same copy of the runner, extracted array): tt, first code 1, programmed code 3: 1.023 ns,
-  split 219.1 mV (blk_replica at code 3: 218.5), WL15 to SAE 0.134 ns, replica skew -5.75 ps,
-  lowest bit line 0.559 V, 0 wrong bits (09:32-09:38 UTC); ss_cold, -40 C, samples 1 and 2: first
-  code 1 (68.8-69.4 mV), programmed code 3, 1.714-1.734 ns, split 228-256 mV, WL15 to SAE
-  0.300-0.309 ns (over the 0.22 ns budget at code 3), replica skew 0.9 and 5.7 ps, lowest bit line
-  0.419-0.505 V, CLK to WLEN 0.677-0.691 ns, 0 wrong bits (09:29-09:39 UTC). With the column
-  bench's other-column wordline load at 8 fF in place of 15 fF (a copy, tt): first code 0,
-  programmed code 2, 0.994 ns, split 167.4 mV (blk_replica: 165.1), lowest bit line 0.629 V.
-  Power-up at tt (powerup bench, 09:39-09:46 UTC, extracted array): 0 errors with the 3u ACT set
-  PMOS.
 
 ## Integration (katmar, benches/run.py)
 
@@ -561,6 +566,12 @@ each block's list. Figures name the bench and corner that showed them (schematic
   read (design runs only) gave first code 1 and 52.8 mV there. The column bench's split at
   code 0 sits about 17 mV under blk_replica's (19.8 mV); its other columns' wordline load is
   15 fF ("30 access gates, about 0.5 fF each") where blk_replica carries the 30 gates.
+  Fix: a wrong far bit in a timed read is counted as a failed read and not timed
+  (run.analyse), so the procedure goes on to the next code and a macro bench still fails on
+  it (tests/test_runner.py); the far row's other 15 cells on its wordline are transistors in
+  the column bench and the model's timing deck, as on blk_replica, in place of the 15 fF
+  estimate. Supply bench at tt (10:02 UTC, merged netlists): first code 0 with 7.6 mV, where
+  the estimate gave first code 1 and programmed code 3 (09:52 UTC); 0.2878 against 0.2900 mA.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
@@ -688,7 +699,17 @@ each block's list. Figures name the bench and corner that showed them (schematic
   after SAE and SOB falling with it to 0.04 V, then recovering 100-150 ps later, while WL15
   stays high 140 ps after SAE and BL falls to 0.71 V; Q follows SOB's recovery. The model's SA
   deck, its inputs held by sources, resolves in 132 ps (SAE to SO and SO to Q). Not a model
-  fault: the SA and the control's read end with the lead (Timing). Not fixed here.
+  fault: the SA and the control's read end with the lead (Timing). Cause, from a copy of the
+  column deck at the programmed code 3 with the SA's inner nodes saved (ff_hot, sample 1,
+  10:25 UTC, merged netlists): both latch nodes start above VDD (1.36-1.38 V, the wordline's
+  coupling) and fall together; the losing one sags to 0.56 V, under its output inverter's high
+  trip, and its 0.8u latch PMOS takes 250 ps to restore it, so SO and SOB are both low for
+  about 100 ps and the output latch's set and reset fight (Q stalls at 0.77 V). With the
+  larger split before the lead the losing side never sagged that far. Tried in copies: 1.6u
+  latch PMOS (Q 120 ps sooner, SO still dips to 0.9 V), 0.6u output-inverter NMOS (the same
+  alone), both (SO stays at 1.28 V). Fix: both, in katmar_sa. model_access at ff_hot then
+  2.16-2.65 %, at fs_hot 2.31-2.66 %, at tt 1.84-2.49 % (model bench, 10:26-10:36 UTC); SA
+  offset sigma 8.47-9.63 mV at tt (model_sa, two samples, against 8.06-9.69 before).
 - **The model bench's cost with the new decks.** The two columns lengthen the timing deck by
   about half (42 to 59-62 s) and the wordline sweeps and two more bitline reads add about 4 s;
   the SA deck's staircase went from 26 to 18 steps (about 4 mV near zero: 1.2 mV rms on an
@@ -707,11 +728,10 @@ each block's list. Figures name the bench and corner that showed them (schematic
 - **The self-test tables' current scale could no longer reach code 5**: the split's SAE part
   (42-45 mV at tt) stayed whatever the current. Fix: the scale multiplies the whole split, as
   the SA draws that part from the cell's split.
-- **The procedure would stop on the first failing code** (found in the code; no run has met it
-  yet, as every part passed code 0): run.column_case times each read, and a wrong read leaves
-  Q without the edge it times (WaveError). The model bench runs the same deck with the
-  procedure's reads untimed and times only the programmed code's reads; the macro benches'
-  procedure (benches/run.py, run.first_passing_code) still times every read.
+- **The procedure would stop on the first failing code** (found in the code before any run met
+  it): run.column_case timed each read, and a wrong read leaves Q without the edge it times
+  (WaveError). The model bench runs the procedure's reads untimed and times only the
+  programmed code's reads. Fixed in run.analyse as well (Integration, "The procedure stopped").
 
 ## Self-test controller (katmar_bist; benches bist and flow)
 
