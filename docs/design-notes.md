@@ -573,6 +573,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
   estimate. Supply bench at tt (10:02 UTC, merged netlists): first code 0 with 7.6 mV, where
   the estimate gave first code 1 and programmed code 3 (09:52 UTC); 0.2878 against 0.2900 mA.
 
+- **Access runs at -40 C, sample 1 never ended** (run G1, the `.ci/run` of 2026-12-26 10:37
+  UTC: tt, ss_cold, sf_cold and fs_hot, each stopped by its 60 minute time-out; the row's other
+  16 runs met). Cause: the free operating point of the start guesses (no .ic, noopiter) failed
+  gmin and source stepping with the wider SA latch in, and ngspice's fallback, a transient
+  operating point of 10 us in 100 ns steps, did not end. A copy of the deck (tt, -40 C, sample
+  1) with `optran 1 1 1 100n 0 0` or `optran 1 1 1 10n 100n 0` ended in 103 and 113 s with a
+  transient operating point. Fix: the free operating point's deck runs `optran 1 1 1 10n 100n
+  0`; the held operating point and the transient are as before. The row's runs cost about 4
+  hours of CPU in run G1 before their time-outs.
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
