@@ -580,8 +580,8 @@ each block's list. Figures name the bench and corner that showed them (schematic
   operating point of 10 us in 100 ns steps, did not end. A copy of the deck (tt, -40 C, sample
   1) with `optran 1 1 1 100n 0 0` or `optran 1 1 1 10n 100n 0` ended in 103 and 113 s with a
   transient operating point. Fix: the free operating point's deck runs `optran 1 1 1 10n 100n
-  0`; the held operating point and the transient are as before. The row's runs cost about 4
-  hours of CPU in run G1 before their time-outs.
+  0`; the held operating point and the transient are as before. The four runs held a core
+  each until signoff ended them; run G1 took 302.0 CPU-minutes and 52.7 minutes wall.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
