@@ -185,3 +185,43 @@ shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (REA
 
     *Held:* DR-17 and DR-20 concern parts not built yet (retention, the spare row). DR-21: run
     F0 took 229.7 CPU-minutes against 220, with no cut named yet (signoff/pending, ci_budget).
+
+15. The lead, START_N's end and the steps (DR-22, DR-23, FC-12)
+    ------------------------------------------------------------
+    *Case.* With no lead every part passes at code 0; a lead brings RDONE ahead of START_N's
+    end, which then fights the read end; 40 mV steps at every corner overrun the code-7 swing.
+
+    *Held:* yes. The reading cells sit on a private branch of the replica's wordline chain
+    (RCWL); START_N ends on ACTB; the steps follow the plan's second way. Run G2: split at code
+    0 26.3-37.2 mV, START_N's end 15.2-85.6 ps ahead of RDONE, steps of codes 0-2 45.7 mV or
+    more (blk_replica, nominal); the first passing code is 1 in every access and model run.
+    Code 2 at sf_cold, 125 C gives 128.6 mV against 130 (design run; pending).
+
+16. The model's split and its count of failures (DR-24)
+    ----------------------------------------------------
+    *Case.* A model that takes the full read current from the wordline's start sits 35-64 mV
+    high; one that counts 256 independent bits cannot give a 5-95 % share at code 0.
+
+    *Held:* yes. The model integrates the cell current over the wordline's rise from its own
+    timing deck and counts 16 column-shared SA offsets. Run G2: split within 5.7-9.3 mV of the
+    timing deck's columns at four corners, 10.9-11.9 mV at fs_hot; share at code 0 at tt 0.9 %
+    and 6.7 % (pending).
+
+17. Energy, the SAE reset and the data registers' clock (DR-25, DR-26, FC-10, FC-13)
+    ---------------------------------------------------------------------------------
+    *Case.* The supply row had no room; SAE's reset edge was slow; a shared clock gate would
+    push D's hold past 100 ps.
+
+    *Held:* partly. The data registers take a NAND2 of CLK and a latched WE in place of their
+    first clock inverter (D's hold -5.0 ps at ss_cold, -40 C, blk_reg, run G2); SAE's reset NMOS
+    is 3u; the replica idles in writes. Supply 0.2932 mA in run G2 with every latch's power-up
+    state paid for: the locked 0.3 mA row is met, the plan's 0.25 and 0.2 mA are not (pending).
+
+18. Power-up at sf_cold and CI's critical path (FC-11, FC-14)
+    ----------------------------------------------------------
+    *Case.* Power-up stopped at sf_cold as the registers' slaves decided together; the
+    checkerboard, one 64-cycle run, set CI's wall time.
+
+    *Held:* yes. Every register has its power-up gates again: 0 errors at all five corners in
+    run G2. The checkerboard runs as two decks side by side (14.2 minutes in run G1 against
+    20.7).
