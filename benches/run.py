@@ -307,9 +307,10 @@ def op_deck(deck, table):
             in_control = False
         elif not (in_control or low == ".end" or low.startswith((".ic ", ".nodeset "))):
             keep.append(line)
-    # optran: direct Newton, gmin and source stepping, then at most a 100 ns transient (ten
-    # 10 ns steps); the default 10 us ran over an hour at -40 C with no .ic to hold a latch
-    return "\n".join(keep + [".control", "set num_threads=1", "optran 1 1 1 10n 100n 0", "op",
+    # optran: direct Newton, gmin and source stepping, then ngspice's transient operating
+    # point with no run time of its own: its default 10 us, and 100 ns in 10 ns steps, ran
+    # over 45 minutes at -40 C with no .ic to hold a latch (design notes, Integration)
+    return "\n".join(keep + [".control", "set num_threads=1", "optran 1 1 1 100n 0 0", "op",
                              f"print all > {table}", ".endc", ".end", ""])
 
 

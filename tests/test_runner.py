@@ -282,7 +282,7 @@ def test_op_deck_and_guessed_deck():
     assert ".ic" not in op and ".nodeset" not in op
     lines = op.splitlines()
     assert not any(ln.startswith("tran ") for ln in lines)
-    assert lines.index("optran 1 1 1 10n 100n 0") < lines.index("op")
+    assert lines.index("optran 1 1 1 100n 0 0") < lines.index("op")
     assert "print all > t_op.txt" in op and op.rstrip().endswith(".end")
     g = run.with_guesses(GUESS_DECK, [".nodeset v(a)=1"])
     assert "noopiter" not in g and "{0.5*vdd}" not in g
