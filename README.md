@@ -27,31 +27,29 @@ WE = 0 reads word A to Q, which holds until the next read.
 
 ## Results
 
-Every figure below is from **run F0**: `.ci/run` on a clean clone of commit 15b7dc0, started
-2026-12-26 04:50 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8 cores (exit 2:
-the one failure was startup at sf_cold, below). The handed-in commit has the same netlists and
-benches; only the docs and the pending list changed, and **run F**, its own `.ci/run`, is named
-below. The macro benches simulate the extracted array
-(katmar_array from the drawn layout, wiring capacitance only) with the periphery as schematic;
-read_snm and write_margin are the schematic cell; model_access sets the model against the
-transistors of the replica-and-one-column bench; the logic rows are Icarus and OpenROAD runs.
-"Worst" is the value the row is judged on, "where" its corner, temperature and sample. Verdicts
-of run F0: katmar_array SIGNOFF PASS; katmar SIGNOFF FAIL, its one failure startup at sf_cold,
-which is now in signoff/pending.
+Every figure below is from **run G2**: `.ci/run` on a clean clone of commit 9932475, started
+2026-12-26 11:38 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8 cores
+(its verdicts and cost are at the end of this section). The macro benches simulate the
+extracted array (katmar_array from the drawn layout, wiring capacitance only) with the
+periphery as schematic; read_snm and write_margin are the schematic cell; model_access sets the
+model against the transistors of the replica-and-one-column bench; blk_replica and blk_reg are
+schematic blocks (blk_replica with the extracted bitline load); the logic rows are Icarus and
+OpenROAD runs. "Worst" is the value the row is judged on, "where" its corner, temperature and
+sample.
 
 | row (locked unless marked) | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| first_trim_code | <= 5 | 0 | every run (20) | 0 | met, extracted array |
-| access_time | <= 5 ns | 1.737 ns | ss_cold, -40 C, sample 1 | 0.698-1.737 ns | met, extracted array |
-| access_time_stretch | <= 3 ns | 1.737 ns | ss_cold, -40 C, sample 1 | | met (stretch), extracted array |
-| bitline_differential | >= 100 mV | 200.7 mV | sf_cold, 125 C, sample 2 | 200.7-302.7 mV | met, extracted array |
+| first_trim_code | <= 5 | 1 | every run that ended (19) | 1 | met, extracted array |
+| access_time | <= 5 ns | 1.765 ns | ss_cold, -40 C, sample 1 | 0.683-1.765 ns | met, extracted array |
+| access_time_stretch | <= 3 ns | 1.765 ns | ss_cold, -40 C, sample 1 | | met (stretch), extracted array |
+| bitline_differential | >= 100 mV | 151.2 mV | sf_cold, 125 C, sample 1 | 151.2-238.6 mV | met, extracted array |
 | read_snm (mean - 3 sigma, 50 samples) | >= 100 mV | 208.4 mV | fs_hot | 208-378 mV | met, schematic cell |
 | write_margin (mean - 3 sigma, 50 samples) | >= 150 mV | 260.9 mV | sf_cold | 261-741 mV | met, schematic cell |
-| standby_current | <= 15 uA | 8.97 uA | ff_hot (array 2.07, periphery 6.90 uA) | | met, extracted array |
-| standby_current_stretch | <= 3 uA | 8.97 uA | ff_hot | | missed (stretch; pending) |
-| supply_current | <= 0.3 mA | 0.2977 mA | tt, every read toggling all 16 Q bits | | met, extracted array |
-| startup | 0 errors | 0 at tt, ss_cold, ff_hot, fs_hot | sf_cold: ngspice stops in the ramp at VDD 0.69 V | | pending, after four recorded attempts (design notes) |
-| model_access | <= 10 % | 1.044 % | ss_cold, sample 2 | 0.128-1.044 % | met, model against the column bench |
+| standby_current | <= 15 uA | 8.89 uA | ff_hot (array 2.07, periphery 6.82 uA) | | met, extracted array |
+| standby_current_stretch | <= 3 uA | 8.89 uA | ff_hot | | missed (stretch; pending) |
+| supply_current | <= 0.3 mA | 0.2932 mA | tt, every read toggling all 16 Q bits | | met, extracted array |
+| startup | 0 errors | 0 | all five corners | | met, extracted array |
+| model_access | <= 10 % | 2.656 % | fs_hot, sample 2 | 1.39-2.66 % | met, model against the column bench |
 | function_typical | 0 wrong bits | 0 | tt, 16 words, 32 reads | | met, extracted array |
 | function_corners | 0 wrong bits | 0 | every corner, 2 samples | | met, extracted array |
 | bist_bench | 0 failures | 0 | 17 cases, Icarus | | met |
@@ -59,36 +57,52 @@ which is now in signoff/pending.
 | flow_violations | 0 | 0 | routed, KLayout DRC of the kit's deck | | met |
 | flow_setup_slack | >= 0 ns | 4.040 ns | slow corner, 5% derate | | met |
 | flow_hold_slack | >= 0 ns | 0.111 ns | fast corner, 5% derate | | met |
-| array_read_split (katmar_array) | >= 100 mV | 197.9 mV | ss_cold, 125 C | | met, extracted array |
+| array_read_split (katmar_array) | >= 100 mV | 186.8 mV | ss_cold, 125 C | 187-588 mV | met, extracted array |
 | checkerboard_wordlines (project) | 0 | 0 | tt | | met, extracted array |
 | edges_wordlines (project) | 0 | 0 | every corner, 2 samples | | met, extracted array |
-| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | | met, extracted array |
-| replica_skew (project) | within 20 ps | -5.76 ps | ss_cold, -40 C, sample 2 | -5.76 to -1.04 ps | met, extracted array |
-| write_width (project, new) | >= 1.5 | 3.906 | sf_cold, 125 C, sample 1 | 3.91-5.02 | met, extracted array |
-| trim_step_low (project) | share >= 0.5 | 0.928 | ff_hot | 0.928-0.954 | met, schematic column, extracted bitline load |
-| trim_step_high (project) | share <= 1.5 | 1.063 | sf_cold | 1.054-1.063 | met, schematic column, extracted bitline load |
+| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | smallest split 130.5 mV | met, extracted array |
+| replica_skew (project) | within 20 ps | -13.13 ps | sf_cold, 125 C, sample 1 | -13.13 to -2.62 ps | met, extracted array |
+| write_width (project) | >= 1.5 | 3.907 | sf_cold, 125 C, sample 1 | 3.91-5.54 | met, extracted array |
+| trim_step_low (project) | share >= 0.5 | 0.903 | ff_hot | 0.903-0.931 | met, schematic column, extracted bitline load |
+| trim_step_high (project) | share <= 1.5 | 1.112 | ff_hot | 1.093-1.112 | met, schematic column, extracted bitline load |
+| trim_split_code0 (project, new) | 0-60 mV | 37.2 mV | ss_cold | 26.3-37.2 mV | met, schematic column, extracted bitline load |
+| trim_split_code2 (project, new) | >= 130 mV | 142.7 mV | ff_hot | 142.7-174.0 mV | met, schematic column, extracted bitline load |
+| start_n_end (project, new) | >= 0 ps | 15.2 ps | ff_hot | 15.2-85.6 ps | met, schematic column |
+| register_setup (project, new) | <= 200 ps | 63.6 ps | ss_cold, -40 C | 29.3-63.6 ps | met, schematic |
+| register_hold (project, new) | <= 100 ps | -5.0 ps | ss_cold, -40 C | -11.2 to -5.0 ps | met, schematic |
+| register_we_setup (project, new) | <= 200 ps | 153.4 ps | ss_cold, -40 C | 55.2-153.4 ps | met, schematic |
+| model_split (project, new) | <= 10 mV | 11.85 mV | fs_hot, sample 2 | 5.65-11.85 mV | missed at fs_hot (pending), model against the timing deck |
+| first_code0_share (project, new) | 5-95 % at tt | 0.94 % | tt, sample 1 | 0.94 and 6.68 % | missed in sample 1 (pending), model |
 
-The worst access (ss_cold, -40 C, sample 1, 1.737 ns) in its parts: CLK to WLEN 0.682 ns, WLEN to
-WL15 0.400 ns, WL15 to SAE 0.325 ns, SAE to Q 0.331 ns (CLK to WL15 1.082 ns). The plan's
-1.6 ns budget at ss_cold is missed by its first two parts (signoff/pending, access_budget). The
-read now ends on RDONE: the wordline falls 0.114-0.271 ns after SAE (budget 0.30 ns; 1.09-1.13
-ns before, when a bitline went to 0 V), and the lowest bitline in a timed read is 0.31-0.66 V
-(under VDD - 0.6 V in 16 of 20 runs: pending). A write starts WPULSE 82-214 ps before WL15 and
-holds the wordline 3.9-5.0 times the far cell's flip time. Split at SAE on the replica bench
-(blk_replica, nominal, run F0) at codes 0 / 2 / 7: tt 237.6 / 290.7 / 418.5, ss_cold 193.2 /
-253.0 / 402.0, ff_hot 243.6 / 283.7 / 378.6, sf_cold 178.7 / 227.7 / 346.0, fs_hot 236.0 /
-285.2 / 401.4 mV; every part still passes at code 0 (trim_budget). Supply with every read
-toggling Q: 0.2977 mA (3.57 pJ a cycle) against the plan's 0.2 mA. Faults in run F0, each
-caught: fault_circuit, fault_model, fault_layout (katmar_array LVS) and fault_logic.
+The worst access (ss_cold, -40 C, sample 1, 1.765 ns) in its parts: CLK to WLEN 0.713 ns, WLEN to WL15 0.418 ns, WL15 to SAE 0.291 ns, SAE to Q 0.343 ns (CLK to WL15 1.131 ns). The plan's 1.6 ns budget at ss_cold is
+missed by CLK to WLEN and to WL15 and by WL15 to SAE at the programmed code 3
+(signoff/pending, access_budget). The trim now reads: with the replica's reading cells opened
+by a private branch of the wordline chain two gates ahead of its far end (the lead, 116-226 ps
+over the corners), the split at code 0 on blk_replica (nominal) is 26.3-37.2 mV, and the
+procedure's first passing code is 1 in every access and model run (programmed code 3), 0 in the
+supply and checkerboard runs at tt (programmed code 2). Split at SAE on blk_replica at codes 0
+/ 1 / 2 / 7 (mV): tt 29.1 / 108.2 / 167.7 / 395.7, ss_cold 37.2 / 118.1 / 174.0 / 449.7,
+ff_hot 27.0 / 86.7 / 142.7 / 319.5, sf_cold 33.4 / 100.2 / 146.0 / 356.9, fs_hot 26.3 / 97.7 /
+157.1 / 367.9; t_det 62-113 ps, START_N's end 15-86 ps ahead of RDONE. The model's share of
+parts whose first passing code is 0: tt 0.9 and 6.7 %, ss_cold 74.7 and 97.7 %, sf_cold 42.3
+and 80.0 %, ff_hot 0 and 0 %, fs_hot under 0.01 % (samples 1 and 2). Supply with every read
+toggling Q: 0.2932 mA, read 4.01 pJ and write 3.03 pJ a cycle, against the plan's 0.2 mA
+(supply_budget). Register bench: D's setup 63.6 ps and hold -5.0 ps at ss_cold, -40 C, 29.3
+and -11.2 ps at ff_hot, 125 C; WE's setup 153.4 and 55.2 ps (budgets 200 and 100 ps). Faults
+in run G2: fault_circuit (read_snm 22.1 mV at ff_hot), fault_model ("SA offset sigma above the 12 mV budget"), fault_layout (katmar_array LVS) and fault_logic (4 bench failures), each caught.
 
-**Run F**, the check of the handed-in code: `.ci/run` on a clean clone of commit 9de0760 (run
-F0's netlists and benches; startup at sf_cold now in signoff/pending), 2026-12-26 05:53:56 to
-06:31:02 UTC, the same way: exit 0, 225 unit tests passed, katmar_array SIGNOFF PASS, katmar
-SIGNOFF OPEN (only startup at sf_cold failed), every other figure as in run F0 above. It took
-220.4 CPU-minutes (13,121 s user plus 104 s system) and 37.1 minutes wall on 8 cores (the
-corner crossings ran beside its last minutes), against the plan's 220 CPU-minutes and about 30
-minutes (pending, ci_budget); run F0 took 229.7 and 40.8, run E (the previous code) 197.4 and
-33.4. The corner crossings were rerun on the same netlists (docs/crossings.md): every row met.
+**Run G2's verdict and cost.** 284 unit tests passed; katmar_array SIGNOFF PASS; katmar
+SIGNOFF FAIL (exit 2) for one reason outside the pending list: the access run at sf_cold, -40
+C, sample 1 never ended (its free operating point for the start guesses; design notes,
+Integration), so the five access rows have 19 of 20 runs; every other row met or is pending.
+19,649 s user and 139 s system (329.8 CPU-minutes, about 45 of them the run that never ended)
+and 49.5 minutes wall on 8 cores, against the plan's 220 and about 30 (pending, ci_budget).
+The fix (commit after 9932475: the free operating point's transient fallback with no run time
+of its own) was run on that case and the other three -40 C, sample 1 cases with
+`signoff sim ... access --at temp=-40 --samples 2`: @VERIFY@. The whole `.ci/run` was not run
+again on it; the handed-in commit's CI is the first to run it. Run G1 (the `.ci/run` of 10:37
+UTC, commit af48bce, the same netlists) ended the same way with four such runs (302.0
+CPU-minutes, 52.7 minutes wall).
 
 ## Set-up and use
 

@@ -64,11 +64,11 @@ done and code[2:0], the first passing code.
 | A, D, WE, CE setup / hold to CLK rise | 200 ps / 100 ps (budget) | architecture; blk_decoder checks each address set at the setup budget and changed at the hold budget |
 | D setup / hold to CLK rise, data register with its clock gate | 63.6 / -5.0 ps at ss_cold, -40 C; 29.3 / -11.2 ps at ff_hot, 125 C | run G2, blk_reg bench (schematic) |
 | WE setup to CLK rise, clock gate's latch | 153.4 ps at ss_cold, -40 C; 55.2 ps at ff_hot, 125 C | run G2, blk_reg bench (schematic) |
-| CLK to Q (access), far row and column, programmed code | @ACCESS@ | run G2, access bench, extracted array |
-| CLK to WLEN / to WL15 | @WLEN@ | run G2, access bench, extracted array |
-| WL15 to SAE, programmed code | @WLSAE@ | run G2, access bench, extracted array |
-| SAE to WL15 fall, read | @SAEFALL@ | run G2, access bench, extracted array |
-| WPULSE rise before WL15, write; write wordline over the far cell's flip time | @WPULSE@ | run G2, access bench, extracted array |
+| CLK to Q (access), far row and column, programmed code | 0.683-1.765 ns over every corner (19 of 20 runs; the 20th, sf_cold, -40 C, sample 1, never ended, README), worst ss_cold (1.08 V), -40 C, sample 1: CLK to WLEN 0.713, WLEN to WL15 0.418, WL15 to SAE 0.291, SAE to Q 0.343 ns | run G2, access bench, extracted array |
+| CLK to WLEN / to WL15 | up to 0.713 ns / 1.131 ns (ss_cold, -40 C) | run G2, access bench, extracted array |
+| WL15 to SAE, programmed code | 0.075-0.306 ns at code 3; blk_replica at code 2: 0.056-0.218 ns | run G2, access bench, extracted array |
+| SAE to WL15 fall, read | 0.114-0.270 ns | run G2, access bench, extracted array |
+| WPULSE rise before WL15, write; write wordline over the far cell's flip time | 87-212 ps; 3.9-5.5 | run G2, access bench, extracted array |
 | access time, model against transistors | 1.39-2.66 % at every corner, two samples (worst fs_hot, sample 2) | run G2, model bench (model; transistors on the replica-and-one-column bench) |
 | read / write energy a cycle, 100 MHz, tt, 1.2 V, 27 C, every read toggling all Q bits | 4.01 pJ / 3.03 pJ (0.2932 mA average) | run G2, supply bench, extracted array |
 
@@ -125,7 +125,7 @@ What the procedure finds:
 
 - On transistors: the same procedure runs on the replica-and-one-column bench (writes and reads
   of 0 and 1 in the far cell at each code, from code 0) at every corner, both temperature ends
-  and two mismatch samples. In run G2 @PROC@ Every macro read at the programmed code was right
+  and two mismatch samples. In run G2 the first passing code was 1 in the 19 access runs that ended and in all 10 model runs (programmed code 3), and 0 in the supply and whole-array checkerboard runs at tt (programmed code 2); the column bench failed code 0 with smaller splits of 4.6-28.9 mV, some of them above three SA offset sigmas of the model's static offset deck: the dynamic read seems to see more offset than the static deck, which is not yet explained. Every macro read at the programmed code was right
   (access, checkerboard, checkerboard_edges) and at fixed code 2 at every corner and both
   temperature ends (checkerboard_code2: smallest split 130.5 mV).
 - The model (16 SA offsets, each shared by its column's 16 cells read as 0 and as 1): the share
@@ -144,9 +144,9 @@ Run G2; the README's table gives every row with its limit and the corner of its 
 
 | quantity | tt (1.2 V) | worst over the corners | where | source |
 |---|---|---|---|---|
-| access time, CLK to Q, far row and column | @TTACC@ | @WACC@ | @WACCWHERE@ | extracted array |
-| bit-line split at SAE, programmed code | | @WSPLIT@ | @WSPLITWHERE@ | extracted array |
-| first passing trim code / programmed code | @TTCODE@ | @WCODE@ | every corner | extracted array, column bench |
+| access time, CLK to Q, far row and column | 1.027-1.091 ns | 1.765 ns | ss_cold (1.08 V), -40 C, sample 1 | extracted array |
+| bit-line split at SAE, programmed code | | 151.2 mV | sf_cold (1.08 V), 125 C, sample 1 | extracted array |
+| first passing trim code / programmed code | 1 / 3 (access); 0 / 2 (supply, checkerboard) | 1 / 3 | every corner | extracted array, column bench |
 | access time, model against transistors | 1.84-2.49 % | 2.66 % | fs_hot, sample 2 | model, column bench |
 | read SNM, mean - 3 sigma (50 samples) | - | 208.4 mV | fs_hot | schematic cell |
 | write trip, mean - 3 sigma (50 samples) | - | 260.9 mV | sf_cold | schematic cell |

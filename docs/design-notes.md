@@ -579,9 +579,13 @@ each block's list. Figures name the bench and corner that showed them (schematic
   gmin and source stepping with the wider SA latch in, and ngspice's fallback, a transient
   operating point of 10 us in 100 ns steps, did not end. A copy of the deck (tt, -40 C, sample
   1) with `optran 1 1 1 100n 0 0` or `optran 1 1 1 10n 100n 0` ended in 103 and 113 s with a
-  transient operating point. Fix: the free operating point's deck runs `optran 1 1 1 10n 100n
-  0`; the held operating point and the transient are as before. The four runs held a core
-  each until signoff ended them; run G1 took 302.0 CPU-minutes and 52.7 minutes wall.
+  transient operating point. First fix: the free operating point's deck runs `optran 1 1 1
+  10n 100n 0`; three of the four then ended, but sf_cold, -40 C, sample 1 did not (run G2, the
+  `.ci/run` of 11:38 UTC). A copy of that deck with `optran 1 1 1 100n 0 0` ended in 134 s
+  (12:30 UTC), where 1n steps to 10 ns did not end in 3 minutes. Fix: `optran 1 1 1 100n 0 0`
+  (no run time of the transient operating point's own); the held operating point and the
+  transient are as before. The runs that never ended held a core each until signoff ended
+  them: run G1 took 302.0 CPU-minutes and 52.7 minutes wall, run G2 329.8 and 49.5.
 
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
