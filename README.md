@@ -99,7 +99,7 @@ Integration), so the five access rows have 19 of 20 runs; every other row met or
 and 49.5 minutes wall on 8 cores, against the plan's 220 and about 30 (pending, ci_budget).
 The fix (commit after 9932475: the free operating point's transient fallback with no run time
 of its own) was run on that case and the other three -40 C, sample 1 cases with
-`signoff sim ... access --at temp=-40 --samples 2`: every run ended and every access row was met at all eight (design runs of 12:33-12:46 UTC, extracted array); sf_cold, -40 C, sample 1, the run G2 lacked: first code 1, programmed 3, access 1.383 ns, split 167.6 mV, replica skew -11.15 ps, write width 3.921, 0 wrong bits; the other seven gave the figures of run G2 to the last digit printed. The whole `.ci/run` was not run
+`signoff sim ... access --at temp=-40 --samples 2`: every run ended and every access row was met at all eight (design runs of 12:33-12:46 UTC, extracted array); sf_cold, -40 C, sample 1, the run G2 lacked: first code 1, programmed 3, access 1.383 ns, split 167.6 mV, replica skew -11.15 ps, write width 3.921, 0 wrong bits; the other seven gave run G2's access times, its splits within 0.2 mV and its replica skews within 0.03 ps. The whole `.ci/run` was not run
 again on it; the handed-in commit's CI is the first to run it. Run G1 (the `.ci/run` of 10:37
 UTC, commit af48bce, the same netlists) ended the same way with four such runs (302.0
 CPU-minutes, 52.7 minutes wall).
