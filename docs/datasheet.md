@@ -67,7 +67,7 @@ done and code[2:0], the first passing code.
 | CLK to Q (access), far row and column, programmed code | 0.683-1.765 ns over every corner (19 of 20 runs; the 20th, sf_cold, -40 C, sample 1, never ended, README), worst ss_cold (1.08 V), -40 C, sample 1: CLK to WLEN 0.713, WLEN to WL15 0.418, WL15 to SAE 0.291, SAE to Q 0.343 ns | run G2, access bench, extracted array |
 | CLK to WLEN / to WL15 | up to 0.713 ns / 1.131 ns (ss_cold, -40 C) | run G2, access bench, extracted array |
 | WL15 to SAE, programmed code | 0.075-0.306 ns at code 3; blk_replica at code 2: 0.056-0.218 ns | run G2, access bench, extracted array |
-| SAE to WL15 fall, read | 0.114-0.270 ns | run G2, access bench, extracted array |
+| SAE to WL15 fall, read | 0.114-0.271 ns | run G2, access bench, extracted array |
 | WPULSE rise before WL15, write; write wordline over the far cell's flip time | 87-212 ps; 3.9-5.5 | run G2, access bench, extracted array |
 | access time, model against transistors | 1.39-2.66 % at every corner, two samples (worst fs_hot, sample 2) | run G2, model bench (model; transistors on the replica-and-one-column bench) |
 | read / write energy a cycle, 100 MHz, tt, 1.2 V, 27 C, every read toggling all Q bits | 4.01 pJ / 3.03 pJ (0.2932 mA average) | run G2, supply bench, extracted array |
