@@ -5,12 +5,12 @@ sign-off corners leave out (specification, "Before the corners count as closed")
 
 ## Run
 
-- Command: the Makefile's `crossings` target on the netlists and benches of commit 9de0760 (the
-  handed-in code), its jobs six at a time in place of three (a copy of the recipe with
-  `xargs -P 6`), one thread each, the last minutes of run F's `.ci/run` beside them.
-- Time: 2026-12-26 06:23:26 to 06:33:00 UTC; 2,879 s user and 27 s system CPU over the 20 runs
-  (48 core-minutes), 9.6 minutes wall;
-  every run exited 0.
+- Command: the Makefile's `crossings` target on the netlists and benches of commit 8669634,
+  three jobs at a time, one thread each, alone on the machine at first and beside three
+  single-bench design runs later.
+- Time: 2026-12-26 13:46:54 to 14:21:12 UTC; 5,642 s user and 41 s system CPU over the 22
+  runs (94.7 core-minutes), 34.3 minutes wall. Every run exited 0 but blk_replica at
+  ff_hot_lv (exit 1, one project row missed, below).
 - Figures: the extracted array in the macro benches (access, powerup), schematic elsewhere
   (blk_replica, snm, write_margin); model parameters are not used.
 - Mismatch: snm and write_margin 50 fixed-seed samples, judged as mean minus 3 sigma; access 2
@@ -22,36 +22,46 @@ sign-off corners leave out (specification, "Before the corners count as closed")
 | ff_hot_lv | ff | 1.08 V | 125 C | typical |
 | ss_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_wcs | ff | 1.32 V | 125 C | wcs |
+| ss_cold_hv (power-up only) | ss | 1.32 V | -40 C | typical |
+| ff_cold_lv (power-up only) | ff | 1.08 V | -40 C | typical |
 
-## Figures against the specification's limits
+## Figures against the specification's limits and the project's rows
 
 | bench: figure | limit | ss_hot_lv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| access: first passing trim code | <= 5 | 0 | 0 | 0 | 0 |
-| access: access time, programmed code | <= 5 ns (stretch 3) | 1.717 ns | 1.089 ns | 1.703 ns | 0.789 ns |
-| access: bitline split at SAE | >= 100 mV | 229.9 mV | 236.2 mV | 225.2 mV | 287.2 mV |
-| access: replica WL minus WL15 | -20..20 ps | -5.60 ps | -3.73 ps | -10.71 ps | -2.01 ps |
-| access: write wordline over the far cell's flip (write_width) | >= 1.5 | 4.185 | 4.598 | 4.069 | 4.571 |
-| blk_replica: smallest trim step / mean | >= 0.5 | 0.939 | 0.925 | 0.953 | 0.928 |
-| blk_replica: largest trim step / mean | <= 1.5 | 1.056 | 1.069 | 1.055 | 1.067 |
+| access: first passing trim code | <= 5 | 1 | 1 | 1 | 1 |
+| access: access time, programmed code | <= 5 ns (stretch 3) | 1.717 ns | 1.078 ns | 1.711 ns | 0.779 ns |
+| access: bitline split at SAE | >= 100 mV | 178.2 mV | 157.5 mV | 180.0 mV | 197.5 mV |
+| access: replica WL minus WL15 | -20..20 ps | -15.56 ps | -10.55 ps | -13.17 ps | -6.99 ps |
+| access: write wordline over the far cell's flip (write_width) | >= 1.5 | 4.217 | 4.610 | 4.085 | 4.559 |
+| blk_replica: smallest trim step / mean | >= 0.5 | 0.921 | 0.903 | 0.933 | 0.910 |
+| blk_replica: largest trim step / mean | <= 1.5 | 1.107 | 1.117 | 1.084 | 1.107 |
+| blk_replica: split at code 0 (trim_split_code0) | 0..60 mV | 35.4 mV | 20.7 mV | 45.3 mV | 21.7 mV |
+| blk_replica: split at code 2 (trim_split_code2) | >= 130 mV | 154.6 mV | **127.8 mV** | 167.4 mV | 147.2 mV |
+| blk_replica: START_N's end ahead of RDONE (start_n_end) | >= 0 | 74.3 ps | 28.0 ps | 77.3 ps | 18.8 ps |
 | powerup: errors | 0 | 0 | 0 | 0 | 0 |
 | snm: read SNM, mean - 3 sigma | >= 100 mV | 254.7 mV | 204.2 mV | 278.3 mV | 238.9 mV |
 | write_margin: BL trip, mean - 3 sigma | >= 150 mV | 337.8 mV | 432.8 mV | 263.2 mV | 592.0 mV |
 
-Every row is met at every crossing. The smallest margins: read SNM at ff_hot_lv (fast and hot at
-low supply), write trip at ss_bcs, replica skew at ss_bcs. The power-up crossings that the
-design review named (ss, 1.32 V, -40 C; ff, 1.08 V, -40 C) are not in this configuration: they
-ran on the registers with both power-up gates (design notes, Integration), not on these.
+Power-up at the two cold crossings of the design review: 0 errors at ss_cold_hv (ss, 1.32 V,
+-40 C) and at ff_cold_lv (ff, 1.08 V, -40 C).
+
+Every row of the specification is met at every crossing. One project row is missed: the split
+at code 2 at ff_hot_lv, 127.8 mV against 130 (fast and hot at low supply, where the cell's read
+current and the trim units' steps are smallest; the same family as 128.6 mV at sf_cold, 125 C,
+signoff/pending, trim_budget). The first passing code is 1 at every crossing, as in every
+access run of CI (the column bench fails code 0). The smallest margins: read SNM at ff_hot_lv,
+write trip at ss_bcs, replica skew at ss_hot_lv.
 
 ## CPU by run
 
-| bench | ss_hot_lv | ff_hot_lv | ss_bcs | ff_wcs |
-|---|---|---|---|---|
-| access (2 samples) | 250 s | 204 s | 256 s | 216 s |
-| blk_replica | 127 s | 140 s | 260 s | 124 s |
-| powerup | 234 s | 210 s | 292 s | 201 s |
-| snm (50 samples) | 64 s | 67 s | 66 s | 62 s |
-| write_margin (50 samples) | 26 s | 27 s | 27 s | 27 s |
+| bench | ss_hot_lv | ff_hot_lv | ss_bcs | ff_wcs | ss_cold_hv | ff_cold_lv |
+|---|---|---|---|---|---|---|
+| access (2 samples) | 523 s | 560 s | 939 s | 444 s | | |
+| blk_replica | 170 s | 189 s | 379 s | 201 s | | |
+| powerup | 285 s | 250 s | 350 s | 254 s | 347 s | 308 s |
+| snm (50 samples) | 71 s | 88 s | 98 s | 86 s | | |
+| write_margin (50 samples) | 35 s | 34 s | 32 s | 40 s | | |
 
-User CPU from each run's log in build/crossings/. The table of commit d48da67 (schematic
-netlists, 2026-12-25 11:05-11:28 UTC) is replaced by this one.
+User and system CPU from each run's log in build/crossings/. The table of commit 9de0760
+(2026-12-26 06:23-06:33 UTC, before the lead and the energy work) is replaced by this one.
