@@ -274,14 +274,19 @@ def run_deck(deck, name):
     sp.write_text(deck)
     start = time.monotonic()
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(sp)], cwd=work, stdout=fh,
-                              stderr=subprocess.STDOUT, check=False)
+        proc = subprocess.Popen(["ngspice", "-b", str(sp)], cwd=work, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
     SECONDS[name] = time.monotonic() - start
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    print(f"# {name}: {CPU_SECONDS[name]:.1f} s CPU, {SECONDS[name]:.0f} s wall")
     check_log(log, proc.returncode)
     return log
 
 
-SECONDS = {}   # wall time a deck, printed only
+SECONDS = {}       # wall time a deck, printed only
+CPU_SECONDS = {}   # its ngspice process's CPU time, printed only
 
 
 # ---------------------------------------------------------------------------------------
@@ -295,8 +300,15 @@ IC_ITEM = re.compile(r"v\(([^)\s]+)\)\s*=\s*(\S+)", re.IGNORECASE)
 GUESSES_A_LINE = 8
 
 
-def op_deck(deck, table):
-    """`deck` with no .ic or .nodeset, its control an operating point that prints every node."""
+# Free operating point: direct Newton, gmin and source stepping, and no transient operating
+# point (a step of 0 deselects it): that fallback ran over 45 minutes at -40 C with nothing
+# held, and its result is refused anyway.
+FREE_OPTRAN = "optran 1 1 1 0 0 0"
+
+
+def op_deck(deck, table, header=None):
+    """`deck` with no .ic or .nodeset, its control an operating point that prints every node;
+    header: (path included by the deck, path to include in its place)."""
     keep = []
     in_control = False
     for line in deck.splitlines():
@@ -306,12 +318,25 @@ def op_deck(deck, table):
         elif low.startswith(".endc"):
             in_control = False
         elif not (in_control or low == ".end" or low.startswith((".ic ", ".nodeset "))):
+            if header and line.strip() == f'.include "{header[0]}"':
+                line = f'.include "{header[1]}"'
             keep.append(line)
-    # optran: direct Newton, gmin and source stepping, then ngspice's transient operating
-    # point with no run time of its own: its default 10 us, and 100 ns in 10 ns steps, ran
-    # over 45 minutes at -40 C with no .ic to hold a latch (design notes, Integration)
-    return "\n".join(keep + [".control", "set num_threads=1", "optran 1 1 1 100n 0 0", "op",
+    if header and f'.include "{header[1]}"' not in keep:
+        raise BenchError(f"the deck does not include {header[0]}")
+    return "\n".join(keep + [".control", "set num_threads=1", FREE_OPTRAN, "op",
                              f"print all > {table}", ".endc", ".end", ""])
+
+
+def nominal_header(text):
+    """A corner header's text with each mismatch library section (mos_ss_mismatch) replaced
+    by its nominal one (mos_ss)."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def read_op(path):
@@ -386,12 +411,18 @@ def with_guesses(deck, guesses):
 
 
 def guessed_deck(deck, name):
-    """The deck with start guesses; the deck as it is when the free operating point fails."""
+    """The deck with start guesses; the deck as it is when the free operating point fails.
+    The free operating point runs on the corner's nominal devices: with a mismatch sample's
+    (and nothing held) gmin stepping failed and it cost 3-5 times as much (design notes,
+    Integration). The held operating point and the transient keep the sample's devices."""
+    work = Path(os.environ["SIGNOFF_DIR"])
     table = f"{name}_op.txt"
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        run_deck(op_deck(deck, table), f"{name}_op")
-        guesses = start_guess(deck, read_op(Path(os.environ["SIGNOFF_DIR"]) / table), vdd)
+        header = work / f"{name}_op_header.spice"
+        header.write_text(nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+        run_deck(op_deck(deck, table, (os.environ["SIGNOFF_HEADER"], header)), f"{name}_op")
+        guesses = start_guess(deck, read_op(work / table), vdd)
     except (SpiceRunError, BenchError) as exc:
         print(f"# {name}: no start guesses, the free operating point failed: {exc}")
         return deck
@@ -639,7 +670,8 @@ def column_case(code, value, vdd, tag, timed=True):
 
 def first_passing_code(vdd, log=print):
     """The procedure: codes from 0 upward, stopping at the first one that reads both values
-    right. Returns (first, split at the first passing code or best split seen, in volts)."""
+    right; a code whose first value reads wrong is not run with the second. Returns (first,
+    split at the first passing code or best split seen, in volts)."""
     best = None
     for code in range(8):
         ok = True
@@ -649,6 +681,7 @@ def first_passing_code(vdd, log=print):
             splits += res["splits"]   # the one read, timed or wrong
             if res["bit_errors"] or res["wl_errors"]:
                 ok = False
+                break   # the code has failed: its other value is not run
         split = min(splits)
         log(f"# column bench code {code}: {'pass' if ok else 'fail'}, smaller split "
             f"{split * 1e3:.1f} mV")

@@ -1,4 +1,5 @@
 """benches/run.py on synthetic waveforms and netlists with known answers."""
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -282,12 +283,103 @@ def test_op_deck_and_guessed_deck():
     assert ".ic" not in op and ".nodeset" not in op
     lines = op.splitlines()
     assert not any(ln.startswith("tran ") for ln in lines)
-    assert lines.index("optran 1 1 1 100n 0 0") < lines.index("op")
+    # direct Newton, gmin and source stepping on; a step of 0 deselects the transient fallback
+    assert run.FREE_OPTRAN.split() == ["optran", "1", "1", "1", "0", "0", "0"]
+    assert lines.index(run.FREE_OPTRAN) < lines.index("op")
     assert "print all > t_op.txt" in op and op.rstrip().endswith(".end")
     g = run.with_guesses(GUESS_DECK, [".nodeset v(a)=1"])
     assert "noopiter" not in g and "{0.5*vdd}" not in g
     assert g.index(".nodeset v(a)=1") < g.index(".control")
     assert g.count(".ic ") == 2
+
+
+HEADER = """* ss_cold temp=-40 sample 1
+.lib /pdk/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /pdk/models/cornerRES.lib res_wcs_mismatch
+.lib /pdk/models/cornerDIO.lib dio_ss
+.include /pdk/models/sg13g2_bondpad.lib
+.option seed=1
+.temp -40
+.param vdd=1.08
+"""
+
+
+def test_nominal_header_drops_mismatch_sections_only():
+    lines = run.nominal_header(HEADER).splitlines()
+    assert lines[1] == ".lib /pdk/models/cornerMOSlv.lib mos_ss"
+    assert lines[2] == ".lib /pdk/models/cornerRES.lib res_wcs"
+    assert lines[0] == "* ss_cold temp=-40 sample 1"
+    assert lines[3:] == HEADER.splitlines()[3:]
+    nominal = HEADER.replace("_mismatch", "")
+    assert run.nominal_header(nominal) == nominal
+
+
+def test_op_deck_swaps_the_header():
+    deck = '.include "/run/header.spice"\n' + GUESS_DECK
+    op = run.op_deck(deck, "t_op.txt", ("/run/header.spice", "/run/t_op_header.spice"))
+    assert '.include "/run/t_op_header.spice"' in op.splitlines()
+    assert "/run/header.spice" not in op
+    with pytest.raises(run.BenchError):
+        run.op_deck(GUESS_DECK, "t_op.txt", ("/run/header.spice", "/run/t_op_header.spice"))
+
+
+def fake_column(fails, calls):
+    """column_case stand-in: (code, value) pairs in `fails` read wrong; split 10 mV a code."""
+    def case(code, value, vdd, tag):
+        calls.append((code, value))
+        bad = (code, value) in fails
+        return {"bit_errors": int(bad), "wl_errors": 0,
+                "splits": [0.01 * (code + 1) + 0.001 * value]}
+    return case
+
+
+@pytest.mark.parametrize("fails, runs", [
+    ({(0, 0)}, [(0, 0), (1, 0), (1, 1)]),           # value 0 wrong: value 1 not run
+    ({(0, 1)}, [(0, 0), (0, 1), (1, 0), (1, 1)]),   # value 1 wrong: both run
+])
+def test_procedure_stops_a_code_at_its_first_wrong_read(monkeypatch, fails, runs):
+    calls = []
+    monkeypatch.setattr(run, "column_case", fake_column(fails, calls))
+    first, split = run.first_passing_code(VDD, log=lambda text: None)
+    assert calls == runs
+    assert first == 1 and split == pytest.approx(0.02)
+
+
+def test_procedure_with_no_passing_code(monkeypatch):
+    calls = []
+    fails = {(c, 0) for c in range(8)}
+    monkeypatch.setattr(run, "column_case", fake_column(fails, calls))
+    first, split = run.first_passing_code(VDD, log=lambda text: None)
+    assert calls == [(c, 0) for c in range(8)]
+    assert first == 8 and split == pytest.approx(0.08)
+    assert run.programmed(first) == 7
+
+
+TINY_DECK = """tiny latch-free deck
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 3k
+c1 b 0 1p
+.ic v(b)=0.3
+.option klu method=gear noopiter
+.control
+tran 1n 10n
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_free_operating_point_runs_clean(tmp_path, monkeypatch):
+    """The free operating point's optran command is accepted (a refused one prints an error,
+    which fails the run), and the run's CPU time is kept."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = run.run_deck(run.op_deck(TINY_DECK, "tiny_op.txt"), "tiny_op")
+    assert "error" not in Path(log).read_text().lower()
+    assert run.read_op(tmp_path / "tiny_op.txt")["b"] == pytest.approx(0.9, abs=1e-3)
+    assert run.CPU_SECONDS["tiny_op"] >= 0 and run.SECONDS["tiny_op"] > 0
+    with pytest.raises(run.SpiceRunError):
+        run.run_deck(TINY_DECK.replace(".control", ".control\noptran 1 1 1 100n 0 0"), "tiny_bad")
 
 
 def test_read_op(tmp_path):
