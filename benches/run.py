@@ -412,9 +412,9 @@ def with_guesses(deck, guesses):
 
 def guessed_deck(deck, name):
     """The deck with start guesses; the deck as it is when the free operating point fails.
-    The free operating point runs on the corner's nominal devices: with a mismatch sample's
-    (and nothing held) gmin stepping failed and it cost 3-5 times as much (design notes,
-    Integration). The held operating point and the transient keep the sample's devices."""
+    The free operating point runs on the corner's nominal devices: on a mismatch sample's its
+    gmin stepping often failed and it cost 3-5 times as much (design notes, Integration). The
+    held operating point and the transient keep the sample's devices."""
     work = Path(os.environ["SIGNOFF_DIR"])
     table = f"{name}_op.txt"
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -587,6 +587,57 @@ each block's list. Figures name the bench and corner that showed them (schematic
   transient are as before. The runs that never ended held a core each until signoff ended
   them: run G1 took 302.0 CPU-minutes and 52.7 minutes wall, run G2 329.8 and 49.5.
 
+- **Free operating points of access and checkerboard_edges cost 3-4 times those of
+  checkerboard_code2 and the checkerboard halves** (run G2: 19-156 s, means 65 and 86 s,
+  against 16-27 s). Cause: the mismatch samples, not the trim code. Every G2 deck on nominal
+  devices (checkerboard_code2, the halves, supply, standby; -40 C too) met its free operating
+  point in dynamic gmin stepping; of the 30 with a sample, 13 failed gmin stepping (singular
+  matrix at an SA's inner node), 11 of them at -40 or 27 C: 6 met in source stepping and 7 went
+  on to ngspice's transient fallback, which the runner refuses (one never ended); the other
+  six decks then ran without guesses (access 127-466 s against 75-99 s). Copies of checkerboard_edges' free operating
+  point at tt, sample 1 (design runs of 13:50-13:53 UTC, extracted array, CPU time): the
+  sample at code 3, gmin stepping failed, source stepping, 134.3 s; at code 2, the same path,
+  90.6 s; nominal devices at code 3, dynamic gmin stepping, 25.9 s. The held operating point
+  (0.1 ns of transient) from the nominal guesses converged directly in 21.3 s, from the
+  sample's own in 18.3 s.
+  Also: `optran 1 1 1 100n 0 0` (the fix above) is refused by ngspice ("Optran step size
+  larger than final time"), which keeps its default 10 us fallback, and the error line fails
+  the free operating point's log: from that commit on no deck had start guesses.
+  Fix: the free operating point runs on the corner's nominal devices (a copy of the corner's
+  header in the run folder, each mismatch library section replaced by its nominal one) with
+  `optran 1 1 1 0 0 0` (a step of 0 deselects the transient fallback; a free operating point
+  that fails ends, and the deck runs without guesses as before). The held operating point and
+  the transient keep the sample's devices and every .ic. `signoff sim ... access --at
+  temp=-40 --samples 2` at sf_cold and ss_cold (13:59-14:06 UTC, extracted array), the case
+  that hung (sf_cold, sample 1) among them: free operating points 16.1-24.0 s CPU, macro decks
+  89.8-97.6 s, every run ended; every figure equals run G2's at the same run (ss_cold both
+  samples, sf_cold sample 2) and, at sf_cold, sample 1, the design run of 12:33-12:46 UTC
+  (1.383 ns, 167.6 mV, -11.15 ps, 3.921). Access at ss_cold, -40 C, sample 1: 194 s CPU for
+  the bench, against 653 s in run G2 (free operating point 118 s, then no guesses).
+  checkerboard_edges at ss_cold, two samples (14:06-14:17 UTC): free operating points 16.6 and
+  20.3 s, decks 226.5 and 220.7 s CPU, against 63 + 222 s and 156 + 280 s in run G2; every
+  figure as in run G2 (0 errors, 4 reads, smallest split 210 and 189.9 mV, first code 1).
+- **The procedure ran a failed code's second value.** Cut: a code whose first read is wrong
+  is not run with the second (the first passing code needs both right). One column deck less
+  (16-28 s CPU) in each run whose lowest code fails on its value 0: in run G2 every sample 2
+  of access and checkerboard_edges (15 of 30). First code and the split at the first passing
+  code do not move (the four runs above); the best split printed when no code passes can,
+  from fewer reads, and such a run fails first_trim_code anyway (first code 8). Each deck's
+  CPU time is now printed in the command's log. A column deck (copy of run G2's access at
+  ss_cold, -40 C, sample 1, code 0, value 0; 14:36-14:40 UTC): 20.7 s CPU, of it 4.0 s to read
+  the netlists and 8.4 s for the held operating point (dynamic gmin stepping); start guesses
+  would not pay there: a free operating point of 8.1 s, then 5.9 s (14.0 against 12.4 s).
+- **Power-up: 1,800-2,300 time points and 250-340 s a run at chgtol 1e-17: no cheaper
+  setting ends every run; the deck is unchanged.** Copies of run G2's deck at tt (13:54-13:58
+  UTC, extracted array): 2,082 points and 286.0 s CPU at 1e-17, 1,558 points and 222.3 s at
+  1e-16, both 0 errors. Tried:
+  - chgtol 1e-16: `signoff sim ... powerup` (14:25-14:35 UTC): ss_cold 1,710 points, 285.7 s
+    CPU, 0 errors; fs_hot 1,424 points, 231.3 s; ss_cold_hv 1,689 points, 276.4 s; but
+    sf_cold stopped with "timestep too small" at 132.0 ns (VDD 0.71 V).
+  - A 10 ns largest step with chgtol 1e-16: 1,256 points and 201.0 s at tt, sf_cold ran
+    (1,319 points), ss_cold stopped at 151.6 ns.
+  - The same step with chgtol 1e-17: ss_cold stopped at 156.1 ns (copy of the deck, 14:20 UTC).
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um
