@@ -617,6 +617,9 @@ each block's list. Figures name the bench and corner that showed them (schematic
   checkerboard_edges at ss_cold, two samples (14:06-14:17 UTC): free operating points 16.6 and
   20.3 s, decks 226.5 and 220.7 s CPU, against 63 + 222 s and 156 + 280 s in run G2; every
   figure as in run G2 (0 errors, 4 reads, smallest split 210 and 189.9 mV, first code 1).
+  checkerboard_edges at sf_cold and access at tt, 125 C, two samples each (14:37-14:48 UTC):
+  free operating points 18.4-23.5 s, decks 218.2-229.9 s (edges) and 80.1-94.3 s (access)
+  CPU, every figure as in run G2.
 - **The procedure ran a failed code's second value.** Cut: a code whose first read is wrong
   is not run with the second (the first passing code needs both right). One column deck less
   (16-28 s CPU) in each run whose lowest code fails on its value 0: in run G2 every sample 2
