@@ -2,6 +2,7 @@
 """Katmar model bench: block decks, the model, and the transistors' access that judges it."""
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -62,6 +63,23 @@ def replica_gate(path=REPLICA):
 # ---------------------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------------------
+
+
+CPU = {}     # CPU seconds of each of the model's own decks, printed only
+
+
+def children_cpu():
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def spice(deck, name):
+    """run.run_ngspice, its CPU time kept."""
+    start = children_cpu()
+    try:
+        return run.run_ngspice(deck, name)
+    finally:
+        CPU[name] = children_cpu() - start
 
 
 def includes():
@@ -128,7 +146,7 @@ def sa_deck(vdd, vin):
 
 def sa_offset(vdd):
     vin = sa_steps()
-    run.run_ngspice(sa_deck(vdd, vin), "model_sa")
+    spice(sa_deck(vdd, vin), "model_sa")
     res = measure_file(Path(os.environ["SIGNOFF_DIR"]) / "sa_offset.dat", SAS, len(vin),
                        SA_DELAY)
     return res
@@ -213,7 +231,7 @@ def bl_trip(sweep, q, vdd, what):
 
 
 def cells(vdd):
-    run.run_ngspice(cell_deck(vdd), "model_cells")
+    spice(cell_deck(vdd), "model_cells")
     work = Path(os.environ["SIGNOFF_DIR"])
     n = CELLS
     log = work / "model_cells.log"
@@ -278,7 +296,7 @@ DROOP_SPAN = 0.4      # V: the bitline's fall up to code 7 at tt
 
 
 def wl_current(vdd):
-    run.run_ngspice(wl_current_deck(vdd), "model_wl_current")
+    spice(wl_current_deck(vdd), "model_wl_current")
     amps = [f"i(vam{i})" for i in range(1, CELLS + 1)]
     qs = [f"v(xc{i}.q)" for i in range(1, CELLS + 1)]
     work = Path(os.environ["SIGNOFF_DIR"])
@@ -327,7 +345,9 @@ def wl_current_figures(tab, vdd):
 # ---- replica, control and decoder, with their loads: every code -----------------------
 
 SA_SPLITS = (0.12, 0.36)     # V: SAE-to-output at two splits gives the latch's time constant
-TIMING_CODES = [0] + list(range(km.CODES))   # the first cycle settles the start state
+# the first cycle settles the start state; codes 0-3 carry the replica's fit and the reads
+TIMING_CODES = [0, 0, 1, 2, 3]
+FIT_CODES = sorted(set(TIMING_CODES[1:]))
 TIMING_PINS = ["CE", "WE", "A0", "A1", "A2", "A3"]
 # two columns read WL15's cell at every code: one holds 0, the other 1
 READ_COLS = (0, 1)
@@ -471,7 +491,7 @@ def gate_vector():
 
 def timing(vdd):
     deck, saves, ncycles, reads = timing_deck(vdd, run.column_wiring())
-    run.run_ngspice(deck, "model_timing")
+    spice(deck, "model_timing")
     tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "model_timing.txt", saves)
     return timing_figures(tab, ncycles, reads, vdd, gate_vector())
 
@@ -487,6 +507,24 @@ def wl_rise(tab, tr, stop, vdd, name=f"v(wl{run.FAR_ROW})"):
             np.append(v[inside], wave.sample(t, v, t_sae)))
 
 
+RECORD_BEFORE = 0.25e-9     # s of each cycle's record before WL15's 50% point
+RECORD_AFTER = 0.3e-9       # and after SAE's
+RECORD_STEP = 2e-12
+
+
+def drive_record(tab, tr, t_wl, t_sae, stop, vdd, step=RECORD_STEP):
+    """One cycle's WL15 and SAE on a uniform grid, time from WL15's 50% point, from before
+    the wordline leaves 0 to past SAE's rise: the bitline deck's drive."""
+    start = max(tr, t_wl - RECORD_BEFORE)
+    end = min(stop, t_sae + RECORD_AFTER)
+    ts = np.arange(start, end + step / 2, step)
+    wl = np.interp(ts, tab["time"], tab[f"v(wl{run.FAR_ROW})"])
+    sae = np.interp(ts, tab["time"], tab["v(sae)"])
+    if wl[0] > 0.1 * vdd or sae[0] > 0.1 * vdd or sae[-1] < 0.9 * vdd:
+        raise BenchError("timing deck: a cycle's WL15 or SAE record is not a rise from low")
+    return {"t": ts - t_wl, "wl": wl, "sae": sae}
+
+
 def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
     """Per-code and mean delays of the timing deck's record (cycle 0 is left out); the
     replica's delay runs from its reading cells' gate `gate` to RDONE."""
@@ -495,7 +533,7 @@ def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
     edges = run.clock_edges(tab, ncycles, vdd)
     out = {"t_clk_wl": [], "t_bl": {}, "t_det": [], "v_trip": [], "t_sa": {s: [] for s in SA_SPLITS},
            "t_out": {0: [], 1: []}, "t_lead": [], "t_skew": [], "split": {}, "window": {},
-           "column_errors": 0}
+           "record": {}, "column_errors": 0}
     for k in range(1, ncycles):
         tr, stop = edges[k], edges[k] + run.PERIOD
 
@@ -520,6 +558,7 @@ def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
             q = wave.sample(t, tab[f"v(cq{j})"], stop - 0.3e-9)
             out["column_errors"] += (q > half) != bool(j)
         out["split"][TIMING_CODES[k]] = got
+        out["record"][TIMING_CODES[k]] = drive_record(tab, tr, t_wl, t_sae, stop, vdd)
         out["t_det"].append(t_sae - t_rd)
         out["v_trip"].append(wave.sample(t, tab["v(xrep.rbl)"], t_rd))
         for j, (split, value) in enumerate(reads[k]):
@@ -534,25 +573,26 @@ def timing_figures(tab, ncycles, reads, vdd, gate="v(xrep.rwlf)"):
             if split == SA_SPLITS[-1]:
                 # from a latch near its trip SO falls slowly and Q lags it more
                 out["t_out"][value].append(t_q - t_so)
-    if sorted(out["t_bl"]) != list(range(km.CODES)):
+    if sorted(out["t_bl"]) != FIT_CODES:
         raise BenchError("timing deck: a code has no replica delay")
     lo, hi = SA_SPLITS
     t_lo, t_hi = np.mean(out["t_sa"][lo]), np.mean(out["t_sa"][hi])
     tau = (t_lo - t_hi) / math.log(hi / lo)
     if tau < 0:
         raise BenchError("timing deck: the SA resolves the larger split more slowly")
-    # the wordline's shape from the longest read (code 7)
+    # the wordline's shape from the longest read
     last = max(range(1, ncycles), key=lambda k: TIMING_CODES[k])
     return {"t_clk_wl": float(np.mean(out["t_clk_wl"])),
             "t_skew": float(np.mean(out["t_skew"])),
             "t_lead": float(np.mean(out["t_lead"])),
             "wl": wl_rise(tab, edges[last], edges[last] + run.PERIOD, vdd),
-            "t_bl": [out["t_bl"][c] for c in range(km.CODES)],
-            "split": {c: out["split"][c] for c in range(km.CODES)},
-            "window": {c: out["window"][c] for c in range(km.CODES)},
+            "t_bl": {c: out["t_bl"][c] for c in FIT_CODES},
+            "split": {c: out["split"][c] for c in FIT_CODES},
+            "window": {c: out["window"][c] for c in FIT_CODES},
+            "record": {c: out["record"][c] for c in FIT_CODES},
             "column_errors": int(out["column_errors"]),
             "t_det": float(np.mean(out["t_det"])),
-            "t_det_code": [out["t_det"][TIMING_CODES.index(c, 1) - 1] for c in range(km.CODES)],
+            "t_det_code": {c: out["t_det"][TIMING_CODES.index(c, 1) - 1] for c in FIT_CODES},
             "v_rbl_rdone": float(np.mean(out["v_trip"])),
             "t_sa": float(t_hi), "dv_sa": hi, "tau_sa": float(tau),
             "t_out": float(max(np.mean(out["t_out"][0]), np.mean(out["t_out"][1]))),
@@ -575,7 +615,7 @@ def detector_deck(vdd):
 
 
 def detector(vdd):
-    log = run.run_ngspice(detector_deck(vdd), "model_detector")
+    log = spice(detector_deck(vdd), "model_detector")
     v = run.log_value(log, "v_trip_dc")
     if not 0 < v < vdd:
         raise BenchError(f"detector trip point {v:g} V lies outside the supply")
@@ -584,33 +624,53 @@ def detector(vdd):
 
 # ---- the far column's bitline: its capacitance from one cell's charge -----------------
 
-BL_WL_AT = 0.65e-9         # the wordline source's mid-edge
-BL_SAE_LAG = 36e-12        # the WL buffer's delay less the SAE buffer's, at tt
-BL_WINDOW_TOL = 5e-12
-# SAE's edge as in the timing deck (10-50 % 24 ps, 50-90 % 35 ps at tt; buf_2 into 60f gave
-# 83 and 140 ps, and a split 28 mV above the timing deck's at the same charge)
-SAE_DRIVE = "sg13g2_buf_8"
-SAE_LOAD = "45f"
+BL_WL_AT = 0.65e-9         # WL15's 50% point
 
 
-def bitline_deck(wires, window, tag, lag=BL_SAE_LAG):
-    """The far column read by one cell through an ammeter, SAE rising about `window` after
-    WL15's 50% point (its source `lag` later than the wordline's by the buffers' delays)."""
-    t_sae = BL_WL_AT + window + lag
+PWL_TOL = 0.5e-3            # V: a record point is kept where a straight line misses it by more
+
+
+def thin(t, v, tol=PWL_TOL):
+    """The points of a record that a piecewise line needs to follow it within `tol`: the
+    source's breakpoints force the simulator's steps, so a flat stretch keeps none."""
+    keep, k = [0], 0
+    while k < len(t) - 1:
+        j = k + 1
+        while j + 1 < len(t):
+            line = v[k] + (v[j + 1] - v[k]) * (t[k + 1:j + 1] - t[k]) / (t[j + 1] - t[k])
+            if np.max(np.abs(line - v[k + 1:j + 1])) > tol:
+                break
+            j += 1
+        keep.append(j)
+        k = j
+    return np.asarray(t)[keep], np.asarray(v)[keep]
+
+
+def record_pwl(t, v, at=BL_WL_AT, per_line=8):
+    """PWL source text of a record (time from WL15's 50% point) placed at `at`, on
+    continuation lines."""
+    t, v = thin(np.asarray(t, float), np.asarray(v, float))
+    pts = [(0.0, v[0])] + [(at + x, y) for x, y in zip(t, v)]
+    if pts[1][0] <= 0:
+        raise BenchError("bitline deck: a record starts before the deck")
+    words = [f"{x:.6e} {y:.5g}" for x, y in pts]
+    lines = ["+ " + " ".join(words[k:k + per_line]) for k in range(0, len(words), per_line)]
+    return "\n".join(["pwl("] + lines + ["+ )"])
+
+
+def bitline_deck(wires, rec, tag):
+    """The far column read by one cell through an ammeter, its WL15 and SAE driven by the
+    timing deck's own record of one code: the window and both edges are that code's."""
     b = ["vpre pre_i 0 pwl(0 0 0.2n 0 0.3n {vdd})",
-         f"vwl wl_i 0 pwl(0 0 {BL_WL_AT - 0.05e-9:.4e} 0 {BL_WL_AT + 0.05e-9:.4e} {{vdd}})",
-         f"vsae sae_i 0 pwl(0 0 {t_sae - 0.05e-9:.4e} 0 {t_sae + 0.05e-9:.4e} {{vdd}})",
          "xbpre pre_b pre_i vdd 0 sg13g2_buf_4",
-         f"xbwl wl{run.FAR_ROW} wl_i vdd 0 sg13g2_buf_2",
-         "xbwlo wlo 0 vdd 0 sg13g2_buf_2",
-         f"xbsae sae sae_i vdd 0 {SAE_DRIVE}",
-         f"xcsae sae 0 cparasitic c={SAE_LOAD}",
-         "xbwp wpulse 0 vdd 0 sg13g2_buf_2",
-         "* the read cell, nominal, through an ammeter"] + nominal_cell() + [
+         "* WL15 and SAE from the timing deck's record of this code"]
+    b += [f"vwl wl{run.FAR_ROW} 0 " + record_pwl(rec["t"], rec["wl"]),
+          "vsae sae 0 " + record_pwl(rec["t"], rec["sae"])]
+    b += ["xbwlo wlo 0 vdd 0 sg13g2_buf_2",
+          "xbwp wpulse 0 vdd 0 sg13g2_buf_2",
+          "* the read cell, nominal, through an ammeter"] + nominal_cell() + [
          f"vam bl blc{run.FAR_ROW} 0",
-         f"xcol{run.FAR_ROW} blc{run.FAR_ROW} blb wl{run.FAR_ROW} vdd 0 {NOMINAL_CELL}",
-         f"xcwl wl{run.FAR_ROW} 0 cparasitic c={run.OTHER_COLS_WL}",
-         f"xcww wl{run.FAR_ROW} 0 cparasitic c={wires[f'WL{run.FAR_ROW}']:.4g}"]
+         f"xcol{run.FAR_ROW} blc{run.FAR_ROW} blb wl{run.FAR_ROW} vdd 0 {NOMINAL_CELL}"]
     for r in range(run.ROWS - 1):
         b.append(f"xcol{r} bl blb wlo vdd 0 katmar_bitcell")
     b += ["xpre bl blb pre_b vdd katmar_precharge",
@@ -624,27 +684,20 @@ def bitline_deck(wires, window, tag, lag=BL_SAE_LAG):
         ic += run.cell_ic(f"xcol{r}", 1)
     ic += run.dout_ic("xdo", 1)
     saves = ["v(bl)", "v(blb)", f"v(wl{run.FAR_ROW})", "v(sae)", "i(vam)"]
-    tstop = BL_WL_AT + window + 0.3e-9
-    return run.deck_text("Katmar model: the far column's bitline read by one cell, SAE "
-                         f"{window * 1e12:.0f} ps after WL15", b, ic, saves, tstop,
-                         f"{tag}.txt"), saves
+    tstop = BL_WL_AT + rec["t"][-1]
+    return run.deck_text("Katmar model: the far column's bitline read by one cell, WL15 and "
+                         "SAE from the timing deck", b, ic, saves, tstop, f"{tag}.txt"), saves
 
 
-def bitline(vdd, windows):
-    """The split at SAE against the cell's charge, one deck a window."""
-    reads, lag = [], BL_SAE_LAG
-    for k, window in enumerate(windows):
+def bitline(vdd, records):
+    """The split at SAE against the cell's charge, one deck a timing record."""
+    reads = []
+    for k, rec in enumerate(records):
         tag = f"model_bitline{k}"
-        for attempt in range(2):
-            deck, saves = bitline_deck(run.column_wiring(), window, tag, lag)
-            run.run_ngspice(deck, tag)
-            tab = wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"{tag}.txt", saves)
-            read = bitline_figures(tab, vdd)
-            miss = read["window"] - window
-            lag -= miss                       # the buffers' delays at this corner
-            if abs(miss) <= BL_WINDOW_TOL:
-                break
-        reads.append(read)
+        deck, saves = bitline_deck(run.column_wiring(), rec, tag)
+        spice(deck, tag)
+        reads.append(bitline_figures(wave.read_wrdata(Path(os.environ["SIGNOFF_DIR"])
+                                                      / f"{tag}.txt", saves), vdd))
     return {"reads": reads, "c_bl_node": bl_node(reads)}
 
 
@@ -685,7 +738,9 @@ def bitline_figures(tab, vdd):
 def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
     t_rise, _ = km.ramp_from_wave(*tim["wl"], vdd, wlc["v_wl_on"], wlc["alpha_wl"])
     base = km.Params(vdd=vdd, v_trip=v_trip, nr=replica_cells(), c_rbl=1.0, c0=1.0,
-                     c_bl=1.0, dv_sae=0.0, bl_curve=0.0, c_bl_node=bl["c_bl_node"],
+                     c_bl=1.0, dv_sae=0.0, c_bl_node=bl["c_bl_node"],
+                     **{f"bl_q{k}": float(k) for k in range(1, km.BL_READS + 1)},
+                     **{f"bl_bend{k}": 0.0 for k in range(1, km.BL_READS + 1)},
                      droop=wlc["droop"],
                      i_cell=float(np.mean(cell["i_read"])),
                      i_cell_sigma=float(np.std(cell["i_read"], ddof=1)),
@@ -698,11 +753,12 @@ def model_params(vdd, sa, cell, tim, bl, v_trip, wlc):
                      snm_sigma=float(np.std(cell["snm"], ddof=1)),
                      wm_mean=float(np.mean(cell["wm"])), wm_sigma=float(np.std(cell["wm"], ddof=1)))
     # RBL's slope at the detector lengthens t_det with the code: the fit carries it
-    c_rbl, c0, resid = km.fit_replica(base, replica_delays(tim))
-    c_bl, dv_sae, curve, bl["resid"] = km.fit_bitline(model_charges(base, bl["reads"]),
-                                                      [r["split"] for r in bl["reads"]])
+    c_rbl, c0, resid = km.fit_replica(base, FIT_CODES, replica_delays(tim))
+    c_bl, dv_sae, q, bend, bl["resid"] = km.fit_bitline(model_charges(base, bl["reads"]),
+                                                        [r["split"] for r in bl["reads"]])
     return km.with_inputs(base, c_rbl=c_rbl, c0=c0, c_bl=c_bl, dv_sae=dv_sae,
-                          bl_curve=curve), resid
+                          **{f"bl_q{k + 1}": float(x) for k, x in enumerate(q)},
+                          **{f"bl_bend{k + 1}": float(x) for k, x in enumerate(bend)}), resid
 
 
 def model_charges(p, reads):
@@ -718,10 +774,10 @@ def model_charges(p, reads):
 
 
 def replica_delays(tim):
-    """Each code's RWL-to-RDONE delay plus its t_det's excess over their mean, so that the
-    model's t_bl(c) + t_det follows each code's RDONE-to-SAE too."""
-    t_det = np.asarray(tim["t_det_code"], float)
-    return list(np.asarray(tim["t_bl"], float) + t_det - t_det.mean())
+    """Each FIT_CODES code's RWL-to-RDONE delay plus its t_det's excess over their mean, so
+    that the model's t_bl(c) + t_det follows each code's RDONE-to-SAE too."""
+    t_det = np.array([tim["t_det_code"][c] for c in FIT_CODES])
+    return list(np.array([tim["t_bl"][c] for c in FIT_CODES]) + t_det - t_det.mean())
 
 
 SHARE_TABLE = "first_code_share.csv"
@@ -811,7 +867,7 @@ def transistor_access(code, vdd, read=column_read):
 
 
 SPLIT_CODES = (0, 1, 2)
-BITLINE_CODES = (0, 1, 2, 7)
+BITLINE_CODES = tuple(FIT_CODES)
 
 
 def split_error(model, transistors, codes=SPLIT_CODES):
@@ -846,16 +902,16 @@ def bench(vdd):
     cell = cells(vdd)
     wlc = wl_current(vdd)
     tim = timing(vdd)
-    # the bitline's reads end where SAE rises at codes 0, 2 and 7
-    bl = bitline(vdd, [tim["window"][c] for c in BITLINE_CODES])
+    # the bitline's reads: each code's own WL15 and SAE
+    bl = bitline(vdd, [tim["record"][c] for c in BITLINE_CODES])
     v_trip = detector(vdd)
     p, resid = model_params(vdd, sa, cell, tim, bl, v_trip, wlc)
     print("# model inputs")
     for line in km.input_lines(p):
         print(line)
     print("# block figures")
-    for c, tb in enumerate(tim["t_bl"]):
-        report(f"t_bl_sim_code{c}_ns", tb * 1e9)
+    for c in FIT_CODES:
+        report(f"t_bl_sim_code{c}_ns", tim["t_bl"][c] * 1e9)
     report("t_bl_fit_resid_ps", resid * 1e12)
     report("v_rbl_at_rdone_v", tim["v_rbl_rdone"])
     report("t_out_rise_ns", tim["t_out_rise"] * 1e9)
@@ -865,7 +921,7 @@ def bench(vdd):
         report(f"bitline_window_code{c}_ps", r["window"] * 1e12)
         report(f"bitline_split_code{c}_mv", r["split"] * 1e3)
         report(f"bitline_charge_code{c}_fc", r["charge"] * 1e15)
-    report("bitline_fit_resid_mv", bl["resid"] * 1e3)
+    report("bitline_bend_max_mv", bl["resid"] * 1e3)
     report("snm_min_mv", float(np.min(cell["snm"])) * 1e3)
     report("wm_min_mv", float(np.min(cell["wm"])) * 1e3)
     report("wl_current_fit_resid_pct", wlc["fit_resid"] * 100)
@@ -906,7 +962,7 @@ def bench(vdd):
           "reads of 0 and 1)")
     splits = tim["split"]
     report("column_read_errors", tim["column_errors"], "{:d}")
-    for c in range(km.CODES):
+    for c in FIT_CODES:
         for v in READ_COLS:
             report(f"split_transistor_code{c}_read{v}_mv", splits[c][v] * 1e3)
         report(f"split_transistor_code{c}_mv", float(np.mean(splits[c])) * 1e3)
@@ -915,7 +971,8 @@ def bench(vdd):
     report("split_error_code", worst, "{:d}")
     report("split_error_max_mv", err * 1e3)
     for name, sec in run.SECONDS.items():
-        print(f"# {name}: {sec:.0f} s")
+        print(f"# {name}: {sec:.0f} s" + (f", {CPU[name]:.0f} s CPU" if name in CPU else ""))
+    print(f"# CPU of every deck: {children_cpu():.0f} s")
 
 
 def bench_sa(vdd):

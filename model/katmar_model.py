@@ -12,6 +12,7 @@ WORDS = 16
 COLS = 16
 BITS = WORDS * COLS
 FAIL_TARGET = 1e-6    # array fail probability of a programmable code
+BL_READS = 4          # bitline reads the split is fitted through
 
 
 class ModelError(ValueError):
@@ -26,9 +27,16 @@ class Params:
     nr: int              # replica reading cells
     c_rbl: float         # replica bitline at code 0 (effective)
     c0: float            # trim step (effective)
-    c_bl: float          # column bitline: charge the cell draws / split at SAE 50%
-    dv_sae: float        # split at SAE 50% that no charge accounts for (SAE's own edge)
-    bl_curve: float      # split's bend with the charge: + bl_curve charge^2
+    c_bl: float          # column bitline: charge / split at SAE 50%, a line through the reads
+    dv_sae: float        # the line's split at no charge (SAE's own edge)
+    bl_q1: float         # the bitline reads' charges, rising
+    bl_q2: float
+    bl_q3: float
+    bl_q4: float
+    bl_bend1: float      # each read's split less the line's
+    bl_bend2: float
+    bl_bend3: float
+    bl_bend4: float
     c_bl_node: float     # BL's own: charge / BL's fall
     droop: float         # read current's fall per volt of BL's fall, 1/V
     i_cell: float        # read current, mean
@@ -56,7 +64,9 @@ class Params:
 INPUTS = [
     ("vdd_v", "vdd", 1.0), ("v_trip_v", "v_trip", 1.0), ("nr", "nr", 1.0),
     ("c_rbl_ff", "c_rbl", 1e-15), ("c0_ff", "c0", 1e-15), ("c_bl_ff", "c_bl", 1e-15),
-    ("dv_sae_mv", "dv_sae", 1e-3), ("bl_curve_mv_per_fc2", "bl_curve", 1e27),
+    ("dv_sae_mv", "dv_sae", 1e-3),
+    *[(f"bl_q{k}_fc", f"bl_q{k}", 1e-15) for k in range(1, BL_READS + 1)],
+    *[(f"bl_bend{k}_mv", f"bl_bend{k}", 1e-3) for k in range(1, BL_READS + 1)],
     ("c_bl_node_ff", "c_bl_node", 1e-15),
     ("droop_per_v", "droop", 1.0),
     ("i_cell_ua", "i_cell", 1e-6), ("i_cell_sigma_ua", "i_cell_sigma", 1e-6),
@@ -90,6 +100,11 @@ def check(p):
         raise ModelError(f"nr = {p.nr:g} is not a whole number of cells")
     if not p.v_wl_on < p.vdd:
         raise ModelError(f"v_wl_on = {p.v_wl_on:g} V: the cell never conducts below vdd")
+    q, v = bl_reads(p)
+    if np.any(np.diff(q) <= 0):
+        raise ModelError("the bitline reads' charges do not rise")
+    if np.any(np.diff(v) <= 0):
+        raise ModelError("the bitline reads' splits do not rise with the charge")
     return p
 
 
@@ -188,16 +203,34 @@ def charge(p, c, i_cell=None):
     return charge_at(p, window(p, c), i_cell)
 
 
-def dv_cell(p, c, i_cell=None):
-    """The cell's part of the split at SAE: its charge into C_BL, bent as BLB's sag and SAE's
-    edge make it."""
-    q = charge(p, c, i_cell)
-    return q / p.c_bl + p.bl_curve * q * q
+def bl_reads(p):
+    """The bitline reads as (charges, splits): the line and each read's bend."""
+    q = np.array([getattr(p, f"bl_q{k}") for k in range(1, BL_READS + 1)])
+    bend = np.array([getattr(p, f"bl_bend{k}") for k in range(1, BL_READS + 1)])
+    return q, p.dv_sae + q / p.c_bl + bend
+
+
+def split_of_charge(p, q):
+    """Split at SAE 50% against the cell's charge: a monotone cubic through the bitline reads
+    (BLB's sag and SAE's edge bend it), straight beyond them along the end intervals."""
+    from scipy.interpolate import PchipInterpolator
+    qk, vk = bl_reads(p)
+    q = np.asarray(q, float)
+    inner = PchipInterpolator(qk, vk, extrapolate=False)(np.clip(q, qk[0], qk[-1]))
+    lo = vk[0] + (q - qk[0]) * (vk[1] - vk[0]) / (qk[1] - qk[0])
+    hi = vk[-1] + (q - qk[-1]) * (vk[-1] - vk[-2]) / (qk[-1] - qk[-2])
+    out = np.where(q < qk[0], lo, np.where(q > qk[-1], hi, inner))
+    return float(out) if out.ndim == 0 else out
 
 
 def dv(p, c, i_cell=None):
-    """Bitline split at SAE 50%: the cell's part and SAE's own."""
-    return dv_cell(p, c, i_cell) + p.dv_sae
+    """Bitline split at SAE 50%."""
+    return split_of_charge(p, charge(p, c, i_cell))
+
+
+def dv_cell(p, c, i_cell=None):
+    """The cell's part of the split at SAE: all but the line's split at no charge."""
+    return dv(p, c, i_cell) - p.dv_sae
 
 
 def t_sa(p, split):
@@ -359,18 +392,22 @@ def share_table(p):
 
 # ---- fitting the replica from its simulated delays ------------------------------------
 
-def fit_replica(p, t_bl_codes):
-    """C_RBL and C0 from the simulated RWL-to-RDONE delay of each code, by a straight-line
-    fit t_bl = (C_RBL + c C0) V_sw / (Nr I_cell). Returns (c_rbl, c0, worst residual)."""
+def fit_replica(p, codes, t_bl_codes):
+    """C_RBL and C0 from the simulated RWL-to-RDONE delay at three or more codes, by a
+    straight-line fit t_bl = (C_RBL + c C0) V_sw / (Nr I_cell). Returns (c_rbl, c0, worst
+    residual)."""
+    c = np.asarray(codes, float)
     t = np.asarray(t_bl_codes, float)
-    if t.shape != (CODES,) or not np.all(np.isfinite(t)) or np.any(t <= 0):
-        raise ModelError(f"need {CODES} positive delays, one a code")
-    codes = np.arange(CODES)
-    slope, icept = np.polyfit(codes, t, 1)
+    if c.ndim != 1 or t.shape != c.shape or len(set(c)) != c.size or c.size < 3 \
+            or not np.all(np.isin(c, np.arange(CODES))):
+        raise ModelError(f"need delays at three or more distinct codes of 0..{CODES - 1}")
+    if not np.all(np.isfinite(t)) or np.any(t <= 0):
+        raise ModelError("a replica delay is not a positive number")
+    slope, icept = np.polyfit(c, t, 1)
     if slope <= 0:
         raise ModelError("the replica delay does not rise with the code")
     k = v_sw(p) / (p.nr * p.i_cell)
-    resid = t - (icept + slope * codes)
+    resid = t - (icept + slope * c)
     return icept / k, slope / k, float(np.max(np.abs(resid)))
 
 
@@ -439,21 +476,21 @@ def ramp_from_wave(t, v, vdd, v_on, alpha):
 
 
 def fit_bitline(charges, splits):
-    """C_BL, dv_sae and bl_curve of split = dv_sae + charge / C_BL + bl_curve charge^2, by
-    least squares through four or more reads that end at SAE's 50% point at different times,
-    each read's charge as the model reckons it. Returns (c_bl, dv_sae, bl_curve, worst
-    residual)."""
+    """The bitline reads (each ending at SAE's 50% point, its charge as the model reckons it)
+    as the model takes them: C_BL and dv_sae of the least-squares line split = dv_sae +
+    charge / C_BL, and the reads' charges and bends from it in rising order. Returns (c_bl,
+    dv_sae, charges, bends, largest |bend|)."""
     q = np.asarray(charges, float)
     v = np.asarray(splits, float)
-    if q.shape != v.shape or q.ndim != 1 or q.size < 4 or not np.all(np.isfinite(q)) \
+    if q.shape != v.shape or q.shape != (BL_READS,) or not np.all(np.isfinite(q)) \
             or not np.all(np.isfinite(v)):
-        raise ModelError("need four or more reads, each a finite charge and split")
-    if np.ptp(q) <= 0.2 * np.max(np.abs(q)):
-        raise ModelError("the reads' charges are too close to fit a capacitance")
-    scale = np.max(np.abs(q))
-    k2, k1, k0 = np.polyfit(q / scale, v, 2)
-    slope = k1 / scale
-    if slope <= 0 or np.any(np.polyval([2 * k2, k1], q / scale) <= 0):
+        raise ModelError(f"need {BL_READS} reads, each a finite charge and split")
+    order = np.argsort(q)
+    q, v = q[order], v[order]
+    if np.ptp(q) <= 0.2 * np.max(np.abs(q)) or np.any(np.diff(q) <= 0.02 * np.ptp(q)):
+        raise ModelError("the reads' charges are too close to tell apart")
+    if np.any(np.diff(v) <= 0):
         raise ModelError("the split does not grow with the cell's charge")
-    resid = v - np.polyval([k2, k1, k0], q / scale)
-    return 1 / slope, float(k0), float(k2 / scale ** 2), float(np.max(np.abs(resid)))
+    slope, icept = np.polyfit(q, v, 1)
+    bend = v - (icept + slope * q)
+    return 1 / slope, float(icept), q, bend, float(np.max(np.abs(bend)))

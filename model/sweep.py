@@ -27,7 +27,8 @@ PER_RUN = ["vdd_v", "first_code", "programmed_code", "first_code_model",
            "v_trip_v", "t_det_ns", "t_lead_ns", "split_error_max_mv", "first_code0_share_pct"]
 SPLIT_CODES = (0, 1, 2)
 PER_CODE = ["t_access_model_code{c}_ns", "dv_model_code{c}_mv", "p_fail_bit_code{c}",
-            "p_fail_array_code{c}", "t_bl_sim_code{c}_ns"]
+            "p_fail_array_code{c}"]
+# the replica's simulated delay: at the timing deck's codes only (blank elsewhere)
 
 
 class SweepError(RuntimeError):
@@ -139,7 +140,7 @@ def write_data(runs, out):
                 w.writerow([describe(log.parent), figs["vdd_v"], c,
                             figs[f"t_access_model_code{c}_ns"], figs[f"dv_model_code{c}_mv"],
                             figs[f"p_fail_bit_code{c}"], figs[f"p_fail_array_code{c}"],
-                            figs[f"t_bl_sim_code{c}_ns"], int(figs["programmed_code"]),
+                            figs.get(f"t_bl_sim_code{c}_ns", ""), int(figs["programmed_code"]),
                             figs["t_access_transistor_ns"]])
 
 

@@ -16,7 +16,10 @@ TYPED = CASES / "model_inputs_typed.txt"
 # known answers: V_sw = 1.2 - 0.75 = 0.45 V (not V/2, not V_trip); the wordline a 100 ps ramp,
 # the cell current linear above 0.36 V (x_on = 0.3): the ramp gives 100 x 0.7 / 2 = 35 ps of
 # full current where a step gives 50, so a read loses 15 ps
-P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, dv_sae=0.0, bl_curve=0.0,
+# the bitline reads on the line (no bend) at 0, 5, 10 and 15 fC
+READS = {**{f"bl_q{k}": 5e-15 * (k - 1) for k in range(1, 5)},
+         **{f"bl_bend{k}": 0.0 for k in range(1, 5)}}
+P = km.Params(vdd=1.2, v_trip=0.75, nr=8, c_rbl=80e-15, c0=10e-15, c_bl=25e-15, dv_sae=0.0, **READS,
               c_bl_node=20e-15, droop=0.0,
               i_cell=30e-6,
               i_cell_sigma=1e-12, t_clk_wl=0.5e-9, t_skew=0.0, t_lead=0.0, t_wl_rise=100e-12,
@@ -209,16 +212,25 @@ def test_first_code_picks_lowest_under_target():
     assert [km.programmed(f) for f in (0, 4, 5, 6, 7, 8)] == [2, 6, 7, 7, 7, 7]
 
 
-def test_fit_replica_recovers_its_capacitances():
-    t = [km.t_bl(P, c) for c in range(km.CODES)]
-    c_rbl, c0, resid = km.fit_replica(P, t)
+@pytest.mark.parametrize("codes", [range(km.CODES), [0, 1, 2, 3], [3, 0, 2]])
+def test_fit_replica_recovers_its_capacitances(codes):
+    codes = list(codes)
+    t = [km.t_bl(P, c) for c in codes]
+    c_rbl, c0, resid = km.fit_replica(P, codes, t)
     assert c_rbl == pytest.approx(80e-15, rel=1e-9)
     assert c0 == pytest.approx(10e-15, rel=1e-9)
     assert resid < 1e-18
+
+
+@pytest.mark.parametrize("codes, t", [([0, 1, 2, 3], "falling"), ([0, 1, 2, 3], "short"),
+                                      ([0, 1], "rising"), ([0, 1, 1, 2], "rising"),
+                                      ([0, 1, 2, 8], "rising"), ([0, 1, 2, 3], "nan")])
+def test_fit_replica_garbled_fails(codes, t):
+    delays = [km.t_bl(P, c) for c in range(len(codes))]
+    delays = {"falling": delays[::-1], "short": delays[:-1], "rising": delays,
+              "nan": delays[:-1] + [float("nan")]}[t]
     with pytest.raises(km.ModelError):
-        km.fit_replica(P, t[::-1])
-    with pytest.raises(km.ModelError):
-        km.fit_replica(P, t[:7])
+        km.fit_replica(P, codes, delays)
 
 
 # ---- parsing ---------------------------------------------------------------------------
@@ -486,27 +498,49 @@ def test_ramp_from_wave_garbled_fails():
 
 
 def test_fit_bitline_known_answer():
-    # 22 fF, 7 mV and a bend of -2 mV/fC^2: four reads, either order
+    # 22 fF and 7 mV with the second read 3 mV above the line, the fourth 3 mV below:
+    # four reads, either order
     q = np.array([0.3, 3.0, 5.5, 9.0]) * 1e-15
-    v = q / 22e-15 + 0.007 - 2e27 * q * q
+    bend = np.array([0.0, 0.003, 0.0, -0.003])
+    slope, icept = np.polyfit(q, bend, 1)
+    v = q / 22e-15 + 0.007 + bend
     for order in (1, -1):
-        c_bl, dv_sae, curve, resid = km.fit_bitline(q[::order], v[::order])
-        assert c_bl == pytest.approx(22e-15, rel=1e-6)
-        assert dv_sae == pytest.approx(0.007, abs=1e-9)
-        assert curve == pytest.approx(-2e27, rel=1e-6)
-        assert resid < 1e-9
-    # a 2 mV miss in one read shows in the residual
-    _, _, _, resid = km.fit_bitline(q, v + np.array([0, 0.002, 0, 0]))
-    assert 0.0005 < resid < 0.002
+        c_bl, dv_sae, got_q, got_bend, worst = km.fit_bitline(q[::order], v[::order])
+        assert 1 / c_bl == pytest.approx(1 / 22e-15 + slope, rel=1e-6)
+        assert dv_sae == pytest.approx(0.007 + icept, abs=1e-9)
+        assert np.allclose(got_q, q)
+        assert np.allclose(got_bend, bend - (icept + slope * q), atol=1e-9)
+        assert worst == pytest.approx(np.max(np.abs(bend - (icept + slope * q))), rel=1e-6)
+    # on the line: no bend
+    assert km.fit_bitline(q, q / 22e-15 + 0.007)[4] < 1e-9
 
 
-def test_split_bends_with_the_charge():
-    q = replace(P, bl_curve=-1e27)
-    # 7.05 fC: 282 mV less 1 mV/fC^2 x 7.05^2 = 49.7 mV
-    assert km.dv(q, 0) == pytest.approx(0.282 - 0.0497025, rel=1e-6)
+def test_split_follows_the_reads():
+    # reads at 0, 5, 10, 15 fC, the second 10 mV above the line of 25 fF
+    q = replace(P, bl_bend2=0.010)
+    assert km.split_of_charge(q, 5e-15) == pytest.approx(0.2 + 0.010, rel=1e-9)
+    assert km.split_of_charge(q, 10e-15) == pytest.approx(0.4, rel=1e-9)
+    # between reads it stays between their splits, above the line where the bend lifts it
+    assert 0.12 < km.split_of_charge(q, 3e-15) < 0.21
+    assert km.split_of_charge(q, 12e-15) < 0.48
+    # beyond the last read, straight along the last interval (40 mV a fC)
+    assert km.split_of_charge(q, 20e-15) == pytest.approx(0.8, rel=1e-9)
+    # below the first, along the first interval: 42 mV a fC
+    assert km.split_of_charge(q, -1e-15) == pytest.approx(-0.042, rel=1e-9)
+    # code 0, 7.05 fC: between the 5 and 10 fC reads, above the line
+    assert 0.282 < km.dv(q, 0) < 0.292
+    assert km.dv_cell(q, 0) == pytest.approx(km.dv(q, 0), rel=1e-12)
 
 
-@pytest.mark.parametrize("q, v", [([3e-15] * 3, [0.1] * 3),
+@pytest.mark.parametrize("bends", [(0, 0.3, 0, 0), (0, 0, -0.25, 0)])
+def test_reads_that_do_not_rise_fail(bends):
+    with pytest.raises(km.ModelError):
+        km.with_inputs(P, **{f"bl_bend{k + 1}": b for k, b in enumerate(bends)})
+    with pytest.raises(km.ModelError):
+        km.with_inputs(P, bl_q2=12e-15)
+
+
+@pytest.mark.parametrize("q, v", [([3e-15] * 4, [0.1, 0.2, 0.3, 0.4]),
                                   ([3e-15, 3.1e-15, 3.05e-15, 3.02e-15], [0.1, 0.2, 0.15, 0.12]),
                                   ([1e-15, 3e-15, 6e-15, 9e-15], [0.4, 0.3, 0.2, 0.1]),
                                   ([1e-15, 3e-15, 6e-15, 9e-15], [0.1, 0.2, 0.3, "x"]),

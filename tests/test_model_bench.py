@@ -99,15 +99,25 @@ def test_timing_figures(rise, fall):
     assert f["t_clk_wl"] == pytest.approx(T_WL, abs=2e-12)
     assert f["t_skew"] == pytest.approx(T_SKEW, abs=2e-12)
     assert f["t_lead"] == pytest.approx(T_LEAD, abs=2e-12)
-    assert f["t_bl"] == pytest.approx([t_bl(c) for c in range(8)], abs=2e-12)
-    # the wordline's record: from the clock edge, through 50% at 0, to SAE's 50% at code 7
+    assert sorted(f["t_bl"]) == mb.FIT_CODES
+    assert [f["t_bl"][c] for c in mb.FIT_CODES] == pytest.approx([t_bl(c) for c in mb.FIT_CODES],
+                                                                 abs=2e-12)
+    # each code's drive for the bitline deck: WL15 and SAE from before WL15 rises to past SAE
+    for c in (0, 3):
+        rec = f["record"][c]
+        win = T_SKEW - T_LEAD + t_bl(c) + T_DET
+        assert rec["t"][0] == pytest.approx(-mb.RECORD_BEFORE, abs=DT)
+        assert rec["t"][-1] == pytest.approx(win + mb.RECORD_AFTER, abs=2 * mb.RECORD_STEP)
+        assert wave.crossing(rec["t"], rec["wl"], VDD / 2, "rise") == pytest.approx(0, abs=DT)
+        assert wave.crossing(rec["t"], rec["sae"], VDD / 2, "rise") == pytest.approx(win, abs=DT)
+    # the wordline's record: from the clock edge, through 50% at 0, to SAE's 50% at code 3
     wt, wv = f["wl"]
     assert wt[0] < -0.4e-9 and wv[0] == 0.0
-    assert wt[-1] == pytest.approx(T_SKEW - T_LEAD + t_bl(7) + T_DET, abs=2 * DT)
+    assert wt[-1] == pytest.approx(T_SKEW - T_LEAD + t_bl(3) + T_DET, abs=2 * DT)
     assert wv[-1] == pytest.approx(VDD)
     assert wave.crossing(wt, wv, VDD / 2, "rise") == pytest.approx(0.0, abs=DT)
     # each column's split at SAE: 1 and 2 mV a ps of WL15 50% to SAE
-    for c in range(8):
+    for c in mb.FIT_CODES:
         win = T_SKEW - T_LEAD + t_bl(c) + T_DET
         assert f["split"][c] == pytest.approx([win * 1e9, 2 * win * 1e9], abs=3e-3)
     assert f["column_errors"] == 0
@@ -127,7 +137,8 @@ def test_timing_figures_without_a_lead_node():
     tab, n, reads = timing_record(70e-12, 90e-12)
     f = mb.timing_figures(tab, n, reads, VDD, "v(xrep.rwlf)")
     assert f["t_lead"] == pytest.approx(0.0, abs=1e-15)
-    assert f["t_bl"] == pytest.approx([t_bl(c) - T_LEAD for c in range(8)], abs=2e-12)
+    want = [t_bl(c) - T_LEAD for c in mb.FIT_CODES]
+    assert [f["t_bl"][c] for c in mb.FIT_CODES] == pytest.approx(want, abs=2e-12)
     del tab["v(xrep.rcwl)"]
     with pytest.raises(KeyError):
         mb.timing_figures(tab, n, reads, VDD, "v(xrep.rcwl)")
@@ -177,10 +188,10 @@ def test_bitline_read_known_answer():
     reads = [mb.bitline_figures(bitline_record(sag=0.25, sae_at=a), VDD)
              for a in (0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9)]
     assert mb.bl_node(reads) == pytest.approx(20e-15, rel=1e-3)
-    c_bl, dv_sae, curve, _ = km.fit_bitline([r["charge"] for r in reads],
-                                            [r["split"] for r in reads])
+    c_bl, dv_sae, _, _, bend = km.fit_bitline([r["charge"] for r in reads],
+                                              [r["split"] for r in reads])
     assert c_bl == pytest.approx(20e-15 / 0.75, rel=1e-3) and dv_sae == pytest.approx(0, abs=1e-3)
-    assert abs(curve) * (9e-15) ** 2 < 1e-3
+    assert bend < 1e-3
     # a read that ends before WL's 50% point is still a read; SAE before WL starts is not
     assert mb.bitline_figures(bitline_record(sae_at=0.54e-9), VDD)["window"] < 0
     with pytest.raises(run.BenchError):
@@ -395,13 +406,18 @@ def test_share_table_garbled_fails(tmp_path, edit):
 
 
 def test_replica_delays_carry_the_detectors_slope():
-    # t_det 60 ps at code 0 rising 1 ps a code: mean 63.5 ps
-    tim = {"t_bl": [t_bl(c) for c in range(8)], "t_det_code": [60e-12 + 1e-12 * c for c in range(8)]}
+    # t_det 60 ps at code 0 rising 2 ps a code: its mean over codes 0-3, 63 ps
+    codes = mb.FIT_CODES
+    assert codes == [0, 1, 2, 3]
+    tim = {"t_bl": {c: t_bl(c) for c in codes},
+           "t_det_code": {c: 60e-12 + 2e-12 * c for c in codes}}
     got = mb.replica_delays(tim)
-    for c in range(8):
-        assert got[c] + 63.5e-12 == pytest.approx(t_bl(c) + 60e-12 + 1e-12 * c, abs=1e-18)
+    for k, c in enumerate(codes):
+        assert got[k] + 63e-12 == pytest.approx(t_bl(c) + 60e-12 + 2e-12 * c, abs=1e-18)
     with pytest.raises(KeyError):
         mb.replica_delays({"t_bl": tim["t_bl"]})
+    with pytest.raises(KeyError):
+        mb.replica_delays({"t_bl": {0: 1e-10}, "t_det_code": tim["t_det_code"]})
 
 
 def droop_table(per_v=0.09, lost=None, vdd=VDD):
@@ -465,3 +481,84 @@ def test_model_charges_use_each_reads_own_wordline():
                                    rel=1e-3)
     with pytest.raises(km.ModelError):
         mb.model_charges(p, [{"wl": (t[:10], t[:10] * 0), "window": 0.3e-9}])
+
+
+def test_drive_record_fails_on_a_late_or_missing_rise():
+    t = np.arange(0, 4e-9, DT)
+    tab = {"time": t, f"v(wl{run.FAR_ROW})": ramp(t, 1e-9, True), "v(sae)": ramp(t, 1.2e-9, True)}
+    rec = mb.drive_record(tab, 0.0, 1e-9, 1.2e-9, 4e-9, VDD)
+    assert rec["t"][0] == pytest.approx(-mb.RECORD_BEFORE) and rec["sae"][-1] == VDD
+    # WL already high where the record starts; SAE never up
+    with pytest.raises(run.BenchError):
+        mb.drive_record(tab, 1.1e-9, 1e-9, 1.2e-9, 4e-9, VDD)
+    tab["v(sae)"] = np.zeros_like(t)
+    with pytest.raises(run.BenchError):
+        mb.drive_record(tab, 0.0, 1e-9, 1.2e-9, 4e-9, VDD)
+
+
+def test_thin_keeps_the_edges_only():
+    t = np.arange(0, 1e-9, 2e-12)
+    v = np.interp(t, [0, 0.3e-9, 0.4e-9, 1e-9], [0, 0, VDD, VDD])
+    kt, kv = mb.thin(t, v)
+    # the two corners and the ends
+    assert list(kt) == pytest.approx([0, 0.3e-9, 0.4e-9, t[-1]], abs=1e-15)
+    assert np.max(np.abs(np.interp(t, kt, kv) - v)) <= mb.PWL_TOL
+    # a curve keeps enough points to stay within the tolerance, rising or falling
+    for sign in (1, -1):
+        c = VDD * (0.5 + sign * (0.5 - np.exp(-t / 0.1e-9)))
+        kt, kv = mb.thin(t, c)
+        assert 5 < len(kt) < len(t) / 4
+        assert np.max(np.abs(np.interp(t, kt, kv) - c)) <= mb.PWL_TOL
+
+
+def pwl_points(text):
+    """[(time, volts)] of a record_pwl source text."""
+    words = [w for ln in text.splitlines() for w in ln.lstrip("+").split()
+             if w not in ("pwl(", ")")]
+    return np.array([float(w) for w in words]).reshape(-1, 2)
+
+
+def test_record_pwl_places_the_record():
+    t = np.array([-0.1e-9, 0.0, 0.1e-9])
+    text = mb.record_pwl(t, np.array([0.0, 0.6, 1.2]), at=0.65e-9)
+    pts = pwl_points(text)
+    assert pts[0] == pytest.approx([0.0, 0.0])
+    assert pts[1:, 0] == pytest.approx([0.55e-9, 0.75e-9])     # the straight middle point goes
+    assert pts[1:, 1] == pytest.approx([0.0, 1.2])
+    with pytest.raises(run.BenchError):
+        mb.record_pwl(np.array([-0.7e-9, 0.0]), np.array([0.0, 1.2]), at=0.65e-9)
+
+
+def test_bitline_deck_is_driven_by_the_record(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    t = np.arange(-0.25e-9, 0.4e-9, 2e-12)
+    rec = {"t": t, "wl": ramp(t, 0.0, True), "sae": ramp(t, 0.1e-9, True)}
+    wires = {f"BL{run.FAR_COL}": 20e-15, f"BLB{run.FAR_COL}": 20e-15}
+    deck, saves = mb.bitline_deck(wires, rec, "x")
+    assert f"vwl wl{run.FAR_ROW} 0 pwl(" in deck and "vsae sae 0 pwl(" in deck
+    assert "sg13g2_buf_8" not in deck and "wl_i" not in deck
+    lines = deck.splitlines()
+    for name, at in ((f"vwl wl{run.FAR_ROW} 0 ", 0.0), ("vsae sae 0 ", 0.1e-9)):
+        k = next(i for i, ln in enumerate(lines) if ln.startswith(name))
+        end = next(i for i in range(k, len(lines)) if lines[i] == "+ )")
+        pts = pwl_points("\n".join([lines[k][len(name):]] + lines[k + 1:end + 1]))
+        # the edge's 50% point where the record has it, past WL15's at BL_WL_AT
+        assert wave.crossing(pts[:, 0], pts[:, 1], VDD / 2, "rise") == \
+            pytest.approx(mb.BL_WL_AT + at, abs=DT)
+    assert "i(vam)" in saves
+
+
+def test_spice_keeps_each_decks_cpu_and_passes_failures(monkeypatch):
+    times = iter([10.0, 12.5, 20.0, 20.25])
+    monkeypatch.setattr(mb, "children_cpu", lambda: next(times))
+    monkeypatch.setattr(run, "run_ngspice", lambda deck, name: f"{name}.log")
+    assert mb.spice("deck", "a") == "a.log"
+    assert mb.CPU["a"] == pytest.approx(2.5)
+
+    def broken(deck, name):
+        raise run.BenchError("ngspice exited with 1")
+    monkeypatch.setattr(run, "run_ngspice", broken)
+    with pytest.raises(run.BenchError):
+        mb.spice("deck", "b")
+    assert mb.CPU["b"] == pytest.approx(0.25)
