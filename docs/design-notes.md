@@ -683,9 +683,37 @@ each block's list. Figures name the bench and corner that showed them (schematic
      the model low at code 1 or 2 (42.2 against 53.9 mV, sample 2). At ff_hot SAE fires 2 ps
      before to 21 ps after WL15's 50% point at codes 0 and 1, inside the wordline's 78 ps rise:
      there the split follows the shape of the rise, and the model's linear ramp (fitted to the
-     charge of the whole rise) and the bitline deck's buffer-driven wordline differ most. Left
-     as the best figure after five recorded attempts; the next step is the timing deck's own
-     WL15 record in place of the ramp for windows inside the rise.
+     charge of the whole rise) and the bitline deck's buffer-driven wordline differ most.
+     G2 (11:38 UTC): met at tt (5.8-6.2), ss_cold, sf_cold and ff_hot (8.7-9.3 mV), missed at
+     fs_hot (10.85 and 11.85 mV), the model low at code 1 (52.0 against 62.8 mV, sample 1).
+  6. The bitline deck's WL15 and SAE driven by the timing deck's own record of each code (its
+     run's corner and sample), in place of buffer-driven edges: that deck's buf_2 wordline
+     stood at 1.14 V 100 ps after its 50% point, the decoder's at 1.19 V after 70, and its
+     split at code 1's window was 30 mV under the columns' (tt, sample 1). With the records the bitline
+     deck's splits sit 3-5 mV under the columns' at every code, but the quadratic through the
+     four reads misses them by up to 9 mV: largest error 5.3-12.6 mV (ss_cold 12.6, sf_cold
+     11.4, fs_hot 10.0 and 10.7, tt 10.1 and 9.8), the model low at code 1 (G2's records with
+     the bitline decks simulated again, 13:51-13:56 UTC). Also tried: the model's charge
+     integrated over the recorded WL15 itself, in the fit and in the model, in place of the
+     ramp: 7.8-14.2 mV. Before WL is full the DC power law's charge is no measure of the
+     split: at code 0 the ammeter's charge is 0.01 fC, the power law's 0.06, the split 5 mV.
+  7. The split against the charge a monotone cubic through the four reads, straight along
+     the end intervals beyond them, in place of the quadratic least squares; C_BL and dv_sae
+     remain, as the straight line through the reads, for the split's parts. fs_hot, sample 2:
+     6.9 mV (model bench, 14:06-14:11 UTC); G2's records, bitline decks simulated again: 4.3-
+     7.4 mV at the five corners, model_access 1.2-2.5 %. With the timing deck at codes 0-3
+     (below; the replica's line through the codes that set the row, the reads at codes 0-3):
+     tt 5.5 and 4.9, ss_cold 5.0 and 3.3, ff_hot 4.6 and 5.9, sf_cold 5.1 and 3.9, fs_hot 4.9
+     and 5.0 mV; model_access 0.9-2.4 % (model bench, 14:16-15:01 UTC, samples 1 and 2). The
+     largest error sits at code 2 or 0, the model low: the timing deck's coarse steps (next
+     note). The reads bend 9-13 mV from their line.
+- **The timing deck's split is 3-5 mV above the bitline deck's at the same WL15 and SAE**
+  (tt, sample 1, G2's records). Cause: its time steps, 15-18 ps across WL15's 70 ps edge at
+  ngspice's default reltol; BL in the timing deck starts to fall 7 ps early. A copy at reltol
+  1e-4 (design run, 14:00-14:03 UTC): windows 1.8-2.7 ps longer, the columns' split at code 0
+  6.6 mV against 9.6, at code 1 78.3 mV at 45.5 ps against 76.2 at 43.7, and 173 s against
+  81 s. Not fixed: the column bench (the procedure and model_access) runs at the same
+  settings, and the cost; the model is held to the deck as it runs.
 - **A model fed by one deck's mismatch draw cannot be held to 10 mV of another deck's split**
   (design runs of 08:17-08:26 UTC, tt). RWLF minus WL15 was +1.0 and -10.5 ps in the timing
   deck's two samples and -9.8 ps in the column bench's sample 1 (-10.9 and -11.1 ps in both at
@@ -705,7 +733,11 @@ each block's list. Figures name the bench and corner that showed them (schematic
   lead**: 4.5e-12 and 2.3 % (model bench at tt, 09:55 UTC, samples 1 and 2): the model's split
   at code 0 is 1.6 and 13.1 mV (its two columns 0.3 and 8.8 mV) against an SA offset sigma of
   8.4-9.7 mV, and the column bench fails codes 0 and 1 (first code 2, programmed 4). The lead
-  is the replica's to set (design notes, Timing); the model only reports it.
+  is the replica's to set (design notes, Timing); the model only reports it. With the model's
+  seventh attempt (model bench, 14:16-14:26 UTC): 2.8e-5 and 0.028 % at tt, the model's split
+  at code 0 5.2 and 8.9 mV against the columns' 9.6 and 13.9 mV; 27.7-96.2 % at ss_cold,
+  0.33-51.8 % at sf_cold, under 0.001 % at ff_hot and fs_hot. The share moves by orders of
+  magnitude with a few mV at code 0, about the timing deck's own step error there.
 - **model_access missed at ff_hot, sample 2, with the lead: 12.2 %** (model bench, 10:04 UTC:
   transistors 0.8125 ns, model 0.7132 ns at the programmed code 4). The column bench's read of
   0 takes 226 ps from SAE to Q (its read of 1 125 ps; at code 2, 360 ps): a copy of its deck
@@ -731,9 +763,22 @@ each block's list. Figures name the bench and corner that showed them (schematic
   machine about 6 % busier (the unchanged column decks: 53 against 50 s), about 195 s at the
   earlier load. With the lead the procedure climbs to code 1 or 2 (two or four more column
   runs): the five corners with two samples took 41.2 CPU-minutes (09:55-10:19 UTC), the
-  model's own decks about 150 s a run against 135 s before. A further cut, not made: the
-  timing deck at codes 0, 1, 2 and 7 only, its four SAs replaced by the columns' (about 30 s
-  a run).
+  model's own decks about 150 s a run against 135 s before.
+- **The model bench's cost, G2: about 4.5 CPU-minutes a run**, 45 of the CI's 330 against a
+  plan of 220 (architecture, "Budgets"). Cut: the timing deck at codes 0-3 (five cycles for
+  nine): the split row judges codes 0-2, and a replica line through codes 0-3 holds the
+  windows there better than one through 0-7 (G2's records, the replica's fit alone: largest
+  split error 3.3-6.5 mV against 4.3-7.4; through codes 0, 1, 2 and 7, 5.9-9.4 mV;
+  model_access 0.8-2.4 %). The
+  bitline reads move from code 7 to code 3 with it. Measured alone, one after another (tt,
+  sample 1, 14:24-14:27 UTC; CPU time): the timing deck 90.3 s before, 52.4 s after; the four
+  bitline decks 4.9 s before, 8.1 s after (their record-driven edges step finer). Net 35 s a
+  run, about 6 CPU-minutes over CI's ten. The bench now prints each of its own decks' CPU
+  time and all its decks' together: 206-323 s a run, 44.0 CPU-minutes for the ten (14:16-
+  15:01 UTC) against G2's 44.5 minutes of deck time; the timing decks 8.8 minutes against
+  13.5, while the unchanged SA decks took 8.9 against 7.6 on a busier machine. Not cut: the
+  SA deck (16 steps, about 5 mV near zero already), the cell deck (19-44 s), the column runs
+  (the procedure's).
 - **The array's fail probability counted 256 independent bits** (DR-24). Fix: 16 columns, each
   failing when its SA's offset beats the weaker split of its 16 cells read as 0 or of its 16
   read as 1, the split spread by each cell's read current; the cells' own margins (SNM, WM)
