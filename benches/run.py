@@ -34,7 +34,7 @@ T0 = 2e-9               # first clock edge
 EDGE = 100e-12          # source edges
 Q_WIRE = "10f"          # Q wire (architecture, "Ports of the macro")
 # column bench: the other 15 columns' gates, about 1.5 fF/um
-OTHER_COLS_SAE = "45f"
+OTHER_COLS_SAE = "45f"  # model timing deck only; the column bench carries the SAs' gates
 OTHER_COLS_PRE_B = "30f"
 OTHER_COLS_WPULSE = "45f"
 OTHER_COLS_WL = "15f"   # 30 access gates, about 0.5 fF each
@@ -564,6 +564,57 @@ def access_parts(tab, tr, stop, vdd, q, edge, wlen, wl, sae):
 COLUMN_PINS = ["CE", "WE", "A0", "A1", "A2", "A3", "D0"]
 
 
+def sa_sae_gates(netlist_text):
+    """Gate width (m) on SAE of one katmar_sa in the cells netlist, summed by model and gate
+    length: {(model, l): w}. Fails when there is no katmar_sa, no MOS gated by SAE, or a
+    size it cannot read."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    inside = found = False
+    gates = {}
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "katmar_sa"
+            if inside and "sae" not in words[2:]:
+                raise BenchError("katmar_sa has no SAE port")
+            found = found or inside
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and words[0].startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) != 5 or "mos" not in nodes[4] or nodes[1] != "sae":
+                continue
+            size = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            if "w" not in size or "l" not in size:
+                raise BenchError(f"katmar_sa: no w or l on {words[0]}")
+            w = spice_value(size["w"]) * spice_value(size.get("m", "1"))
+            key = (nodes[4], spice_value(size["l"]))
+            gates[key] = gates.get(key, 0.0) + w
+    if not found:
+        raise BenchError("the cells netlist has no katmar_sa subcircuit")
+    if not any("nmos" in m for m, _ in gates) or not any("pmos" in m for m, _ in gates):
+        raise BenchError("katmar_sa: SAE should gate both NMOS and PMOS")
+    return gates
+
+
+def other_sae_load(netlist_text, n=COLS - 1):
+    """The other n SAs' gates on SAE as MOS, source, drain and bulk on their rail (about
+    120 fF at tt for 15 SAs with 0.5u isolation: 45 fF of estimate had put SAE 16 ps early)."""
+    b = [f"* the other {n} SAs' gates on SAE"]
+    for k, ((model, l), w) in enumerate(sorted(sa_sae_gates(netlist_text).items())):
+        rail = "vdd" if "pmos" in model else "0"
+        b.append(f"xlsae{k} {rail} sae {rail} {rail} {model} w={w * n * 1e6:.3f}u "
+                 f"l={l * 1e6:.3f}u")
+    return b
+
+
 def column_body(code, wires):
     """The real registers, ctrl, replica and decoder, and one column (the far one) of 16
     cells with its precharge, write driver, sense amplifier and output latch; the other 15
@@ -596,9 +647,9 @@ def column_body(code, wires):
           "xdo so sob sae Q0 vdd 0 katmar_dout",
           "xlq0 qload0 Q0 vddb 0 sg13g2_inv_1",
           f"xcq0 Q0 0 cparasitic c={Q_WIRE}",
-          f"xcsae sae 0 cparasitic c={OTHER_COLS_SAE}",
           f"xcpre pre_b 0 cparasitic c={OTHER_COLS_PRE_B}",
           f"xcwp wpulse 0 cparasitic c={OTHER_COLS_WPULSE}"]
+    b += other_sae_load(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     b += trim_lines(code)
     return b
 

@@ -566,3 +566,31 @@ def test_checkerboard_halves_bench(monkeypatch, capsys, bad):
     assert sorted({a for c in calls for a in c[2]}) == list(range(16))
     out = capsys.readouterr().out
     assert "bit_errors = 1" in out and "wl_errors = 0" in out and "reads = 32" in out
+
+
+def test_sa_sae_gates_known_answer():
+    gates = run.sa_sae_gates((CASES / "netlist_sa.sp").read_text())
+    um = {k: round(w * 1e6, 6) for k, w in gates.items()}
+    assert um == {("sg13_lv_pmos", 0.13e-6): 3.45, ("sg13_lv_nmos", 0.13e-6): 3.2,
+                  ("sg13_lv_pmos", 0.3e-6): 1.0}
+
+
+def test_other_sae_load_scales_each_kind():
+    lines = run.other_sae_load((CASES / "netlist_sa.sp").read_text(), n=15)
+    body = " ".join(lines[1:])
+    assert "xlsae0 0 sae 0 0 sg13_lv_nmos w=48.000u l=0.130u" in body
+    assert "xlsae1 vdd sae vdd vdd sg13_lv_pmos w=51.750u l=0.130u" in body
+    assert "xlsae2 vdd sae vdd vdd sg13_lv_pmos w=15.000u l=0.300u" in body
+    assert len(lines) == 4
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace(".subckt katmar_sa", ".subckt katmar_sx"),     # no SA
+    lambda t: t.replace("w=2.00u l=0.13u", "w=2.0x l=0.13u"),           # garbled size
+    lambda t: t.replace("w=0.45u l=0.13u", "w=0.45u"),                  # no length
+    lambda t: t.replace("SAE", "EN"),                                   # no SAE port
+    lambda t: "\n".join(ln for ln in t.splitlines() if "pmos" not in ln),  # one kind only
+])
+def test_sa_sae_gates_refuses_missing_or_garbled(edit):
+    with pytest.raises(run.BenchError):
+        run.sa_sae_gates(edit((CASES / "netlist_sa.sp").read_text()))

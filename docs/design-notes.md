@@ -38,6 +38,31 @@ each block's list. Figures name the bench and corner that showed them (schematic
   bench at the programmed code, 2026-12-26 10:25 UTC). Cause: the losing latch node sagged
   under its output inverter's high trip and its 0.8u PMOS was slow to restore it. Fix: latch
   PMOS 1.6u x 0.3u, output-inverter NMOS 0.6u (Model, "model_access missed at ff_hot").
+- **The column bench failed code 0 with splits far above the static offset** (run G2, all 20
+  access runs: 4.6-28.9 mV at SAE, the largest at ss_cold, -40 C, sample 2). Scratch copies of
+  the G2 column decks with the SA's inner nodes saved (2026-12-26 13:51-13:54 UTC, extracted
+  bitline load): at tt, 27 C, nominal, A - AB reached 0.3 mV for 8.6 mV of bitline split at
+  SAE's 50% point; at ss_cold, -40 C, sample 2, 1.1 mV for 32 mV, and the latch's own
+  mismatch then took it the wrong way. Cause: the split builds in the last ~20 ps before SAE
+  (SAE fires 6-45 ps after WL15's 50% point at code 0, inside the wordline's rise), while the
+  0.5u isolation PMOS charges latch nodes of about 15-20 fF with a 65 ps time constant (a 10 mV
+  step with SAE low, tt) and SAE, rising, is already closing it. The static offset deck holds
+  its inputs for nanoseconds, so its sigma is the latch against a settled input. Both latch
+  nodes also ride 10-50 mV above the bitlines as SAE and the wordline rise (common mode, both
+  sides alike). A DC source in series with the SA's BLB pin (column deck, tt, 27 C, nominal,
+  the other SAs' SAE gates as transistors) flips the read of 0 at -8 mV with 31.4 mV at SAE
+  and at -3 mV with 13.1 mV (14:01-14:08 UTC): at code 0 the SA reads under a quarter of the
+  split at SAE, so a 28.9 mV split can lose to a 2-sigma latch.
+  Tried, not kept: isolation 1.0u, 1.5u, 3.0u. A - AB at the latch's start then 17, 29 and
+  60 % of the split at SAE (tt, nominal, 13:55-13:57 UTC), and with 1.5u and the lead at 1.6x
+  (21.7 mV at SAE) the flip needs 8-12 mV (14:00-14:01 UTC). But the latch nodes then follow
+  the bitline through the read and add their capacitance to it: blk_replica at tt (signoff
+  sim, 14:07 UTC, schematic column): 22.9 / 74.8 / 121.5 mV at codes 0 / 1 / 2, steps 46.7-52
+  mV against 59.5-79 before, code 2 under the 130 mV row at tt and so at ff_hot, whose steps
+  are smaller; closing it needs about 1.35x trim units. SAE also carries 15 x 2u more gate
+  (about 50 fF, some 3 uA of supply at tt by C V f at the supply bench's read rate) and t_det
+  grows 11 ps (a wider lead copy takes it back). The supply row's 6.8 uA of margin does not
+  take both. The SA's dynamic need is a property of the SA as built; the trim reads it.
 
 ## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
 
@@ -284,6 +309,23 @@ each block's list. Figures name the bench and corner that showed them (schematic
   programmed code 2, 0.994 ns, split 167.4 mV (blk_replica: 165.1), lowest bit line 0.629 V.
   Power-up at tt (powerup bench, 09:39-09:46 UTC, extracted array): 0 errors with the 3u ACT set
   PMOS.
+
+- **Three decks, three splits at code 0** (tt: blk_replica 29.1 mV; the model's timing deck
+  9.6 mV, run G2, model, tt, sample 1; the column bench 4.6-28.9 mV over run G2's access runs,
+  at -40 and 125 C with mismatch). All three take V(BLB) - V(BL) at SAE's 50% point. A scratch
+  copy of G2's column deck at tt, 27 C, nominal, with the timing nets saved (2026-12-26 13:51
+  UTC), against blk_replica at tt (run G2), each after RWL's 50% point: RCWL 113.8 / 111.3 ps,
+  WL15 263.1 / 261.6, RDONE 206.4 / 205.0, SAE 268.9 / 283.3; RDONE to SAE 62.5 against 78.3
+  ps, WL15 to SAE 5.8 against 21.6 ps, split 8.6 mV (read of 1: -7.7) against 29.1. Cause: the
+  column bench and the model's timing deck put the other columns' SAs on SAE as 45 fF (a
+  share of it in the model's deck); their gates, 48u of NMOS and 28.5u of PMOS, take 121.6 fF
+  of charge on a 0-to-VDD edge at tt (scratch deck, 13:53 UTC), and blk_replica and the macro
+  carry them as transistors. SAE came 16 ps early, and at code 0 the split climbs about 1.3 mV
+  a ps (WL15 still rising), so 16 ps is 20 mV. With the 15 SAs' gates as transistors the same
+  column deck gives RDONE to SAE 78.3 ps, WL15 to SAE 21.5 ps and 31.5 mV (13:53 UTC); the
+  2.4 mV left is the bitline's load (the extracted wiring against blk_replica's 6.7 fF). Fix:
+  the column bench carries the other 15 SAs' SAE gates as transistors, summed from katmar_sa's
+  netlist (run.other_sae_load); the model's timing deck keeps its 45 fF share until it follows.
 
 ## Energy (katmar_ctrl, katmar_reg, katmar_regw, katmar_wel; supply, blk_reg)
 
