@@ -63,6 +63,23 @@ each block's list. Figures name the bench and corner that showed them (schematic
   (about 50 fF, some 3 uA of supply at tt by C V f at the supply bench's read rate) and t_det
   grows 11 ps (a wider lead copy takes it back). The supply row's 6.8 uA of margin does not
   take both. The SA's dynamic need is a property of the SA as built; the trim reads it.
+  Not met: the column bench passing code 0 on a fair share of draws. Three attempts, each at
+  tt, 27 C, nominal, in the column deck (the flip of the read of 0 under a DC offset on BLB):
+  1. The lead at 0.9x, isolation 0.5u (kept; Timing, "The lead set again"): 24.7 mV at SAE,
+     flip between -2 and -4 mV (15:10-15:12 UTC; the same with a 5 ps largest step, 15:15
+     UTC, so not the runner's time step). In the access runs of 14:28-15:04 UTC (tt at -40
+     and 125 C, ss_cold at -40 C, ff_hot at 125 C, samples 1 and 2, extracted array) the
+     split at code 0 is 23.7-43.0 mV and code 0 fails in all eight: each draw's SA gave the
+     same value for both reads; code 1 passes at 80.5-123.1 mV.
+  2. Isolation 1.5u, lead 1.6x: flip at 8-12 mV with 21.7 mV at SAE; code 2 121.5 mV at tt
+     (above).
+  3. Isolation 1.0u, lead 1.3x: flip at 4-6 mV with 20.8 mV at SAE (15:10-15:12 UTC);
+     blk_replica at tt (scratch deck, 15:08 UTC): 19.1 / 80.2 / 132.7 mV at codes 0 / 1 / 2,
+     so code 2 at ff_hot (0.84 of tt's) lands near 112 mV.
+  Best figure: the SA reads 8-16 % of the split at SAE at code 0 as built, 37-55 % with 1.5u.
+  A part whose 16 SAs each need |offset| under that passes code 0 almost never; reading
+  12-26 mV at code 0 would need the split at SAE 3-6x larger or an SA whose latch does not
+  hang on the bitline (inputs on gates).
 
 ## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
 
@@ -326,6 +343,29 @@ each block's list. Figures name the bench and corner that showed them (schematic
   2.4 mV left is the bitline's load (the extracted wiring against blk_replica's 6.7 fF). Fix:
   the column bench carries the other 15 SAs' SAE gates as transistors, summed from katmar_sa's
   netlist (run.other_sae_load); the model's timing deck keeps its 45 fF share until it follows.
+- **The lead set again: 0.9x copy** (split at code 0 29.1 mV at tt with 0.8x, over the plan's
+  12-26). Scratch blk_replica decks at tt (14:12-14:13 UTC): 1x 18.2 mV, 1.1x 15.3 mV; 0.9x
+  keeps the top of the window, as the SA reads only part of the split at code 0 (Column
+  periphery). blk_replica, `signoff sim`, nominal, schematic column, extracted bitline load
+  (14:17-14:27 UTC); split at codes 0 / 1 / 2 / 7 in mV, then t_det, the lead and START_N's end
+  ahead of RDONE at code 0 in ps, replica skew in ps:
+  tt 22.5 / 100.5 / 162.0 / 390.5, 79.1, 154.3, 31.8, -7.7;
+  ss_cold 28.6 / 112.3 / 168.8 / 443.3, 113.9, 232.5, 77.9, -7.7;
+  ff_hot 22.2 / 79.0 / 136.3 / 315.1, 62.9, 119.4, 12.0, -7.6;
+  sf_cold 24.9 / 94.4 / 140.9 / 351.5, 92.0, 187.1, 44.8, -8.6;
+  fs_hot 21.0 / 90.0 / 151.3 / 362.8, 105.6, 203.4, 39.9, -10.3.
+  Reading 1 at code 0 within 0.7 mV of reading 0. Steps as before (smallest 31.6 mV at ff_hot
+  above code 2, 40.0-52.5 elsewhere; codes 0-2 at least 46.5 mV; step shares 0.908-1.115);
+  WL15 to SAE at code 2 at ss_cold 0.2105 ns (0.2183 in run G2).
+  Access with the column bench's SAE load as transistors (`signoff sim`, extracted array,
+  samples 1 and 2, 14:28-15:04 UTC): first code 1 in all eight runs (code 0 fails, Column
+  periphery), programmed code 3; tt at -40 and 125 C: 1.023-1.086 ns, split 182.1-221.0 mV,
+  replica skew -9.8 to -4.8 ps, write width 4.42-5.11 flip times, WL15 to SAE 0.127-0.133 ns,
+  lowest bit line 0.543-0.664 V; ss_cold, -40 C: 1.739-1.757 ns, 202.7-234.1 mV, -7.3 and
+  -1.8 ps, 4.03-4.91, WL15 to SAE 0.284-0.300 ns, 0.464-0.527 V; ff_hot, 125 C:
+  0.750-0.757 ns, 167.8-172.5 mV, -8.9 and -7.8 ps, 4.55-5.03, 0.073-0.077 ns, 0.744-0.771 V;
+  0 wrong bits. Supply at tt (14:53 UTC, extracted array): 0.2934 mA against 0.2932 in run G2
+  (the wider lead copy), first code 0 at 24.1 mV (nominal), programmed code 2.
 
 ## Energy (katmar_ctrl, katmar_reg, katmar_regw, katmar_wel; supply, blk_reg)
 
