@@ -66,17 +66,17 @@ each block's list. Figures name the bench and corner that showed them (schematic
   Not met: the column bench passing code 0 on a fair share of draws. Three attempts, each at
   tt, 27 C, nominal, in the column deck (the flip of the read of 0 under a DC offset on BLB):
   1. The lead at 0.9x, isolation 0.5u (kept; Timing, "The lead set again"): 24.7 mV at SAE,
-     flip between -2 and -4 mV (15:10-15:12 UTC; the same with a 5 ps largest step, 15:15
+     flip between -2 and -4 mV (15:09-15:12 UTC; the same with a 5 ps largest step, 15:14
      UTC, so not the runner's time step). In the access runs of 14:28-15:04 UTC (tt at -40
      and 125 C, ss_cold at -40 C, ff_hot at 125 C, samples 1 and 2, extracted array) the
      split at code 0 is 23.7-43.0 mV and code 0 fails in all eight: each draw's SA gave the
      same value for both reads; code 1 passes at 80.5-123.1 mV. Those are two SA draws
      (samples 1 and 2) at four corners. Sample 1 at tt, 27 C: its read of 1 at code 0 fails
-     with 0 and -4 mV of DC help and passes with -8 mV (15:19-15:21 UTC), an offset of about
+     with 0 and -4 mV of DC help and passes with -8 mV (15:16-15:17 UTC), an offset of about
      one sigma.
   2. Isolation 1.5u, lead 1.6x: flip at 8-12 mV with 21.7 mV at SAE; code 2 121.5 mV at tt
      (above).
-  3. Isolation 1.0u, lead 1.3x: flip at 4-6 mV with 20.8 mV at SAE (15:10-15:12 UTC);
+  3. Isolation 1.0u, lead 1.3x: flip at 4-6 mV with 20.8 mV at SAE (15:09-15:12 UTC);
      blk_replica at tt (scratch deck, 15:08 UTC): 19.1 / 80.2 / 132.7 mV at codes 0 / 1 / 2,
      so code 2 at ff_hot (0.84 of tt's) lands near 112 mV.
   Best figure: the SA reads 8-16 % of the split at SAE at code 0 as built, 37-55 % with 1.5u.
