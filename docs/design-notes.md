@@ -80,9 +80,10 @@ each block's list. Figures name the bench and corner that showed them (schematic
      blk_replica at tt (scratch deck, 15:08 UTC): 19.1 / 80.2 / 132.7 mV at codes 0 / 1 / 2,
      so code 2 at ff_hot (0.84 of tt's) lands near 112 mV.
   Best figure: the SA reads 8-16 % of the split at SAE at code 0 as built, 37-55 % with 1.5u.
-  A part whose 16 SAs each need |offset| under that passes code 0 almost never; reading
-  12-26 mV at code 0 would need the split at SAE 3-6x larger or an SA whose latch does not
-  hang on the bitline (inputs on gates).
+  A part whose 16 SAs each need |offset| under that passes code 0 almost never. For the SA to
+  read the plan's 12-26 mV at code 0 the split at SAE would be 75 mV or more with 0.5u
+  isolation (over the 60 mV row) and 22-70 mV with 1.5u (which needs the larger trim units),
+  or the SA's inputs would go on gates, so that its latch does not hang on the bitline.
 
 ## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
 
