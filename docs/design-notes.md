@@ -75,7 +75,10 @@ each block's list. Figures name the bench and corner that showed them (schematic
      with 0 and -4 mV of DC help and passes with -8 mV (15:16-15:17 UTC), an offset of about
      one sigma.
   2. Isolation 1.5u, lead 1.6x: flip at 8-12 mV with 21.7 mV at SAE; code 2 121.5 mV at tt
-     (above).
+     (above). Priced with the trim units at 7.15u (1.35x the area, switches and the trim
+     precharge scaled with it), in a copy of the tree (`signoff sim`, 15:18-15:23 UTC):
+     blk_replica at ff_hot 31.1 / 84.1 / 131.0 mV at codes 0 / 1 / 2, smallest step 36.5 mV;
+     supply at tt 0.3062 mA (read 4.15, write 3.19 pJ) against 0.2934: over the locked 0.3 mA.
   3. Isolation 1.0u, lead 1.3x: flip at 4-6 mV with 20.8 mV at SAE (15:09-15:12 UTC);
      blk_replica at tt (scratch deck, 15:08 UTC): 19.1 / 80.2 / 132.7 mV at codes 0 / 1 / 2,
      so code 2 at ff_hot (0.84 of tt's) lands near 112 mV.
