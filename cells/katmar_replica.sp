@@ -34,8 +34,8 @@ XPA3P3 NA3 VSS VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * reading cells about t_det + t_rbl(0) ahead of WL15. An inverter on NA0
 * itself loaded the chain: RWLF slowed as much as RCWL gained (48 mV at
 * code 0, tt, with the RCWL wire below).
-* 0.9x the copy: sets the lead (0.8x: 29.1 mV at code 0, 1x: 18.2, 1.1x:
-* 15.3, tt); the split's top half, as the SA reads a part of it at code 0
+* 0.9x the copy: sets the lead, 22.5 mV at code 0, tt (0.8x: 29.1, 1x: 18.2);
+* the window's top half, as the SA reads only a part of the split at code 0
 XLC1N RCB RWL RCM1 VSS sg13_lv_nmos w=1.35u l=0.13u
 XLC2N RCM1 VDD RCM2 VSS sg13_lv_nmos w=1.35u l=0.13u
 XLC3N RCM2 VDD VSS VSS sg13_lv_nmos w=1.35u l=0.13u
