@@ -38,6 +38,55 @@ each block's list. Figures name the bench and corner that showed them (schematic
   bench at the programmed code, 2026-12-26 10:25 UTC). Cause: the losing latch node sagged
   under its output inverter's high trip and its 0.8u PMOS was slow to restore it. Fix: latch
   PMOS 1.6u x 0.3u, output-inverter NMOS 0.6u (Model, "model_access missed at ff_hot").
+- **The column bench failed code 0 with splits far above the static offset** (run G2, all 20
+  access runs: 4.6-28.9 mV at SAE, the largest at ss_cold, -40 C, sample 2). Scratch copies of
+  the G2 column decks with the SA's inner nodes saved (2026-12-26 13:51-13:54 UTC, extracted
+  bitline load): at tt, 27 C, nominal, A - AB reached 0.3 mV for 8.6 mV of bitline split at
+  SAE's 50% point; at ss_cold, -40 C, sample 2, 1.1 mV for 32 mV, and the latch's own
+  mismatch then took it the wrong way. Cause: the split builds in the last ~20 ps before SAE
+  (SAE fires 6-45 ps after WL15's 50% point at code 0, inside the wordline's rise), while the
+  0.5u isolation PMOS charges latch nodes of about 15-20 fF with a 65 ps time constant (a 10 mV
+  step with SAE low, tt) and SAE, rising, is already closing it. The static offset deck holds
+  its inputs for nanoseconds, so its sigma is the latch against a settled input. Both latch
+  nodes also ride 10-50 mV above the bitlines as SAE and the wordline rise (common mode, both
+  sides alike). A DC source in series with the SA's BLB pin (column deck, tt, 27 C, nominal,
+  the other SAs' SAE gates as transistors) flips the read of 0 at -8 mV with 31.4 mV at SAE
+  and at -3 mV with 13.1 mV (14:01-14:08 UTC): at code 0 the SA reads under a quarter of the
+  split at SAE, so a 28.9 mV split can lose to a 2-sigma latch.
+  Tried, not kept: isolation 1.0u, 1.5u, 3.0u. A - AB at the latch's start then 17, 29 and
+  60 % of the split at SAE (tt, nominal, 13:55-13:57 UTC), and with 1.5u and the lead at 1.6x
+  (21.7 mV at SAE) the flip needs 8-12 mV (14:00-14:01 UTC). But the latch nodes then follow
+  the bitline through the read and add their capacitance to it: blk_replica at tt (signoff
+  sim, 14:07 UTC, schematic column): 22.9 / 74.8 / 121.5 mV at codes 0 / 1 / 2, steps 46.7-52
+  mV against 59.5-79 before, code 2 under the 130 mV row at tt and so at ff_hot, whose steps
+  are smaller; closing it needs about 1.35x trim units. SAE also carries 15 x 2u more gate
+  (about 50 fF, some 3 uA of supply at tt by C V f at the supply bench's read rate) and t_det
+  grows 11 ps (a wider lead copy takes it back). The supply row's 6.8 uA of margin does not
+  take both. The SA's dynamic need is a property of the SA as built; the trim reads it.
+  Not met: the column bench passing code 0 on a fair share of draws. Three attempts, each at
+  tt, 27 C, nominal, in the column deck (the flip of the read of 0 under a DC offset on BLB):
+  1. The lead at 0.9x, isolation 0.5u (kept; Timing, "The lead set again"): 24.7 mV at SAE,
+     flip between -2 and -4 mV (15:09-15:12 UTC; the same with a 5 ps largest step, 15:14
+     UTC, so not the runner's time step). In the access runs of 14:28-15:04 UTC (tt at -40
+     and 125 C, ss_cold at -40 C, ff_hot at 125 C, samples 1 and 2, extracted array) the
+     split at code 0 is 23.7-43.0 mV and code 0 fails in all eight: each draw's SA gave the
+     same value for both reads; code 1 passes at 80.5-123.1 mV. Those are two SA draws
+     (samples 1 and 2) at four corners. Sample 1 at tt, 27 C: its read of 1 at code 0 fails
+     with 0 and -4 mV of DC help and passes with -8 mV (15:16-15:17 UTC), an offset of about
+     one sigma.
+  2. Isolation 1.5u, lead 1.6x: flip at 8-12 mV with 21.7 mV at SAE; code 2 121.5 mV at tt
+     (above). Priced with the trim units at 7.15u (1.35x the area, switches and the trim
+     precharge scaled with it), in a copy of the tree (`signoff sim`, 15:18-15:23 UTC):
+     blk_replica at ff_hot 31.1 / 84.1 / 131.0 mV at codes 0 / 1 / 2, smallest step 36.5 mV;
+     supply at tt 0.3062 mA (read 4.15, write 3.19 pJ) against 0.2934: over the locked 0.3 mA.
+  3. Isolation 1.0u, lead 1.3x: flip at 4-6 mV with 20.8 mV at SAE (15:09-15:12 UTC);
+     blk_replica at tt (scratch deck, 15:08 UTC): 19.1 / 80.2 / 132.7 mV at codes 0 / 1 / 2,
+     so code 2 at ff_hot (0.84 of tt's) lands near 112 mV.
+  Best figure: the SA reads 8-16 % of the split at SAE at code 0 as built, 37-55 % with 1.5u.
+  A part whose 16 SAs each need |offset| under that passes code 0 almost never. For the SA to
+  read the plan's 12-26 mV at code 0 the split at SAE would be 75 mV or more with 0.5u
+  isolation (over the 60 mV row) and 22-70 mV with 1.5u (which needs the larger trim units),
+  or the SA's inputs would go on gates, so that its latch does not hang on the bitline.
 
 ## Timing (katmar_ctrl, katmar_replica, katmar_decoder, katmar_reg; blk_replica, blk_decoder)
 
@@ -284,6 +333,46 @@ each block's list. Figures name the bench and corner that showed them (schematic
   programmed code 2, 0.994 ns, split 167.4 mV (blk_replica: 165.1), lowest bit line 0.629 V.
   Power-up at tt (powerup bench, 09:39-09:46 UTC, extracted array): 0 errors with the 3u ACT set
   PMOS.
+
+- **Three decks, three splits at code 0** (tt: blk_replica 29.1 mV; the model's timing deck
+  9.6 mV, run G2, model, tt, sample 1; the column bench 4.6-28.9 mV over run G2's access runs,
+  at -40 and 125 C with mismatch). All three take V(BLB) - V(BL) at SAE's 50% point. A scratch
+  copy of G2's column deck at tt, 27 C, nominal, with the timing nets saved (2026-12-26 13:51
+  UTC), against blk_replica at tt (run G2), each after RWL's 50% point: RCWL 113.8 / 111.3 ps,
+  WL15 263.1 / 261.6, RDONE 206.4 / 205.0, SAE 268.9 / 283.3; RDONE to SAE 62.5 against 78.3
+  ps, WL15 to SAE 5.8 against 21.6 ps, split 8.6 mV (read of 1: -7.7) against 29.1. Cause: the
+  column bench and the model's timing deck put the other columns' SAs on SAE as 45 fF (a
+  share of it in the model's deck); their gates, 48u of NMOS and 28.5u of PMOS, take 121.6 fF
+  of charge on a 0-to-VDD edge at tt (scratch deck, 13:53 UTC), and blk_replica and the macro
+  carry them as transistors. SAE came 16 ps early, and at code 0 the split climbs about 1.3 mV
+  a ps (WL15 still rising), so 16 ps is 20 mV. With the 15 SAs' gates as transistors the same
+  column deck gives RDONE to SAE 78.3 ps, WL15 to SAE 21.5 ps and 31.5 mV (13:53 UTC); the
+  2.4 mV left is the bitline's load (the extracted wiring against blk_replica's 6.7 fF). Fix:
+  the column bench carries the other 15 SAs' SAE gates as transistors, summed from katmar_sa's
+  netlist (run.other_sae_load); the model's timing deck keeps its 45 fF share until it follows.
+- **The lead set again: 0.9x copy** (split at code 0 29.1 mV at tt with 0.8x, over the plan's
+  12-26). Scratch blk_replica decks at tt (14:12-14:13 UTC): 1x 18.2 mV, 1.1x 15.3 mV; 0.9x
+  keeps the top of the window, as the SA reads only part of the split at code 0 (Column
+  periphery). blk_replica, `signoff sim`, nominal, schematic column, extracted bitline load
+  (14:17-14:27 UTC); split at codes 0 / 1 / 2 / 7 in mV, then t_det, the lead and START_N's end
+  ahead of RDONE at code 0 in ps, replica skew in ps:
+  tt 22.5 / 100.5 / 162.0 / 390.5, 79.1, 154.3, 31.8, -7.7;
+  ss_cold 28.6 / 112.3 / 168.8 / 443.3, 113.9, 232.5, 77.9, -7.7;
+  ff_hot 22.2 / 79.0 / 136.3 / 315.1, 62.9, 119.4, 12.0, -7.6;
+  sf_cold 24.9 / 94.4 / 140.9 / 351.5, 92.0, 187.1, 44.8, -8.6;
+  fs_hot 21.0 / 90.0 / 151.3 / 362.8, 105.6, 203.4, 39.9, -10.3.
+  Reading 1 at code 0 within 0.7 mV of reading 0. Steps as before (smallest 31.6 mV at ff_hot
+  above code 2, 40.0-52.5 elsewhere; codes 0-2 at least 46.5 mV; step shares 0.908-1.115);
+  WL15 to SAE at code 2 at ss_cold 0.2105 ns (0.2183 in run G2).
+  Access with the column bench's SAE load as transistors (`signoff sim`, extracted array,
+  samples 1 and 2, 14:28-15:04 UTC): first code 1 in all eight runs (code 0 fails, Column
+  periphery), programmed code 3; tt at -40 and 125 C: 1.023-1.086 ns, split 182.1-221.0 mV,
+  replica skew -9.8 to -4.8 ps, write width 4.42-5.11 flip times, WL15 to SAE 0.127-0.133 ns,
+  lowest bit line 0.543-0.664 V; ss_cold, -40 C: 1.739-1.757 ns, 202.7-234.1 mV, -7.3 and
+  -1.8 ps, 4.03-4.91, WL15 to SAE 0.284-0.300 ns, 0.464-0.527 V; ff_hot, 125 C:
+  0.750-0.757 ns, 167.8-172.5 mV, -8.9 and -7.8 ps, 4.55-5.03, 0.073-0.077 ns, 0.744-0.771 V;
+  0 wrong bits. Supply at tt (14:53 UTC, extracted array): 0.2934 mA against 0.2932 in run G2
+  (the wider lead copy), first code 0 at 24.1 mV (nominal), programmed code 2.
 
 ## Energy (katmar_ctrl, katmar_reg, katmar_regw, katmar_wel; supply, blk_reg)
 
