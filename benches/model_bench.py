@@ -386,8 +386,9 @@ def share(per15, cols):
     return f"{float(per15.rstrip('f')) * cols / 15:.4g}f"
 
 
-# SAE: 4 timing SAs and the 2 columns' SAs here, the other 10 columns' gates as a share
-SAE_OTHER = share(run.OTHER_COLS_SAE, run.COLS - 4 - len(READ_COLS))
+# SAE: 4 timing SAs and the 2 columns' SAs here, the other 10 SAs' gates as transistors
+# (as a 30 fF share of an estimate, SAE fired 16 ps early: 20 mV at code 0, Timing notes)
+SAE_OTHER_SAS = run.COLS - 4 - len(READ_COLS)
 
 
 def sa_reads(k):
@@ -440,8 +441,8 @@ def timing_deck(vdd, wires):
     # the far row's other cells as transistors, as on the column bench
     b += [f"xw{run.FAR_ROW}c{c} vdd vdd wl{run.FAR_ROW} vdd 0 katmar_bitcell"
           for c in range(OTHER)]
-    b += [f"xcsae sae 0 cparasitic c={SAE_OTHER}",
-          f"xcpre pre_b 0 cparasitic c={share(run.OTHER_COLS_PRE_B, OTHER)}",
+    b += run.other_sae_load(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), SAE_OTHER_SAS)
+    b += [f"xcpre pre_b 0 cparasitic c={share(run.OTHER_COLS_PRE_B, OTHER)}",
           f"xcwp wpulse 0 cparasitic c={share(run.OTHER_COLS_WPULSE, OTHER)}",
           "* four SAs with their output latches: two splits, both read values"]
     reads = [sa_reads(k) for k in range(ncycles)]

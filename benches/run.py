@@ -34,7 +34,6 @@ T0 = 2e-9               # first clock edge
 EDGE = 100e-12          # source edges
 Q_WIRE = "10f"          # Q wire (architecture, "Ports of the macro")
 # column bench: the other 15 columns' gates, about 1.5 fF/um
-OTHER_COLS_SAE = "45f"  # model timing deck only; the column bench carries the SAs' gates
 OTHER_COLS_PRE_B = "30f"
 OTHER_COLS_WPULSE = "45f"
 OTHER_COLS_WL = "15f"   # 30 access gates, about 0.5 fF each

@@ -11,6 +11,11 @@ sign-off corners leave out (specification, "Before the corners count as closed")
 - Time: 2026-12-26 13:46:54 to 14:21:12 UTC; 5,642 s user and 41 s system CPU over the 22
   runs (94.7 core-minutes), 34.3 minutes wall. Every run exited 0 but blk_replica at
   ff_hot_lv (exit 1, one project row missed, below).
+- blk_replica was run again after the replica's lead copy went from 0.8x to 0.9x (the
+  blk_replica rows below: `signoff sim signoff/katmar_crossings.toml blk_replica --corner C -j 1`,
+  2026-12-26 15:25-15:40 UTC); access, powerup, snm and write_margin are of commit 8669634,
+  with the 0.8x copy and the column bench's 45 fF estimate of the other SAs on SAE, and were
+  not run again.
 - Figures: the extracted array in the macro benches (access, powerup), schematic elsewhere
   (blk_replica, snm, write_margin); model parameters are not used.
 - Mismatch: snm and write_margin 50 fixed-seed samples, judged as mean minus 3 sigma; access 2
@@ -34,11 +39,11 @@ sign-off corners leave out (specification, "Before the corners count as closed")
 | access: bitline split at SAE | >= 100 mV | 178.2 mV | 157.5 mV | 180.0 mV | 197.5 mV |
 | access: replica WL minus WL15 | -20..20 ps | -15.56 ps | -10.55 ps | -13.17 ps | -6.99 ps |
 | access: write wordline over the far cell's flip (write_width) | >= 1.5 | 4.217 | 4.610 | 4.085 | 4.559 |
-| blk_replica: smallest trim step / mean | >= 0.5 | 0.921 | 0.903 | 0.933 | 0.910 |
-| blk_replica: largest trim step / mean | <= 1.5 | 1.107 | 1.117 | 1.084 | 1.107 |
-| blk_replica: split at code 0 (trim_split_code0) | 0..60 mV | 35.4 mV | 20.7 mV | 45.3 mV | 21.7 mV |
-| blk_replica: split at code 2 (trim_split_code2) | >= 130 mV | 154.6 mV | **127.8 mV** | 167.4 mV | 147.2 mV |
-| blk_replica: START_N's end ahead of RDONE (start_n_end) | >= 0 | 74.3 ps | 28.0 ps | 77.3 ps | 18.8 ps |
+| blk_replica: smallest trim step / mean | >= 0.5 | 0.919 | 0.906 | 0.934 | 0.907 |
+| blk_replica: largest trim step / mean | <= 1.5 | 1.109 | 1.118 | 1.085 | 1.109 |
+| blk_replica: split at code 0 (trim_split_code0) | 0..60 mV | 28.6 mV | 16.4 mV | 35.6 mV | 17.4 mV |
+| blk_replica: split at code 2 (trim_split_code2) | >= 130 mV | 149.9 mV | **122.6 mV** | 162.2 mV | 141.7 mV |
+| blk_replica: START_N's end ahead of RDONE (start_n_end) | >= 0 | 66.9 ps | 23.4 ps | 69.3 ps | 15.6 ps |
 | powerup: errors | 0 | 0 | 0 | 0 | 0 |
 | snm: read SNM, mean - 3 sigma | >= 100 mV | 254.7 mV | 204.2 mV | 278.3 mV | 238.9 mV |
 | write_margin: BL trip, mean - 3 sigma | >= 150 mV | 337.8 mV | 432.8 mV | 263.2 mV | 592.0 mV |
@@ -47,8 +52,8 @@ Power-up at the two cold crossings of the design review: 0 errors at ss_cold_hv 
 -40 C) and at ff_cold_lv (ff, 1.08 V, -40 C).
 
 Every row of the specification is met at every crossing. One project row is missed: the split
-at code 2 at ff_hot_lv, 127.8 mV against 130 (fast and hot at low supply, where the cell's read
-current and the trim units' steps are smallest; the same family as 128.6 mV at sf_cold, 125 C,
+at code 2 at ff_hot_lv, 122.6 mV against 130 (127.8 mV with the 0.8x copy) (fast and hot at low supply, where the cell's read
+current and the trim units' steps are smallest; the same family as 123.8 mV at sf_cold, 125 C,
 signoff/pending, trim_budget). The first passing code is 1 at every crossing, as in every
 access run of CI (the column bench fails code 0). The smallest margins: read SNM at ff_hot_lv,
 write trip at ss_bcs, replica skew at ss_hot_lv.

@@ -881,6 +881,16 @@ each block's list. Figures name the bench and corner that showed them (schematic
   at code 0 5.2 and 8.9 mV against the columns' 9.6 and 13.9 mV; 27.7-96.2 % at ss_cold,
   0.33-51.8 % at sf_cold, under 0.001 % at ff_hot and fs_hot. The share moves by orders of
   magnitude with a few mV at code 0, about the timing deck's own step error there.
+  Cause and fix: the timing deck carried the other ten SAs on SAE as a 30 fF share of the
+  column bench's 45 fF estimate, whose real gates take about 120 fF for fifteen (Timing, "Three
+  decks, three splits at code 0"): SAE fired early. Now the ten SAs' SAE gates as transistors
+  (run.other_sae_load) and the 0.9x lead: at tt the columns' split at code 0 19.9 and 26.9 mV,
+  the model's 14.0 and 20.1 mV, the share 14.1 and 51.9 % (met), model_split 6.6 and 6.8 mV,
+  model_access 1.7 and 2.8 %; fs_hot 7.3 and 7.8 mV, 2.2 and 3.4 % (model bench, 15:25-15:33
+  UTC, samples 1 and 2). The share counts the SA's static offset against the split at SAE; the
+  column bench fails code 0 in every access run, as the SA reads only 8-16 % of that split at
+  code 0 (Column periphery): against the transistors the share is optimistic (signoff/pending,
+  sa_code0_read).
 - **model_access missed at ff_hot, sample 2, with the lead: 12.2 %** (model bench, 10:04 UTC:
   transistors 0.8125 ns, model 0.7132 ns at the programmed code 4). The column bench's read of
   0 takes 226 ps from SAE to Q (its read of 1 125 ps; at code 2, 360 ps): a copy of its deck
