@@ -150,14 +150,20 @@ def cell_ic(path, value, sep="."):
             f".nodeset v({path}{sep}vnl)={vnl} v({path}{sep}vnr)={vnr}"]
 
 
-def array_lines(netlist_text):
-    """The katmar_array subcircuit's lines, continuations joined, lower case."""
+def joined_lines(netlist_text):
+    """A netlist's lines with continuations joined."""
     lines = []
     for raw in netlist_text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def array_lines(netlist_text):
+    """The katmar_array subcircuit's lines, continuations joined, lower case."""
+    lines = joined_lines(netlist_text)
     inside = found = False
     body = []
     for line in lines:
@@ -598,12 +604,7 @@ def sa_sae_gates(netlist_text):
     """Gate width (m) on SAE of one katmar_sa in the cells netlist, summed by model and gate
     length: {(model, l): w}. Fails when there is no katmar_sa, no MOS gated by SAE, or a
     size it cannot read."""
-    lines = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = joined_lines(netlist_text)
     inside = found = False
     gates = {}
     for line in lines:
