@@ -191,21 +191,25 @@ shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (REA
     *Case.* With no lead every part passes at code 0; a lead brings RDONE ahead of START_N's
     end, which then fights the read end; 40 mV steps at every corner overrun the code-7 swing.
 
-    *Held:* yes. The reading cells sit on a private branch of the replica's wordline chain
-    (RCWL); START_N ends on ACTB; the steps follow the plan's second way. Run G2: split at code
-    0 26.3-37.2 mV, START_N's end 15.2-85.6 ps ahead of RDONE, steps of codes 0-2 45.7 mV or
-    more (blk_replica, nominal); the first passing code is 1 in every access and model run.
-    Code 2 at sf_cold, 125 C gives 128.6 mV against 130 (design run; pending).
+    *Held:* partly. The reading cells sit on a private branch of the replica's wordline chain
+    (RCWL, 0.9x copy); START_N ends on ACTB; the steps follow the plan's second way. Run H
+    (`.ci/run` of 2026-12-26 15:48 UTC): split at code 0 21.0-28.6 mV (22.5 mV at tt),
+    START_N's end 12.0-77.9 ps ahead of RDONE, steps of codes 0-2 46.5 mV or more
+    (blk_replica, nominal). The first passing code is still 1 in every access and model run:
+    the sense amplifier reads 8-16 % of the split at SAE at code 0 (pending, sa_code0_read).
+    Code 2 at sf_cold, 125 C gives 123.8 mV against 130 (design run; pending).
 
 16. The model's split and its count of failures (DR-24)
     ----------------------------------------------------
     *Case.* A model that takes the full read current from the wordline's start sits 35-64 mV
     high; one that counts 256 independent bits cannot give a 5-95 % share at code 0.
 
-    *Held:* yes. The model integrates the cell current over the wordline's rise from its own
-    timing deck and counts 16 column-shared SA offsets. Run G2: split within 5.7-9.3 mV of the
-    timing deck's columns at four corners, 10.9-11.9 mV at fs_hot; share at code 0 at tt 0.9 %
-    and 6.7 % (pending).
+    *Held:* yes, against the timing deck. The model integrates the cell current over the
+    wordline's rise from its own timing deck, fits the split through reads driven by that
+    deck's own wordline and SAE records, and counts 16 column-shared SA offsets. Run H: split
+    within 3.5-9.1 mV of the timing deck's columns at every corner; share at code 0 at tt 14.1
+    and 51.9 %. The share counts the SA's static offset and is optimistic against the column
+    bench, which fails code 0 in every access run (pending, sa_code0_read).
 
 17. Energy, the SAE reset and the data registers' clock (DR-25, DR-26, FC-10, FC-13)
     ---------------------------------------------------------------------------------
@@ -213,8 +217,8 @@ shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (REA
     push D's hold past 100 ps.
 
     *Held:* partly. The data registers take a NAND2 of CLK and a latched WE in place of their
-    first clock inverter (D's hold -5.0 ps at ss_cold, -40 C, blk_reg, run G2); SAE's reset NMOS
-    is 3u; the replica idles in writes. Supply 0.2932 mA in run G2 with every latch's power-up
+    first clock inverter (D's hold -5.0 ps at ss_cold, -40 C, blk_reg, run H); SAE's reset NMOS
+    is 3u; the replica idles in writes. Supply 0.2934 mA in run H with every latch's power-up
     state paid for: the locked 0.3 mA row is met, the plan's 0.25 and 0.2 mA are not (pending).
 
 18. Power-up at sf_cold and CI's critical path (FC-11, FC-14)
@@ -222,6 +226,8 @@ shows it. "Run D" is the `.ci/run` of 2026-12-25 22:03 UTC on a clean clone (REA
     *Case.* Power-up stopped at sf_cold as the registers' slaves decided together; the
     checkerboard, one 64-cycle run, set CI's wall time.
 
-    *Held:* yes. Every register has its power-up gates again: 0 errors at all five corners in
-    run G2. The checkerboard runs as two decks side by side (14.2 minutes in run G1 against
-    20.7).
+    *Held:* power-up yes, CI's time partly. Every register has its power-up gates again: 0
+    errors at all five corners in run H and at both cold crossings (`make crossings`,
+    13:47-14:21 UTC). The checkerboard runs as two decks side by side (17.5 minutes wall in
+    run H, from 13.4 minutes in); CI took 46.8 minutes wall and 322.3 CPU-minutes against 30
+    and 220 (pending, ci_budget).

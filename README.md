@@ -27,8 +27,8 @@ WE = 0 reads word A to Q, which holds until the next read.
 
 ## Results
 
-Every figure below is from **run G2**: `.ci/run` on a clean clone of commit 9932475, started
-2026-12-26 11:38 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8 cores
+Every figure below is from **run H**: `.ci/run` on a clean clone of commit a3a404b, started
+2026-12-26 15:48 UTC under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=` on 8 cores
 (its verdicts and cost are at the end of this section). The macro benches simulate the
 extracted array (katmar_array from the drawn layout, wiring capacitance only) with the
 periphery as schematic; read_snm and write_margin are the schematic cell; model_access sets the
@@ -39,17 +39,17 @@ sample.
 
 | row (locked unless marked) | limit | worst | where | range over the runs | status |
 |---|---|---|---|---|---|
-| first_trim_code | <= 5 | 1 | every run that ended (19) | 1 | met, extracted array |
-| access_time | <= 5 ns | 1.765 ns | ss_cold, -40 C, sample 1 | 0.683-1.765 ns | met, extracted array |
-| access_time_stretch | <= 3 ns | 1.765 ns | ss_cold, -40 C, sample 1 | | met (stretch), extracted array |
-| bitline_differential | >= 100 mV | 151.2 mV | sf_cold, 125 C, sample 1 | 151.2-238.6 mV | met, extracted array |
+| first_trim_code | <= 5 | 1 | every access run (20) | 1 | met, extracted array |
+| access_time | <= 5 ns | 1.757 ns | ss_cold, -40 C, sample 1 | 0.681-1.757 ns | met, extracted array |
+| access_time_stretch | <= 3 ns | 1.757 ns | ss_cold, -40 C, sample 1 | | met (stretch), extracted array |
+| bitline_differential | >= 100 mV | 148.7 mV | sf_cold, 125 C, sample 1 | 148.7-234.1 mV | met, extracted array |
 | read_snm (mean - 3 sigma, 50 samples) | >= 100 mV | 208.4 mV | fs_hot | 208-378 mV | met, schematic cell |
 | write_margin (mean - 3 sigma, 50 samples) | >= 150 mV | 260.9 mV | sf_cold | 261-741 mV | met, schematic cell |
 | standby_current | <= 15 uA | 8.89 uA | ff_hot (array 2.07, periphery 6.82 uA) | | met, extracted array |
 | standby_current_stretch | <= 3 uA | 8.89 uA | ff_hot | | missed (stretch; pending) |
-| supply_current | <= 0.3 mA | 0.2932 mA | tt, every read toggling all 16 Q bits | | met, extracted array |
+| supply_current | <= 0.3 mA | 0.2934 mA | tt, every read toggling all 16 Q bits | | met, extracted array |
 | startup | 0 errors | 0 | all five corners | | met, extracted array |
-| model_access | <= 10 % | 2.656 % | fs_hot, sample 2 | 1.39-2.66 % | met, model against the column bench |
+| model_access | <= 10 % | 3.403 % | fs_hot, sample 2 | 1.69-3.40 % | met, model against the column bench |
 | function_typical | 0 wrong bits | 0 | tt, 16 words, 32 reads | | met, extracted array |
 | function_corners | 0 wrong bits | 0 | every corner, 2 samples | | met, extracted array |
 | bist_bench | 0 failures | 0 | 17 cases, Icarus | | met |
@@ -60,49 +60,53 @@ sample.
 | array_read_split (katmar_array) | >= 100 mV | 186.8 mV | ss_cold, 125 C | 187-588 mV | met, extracted array |
 | checkerboard_wordlines (project) | 0 | 0 | tt | | met, extracted array |
 | edges_wordlines (project) | 0 | 0 | every corner, 2 samples | | met, extracted array |
-| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | smallest split 130.5 mV | met, extracted array |
-| replica_skew (project) | within 20 ps | -13.13 ps | sf_cold, 125 C, sample 1 | -13.13 to -2.62 ps | met, extracted array |
+| function_code2 (project) | 0 wrong bits at code 2 | 0 | every corner, -40 and 125 C | smallest split 126.4 mV (sf_cold, 125 C) | met, extracted array |
+| replica_skew (project) | within 20 ps | -12.77 ps | sf_cold, 125 C, sample 1 | -12.77 to -1.84 ps | met, extracted array |
 | write_width (project) | >= 1.5 | 3.907 | sf_cold, 125 C, sample 1 | 3.91-5.54 | met, extracted array |
-| trim_step_low (project) | share >= 0.5 | 0.903 | ff_hot | 0.903-0.931 | met, schematic column, extracted bitline load |
-| trim_step_high (project) | share <= 1.5 | 1.112 | ff_hot | 1.093-1.112 | met, schematic column, extracted bitline load |
-| trim_split_code0 (project, new) | 0-60 mV | 37.2 mV | ss_cold | 26.3-37.2 mV | met, schematic column, extracted bitline load |
-| trim_split_code2 (project, new) | >= 130 mV | 142.7 mV | ff_hot | 142.7-174.0 mV | met, schematic column, extracted bitline load |
-| start_n_end (project, new) | >= 0 ps | 15.2 ps | ff_hot | 15.2-85.6 ps | met, schematic column |
-| register_setup (project, new) | <= 200 ps | 63.6 ps | ss_cold, -40 C | 29.3-63.6 ps | met, schematic |
-| register_hold (project, new) | <= 100 ps | -5.0 ps | ss_cold, -40 C | -11.2 to -5.0 ps | met, schematic |
-| register_we_setup (project, new) | <= 200 ps | 153.4 ps | ss_cold, -40 C | 55.2-153.4 ps | met, schematic |
-| model_split (project, new) | <= 10 mV | 11.85 mV | fs_hot, sample 2 | 5.65-11.85 mV | missed at fs_hot (pending), model against the timing deck |
-| first_code0_share (project, new) | 5-95 % at tt | 0.94 % | tt, sample 1 | 0.94 and 6.68 % | missed in sample 1 (pending), model |
+| trim_step_low (project) | share >= 0.5 | 0.908 | ff_hot | 0.908-0.931 | met, schematic column, extracted bitline load |
+| trim_step_high (project) | share <= 1.5 | 1.115 | ff_hot | 1.089-1.115 | met, schematic column, extracted bitline load |
+| trim_split_code0 (project) | 0-60 mV | 28.6 mV | ss_cold | 21.0-28.6 mV | met, schematic column, extracted bitline load |
+| trim_split_code2 (project) | >= 130 mV | 136.3 mV | ff_hot | 136.3-168.8 mV | met, schematic column, extracted bitline load |
+| start_n_end (project) | >= 0 ps | 12.0 ps | ff_hot | 12.0-77.9 ps | met, schematic column |
+| register_setup (project) | <= 200 ps | 63.6 ps | ss_cold, -40 C | 29.3-63.6 ps | met, schematic |
+| register_hold (project) | <= 100 ps | -5.0 ps | ss_cold, -40 C | -11.2 to -5.0 ps | met, schematic |
+| register_we_setup (project) | <= 200 ps | 153.4 ps | ss_cold, -40 C | 55.2-153.4 ps | met, schematic |
+| model_split (project) | <= 10 mV | 9.09 mV | ff_hot, sample 2 | 3.53-9.09 mV | met, model against the timing deck |
+| first_code0_share (project) | 5-95 % at tt | 14.1 % | tt, sample 1 | 14.1 and 51.9 % | met, model (optimistic: sa_code0_read) |
 
-The worst access (ss_cold, -40 C, sample 1, 1.765 ns) in its parts: CLK to WLEN 0.713 ns, WLEN to WL15 0.418 ns, WL15 to SAE 0.291 ns, SAE to Q 0.343 ns (CLK to WL15 1.131 ns). The plan's 1.6 ns budget at ss_cold is
-missed by CLK to WLEN and to WL15 and by WL15 to SAE at the programmed code 3
-(signoff/pending, access_budget). The trim now reads: with the replica's reading cells opened
-by a private branch of the wordline chain two gates ahead of its far end (the lead, 116-226 ps
-over the corners), the split at code 0 on blk_replica (nominal) is 26.3-37.2 mV, and the
-procedure's first passing code is 1 in every access and model run (programmed code 3), 0 in the
-supply and checkerboard runs at tt (programmed code 2). Split at SAE on blk_replica at codes 0
-/ 1 / 2 / 7 (mV): tt 29.1 / 108.2 / 167.7 / 395.7, ss_cold 37.2 / 118.1 / 174.0 / 449.7,
-ff_hot 27.0 / 86.7 / 142.7 / 319.5, sf_cold 33.4 / 100.2 / 146.0 / 356.9, fs_hot 26.3 / 97.7 /
-157.1 / 367.9; t_det 62-113 ps, START_N's end 15-86 ps ahead of RDONE. The model's share of
-parts whose first passing code is 0: tt 0.9 and 6.7 %, ss_cold 74.7 and 97.7 %, sf_cold 42.3
-and 80.0 %, ff_hot 0 and 0 %, fs_hot under 0.01 % (samples 1 and 2). Supply with every read
-toggling Q: 0.2932 mA, read 4.01 pJ and write 3.03 pJ a cycle, against the plan's 0.2 mA
-(supply_budget). Register bench: D's setup 63.6 ps and hold -5.0 ps at ss_cold, -40 C, 29.3
-and -11.2 ps at ff_hot, 125 C; WE's setup 153.4 and 55.2 ps (budgets 200 and 100 ps). Faults
-in run G2: fault_circuit (read_snm 22.1 mV at ff_hot), fault_model ("SA offset sigma above the 12 mV budget"), fault_layout (katmar_array LVS) and fault_logic (4 bench failures), each caught.
+The worst access (ss_cold, -40 C, sample 1, 1.757 ns) in its parts: CLK to WLEN 0.713 ns,
+WLEN to WL15 0.418 ns, WL15 to SAE 0.284 ns, SAE to Q 0.343 ns (CLK to WL15 1.130 ns). The
+plan's 1.6 ns budget at ss_cold is missed by CLK to WLEN and to WL15 and by WL15 to SAE at the
+programmed code 3 (signoff/pending, access_budget). The lead: the replica's reading cells
+open from a private branch of the wordline chain two gates ahead of its far end (0.9x copy;
+lead 119-233 ps over the corners), so the split at code 0 on blk_replica (nominal) is 21.0-28.6
+mV, 22.5 mV at tt (the plan's 12-26 mV). Split at SAE on blk_replica at codes 0 / 1 / 2 / 7
+(mV): tt 22.5 / 100.5 / 162.0 / 390.5, ss_cold 28.6 / 112.3 / 168.8 / 443.3, ff_hot 22.2 /
+79.0 / 136.3 / 315.1, sf_cold 24.9 / 94.4 / 140.9 / 351.5, fs_hot 21.0 / 90.0 / 151.3 / 362.8;
+t_det 63-114 ps, START_N's end 12-78 ps ahead of RDONE. The column bench fails code 0 in every
+access and model run (first code 1, programmed 3) and passes it in the supply run at tt (first
+code 0 at 24.1 mV, programmed 2): at code 0 the sense amplifier reads only 8-16 % of the split
+at SAE (signoff/pending, sa_code0_read). The model's share of parts whose first passing code
+is 0, which counts the SA's static offset: tt 14.1 and 51.9 %, ss_cold 86.8 and 99.7 %, ff_hot
+11.6 and 7.2 %, sf_cold 30.1 and 91.4 %, fs_hot 3.5 and 19.7 % (samples 1 and 2). Supply with
+every read toggling Q: 0.2934 mA, read 4.01 pJ and write 3.03 pJ a cycle, against the plan's
+0.2 mA (supply_budget). Register bench: D's setup 63.6 ps and hold -5.0 ps at ss_cold, -40 C,
+29.3 and -11.2 ps at ff_hot, 125 C; WE's setup 153.4 and 55.2 ps (budgets 200 and 100 ps).
+Faults in run H: fault_circuit (read_snm 22.1 mV at ff_hot), fault_model ("SA offset sigma
+above the 12 mV budget"), fault_layout (katmar_array LVS) and fault_logic (4 bench failures),
+each caught.
 
-**Run G2's verdict and cost.** 284 unit tests passed; katmar_array SIGNOFF PASS; katmar
-SIGNOFF FAIL (exit 2) for one reason outside the pending list: the access run at sf_cold, -40
-C, sample 1 never ended (its free operating point for the start guesses; design notes,
-Integration), so the five access rows have 19 of 20 runs; every other row met or is pending.
-19,649 s user and 139 s system (329.8 CPU-minutes, about 45 of them the run that never ended)
-and 49.5 minutes wall on 8 cores, against the plan's 220 and about 30 (pending, ci_budget).
-The fix (commit after 9932475: the free operating point's transient fallback with no run time
-of its own) was run on that case and the other three -40 C, sample 1 cases with
-`signoff sim ... access --at temp=-40 --samples 2`: every run ended and every access row was met at all eight (design runs of 12:33-12:46 UTC, extracted array); sf_cold, -40 C, sample 1, the run G2 lacked: first code 1, programmed 3, access 1.383 ns, split 167.6 mV, replica skew -11.15 ps, write width 3.921, 0 wrong bits; the other seven gave run G2's access times, its splits within 0.2 mV and its replica skews within 0.03 ps. The whole `.ci/run` was not run
-again on it; the handed-in commit's CI is the first to run it. Run G1 (the `.ci/run` of 10:37
-UTC, commit af48bce, the same netlists) ended the same way with four such runs (302.0
-CPU-minutes, 52.7 minutes wall).
+**Run H's verdict and cost.** 312 unit tests passed; katmar_array SIGNOFF PASS; katmar
+SIGNOFF PASS; `.ci/run` exit 0. 19,179 s user and 161 s system (322.3 CPU-minutes) and 46.8
+minutes wall on 8 cores, against the plan's 220 and about 30 (pending, ci_budget): access 59.8
+CPU-minutes (20 runs), checkerboard_edges 62.4, model 44.0, checkerboard_code2 40.5, the
+checkerboard about 30 (two decks side by side, 17.5 minutes wall), powerup 29.8, blk_replica
+22.1, snm 7.7, supply 4.5, faults 5.2, the rest under 3 each (sums of the run folders' times).
+Since run G2 (the `.ci/run` of 11:38 UTC, commit 9932475, 329.8 CPU-minutes with one access
+run that never ended), the free operating point behind each macro deck's start guesses runs on
+the corner's nominal devices: on mismatch samples its gmin stepping failed in 13 of 30 decks,
+and the transient fallback line of that commit was refused by ngspice, so no macro deck had
+start guesses (design notes, Integration).
 
 ## Set-up and use
 
@@ -173,12 +177,12 @@ signoff/pending, which CI prints; while it has rows, nothing is released.
 
 ## What is not done yet
 
-signoff/pending lists, a row each with its reason and measured figure: the two project rows of
-the model that are missed (its split at fs_hot, the share of parts at code 0 at tt), the
-stretch standby row, the plan's budgets that are missed (supply energy, the split at code 2 at
-sf_cold, 125 C, access and its parts at ss_cold, the bitline swing, time points a cycle, the
-power-up bench's cost and CI's CPU time), the corner crossings not rerun on these netlists, the
-sense amplifier not yet drawn, and the block benches' in-deck measures, which have no tests of
-their own. `make test` prints that list before the sign-off verdict. Every part of the
-specification is built: the macro and its drawn core, the model, the self-test controller with
-its benches and flow, and the four planted faults.
+signoff/pending lists, a row each with its reason and measured figure: the stretch standby row;
+the sense amplifier's reading of the split at code 0 (the column bench fails code 0 in every
+access run, so the model's share of parts at code 0 is optimistic); the plan's budgets that are
+missed (supply energy, the split at code 2 at sf_cold, 125 C and at the crossing ff, 1.08 V,
+125 C, access and its parts at ss_cold, the bitline swing, time points a cycle, the power-up
+bench's cost and CI's CPU time); the sense amplifier not yet drawn; and the block benches'
+in-deck measures, which have no tests of their own. `make test` prints that list before the
+sign-off verdict. Every part of the specification is built: the macro and its drawn core, the
+model, the self-test controller with its benches and flow, and the four planted faults.

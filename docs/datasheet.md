@@ -2,12 +2,12 @@
 
 16-word x 16-bit single-port synchronous SRAM macro, IHP SG13G2, sg13_lv devices and cap_cmim,
 for automotive controllers: supply 1.08 to 1.32 V, -40 to 125 C. Every figure names its run and
-says whether it comes from the model, the schematic or the extracted layout. "Run G2" is
-`.ci/run` on a clean clone of commit 9932475, started 2026-12-26 11:38 UTC on 8 cores (README,
+says whether it comes from the model, the schematic or the extracted layout. "Run H" is
+`.ci/run` on a clean clone of commit a3a404b, started 2026-12-26 15:48 UTC on 8 cores (README,
 Results); its macro benches simulate the drawn core extracted (wiring capacitance) with the
-periphery as schematic. "Run G1" is the `.ci/run` of 10:37 UTC on the same netlists, whose
-access runs at -40 C, sample 1 never ended (design notes, Integration); "run F0" the one of
-04:50 UTC, before the replica's lead and the energy changes.
+periphery as schematic. "Run G2" is the `.ci/run` of 11:38 UTC (commit 9932475), with the
+replica's 0.8x lead copy and the column bench's estimate of the other SAs' load on SAE; "run
+F0" the one of 04:50 UTC, before the replica's lead and the energy changes.
 
 ## The design in short
 
@@ -62,15 +62,15 @@ done and code[2:0], the first passing code.
 |---|---|---|
 | clock period | 10 ns (100 MHz), the rate of the supply row and of the controller's flow | |
 | A, D, WE, CE setup / hold to CLK rise | 200 ps / 100 ps (budget) | architecture; blk_decoder checks each address set at the setup budget and changed at the hold budget |
-| D setup / hold to CLK rise, data register with its clock gate | 63.6 / -5.0 ps at ss_cold, -40 C; 29.3 / -11.2 ps at ff_hot, 125 C | run G2, blk_reg bench (schematic) |
-| WE setup to CLK rise, clock gate's latch | 153.4 ps at ss_cold, -40 C; 55.2 ps at ff_hot, 125 C | run G2, blk_reg bench (schematic) |
-| CLK to Q (access), far row and column, programmed code | 0.683-1.765 ns over every corner (19 of 20 runs; the 20th, sf_cold, -40 C, sample 1, never ended, README), worst ss_cold (1.08 V), -40 C, sample 1: CLK to WLEN 0.713, WLEN to WL15 0.418, WL15 to SAE 0.291, SAE to Q 0.343 ns | run G2, access bench, extracted array |
-| CLK to WLEN / to WL15 | up to 0.713 ns / 1.131 ns (ss_cold, -40 C) | run G2, access bench, extracted array |
-| WL15 to SAE, programmed code | 0.075-0.306 ns at code 3; blk_replica at code 2: 0.056-0.218 ns | run G2, access bench, extracted array |
-| SAE to WL15 fall, read | 0.114-0.271 ns | run G2, access bench, extracted array |
-| WPULSE rise before WL15, write; write wordline over the far cell's flip time | 87-212 ps; 3.9-5.5 | run G2, access bench, extracted array |
-| access time, model against transistors | 1.39-2.66 % at every corner, two samples (worst fs_hot, sample 2) | run G2, model bench (model; transistors on the replica-and-one-column bench) |
-| read / write energy a cycle, 100 MHz, tt, 1.2 V, 27 C, every read toggling all Q bits | 4.01 pJ / 3.03 pJ (0.2932 mA average) | run G2, supply bench, extracted array |
+| D setup / hold to CLK rise, data register with its clock gate | 63.6 / -5.0 ps at ss_cold, -40 C; 29.3 / -11.2 ps at ff_hot, 125 C | run H, blk_reg bench (schematic) |
+| WE setup to CLK rise, clock gate's latch | 153.4 ps at ss_cold, -40 C; 55.2 ps at ff_hot, 125 C | run H, blk_reg bench (schematic) |
+| CLK to Q (access), far row and column, programmed code | 0.681-1.757 ns over every corner (20 runs), worst ss_cold (1.08 V), -40 C, sample 1: CLK to WLEN 0.713, WLEN to WL15 0.418, WL15 to SAE 0.284, SAE to Q 0.343 ns | run H, access bench, extracted array |
+| CLK to WLEN / to WL15 | up to 0.713 ns / 1.130 ns (ss_cold, -40 C) | run H, access bench, extracted array |
+| WL15 to SAE, programmed code | 0.072-0.300 ns at code 3; blk_replica at code 2: 0.053-0.210 ns | run H, access bench, extracted array; blk_replica (schematic) |
+| SAE to WL15 fall, read | 0.113-0.271 ns | run H, access bench, extracted array |
+| WPULSE rise before WL15, write; write wordline over the far cell's flip time | 87-212 ps; 3.9-5.5 | run H, access bench, extracted array |
+| access time, model against transistors | 1.69-3.40 % at every corner, two samples (worst fs_hot, sample 2) | run H, model bench (model; transistors on the replica-and-one-column bench) |
+| read / write energy a cycle, 100 MHz, tt, 1.2 V, 27 C, every read toggling all Q bits | 4.01 pJ / 3.03 pJ (0.2934 mA average) | run H, supply bench, extracted array |
 
 ![timed read and write at ss_cold, -40 C, before and after the read end](read_write_cycle.png)
 
@@ -101,56 +101,63 @@ tester does not see.
 **What the trim reads.** The split at SAE is the charge a cell draws from its wordline's rise
 to SAE into the bitline. The replica's reading cells open t_lead ahead of WL15 (the lead), so
 SAE comes t_bl(c) + t_det - t_lead after WL15, and code 0 leaves a split of a few SA offset
-sigmas: a part whose SAs are weak fails code 0 and the procedure moves it on. Split at SAE on
-the replica bench (blk_replica, run G2, nominal devices, schematic column with the extracted
-bitline load), the lead, t_det and the model's share of parts whose first passing code is 0
-(model bench, run G2, samples 1 and 2):
+sigmas. Split at SAE on the replica bench (blk_replica, run H, nominal devices, schematic column
+with the extracted bitline load), the lead, t_det and the model's share of parts whose first
+passing code is 0 (model bench, run H, samples 1 and 2):
 
 | corner | split, code 0 / 1 / 2 / 7 (mV) | lead (ps) | t_det (ps) | share first code 0 (model) | access error (%) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 29.1 / 108.2 / 167.7 / 395.7 | 150.4 | 78.3 | 0.9 %, 6.7 % | 1.84, 2.49 |
-| ss_cold, 1.08 V, -40 C | 37.2 / 118.1 / 174.0 / 449.7 | 225.6 | 113.3 | 74.7 %, 97.7 % | 1.83, 2.55 |
-| ff_hot, 1.32 V, 125 C | 27.0 / 86.7 / 142.7 / 319.5 | 116.5 | 61.7 | 0 %, 0 % | 2.16, 2.65 |
-| sf_cold, 1.08 V, -40 C | 33.4 / 100.2 / 146.0 / 356.9 | 181.0 | 90.9 | 42.3 %, 80.0 % | 1.39, 2.11 |
-| fs_hot, 1.08 V, 125 C | 26.3 / 97.7 / 157.1 / 367.9 | 198.3 | 104.3 | under 0.01 % | 2.31, 2.66 |
+| tt, 1.2 V, 27 C | 22.5 / 100.5 / 162.0 / 390.5 | 154.3 | 79.1 | 14.1 %, 51.9 % | 1.69, 2.80 |
+| ss_cold, 1.08 V, -40 C | 28.6 / 112.3 / 168.8 / 443.3 | 232.5 | 113.9 | 86.8 %, 99.7 % | 1.85, 3.00 |
+| ff_hot, 1.32 V, 125 C | 22.2 / 79.0 / 136.3 / 315.1 | 119.4 | 62.9 | 11.6 %, 7.2 % | 2.51, 3.23 |
+| sf_cold, 1.08 V, -40 C | 24.9 / 94.4 / 140.9 / 351.5 | 187.1 | 92.0 | 30.1 %, 91.4 % | 1.74, 2.50 |
+| fs_hot, 1.08 V, 125 C | 21.0 / 90.0 / 151.3 / 362.8 | 203.4 | 105.6 | 3.5 %, 19.7 % | 2.17, 3.40 |
 
-Steps are 45.7 mV or more at codes 0 to 2 at every corner and smaller above (the smallest
-step over codes 0 to 7 is 34.6 mV at ff_hot, design run of blk_replica), so the split at the
-programmed code is at least 128.6 mV (code 2 at sf_cold, 125 C, design run; 142.7 mV at the
-corners' own temperatures above). The split at code 0 at tt lies above the plan's window of
-12-26 mV and the model's share at code 0 at tt lies under 5 % in sample 1 (signoff/pending):
-the model's two columns read less split at code 0 than blk_replica's nominal cell.
+Steps are 46.5 mV or more at codes 0 to 2 at every corner and smaller above (the smallest over
+codes 0 to 7 is 31.6 mV at ff_hot, design run of blk_replica, 14:17-14:27 UTC), so the split at
+the programmed code is at least 136.3 mV at the corners' own temperatures (code 2, ff_hot), and
+123.8 mV at sf_cold, 125 C and 122.6 mV at the crossing ff, 1.08 V, 125 C (design runs of
+blk_replica, 15:25-15:40 UTC; signoff/pending, trim_budget).
+
+The model's share counts each SA's static offset against the split at SAE. The transistors
+read less than that at code 0: SAE fires inside the wordline's rise there, and the SA's
+isolation devices pass 8-16 % of the split at SAE to its latch before SAE closes them (design
+notes, Column periphery). So the column bench fails code 0 in every access run, and the share
+above is optimistic (signoff/pending, sa_code0_read).
 
 What the procedure finds:
 
 - On transistors: the same procedure runs on the replica-and-one-column bench (writes and reads
   of 0 and 1 in the far cell at each code, from code 0) at every corner, both temperature ends
-  and two mismatch samples. In run G2 the first passing code was 1 in the 19 access runs that ended and in all 10 model runs (programmed code 3), and 0 in the supply and whole-array checkerboard runs at tt (programmed code 2); the column bench failed code 0 with smaller splits of 4.6-28.9 mV, some of them above three SA offset sigmas of the model's static offset deck: the dynamic read seems to see more offset than the static deck, which is not yet explained. Every macro read at the programmed code was right
-  (access, checkerboard, checkerboard_edges) and at fixed code 2 at every corner and both
-  temperature ends (checkerboard_code2: smallest split 130.5 mV).
+  and two mismatch samples. In run H the first passing code was 1 in all 20 access runs, all
+  10 model runs and all 10 checkerboard_edges runs (programmed code 3), and 0 in the supply and
+  whole-array checkerboard runs at tt (programmed code 2, split 24.1 mV, nominal devices). Every
+  macro read at the programmed code was right (access, checkerboard, checkerboard_edges) and at
+  fixed code 2 at every corner and both temperature ends (checkerboard_code2: smallest split
+  126.4 mV, sf_cold, 125 C).
 - The model (16 SA offsets, each shared by its column's 16 cells read as 0 and as 1): the share
   of parts whose first passing code is 0 in the table above; its first passing code with the
-  array fail probability under 1e-6 is 1 or 2.
+  array fail probability under 1e-6 is 1 at every corner (run H).
 - The self-test controller on the model's failing-bit tables (Icarus, bist bench): first pass at
   code 0 (nominal), 5, 6 and 7, and none, each ends at that code; 11 planted memory faults
   (stuck-at, transition, coupling between neighbouring words, two addresses on one row) each
-  end with pass = 0 at code 7. Run G2: bist.failures 0, bist.unknown_after_reset 0; the tables
+  end with pass = 0 at code 7. Run H: bist.failures 0, bist.unknown_after_reset 0; the tables
   are tests/cases/bist/*.mem, generated by model/make_bist_tables.py from the model bench run
   recorded in tests/cases/model_command_tt.log.
 
 ## Characteristics
 
-Run G2; the README's table gives every row with its limit and the corner of its worst value.
+Run H; the README's table gives every row with its limit and the corner of its worst value.
 
 | quantity | tt (1.2 V) | worst over the corners | where | source |
 |---|---|---|---|---|
-| access time, CLK to Q, far row and column | 1.027-1.091 ns | 1.765 ns | ss_cold (1.08 V), -40 C, sample 1 | extracted array |
-| bit-line split at SAE, programmed code | | 151.2 mV | sf_cold (1.08 V), 125 C, sample 1 | extracted array |
+| access time, CLK to Q, far row and column | 1.023-1.086 ns | 1.757 ns | ss_cold (1.08 V), -40 C, sample 1 | extracted array |
+| bit-line split at SAE, programmed code | 182.1-221.0 mV | 148.7 mV | sf_cold (1.08 V), 125 C, sample 1 | extracted array |
 | first passing trim code / programmed code | 1 / 3 (access); 0 / 2 (supply, checkerboard) | 1 / 3 | every corner | extracted array, column bench |
-| access time, model against transistors | 1.84-2.49 % | 2.66 % | fs_hot, sample 2 | model, column bench |
+| access time, model against transistors | 1.69-2.80 % | 3.40 % | fs_hot, sample 2 | model, column bench |
 | read SNM, mean - 3 sigma (50 samples) | - | 208.4 mV | fs_hot | schematic cell |
 | write trip, mean - 3 sigma (50 samples) | - | 260.9 mV | sf_cold | schematic cell |
-| supply current, 100 MHz, alternating read and write, every read toggling all Q bits | 0.2932 mA (read 4.01 pJ, write 3.03 pJ a cycle) | | tt only | extracted array |
+| supply current, 100 MHz, alternating read and write, every read toggling all Q bits | 0.2934 mA (read 4.01 pJ, write 3.03 pJ a cycle) | | tt only | extracted array |
 | standby current, clock stopped | | 8.89 uA (array 2.07, periphery 6.82) | ff_hot (1.32 V, 125 C) | extracted array |
 | power-up: stuck enables, wrong wordlines, wrong bits | 0 | 0 | all five corners | extracted array |
 | core (16 x 16 cells and the precharge row), drawn | 78.4 x 34.95 um, 2,768.5 um2 | | | layout |
@@ -170,7 +177,8 @@ same corner and sample (benches/model_bench.py runs them; inputs in its log):
     w(c)          = t_bl(c) + t_det - t_lead + t_skew                WL15 50% to SAE 50%
     Q(c)          = charge of the cell to w(c): I_cell ((V_WL - V_on) / (V - V_on))^alpha on a
                     linear WL ramp of t_wl_rise, less the droop as BL falls
-    dV(c)         = Q(c) / C_BL + k Q(c)^2 + dV_sae
+    dV(c)         = S(Q(c)): a monotone cubic through the splits of four reads of the
+                    bitline deck at codes 0-3, straight beyond them
     t_access(c)   = t_clk_wl + w(c) + t_sa0 + tau ln(dV_sa / dV(c)) + t_out
     P_col(c)      = P(o > min of 16 splits read as 0, or -o > min of 16 read as 1),
                     o ~ N(offset_mean, offset_sigma), each split spread by its read current
@@ -180,11 +188,12 @@ same corner and sample (benches/model_bench.py runs them; inputs in its log):
 V_trip is the detector's simulated trip point; t_det RDONE to SAE at the SA pins; t_lead the
 reading cells' gate (RCWL) ahead of the replica wordline's far tap (RWLF), t_skew RWLF on
 WL15, both from the model's timing deck (registers, control, replica, decoder and two far
-columns with nominal read cells, every code); C_RBL and C0 a straight-line fit to the
-simulated RWL-to-RDONE delay of all eight codes; C_BL, k and dV_sae a fit of the timing
-deck's splits against the charge the model reckons for each read. The model bench holds the
+columns with nominal read cells, codes 0-3; the other SAs' gates on SAE as transistors); C_RBL and C0 a straight-line fit to the
+simulated RWL-to-RDONE delay of codes 0-3; S from a bitline deck (the far column, its cell
+nominal) driven by the timing deck's own WL15 and SAE records of codes 0-3, against the charge
+the model reckons for each read. The model bench holds the
 model's split at codes 0, 1 and 2 to the timing deck's two columns (project row model_split,
-10 mV: 5.7-11.9 mV in run G2, missed at fs_hot) and its access time to the column bench at the
+10 mV: 3.5-9.1 mV in run H, worst ff_hot, sample 2) and its access time to the column bench at the
 programmed code (model_access, 10 %). It prints the share of parts by first passing code and
 writes it to first_code_share.csv in its run folder.
 

@@ -730,6 +730,19 @@ each block's list. Figures name the bench and corner that showed them (schematic
     (1,319 points), ss_cold stopped at 151.6 ns.
   - The same step with chgtol 1e-17: ss_cold stopped at 156.1 ns (copy of the deck, 14:20 UTC).
 
+- **CI with the cuts still over its budget** (run H, the `.ci/run` of 2026-12-26 15:48 UTC
+  on a clean clone of a3a404b, 8 cores): 322.3 CPU-minutes and 46.8 minutes wall against 220
+  and about 30; estimated 250 from the cuts' runs alone. By bench (sums of the run folders'
+  times, CPU-minutes): checkerboard_edges 62.4 (374 s a run against 302-328 s alone), access
+  59.8 (20 runs, 180 s each; 87 plus a 45-minute hang in run G2), model 44.0, checkerboard_code2
+  40.5, checkerboard about 30 (two decks of 850-864 s CPU side by side, 17.5 minutes wall,
+  from 13.4 minutes in), powerup 29.8, blk_replica 22.1, snm 7.7, faults 5.2, supply 4.5, write
+  margin 3.3, flow 2.4, blk_reg 1.7, standby 1.1. Eight ngspice runs at once on 8 cores ran
+  15-20 % slower than alone. The benches changed here cost: access 180 s a run (was 276 s
+  in run G2, its hang aside), the model bench 264 s (was 270 s; its timing deck 52 s against 90 s),
+  checkerboard_edges 374 s (was 398 s), the column bench 16-25 s a deck with the SAs' gates on
+  SAE as transistors (was 17-20 s). No further cut found that keeps every row and sample.
+
 ## Core layout (katmar_bitcell, katmar_precharge, katmar_array; layout/katmar_array.py)
 
 - **Cell larger than planned.** The drawn ST-1 cell is 4.90 x 2.00 um against a 3.2 x 2.4 um

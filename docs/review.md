@@ -57,18 +57,19 @@ commit 15b7dc0 (README, Results).
 
 Findings of the fourth review (Katmar design review, round 4, "the lead, the energy budget,
 power-up paid for") and of the review of the re-centred timing: DR-22 to DR-26 and FC-10 to
-FC-14. "Run G2" is the `.ci/run` of 2026-12-26 11:38 UTC on a clean clone of commit 9932475
-(README, Results); "run G1" the one of 10:37 UTC on the same netlists.
+FC-14. "Run H" is the `.ci/run` of 2026-12-26 15:48 UTC on a clean clone of commit a3a404b
+(README, Results); "run G2" the one of 11:38 UTC on commit 9932475 (0.8x lead copy), "run G1"
+the one of 10:37 UTC on the same netlists as G2.
 
 | id | finding (short) | test or run that covers it | result now |
 |---|---|---|---|
-| DR-22 | 40 mV steps, dV(2) >= 130 mV and the code-7 budgets cannot all hold | blk_replica prints the split at all eight codes and the smallest step of codes 0-2 (`dv_step_low_mv`) at every corner; project rows trim_split_code0 (0-60 mV) and trim_split_code2 (>= 130 mV); the access runs print the lowest bitline and WL15 to SAE at the programmed code | the plan's second way: steps of 45.7 mV or more at codes 0-2 at every corner, smaller above (run G2, blk_replica, nominal); split at code 2 142.7-174.0 mV at the corners' own temperatures (met), 128.6 mV at sf_cold, 125 C (design run, pending, trim_budget); spread over the corners 1.66x, not 1.3x (the detector that follows VDD was tried, not kept); lowest bitline and WL15 to SAE at code 3 missed at ss_cold and fs_hot (pending) |
-| DR-23 | START_N outlives RDONE and fights the read end | blk_replica prints `start_n_lead_ps` (START_N's end ahead of RDONE at code 0); project row start_n_end (>= 0) at every corner | met: START_N is a NAND4 with ACTB and ends once ACTB falls; 15.2-85.6 ps ahead of RDONE (run G2, blk_replica, worst ff_hot) |
-| DR-24 | the code-0 window and the model's count did not give a 5-95 % share | model: 16 SA offsets, each against its column's 16 cells read as 0 and 1 (tests/test_model.py: 23 / 93 / 99 % at 15 / 25 / 30 mV, and a Monte Carlo); project rows model_split (<= 10 mV, codes 0-2) and first_code0_share (5-95 % at tt) | model_split met at four corners (5.7-9.3 mV), missed at fs_hot (10.9-11.9 mV); share at tt 0.9 % and 6.7 % (samples 1 and 2): missed in sample 1 (run G2; pending) |
-| DR-25 | the energy levers cannot reach 0.2 mA | block split of the supply at tt (design notes, Energy), each lever priced before it was built; supply bench prints `energy_read_pj` and `energy_write_pj` | supply 0.2932 mA, read 4.01 pJ, write 3.03 pJ a cycle (run G2); 0.25 mA and 0.2 mA missed after the recorded levers (data registers clocked in writes, replica idle in writes, SAE reset, smaller power-up gates); the control's 88 uA is switching, not fights (pending, supply_budget) |
-| DR-26 | a shared clock gate ahead of the data registers pushes D's hold past 100 ps | blk_reg: data register with its NAND2 clock gate and the WE latch, D and WE moved about CLK; project rows register_setup, register_hold, register_we_setup at ss_cold and ff_hot | met: D setup 63.6 / 29.3 ps, hold -5.0 / -11.2 ps, WE setup 153.4 / 55.2 ps at ss_cold, -40 C / ff_hot, 125 C (run G2, schematic) |
-| FC-10 | the supply row had no room left | supply bench at tt, reads toggling every Q | 0.2932 mA with every latch's power-up state in (run G2; 0.2977 mA in run F0 without it); the locked 0.3 mA met, the 0.25 mA step missed (pending) |
-| FC-11 | power-up still stopped at sf_cold | powerup bench at the five corners; the two cold crossings in signoff/katmar_crossings.toml | closed: 0 errors, no register set, at all five corners (run G2); every register has its SF and SB gates again (data registers a smaller SF gate); the cold crossings ran with 0 errors on the energy netlists before the merge, not yet on the merged ones (pending, crossings) |
-| FC-12 | the trim still reads nothing | blk_replica's split at code 0; the procedure's first code in every macro and model run; the model's share | closed: split at code 0 26.3-37.2 mV (run G2, blk_replica, nominal), first passing code 1 in every access and model run and 0 in the tt supply and checkerboard runs; the share at code 0 lies between 0 and 98 % over the corners |
+| DR-22 | 40 mV steps, dV(2) >= 130 mV and the code-7 budgets cannot all hold | blk_replica prints the split at all eight codes and the smallest step of codes 0-2 (`dv_step_low_mv`) at every corner; project rows trim_split_code0 (0-60 mV) and trim_split_code2 (>= 130 mV); the access runs print the lowest bitline and WL15 to SAE at the programmed code | the plan's second way: steps of 46.5 mV or more at codes 0-2 at every corner, smaller above (run H, blk_replica, nominal); split at code 2 136.3-168.8 mV at the corners' own temperatures (met), 123.8 mV at sf_cold, 125 C and 122.6 mV at the crossing ff, 1.08 V, 125 C (design runs, pending, trim_budget); spread over the corners 1.66x, not 1.3x (run G2); lowest bitline and WL15 to SAE at code 3 missed at ss_cold and fs_hot (pending) |
+| DR-23 | START_N outlives RDONE and fights the read end | blk_replica prints `start_n_lead_ps` (START_N's end ahead of RDONE at code 0); project row start_n_end (>= 0) at every corner | met: START_N is a NAND4 with ACTB and ends once ACTB falls; 12.0-77.9 ps ahead of RDONE (run H, blk_replica, worst ff_hot) |
+| DR-24 | the code-0 window and the model's count did not give a 5-95 % share | model: 16 SA offsets, each against its column's 16 cells read as 0 and 1 (tests/test_model.py: 23 / 93 / 99 % at 15 / 25 / 30 mV, and a Monte Carlo); project rows model_split (<= 10 mV, codes 0-2) and first_code0_share (5-95 % at tt) | met: model_split 3.5-9.1 mV at every corner, share at tt 14.1 and 51.9 % (run H), after the timing deck took the other SAs' SAE gates as transistors (SAE had fired 16 ps early) and the model its wordline records; the share counts the SA's static offset, and the column bench fails code 0 in every access run, as the SA reads 8-16 % of the split at code 0 (pending, sa_code0_read) |
+| DR-25 | the energy levers cannot reach 0.2 mA | block split of the supply at tt (design notes, Energy), each lever priced before it was built; supply bench prints `energy_read_pj` and `energy_write_pj` | supply 0.2934 mA, read 4.01 pJ, write 3.03 pJ a cycle (run H); 0.25 mA and 0.2 mA missed after the recorded levers (data registers clocked in writes, replica idle in writes, SAE reset, smaller power-up gates); the control's 88 uA is switching, not fights (pending, supply_budget) |
+| DR-26 | a shared clock gate ahead of the data registers pushes D's hold past 100 ps | blk_reg: data register with its NAND2 clock gate and the WE latch, D and WE moved about CLK; project rows register_setup, register_hold, register_we_setup at ss_cold and ff_hot | met: D setup 63.6 / 29.3 ps, hold -5.0 / -11.2 ps, WE setup 153.4 / 55.2 ps at ss_cold, -40 C / ff_hot, 125 C (run H, schematic) |
+| FC-10 | the supply row had no room left | supply bench at tt, reads toggling every Q | 0.2934 mA with every latch's power-up state in (run H; 0.2977 mA in run F0 without it); the locked 0.3 mA met, the 0.25 mA step missed (pending) |
+| FC-11 | power-up still stopped at sf_cold | powerup bench at the five corners; the two cold crossings in signoff/katmar_crossings.toml | closed: 0 errors, no register set, at all five corners (run H); every register has its SF and SB gates again (data registers a smaller SF gate); 0 errors at both cold crossings (ss, 1.32 V, -40 C; ff, 1.08 V, -40 C) and the four others (`make crossings`, 13:47-14:21 UTC, docs/crossings.md) |
+| FC-12 | the trim still reads nothing | blk_replica's split at code 0; the procedure's first code in every macro and model run; the model's share | partly: split at code 0 21.0-28.6 mV (run H, blk_replica, nominal; 22.5 mV at tt, the plan's 12-26), the model's share at code 0 3.5-99.7 % over the corners; but the column bench fails code 0 in every access and model run (first code 1) as the SA reads 8-16 % of the split at code 0 (pending, sa_code0_read) |
 | FC-13 | SAE's reset edge is slow | SAE's fall in the access run at ss_cold, -40 C | closed: SAE falls 90 % to 10 % in 0.30 ns at ss_cold, -40 C (design run, 3u NMOS; was 0.63 ns) at no measurable cost in supply (design notes, Energy) |
-| FC-14 | one run sets CI's wall time | the checkerboard as two 32-cycle decks side by side, errors summed (tests/test_runner.py) | 14.2 minutes wall in run G1 against 20.7 (design notes, Integration); it still starts about 25 minutes into CI, after the access runs |
+| FC-14 | one run sets CI's wall time | the checkerboard as two 32-cycle decks side by side, errors summed (tests/test_runner.py) | 17.5 minutes wall in run H, from 13.4 minutes in (every macro deck with its start guesses again); CI 46.8 minutes wall, 322.3 CPU-minutes (pending, ci_budget) |
