@@ -467,6 +467,63 @@ each block's list. Figures name the bench and corner that showed them (schematic
   WL15 to SAE 0.338-0.341, SAE to Q 0.313-0.327, SAE to WL15 fall 0.261-0.265 ns; lowest
   bitline 0.380-0.389 V; replica skew 0.3 and 10.9 ps; write width 4.15-4.44 flip times.
 
+- **Standby at ff_hot by block** (design runs: the standby bench's deck from its run folder,
+  `signoff sim signoff/katmar.toml standby --corner ff_hot`, 16:40 UTC, 8.891 uA, array 2.07,
+  periphery 6.82 uA; in the copy each block's VDD through a 1 ohm sense resistor inside the
+  macro, its current the drop averaged over the bench's window, 20-40 ns, clock stopped; the
+  device currents printed at the transient's last point; 16:43-16:45 UTC, extracted array,
+  periphery schematic). The blocks sum to i(vdd) within 0.01 %:
+
+  | block | uA | share |
+  |---|---|---|
+  | precharge and array | 2.553 | 28.7 % |
+  | decoder | 1.680 | 18.9 % |
+  | control | 1.013 | 11.4 % |
+  | data registers (16) | 0.982 | 11.0 % |
+  | replica | 0.660 | 7.4 % |
+  | output latches | 0.622 | 7.0 % |
+  | address, WE and CE registers (6) | 0.475 | 5.3 % |
+  | SAs | 0.437 | 4.9 % |
+  | write drivers | 0.408 | 4.6 % |
+  | WE latch | 0.060 | 0.7 % |
+  | whole | 8.891 | |
+
+  The array's supply carries 0.48 uA more than the bench's array alone (2.07 uA): the
+  precharge feeds the bitlines' leak into the write drivers' pull-downs (XNBL, XNBLB, 1u, 7.1
+  nA each, 0.23 uA) and through the SAs' isolation PMOS into their tails (XNT, 2u, SAE low,
+  15.4 nA each, 0.25 uA). The bench's periphery, 6.82 uA, counts them; the periphery's own
+  supplies carry 6.34 uA. Off the bitlines, the off devices' drain currents sum to each block's
+  share within 5 % (the rest is gate and junction current); 5.1 of the periphery's 6.6 uA of
+  off-device current is PMOS holding a low output with its gate at VDD.
+  Leakiest devices (W / L in um, standby state, drain current each):
+
+  | block | device | W / L | gate, drain in standby | nA each | count, total nA |
+  |---|---|---|---|---|---|
+  | decoder | XW0P-XW15P, WL drivers | 6.00 / 0.13 | WB 1.32, WL 0 | 73.4 | 16, 1174 |
+  | decoder | XDA0P-XDA3P, XDB0P-XDB3P, line drivers | 3.00 / 0.13 | NA, NB 1.32; PA, PB 0 | 38.7 | 8, 310 |
+  | decoder | XPA0N1, XPB0N1, predecoder top NMOS | 1.50 / 0.13 | WLEN 0, NA0 1.32 | 11.5 | 2, 23 |
+  | control | XPB1P, PRE_B driver | 14.0 / 0.13 | STARTP_N 1.32, PRE_B 0 | 158.4 | 1 |
+  | control | XSDP, SAE driver | 17.0 / 0.13 | SAEN 1.32, SAE 0 | 134.1 | 1 |
+  | control | XRW1P, RWL driver | 8.00 / 0.13 | START_N 1.32, RWL 0 (RWV 1.32, WE low) | 96.3 | 1 |
+  | control | XWL1P, WLEN set | 5.00 / 0.13 | START_N 1.32, WLEN 0 | 61.9 | 1 |
+  | control | XWPDP, WPULSE driver | 4.00 / 0.13 | WPB 1.32, WPULSE 0 | 50.3 | 1 |
+  | control | XAC3P, ACT set | 3.00 / 0.13 | START_N 1.32, ACT 0 | 38.7 | 1 |
+  | control | XSE1N, SAEN pull-down | 6.00 / 0.13 NMOS | RDONE 0, SAEN 1.32 | 28.0 | 1 |
+  | control | XIP, XREIP, XWL3P, XRW3P | 2.00 / 0.13 | DQ, RENN, ACTB 1.32; outputs 0 | 27.0 | 4, 108 |
+  | control | XMIP, gate tied to VDD | 1.20 / 0.13 | VDD, MB 0 | 17.4 | 1 |
+  | data registers | XMIP, master inverter | 1.20 / 0.13 | M 1.32, MB 0 | 17.4 | 16, 278 |
+  | data registers | XQP, output stage | 0.80 / 0.13 | SB 1.32, Q 0 | 12.4 | 16, 199 |
+  | data registers | XCK2P, second clock inverter | 0.80 / 0.13 | CLKB 1.32, CLKI 0 | 12.4 | 16, 199 |
+  | data registers | XMFN, master feedback | 0.15 / 0.26 NMOS | MB 0, MF 1.32 | 10.5 | 16, 168 |
+
+  All PMOS unless marked. Next in size: the replica's XDTP (10u, RBL 1.32, RDONE 0, 119 nA)
+  and XWP (6u, 73 nA), the output latches' XPS (1.6u, SOB 1.32, Q 0, 22.2 nA, 356 nA for 16).
+  In this kit an off NMOS leaks more with a longer channel (the model's reverse short-channel effect): 1u wide at ff_hot, 7.1 /
+  31.8 / 46.5 nA at L 0.13 / 0.26 / 0.5u, against 14.9 / 2.7 / 1.4 nA for the PMOS (operating
+  point of single devices, 16:46 UTC; the same trend at tt). Longer channels pay on the PMOS
+  only; an off NMOS is cut by a stack or a narrower device, and the 0.15u x 0.26u feedback
+  NMOS (10.5 nA) leaks more than a 0.15u x 0.13u one would (2.2 nA).
+
 ## Integration (katmar, benches/run.py)
 
 - **One run set CI's wall time** (FC-14): the whole-array checkerboard, one deck of 64 macro
