@@ -516,13 +516,13 @@ each block's list. Figures name the bench and corner that showed them (schematic
   | data registers | XCK2P, second clock inverter | 0.80 / 0.13 | CLKB 1.32, CLKI 0 | 12.4 | 16, 199 |
   | data registers | XMFN, master feedback | 0.15 / 0.26 NMOS | MB 0, MF 1.32 | 10.5 | 16, 168 |
 
-  All PMOS unless marked. Next in size: the replica's XDTP (10u, RBL 1.32, RDONE 0, 119 nA)
-  and XWP (6u, 73 nA), the output latches' XPS (1.6u, SOB 1.32, Q 0, 22.2 nA, 356 nA for 16).
-  In this kit an off NMOS leaks more with a longer channel (the model's reverse short-channel effect): 1u wide at ff_hot, 7.1 /
-  31.8 / 46.5 nA at L 0.13 / 0.26 / 0.5u, against 14.9 / 2.7 / 1.4 nA for the PMOS (operating
-  point of single devices, 16:46 UTC; the same trend at tt). Longer channels pay on the PMOS
-  only; an off NMOS is cut by a stack or a narrower device, and the 0.15u x 0.26u feedback
-  NMOS (10.5 nA) leaks more than a 0.15u x 0.13u one would (2.2 nA).
+  All PMOS unless marked. Next in size: the replica's XDTP (10u, RBL 1.32, RDONE 0, 119 nA) and
+  XWP (6u, 73 nA), the output latches' XPS (1.6u, SOB 1.32, Q 0, 22.2 nA, 356 nA for 16). In
+  this kit an off NMOS leaks more with a longer channel (the model's reverse short-channel
+  effect): 1u wide at ff_hot, 7.1 / 31.8 / 46.5 nA at L 0.13 / 0.26 / 0.5u, against 14.9 / 2.7 /
+  1.4 nA for the PMOS (operating point of single devices, 16:46 UTC; the same trend at tt).
+  Longer channels pay on the PMOS only; an off NMOS is cut by a stack or a narrower device, and
+  the 0.15u x 0.26u feedback NMOS (10.5 nA) leaks more than a 0.15u x 0.13u one would (2.2 nA).
 
 ## Integration (katmar, benches/run.py)
 
