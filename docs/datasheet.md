@@ -201,17 +201,18 @@ writes it to first_code_share.csv in its run folder.
 
 Drawn by tools/plots.py (`make plots` reads one sign-off run's folder); each names its run.
 
-- access_code.png (before the lead: the model of then): access time against code at 1.08, 1.2 and 1.32 V, tt (model), with the
+- access_code.png: access time against code at 1.08, 1.2 and 1.32 V, tt (model), with the
   transistors' access at the programmed code (replica-and-one-column bench); the mean of two
-  samples a supply, `make model-sweep` of 2026-12-25 23:42 UTC, whose tables are those of
-  docs/model_sweep_tt.md.
+  samples a supply, `make model-sweep` of 2026-12-26 16:42-16:54 UTC (on commit 389ebc1, the
+  netlists of run H), whose tables are those of docs/model_sweep_tt.md.
 - dv_code.png: bit-line split at SAE against code at each corner, far cell, blk_replica bench
-  (schematic column with the extracted bitline load, nominal devices), run G2, with the lead.
-- fail_code.png (before the lead, as access_code.png): array fail probability against code at
-  1.08, 1.2 and 1.32 V, tt (model); the mean of two samples a supply, from the same model sweep.
+  (schematic column with the extracted bitline load, nominal devices), run H, with the lead.
+- fail_code.png: array fail probability against code at 1.08, 1.2 and 1.32 V, tt (model); the
+  mean of two samples a supply, from the same model sweep.
 - first_code_share.png: share of parts whose first passing code is c, c = 0..7 and none, at
   each corner, two samples (model, from its block decks: schematic periphery with the extracted
-  array's wire loads), run G2's model runs, drawn by `tools/plots.py share`.
+  array's wire loads), run H's model runs. The model counts each SA's static offset; the
+  transistors fail code 0 in every access run (What the trim reads, above).
 - butterfly_tt.png: read butterflies of the bit cell at tt, mismatch samples 1-10 of the snm
   bench (schematic); `signoff sim signoff/katmar.toml snm --corner tt`, 2026-12-25 23:43 UTC
   (read SNM 282.1 mV, mean minus 3 sigma of 50 samples).
