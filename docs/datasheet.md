@@ -114,16 +114,25 @@ passing code is 0 (model bench, run H, samples 1 and 2):
 | fs_hot, 1.08 V, 125 C | 21.0 / 90.0 / 151.3 / 362.8 | 203.4 | 105.6 | 3.5 %, 19.7 % | 2.17, 3.40 |
 
 Steps are 46.5 mV or more at codes 0 to 2 at every corner and smaller above (the smallest over
-codes 0 to 7 is 31.6 mV at ff_hot, design run of blk_replica, 14:17-14:27 UTC), so the split at
-the programmed code is at least 136.3 mV at the corners' own temperatures (code 2, ff_hot), and
-123.8 mV at sf_cold, 125 C and 122.6 mV at the crossing ff, 1.08 V, 125 C (design runs of
-blk_replica, 15:25-15:40 UTC; signoff/pending, trim_budget).
+codes 0 to 7 is 31.6 mV at ff_hot, design run of blk_replica, 14:17-14:27 UTC). On
+blk_replica (schematic column) the split at code 2 is at least 136.3 mV at the corners' own
+temperatures (ff_hot), 123.8 mV at sf_cold, 125 C and 122.6 mV at the crossing ff, 1.08 V,
+125 C (design runs of blk_replica, 15:25-15:40 UTC; signoff/pending, trim_budget). The whole
+macro with the extracted array reads less than blk_replica when hot at the fast corner (the two
+agree at tt; likely cause, not measured: the extracted access devices' larger bitline
+junctions): at the crossing ff, 1.08 V, 125 C a nominal part's split at its programmed code 2
+comes close to the specification's 100 mV, though above it (characterization below). At sf_cold,
+125 C the extracted macro reads 126.4 mV at code 2 (run H, checkerboard_code2, nominal).
 
 The model's share counts each SA's static offset against the split at SAE. The transistors
 read less than that at code 0: SAE fires inside the wordline's rise there, and the SA's
 isolation devices pass 8-16 % of the split at SAE to its latch before SAE closes them (design
-notes, Column periphery). So the column bench fails code 0 in every access run, and the share
-above is optimistic (signoff/pending, sa_code0_read).
+notes, Column periphery). So the column bench fails code 0 in every access run. The shortfall
+reaches code 1 on mismatch parts: code 1 read one bit wrong, with several offset sigmas of the
+input pair at SAE in the smallest column, on parts at ff_hot, ff 1.2 V 27 C and ff 1.08 V
+125 C, and on a tt part at 1.08 V, 125 C that passes code 1 at 1.2 V, 27 C, so the move to
+low supply and 125 C alone used one of its two margin codes (characterization below). The model's share above and
+its fail probability are therefore optimistic at codes 0 and 1 (signoff/pending, sa_code0_read).
 
 What the procedure finds:
 
@@ -135,9 +144,17 @@ What the procedure finds:
   macro read at the programmed code was right (access, checkerboard, checkerboard_edges) and at
   fixed code 2 at every corner and both temperature ends (checkerboard_code2: smallest split
   126.4 mV, sf_cold, 125 C).
+- A characterization of the whole macro outside CI, with the macro benches' set-up (extracted
+  array, inputs through kit buffers with 100 ps edges, each Q on a kit inverter and 10 fF, the
+  procedure above; nominal devices at every corner and at the crossings of supply and
+  temperature, fixed-seed mismatch samples at ff, sf and tt; not rerun for this datasheet):
+  nominal devices pass code 0 at every corner and crossing. Some mismatch parts at the fast
+  corner (ff_hot, ff 1.2 V 27 C, ff 1.08 V 125 C) read code 1 wrong, pass first at code 2 and
+  are programmed to code 4. Every read at the programmed code was right.
 - The model (16 SA offsets, each shared by its column's 16 cells read as 0 and as 1): the share
   of parts whose first passing code is 0 in the table above; its first passing code with the
-  array fail probability under 1e-6 is 1 at every corner (run H).
+  array fail probability under 1e-6 is 1 at every corner (run H). It counts static offset alone:
+  the transistors fail code 1 on some fast-corner parts (above).
 - The self-test controller on the model's failing-bit tables (Icarus, bist bench): first pass at
   code 0 (nominal), 5, 6 and 7, and none, each ends at that code; 11 planted memory faults
   (stuck-at, transition, coupling between neighbouring words, two addresses on one row) each
@@ -153,7 +170,7 @@ Run H; the README's table gives every row with its limit and the corner of its w
 |---|---|---|---|---|
 | access time, CLK to Q, far row and column | 1.023-1.086 ns | 1.757 ns | ss_cold (1.08 V), -40 C, sample 1 | extracted array |
 | bit-line split at SAE, programmed code | 182.1-221.0 mV | 148.7 mV | sf_cold (1.08 V), 125 C, sample 1 | extracted array |
-| first passing trim code / programmed code | 1 / 3 (access); 0 / 2 (supply, checkerboard) | 1 / 3 | every corner | extracted array, column bench |
+| first passing trim code / programmed code | 1 / 3 (access, 2 samples); 0 / 2 (supply, checkerboard, nominal) | 1 / 3 in run H's 20 access runs (every corner, 2 samples); 2 / 4 on some mismatch parts at ff; nominal devices 0 / 2 at every corner and crossing | 2 / 4: ff_hot, ff 1.2 V 27 C, ff 1.08 V 125 C (characterization outside CI, What the procedure finds) | extracted array, column bench |
 | access time, model against transistors | 1.69-2.80 % | 3.40 % | fs_hot, sample 2 | model, column bench |
 | read SNM, mean - 3 sigma (50 samples) | - | 208.4 mV | fs_hot | schematic cell |
 | write trip, mean - 3 sigma (50 samples) | - | 260.9 mV | sf_cold | schematic cell |

@@ -73,3 +73,4 @@ the one of 10:37 UTC on the same netlists as G2.
 | FC-12 | the trim still reads nothing | blk_replica's split at code 0; the procedure's first code in every macro and model run; the model's share | partly: split at code 0 21.0-28.6 mV (run H, blk_replica, nominal; 22.5 mV at tt, the plan's 12-26), the model's share at code 0 3.5-99.7 % over the corners; but the column bench fails code 0 in every access and model run (first code 1) as the SA reads 8-16 % of the split at code 0 (pending, sa_code0_read) |
 | FC-13 | SAE's reset edge is slow | SAE's fall in the access run at ss_cold, -40 C | closed: SAE falls 90 % to 10 % in 0.30 ns at ss_cold, -40 C (design run, 3u NMOS; was 0.63 ns) at no measurable cost in supply (design notes, Energy) |
 | FC-14 | one run sets CI's wall time | the checkerboard as two 32-cycle decks side by side, errors summed (tests/test_runner.py) | 17.5 minutes wall in run H, from 13.4 minutes in (every macro deck with its start guesses again); CI 46.8 minutes wall, 322.3 CPU-minutes (pending, ci_budget) |
+| FC-15 | datasheet stated first code, code 1 and the hot split too widely | characterization of the whole macro outside CI | closed in words: some ff parts programmed 4; code 1 misreads; split near 100 mV, ff 1.08 V 125 C |
