@@ -117,11 +117,11 @@ Steps are 46.5 mV or more at codes 0 to 2 at every corner and smaller above (the
 codes 0 to 7 is 31.6 mV at ff_hot, design run of blk_replica, 14:17-14:27 UTC). On
 blk_replica (schematic column) the split at code 2 is at least 136.3 mV at the corners' own
 temperatures (ff_hot), 123.8 mV at sf_cold, 125 C and 122.6 mV at the crossing ff, 1.08 V,
-125 C (design runs of blk_replica, 15:25-15:40 UTC; signoff/pending, trim_budget). The whole
-macro with the extracted array reads less than blk_replica when hot at the fast corner (the two
-agree at tt; likely cause, not measured: the extracted access devices' larger bitline
-junctions): at the crossing ff, 1.08 V, 125 C a nominal part's split at its programmed code 2
-comes close to the specification's 100 mV, though above it (characterization below). At sf_cold,
+125 C (design runs of blk_replica, 15:25-15:40 UTC; signoff/pending, trim_budget). In the
+characterization below, the whole macro with the extracted array agrees with blk_replica at tt
+and reads less when hot at the fast corner: at the crossing ff, 1.08 V, 125 C a nominal part's
+split at its programmed code 2 comes close to the specification's 100 mV, though above it.
+Likely cause, not measured: the extracted access devices' larger bitline junctions. At sf_cold,
 125 C the extracted macro reads 126.4 mV at code 2 (run H, checkerboard_code2, nominal).
 
 The model's share counts each SA's static offset against the split at SAE. The transistors
